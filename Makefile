@@ -1,0 +1,43 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS := $(shell $(PYTHON) -c "from prairie.cells import library; print(' '.join(c.name for c in library()))")
+SOURCES := $(wildcard prairie/*.py)
+SPICE := $(CELLS:%=build/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all views test checks signoff setup clean
+
+all: views
+
+# SET-UP
+setup:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+# VIEWS
+views: setup $(SPICE) $(GDS) $(LEF) build/prairie.spice build/prairie.gds build/prairie.lef
+
+$(SPICE) build/prairie.spice &: $(SOURCES)
+	$(PYTHON) -m prairie.netlist build
+
+$(GDS) $(LEF) build/prairie.gds build/prairie.lef &: $(SOURCES)
+	@test -d "$(KLAYOUT_PATH)" || { echo "no kit klayout folder at $(KLAYOUT_PATH): set PDK_ROOT"; exit 1; }
+	$(KLAYOUT) -zz -r prairie/views.py -rd out=build
+
+# TESTS AND CHECKS
+test: setup views
+	$(PYTHON) -m pytest -q tests
+
+checks: views
+	$(PYTHON) -m prairie.checks build $(CELLS)
+
+signoff: views
+	signoff run signoff/clkgen.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,227 @@
+from dataclasses import dataclass, field
+import re
+
+from .errors import DescriptionError
+from .kit import kit as find_kit
+from .units import Length
+
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+DIRECTIONS = ("in", "out", "inout", "power", "ground")
+
+
+def _name(value, field_name):
+    if not isinstance(value, str) or not NAME.match(value):
+        raise DescriptionError(field_name, "%r is not a plain name (letters, digits, underscore)" % (value,))
+    return value
+
+
+def _length(value, field_name, kit):
+    length = value if isinstance(value, Length) else Length.parse(value, field_name, kit.grid_nm)
+    if length.nm % kit.grid_nm:
+        raise DescriptionError(field_name, "%s is off the %d nm grid" % (length, kit.grid_nm))
+    return length
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One transistor: w is the width of one finger."""
+    name: str
+    model: str
+    w: Length
+    l: Length
+    fingers: int
+    d: str
+    g: str
+    s: str
+    b: str
+    kit: str = "ihp-sg13g2"
+
+    def __post_init__(self):
+        process = find_kit(self.kit)
+        _name(self.name, "name")
+        if self.model not in process.models:
+            raise DescriptionError("model", "%r is not a device of %s (known: %s)"
+                                   % (self.model, process.name, ", ".join(sorted(process.models))))
+        object.__setattr__(self, "w", _length(self.w, "w", process))
+        object.__setattr__(self, "l", _length(self.l, "l", process))
+        if self.l.nm < process.min_l_nm:
+            raise DescriptionError("l", "%d nm is under the kit minimum of %d nm" % (self.l.nm, process.min_l_nm))
+        if self.w.nm < process.min_w_nm:
+            raise DescriptionError("w", "%d nm is under the kit minimum of %d nm" % (self.w.nm, process.min_w_nm))
+        if self.w.nm < process.narrow_finger_nm and self.w.nm % process.narrow_step_nm:
+            raise DescriptionError("w", "a finger under %d nm must be a multiple of %d nm, not %d nm"
+                                   % (process.narrow_finger_nm, process.narrow_step_nm, self.w.nm))
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
+            raise DescriptionError("fingers", "must be a whole number of at least 1, not %r" % (self.fingers,))
+        for terminal in ("d", "g", "s", "b"):
+            _name(getattr(self, terminal), terminal)
+
+    @property
+    def polarity(self):
+        return find_kit(self.kit).models[self.model]
+
+    @property
+    def total_width(self):
+        return self.w * self.fingers
+
+    def terminals(self):
+        return (("d", self.d), ("g", self.g), ("s", self.s), ("b", self.b))
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A port of the cell, on the net of the same name."""
+    name: str
+    direction: str
+
+    def __post_init__(self):
+        _name(self.name, "pin name")
+        if self.direction not in DIRECTIONS:
+            raise DescriptionError("direction", "%r for pin %s is not one of %s" % (self.direction, self.name, ", ".join(DIRECTIONS)))
+
+    @property
+    def net(self):
+        return self.name
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A subcell placed once. Repeat the instance for more; there is no multiplier."""
+    name: str
+    cell: "Cell"
+    nets: tuple
+    multiplier: int = 1
+
+    def __post_init__(self):
+        _name(self.name, "instance name")
+        if not isinstance(self.cell, Cell):
+            raise DescriptionError("cell", "instance %s names no described subcell (%r)" % (self.name, self.cell))
+        if self.multiplier != 1:
+            raise DescriptionError("multiplier", "instance %s has m=%r; ngspice can drop m= on a subcircuit, so repeat the instance"
+                                   % (self.name, self.multiplier))
+        object.__setattr__(self, "nets", tuple(self.nets))
+        if len(self.nets) != len(self.cell.pins):
+            raise DescriptionError("nets", "instance %s gives %d nets for the %d pins of %s"
+                                   % (self.name, len(self.nets), len(self.cell.pins), self.cell.name))
+        for net in self.nets:
+            _name(net, "instance net")
+
+
+@dataclass(frozen=True)
+class Unit:
+    """Part of a device drawn as one PCell: the layout splits a device into units."""
+    device: str
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Rows:
+    """Order of units in the NMOS row (bottom) and the PMOS row (top)."""
+    nmos: tuple
+    pmos: tuple
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple
+    devices: tuple = ()
+    instances: tuple = ()
+    rows: Rows = None
+    kit: str = "ihp-sg13g2"
+
+    def __post_init__(self):
+        find_kit(self.kit)
+        _name(self.name, "cell name")
+        object.__setattr__(self, "pins", tuple(self.pins))
+        object.__setattr__(self, "devices", tuple(self.devices))
+        object.__setattr__(self, "instances", tuple(self.instances))
+        if not self.pins:
+            raise DescriptionError("pins", "cell %s has no pins" % self.name)
+        for item in self.pins:
+            if not isinstance(item, Pin):
+                raise DescriptionError("pins", "cell %s: %r is not a Pin" % (self.name, item))
+
+        # unique names
+        self._unique("pin", [pin.name for pin in self.pins])
+        self._unique("device or instance", [item.name for item in self.devices + self.instances])
+        for device in self.devices:
+            if not isinstance(device, Mos):
+                raise DescriptionError("devices", "cell %s: %r is not a device" % (self.name, device))
+            if device.kit != self.kit:
+                raise DescriptionError("kit", "device %s is of %s in a cell of %s" % (device.name, device.kit, self.kit))
+
+        # connectivity
+        uses = self.net_uses()
+        for pin in self.pins:
+            if pin.net not in uses:
+                raise DescriptionError("pins", "pin %s of %s is on no device or instance" % (pin.name, self.name))
+        ported = {pin.net for pin in self.pins}
+        for net, terminals in uses.items():
+            if net in ported:
+                continue
+            if len(terminals) < 2:
+                raise DescriptionError("nets", "net %s of %s is floating: only %s touches it" % (net, self.name, terminals[0]))
+            if all(terminal.endswith(".g") for terminal in terminals):
+                raise DescriptionError("nets", "net %s of %s is floating: it reaches gates only (%s)" % (net, self.name, ", ".join(terminals)))
+
+        if self.rows is None:
+            object.__setattr__(self, "rows", Rows(
+                tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity == "n"),
+                tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity == "p")))
+        self._check_rows()
+
+    def _unique(self, what, names):
+        seen = set()
+        for name in names:
+            if name in seen:
+                raise DescriptionError(what, "%s is used twice in cell %s" % (name, self.name))
+            seen.add(name)
+
+    def _check_rows(self):
+        devices = {device.name: device for device in self.devices}
+        drawn = {}
+        for polarity, row in (("n", self.rows.nmos), ("p", self.rows.pmos)):
+            for unit in row:
+                device = devices.get(unit.device)
+                if device is None:
+                    raise DescriptionError("rows", "cell %s draws %s, which it does not hold" % (self.name, unit.device))
+                if device.polarity != polarity:
+                    raise DescriptionError("rows", "cell %s draws %s in the wrong row" % (self.name, unit.device))
+                if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
+                    raise DescriptionError("rows", "unit of %s has %r fingers" % (unit.device, unit.fingers))
+                drawn[unit.device] = drawn.get(unit.device, 0) + unit.fingers
+        for device in self.devices:
+            if drawn.get(device.name, 0) != device.fingers:
+                raise DescriptionError("rows", "cell %s draws %d of the %d fingers of %s"
+                                       % (self.name, drawn.get(device.name, 0), device.fingers, device.name))
+
+    def net_uses(self):
+        """Every net with the terminals on it, as 'device.terminal' or 'instance.pin'."""
+        uses = {}
+        for device in self.devices:
+            for terminal, net in device.terminals():
+                uses.setdefault(net, []).append("%s.%s" % (device.name, terminal))
+        for instance in self.instances:
+            for pin, net in zip(instance.cell.pins, instance.nets):
+                uses.setdefault(net, []).append("%s.%s" % (instance.name, pin.name))
+        return uses
+
+    @property
+    def nets(self):
+        return tuple(sorted(self.net_uses()))
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+    def subcells(self):
+        """Every cell below this one, each once, leaves first."""
+        found = []
+        for instance in self.instances:
+            for cell in instance.cell.subcells() + [instance.cell]:
+                if cell not in found:
+                    found.append(cell)
+        return found

@@ -1,0 +1,74 @@
+"""Run as: klayout -zz -r prairie/views.py -rd out=build [-rd cells=a,b]."""
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from prairie import lef  # noqa: E402
+from prairie.cells import library  # noqa: E402
+from prairie.draw import Drawing  # noqa: E402
+
+METALS = ("Metal1", "Metal2", "Metal3")
+
+
+def obstructions(drawing, cell, pins):
+    found = {}
+    for name in METALS:
+        metal = pya.Region(cell.begin_shapes_rec(drawing.layer(name)))
+        for pin_name, layer, box in pins:
+            if layer == name:
+                metal -= pya.Region(box)
+        metal.merge()
+        boxes = []
+        for polygon in metal.each():
+            for part in polygon.decompose_trapezoids():
+                box = part.bbox()
+                boxes.append((box.left, box.bottom, box.right, box.top))
+        if boxes:
+            found[name] = sorted(boxes)
+    return found
+
+
+def save(layout, cell, path):
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+def main(out, names):
+    for folder in ("gds", "lef"):
+        os.makedirs(os.path.join(out, folder), exist_ok=True)
+    drawing = Drawing()
+    macros = []
+    cells = [cell for cell in library() if not names or cell.name in names]
+    missing = set(names) - {cell.name for cell in cells}
+    if missing:
+        raise SystemExit("no description for %s" % ", ".join(sorted(missing)))
+    for description in cells:
+        generator = drawing.draw(description)
+        cell = generator.cell
+        box = cell.bbox()
+        shift = pya.Trans(-box.left, -box.bottom)
+        cell.transform(shift)
+        pins = [(name, layer, shift * pin_box) for name, layer, pin_box in generator.pins]
+        directions = {pin.name: pin.direction for pin in description.pins}
+        pin_shapes = [(name, directions[name], [(layer, (b.left, b.bottom, b.right, b.top))])
+                      for name, layer, b in pins]
+        text = lef.macro(description.name, box.width(), box.height(), pin_shapes, obstructions(drawing, cell, pins))
+        with open(os.path.join(out, "lef", description.name + ".lef"), "w") as handle:
+            handle.write(lef.library([text]))
+        save(drawing.layout, cell, os.path.join(out, "gds", description.name + ".gds"))
+        macros.append(text)
+    if not names:
+        options = pya.SaveLayoutOptions()
+        options.write_context_info = False
+        drawing.layout.write(os.path.join(out, "prairie.gds"), options)
+        with open(os.path.join(out, "prairie.lef"), "w") as handle:
+            handle.write(lef.library(macros))
+
+
+main(globals().get("out", "build"), [name for name in globals().get("cells", "").split(",") if name])

@@ -1,0 +1,6 @@
+* pair_n, written by prairie.netlist from its description
+
+.subckt pair_n ga gb da db s vss
+XMA da ga s vss sg13_lv_nmos w=4u l=0.5u ng=4
+XMB db gb s vss sg13_lv_nmos w=4u l=0.5u ng=4
+.ends pair_n

@@ -1,0 +1,43 @@
+# prairie-phase
+
+prairie-phase is a Python library of typed layout primitives for the IHP SG13G2 process. One description of a cell gives its SPICE subcircuit, its GDS and its LEF. The first block in work is a non-overlapping two-phase clock generator with adjustable duty cycle for switched-capacitor front ends, rebuilt from the Karlsson, Vesterbacka and Kulesza paper (A Non-Overlapping Two-Phase Clock Generator with Adjustable Duty Cycle) with `sg13_lv_nmos` and `sg13_lv_pmos` only.
+
+## Use
+
+Two commands, each of which installs what it needs (numpy, pytest) where missing:
+
+```
+make          # every view of every cell, under build/
+make test     # the tests
+```
+
+`make checks` runs the project's own checks on every built cell, and `make signoff` runs the sign-off.
+
+| view | file | written by |
+|---|---|---|
+| SPICE subcircuit | `build/spice/CELL.spice` | `prairie.netlist`, from the description |
+| layout | `build/gds/CELL.gds` | `prairie.draw` in `klayout -zz -r prairie/views.py`, from SG13_dev PCells |
+| abstract | `build/lef/CELL.lef` | the same KLayout run |
+
+The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prairie.lef`. The SPICE and LEF of each cell are also committed under `views/`, and sign-off holds them equal to what was just built, so copy them from `build/` after a change to a cell.
+
+## Tools the project needs
+
+- Python 3.11 with numpy and pytest
+- KLayout with the `ihp-sg13g2` kit under `PDK_ROOT` (the Makefile sets `KLAYOUT_PATH` to the kit's klayout folder)
+- ngspice, Magic and Netgen, which sign-off runs
+- `signoff`, the sign-off command of this machine
+
+`signoff run signoff/clkgen.toml` judges the block. Only a run whose last line is `SIGNOFF PASS` is signed off. Items not met yet are listed in `signoff/pending`, and a run whose failures are all listed there ends `SIGNOFF OPEN`.
+
+## Cells
+
+| cell | what it is |
+|---|---|
+| `inv_min` | minimum inverter, NMOS 0.15/0.13 um and PMOS 0.3/0.13 um |
+| `inv_out` | output-sized inverter, NMOS 14 um and PMOS 28 um in 8 fingers |
+| `inv_stack2` | inverter with two devices in series on each side |
+| `pair_n` | matched NMOS pair, 4 x 1/0.5 um each, common-centroid (A B B A A B B A) |
+| `xpair_p` | cross-coupled PMOS pair, 2 x 2/0.13 um each, interdigitated |
+
+Every cell has its own substrate tie under the NMOS row and its own N-well tie over the PMOS row.
