@@ -3,7 +3,7 @@ Design review
 
 We keep here the findings of the review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so.
 
-Only the library core is being built at present:
+The library core is built:
 
 - units, the description dataclasses and the kit facts
 - the SPICE writer, the drawing with SG13_dev PCells and the LEF writer
@@ -122,7 +122,7 @@ Review of the plan
 Second review of the plan
 -------------------------
 
-A second review found four more cases by reading the plan alone. Nothing was simulated. Each case held for the plan as written. The parts are not built yet, and the fix column gives the rule that the part's description now carries.
+A second review found four more cases by reading the plan alone. We read each case against the plan and found its reasoning sound for the plan as written. Nothing was simulated, because none of the parts exists yet. The fix column gives the rule that each part is built to, and each case stands as an ``open:case`` row in ``signoff/pending`` until its part and bench exist.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ A second review found four more cases by reading the plan alone. Nothing was sim
      - A block whose duty hardly changes with the code passes every binding row.
      - D of 200, 201, 202 and 203 ps gives 35.00 to 35.15 % duty, monotonic and on equation (1). Only the stretch row ``duty_reach`` looks at reach, and at the top code alone.
      - serious
-     - A project row for the least duty step between neighbouring codes, for both phases at every corner, with its limit fixed before the delay path study starts.
+     - A project row ``duty_step`` for the least duty step between neighbouring codes, for both phases at every corner, of at least 1 point (20 ps of D). It stands in the sign-off configuration as a stretch row until the codes bench exists, and then turns binding.
      - That project row, from the codes bench.
      - not built yet, listed in ``signoff/pending``
    * - C3

@@ -62,9 +62,38 @@ class Drawing:
     def place(self, parent, child, x, y):
         parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Point(_snap(x), _snap(y)))))
 
-    def place_array(self, parent, child, x, y, columns, rows, pitch_x, pitch_y):
-        parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Point(_snap(x), _snap(y))),
-                                        pya.Vector(pitch_x, 0), pya.Vector(0, pitch_y), columns, rows))
+    # PINS AND VIAS
+
+    def pin(self, cell, name, layer, box):
+        """Pin shape and label of a port, both on the metal's own layer."""
+        number = self.kit.layer(layer).number
+        cell.shapes(self.layout.layer(number, self.kit.pin_datatype)).insert(box)
+        cell.shapes(self.layout.layer(number, self.kit.text_datatype)).insert(
+            pya.Text(name, pya.Trans(box.center().x, box.center().y)))
+
+    def cut_row(self, cell, name, x, y, count=1, pitch=None):
+        """A row of one cut cell along x, centred on (x, y), as one array instance."""
+        size = self.kit.rule("V1.a") if name == "Via1" else self.kit.rule("Vn.a")
+        pitch = pitch or size + (self.kit.rule("V1.b") if name == "Via1" else self.kit.rule("Vn.b"))
+        first = x - (count - 1) * pitch // 2
+        if count == 1:
+            self.place(cell, self.via(name), first, y)
+        else:
+            cell.insert(pya.CellInstArray(self.via(name).cell_index(), pya.Trans(pya.Point(_snap(first), _snap(y))),
+                                          pya.Vector(pitch, 0), pya.Vector(0, 0), count, 1))
+        return first, first + (count - 1) * pitch
+
+    STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"))
+
+    def via_stack(self, cell, x, y, lower, upper, count=1):
+        """Cuts from one metal up to another at (x, y), with a pad on each metal between."""
+        names = [level[0] for level in self.STACK] + [self.STACK[-1][2]]
+        if lower not in names or upper not in names or names.index(lower) >= names.index(upper):
+            raise DrawError("no via stack from %s to %s" % (lower, upper))
+        for bottom, cut, top in self.STACK[names.index(lower):names.index(upper)]:
+            first, last = self.cut_row(cell, cut, x, y, count)
+            if top != upper:
+                self.box(cell, top, first - 145, y - 100, last + 145, y + 100)
 
     def shapes_of(self, cell, name):
         region = pya.Region(cell.begin_shapes_rec(self.layer(name)))
@@ -303,8 +332,8 @@ class RowCell:
     def _stubs(self, units, track_y):
         for net, x, y, side in self.terminals:
             target = track_y[net]
-            self.drawing.place(self.cell, self.drawing.via("Via1"), x, y)
-            self.drawing.place(self.cell, self.drawing.via("Via2"), x, target)
+            self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal2")
+            self.drawing.via_stack(self.cell, x, target, "Metal2", "Metal3")
             self.drawing.box(self.cell, "Metal2", x - 100, min(y, target) - 145, x + 100, max(y, target) + 145)
 
     def _extent(self, units):
@@ -322,7 +351,7 @@ class RowCell:
                 continue
             self.rail_columns.append((net, x, track_y[net]))
             self.terminals.append((net, x, track_y[net], "rail"))
-            self.drawing.place(self.cell, self.drawing.via("Via2"), x, track_y[net])
+            self.drawing.via_stack(self.cell, x, track_y[net], "Metal2", "Metal3")
             x += 450
         if self.rail_columns:
             self.right = x + 100
@@ -357,7 +386,7 @@ class RowCell:
             if column_net != net:
                 continue
             y = (y0 + y1) // 2
-            self.drawing.place(self.cell, self.drawing.via("Via1"), x, y)
+            self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal2")
             self.drawing.box(self.cell, "Metal2", x - 100, min(y, target) - 145, x + 100, max(y, target) + 145)
 
     def _well(self, pmos_units, tie_bottom):
@@ -377,10 +406,7 @@ class RowCell:
                 layer, box = "Metal3", self.track_boxes[pin.name]
             else:
                 raise DrawError("cell %s: pin %s has neither a track nor a rail" % (self.cell_description.name, pin.name))
-            number = self.kit.layer(layer).number
-            self.cell.shapes(self.layout.layer(number, self.kit.pin_datatype)).insert(box)
-            self.cell.shapes(self.layout.layer(number, self.kit.text_datatype)).insert(
-                pya.Text(pin.name, pya.Trans(box.center().x, box.center().y)))
+            self.drawing.pin(self.cell, pin.name, layer, box)
             self.pins.append((pin.name, layer, box))
 
     def _boundary(self):

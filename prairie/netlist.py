@@ -1,4 +1,5 @@
 from .description import Cell
+from .errors import DescriptionError
 
 
 def device_line(device):
@@ -20,6 +21,9 @@ def spice(cell):
     """The cell with every subcell below it, leaves first."""
     if not isinstance(cell, Cell):
         raise TypeError("spice() takes a Cell, not %r" % (cell,))
+    names = [sub.name for sub in cell.subcells()] + [cell.name]
+    if len(set(names)) != len(names):
+        raise DescriptionError("cell name", "two different cells below %s share a name" % cell.name)
     parts = ["* %s, written by prairie.netlist from its description\n" % cell.name]
     parts += [subckt(sub) for sub in cell.subcells()]
     parts.append(subckt(cell))
@@ -27,13 +31,16 @@ def spice(cell):
 
 
 def merged(cells):
-    written = []
+    written = {}
     parts = ["* prairie cells, written by prairie.netlist\n"]
     for cell in cells:
         for sub in cell.subcells() + [cell]:
-            if sub.name not in written:
-                written.append(sub.name)
-                parts.append(subckt(sub))
+            if sub.name in written:
+                if written[sub.name] != sub:
+                    raise DescriptionError("cell name", "two different cells are named %s" % sub.name)
+                continue
+            written[sub.name] = sub
+            parts.append(subckt(sub))
     return "\n".join(parts)
 
 

@@ -81,7 +81,7 @@ class Length:
         return self.nm / 1000.0
 
     def spice(self):
-        return "%gu" % (self.nm / 1000.0)
+        return "%su" % format(Decimal(self.nm).scaleb(-3).normalize(), "f")
 
     def __add__(self, other):
         return Length(self.nm + other.nm)

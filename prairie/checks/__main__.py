@@ -1,0 +1,50 @@
+import argparse
+import os
+import sys
+
+from . import Result, lef_order
+
+
+def lef_order_views(build, cell):
+    return lef_order.check(os.path.join(build, "spice", cell + ".spice"),
+                           os.path.join(build, "lef", cell + ".lef"), cell)
+
+
+CHECKS = (
+    ("lef_order", lef_order_views),
+)
+
+
+def run(name, check, build, cell):
+    # A check that raises still gets its FAIL line, so one broken check cannot hide the others.
+    try:
+        return check(build, cell)
+    except Exception as error:
+        return Result(name, cell, False, "%s: %s" % (type(error).__name__, error))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m prairie.checks",
+                                     description="Run prairie's own checks on built cell views.")
+    parser.add_argument("build", metavar="BUILD_DIR")
+    parser.add_argument("cells", metavar="CELL", nargs="+")
+    options = parser.parse_args(argv)
+    if not os.path.isdir(options.build):
+        parser.error("no build folder %s" % options.build)
+
+    passed = failed = 0
+    for cell in options.cells:
+        for name, check in CHECKS:
+            result = run(name, check, options.build, cell)
+            if result.passed:
+                print("PASS %s %s" % (name, cell))
+                passed += 1
+            else:
+                print("FAIL %s %s: %s" % (name, cell, " ".join(str(result.detail).split())))
+                failed += 1
+    print("%d passed, %d failed" % (passed, failed))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

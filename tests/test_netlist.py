@@ -1,0 +1,116 @@
+import re
+
+import pytest
+
+from prairie.cells import by_name, library
+from prairie.description import Cell, Instance, Mos, Pin
+from prairie.errors import DescriptionError
+from prairie.netlist import merged, spice
+from prairie.primitives import NMOS, inverter
+from prairie.units import Length
+
+MULTIPLIER = re.compile(r"\bm\s*=")
+
+
+def buffer():
+    """Two inverters in series, one Instance each."""
+    leaf = inverter("inv_leaf", nmos=[("1u", "0.13u", 1)], pmos=[("2u", "0.13u", 1)])
+    pins = [Pin("a", "in"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
+    instances = [Instance("I0", leaf, ("a", "mid", "vdd", "vss")),
+                 Instance("I1", leaf, ("mid", "y", "vdd", "vss"))]
+    return Cell("buffer", pins, instances=instances)
+
+
+def subckt_lines(text, name):
+    lines = text.splitlines()
+    start = lines.index(next(line for line in lines if line.split()[:2] == [".subckt", name]))
+    end = lines.index(".ends %s" % name, start)
+    return lines[start:end + 1]
+
+
+def written_netlists():
+    cells = library() + [buffer()]
+    return [spice(cell) for cell in cells] + [merged(cells)]
+
+
+# PINS
+
+@pytest.mark.parametrize("cell", library(), ids=lambda cell: cell.name)
+def test_subckt_pin_order(cell):
+    header = subckt_lines(spice(cell), cell.name)[0]
+    assert header.split()[2:] == [pin.name for pin in cell.pins]
+
+
+def test_library_is_not_empty():
+    assert len(library()) >= 5
+
+
+# NO MULTIPLIER
+
+def test_no_multiplier_in_any_netlist():
+    for text in written_netlists():
+        for line in text.splitlines():
+            assert not MULTIPLIER.search(line), line
+
+
+def test_multiplier_pattern_catches_spacing():
+    assert MULTIPLIER.search("XI0 a y vdd vss inv m=2")
+    assert MULTIPLIER.search("XI0 a y vdd vss inv m = 2")
+    assert not MULTIPLIER.search("XMN0 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1")
+
+
+# HIERARCHY
+
+def test_hierarchy_repeats_instances():
+    text = spice(buffer())
+    body = subckt_lines(text, "buffer")
+    calls = [line for line in body if line.startswith("X")]
+    assert calls == ["XI0 a mid vdd vss inv_leaf", "XI1 mid y vdd vss inv_leaf"]
+    assert not any(MULTIPLIER.search(line) for line in text.splitlines())
+
+
+def test_hierarchy_writes_subcell_first():
+    lines = spice(buffer()).splitlines()
+    assert lines.count(".subckt inv_leaf a y vdd vss") == 1
+    assert lines.index(".subckt inv_leaf a y vdd vss") < lines.index(".subckt buffer a y vdd vss")
+
+
+def test_merged_writes_shared_subcell_once():
+    text = merged([buffer(), buffer()])
+    assert text.count(".subckt inv_leaf ") == 1
+    assert text.count(".subckt buffer ") == 1
+    assert text.index(".subckt inv_leaf ") < text.index(".subckt buffer ")
+
+
+# WIDTHS
+
+def test_inv_out_total_width():
+    lines = subckt_lines(spice(by_name("inv_out")), "inv_out")
+    device = next(line for line in lines if line.startswith("XMN0 "))
+    assert "w=14u" in device.split()
+    assert "ng=8" in device.split()
+
+
+def test_every_device_total_width():
+    for cell in library():
+        lines = subckt_lines(spice(cell), cell.name)
+        for device in cell.devices:
+            line = next(line for line in lines if line.startswith("X%s " % device.name))
+            width = next(word for word in line.split() if word.startswith("w="))
+            assert Length.parse(width[2:]) == device.w * device.fingers
+            assert "ng=%d" % device.fingers in line.split()
+
+
+def test_wide_device_keeps_every_nanometre():
+    device = Mos("MN", NMOS, "333.335u", "0.13u", 3, "y", "a", "vss", "vss")
+    cell = Cell("wide", [Pin("a", "in"), Pin("y", "out"), Pin("vss", "ground")], [device])
+    line = next(line for line in spice(cell).splitlines() if line.startswith("XMN "))
+    assert "w=1000.005u" in line.split()
+
+
+def test_two_different_cells_of_one_name_fail():
+    small = inverter("same", nmos=[("1u", "0.13u", 1)], pmos=[("2u", "0.13u", 1)])
+    large = inverter("same", nmos=[("2u", "0.13u", 1)], pmos=[("4u", "0.13u", 1)])
+    with pytest.raises(DescriptionError) as error:
+        merged([small, large])
+    assert error.value.field == "cell name"
