@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 import re
 
 from .errors import DescriptionError
@@ -61,11 +61,54 @@ class Mos:
         return find_kit(self.kit).models[self.model]
 
     @property
+    def bulk(self):
+        return self.b
+
+    @property
     def total_width(self):
         return self.w * self.fingers
 
     def terminals(self):
         return (("d", self.d), ("g", self.g), ("s", self.s), ("b", self.b))
+
+
+@dataclass(frozen=True)
+class Res:
+    """A poly resistor between nets a and b, drawn in bends + 1 legs of length l each, as the kit's PCell."""
+    name: str
+    model: str
+    w: Length
+    l: Length
+    bends: int
+    a: str
+    b: str
+    bulk: str
+    kit: str = "ihp-sg13g2"
+
+    def __post_init__(self):
+        process = find_kit(self.kit)
+        _name(self.name, "name")
+        if self.model not in process.resistors:
+            raise DescriptionError("model", "%r is not a resistor of %s (known: %s)"
+                                   % (self.model, process.name, ", ".join(sorted(process.resistors))))
+        object.__setattr__(self, "w", _length(self.w, "w", process))
+        object.__setattr__(self, "l", _length(self.l, "l", process))
+        min_w, min_l = process.resistors[self.model]
+        if self.w.nm < min_w:
+            raise DescriptionError("w", "%d nm is under the %s minimum of %d nm" % (self.w.nm, self.model, min_w))
+        if isinstance(self.bends, bool) or not isinstance(self.bends, int) or self.bends < 0:
+            raise DescriptionError("bends", "must be a whole number of at least 0, not %r" % (self.bends,))
+        if self.bends % 2 == 0:
+            raise DescriptionError("bends", "an even count of bends puts the ends on opposite sides; use an odd count")
+        if self.l.nm < min_l:
+            raise DescriptionError("l", "a leg of %d nm is under the %s minimum of %d nm" % (self.l.nm, self.model, min_l))
+        for terminal in ("a", "b", "bulk"):
+            _name(getattr(self, terminal), terminal)
+
+    polarity = "r"
+
+    def terminals(self):
+        return (("a", self.a), ("b", self.b), ("bulk", self.bulk))
 
 
 @dataclass(frozen=True)
@@ -146,7 +189,7 @@ class Cell:
         self._unique("pin", [pin.name for pin in self.pins])
         self._unique("device or instance", [item.name for item in self.devices + self.instances])
         for device in self.devices:
-            if not isinstance(device, Mos):
+            if not isinstance(device, (Mos, Res)):
                 raise DescriptionError("devices", "cell %s: %r is not a device" % (self.name, device))
             if device.kit != self.kit:
                 raise DescriptionError("kit", "device %s is of %s in a cell of %s" % (device.name, device.kit, self.kit))
@@ -162,12 +205,12 @@ class Cell:
                 continue
             if len(terminals) < 2:
                 raise DescriptionError("nets", "net %s of %s is floating: only %s touches it" % (net, self.name, terminals[0]))
-            if all(terminal.endswith(".g") for terminal in terminals):
+            if all(terminal.endswith((".g", ".bulk")) for terminal in terminals):
                 raise DescriptionError("nets", "net %s of %s is floating: it reaches gates only (%s)" % (net, self.name, ", ".join(terminals)))
 
         if self.rows is None:
             object.__setattr__(self, "rows", Rows(
-                tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity == "n"),
+                tuple(Unit(device.name, getattr(device, "fingers", 1)) for device in self.devices if device.polarity in "nr"),
                 tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity == "p")))
         self._check_rows()
 
@@ -186,15 +229,16 @@ class Cell:
                 device = devices.get(unit.device)
                 if device is None:
                     raise DescriptionError("rows", "cell %s draws %s, which it does not hold" % (self.name, unit.device))
-                if device.polarity != polarity:
+                if device.polarity != polarity and not (device.polarity == "r" and polarity == "n"):
                     raise DescriptionError("rows", "cell %s draws %s in the wrong row" % (self.name, unit.device))
                 if isinstance(unit.fingers, bool) or not isinstance(unit.fingers, int) or unit.fingers < 1:
                     raise DescriptionError("rows", "unit of %s has %r fingers" % (unit.device, unit.fingers))
                 drawn[unit.device] = drawn.get(unit.device, 0) + unit.fingers
         for device in self.devices:
-            if drawn.get(device.name, 0) != device.fingers:
+            fingers = getattr(device, "fingers", 1)
+            if drawn.get(device.name, 0) != fingers:
                 raise DescriptionError("rows", "cell %s draws %d of the %d fingers of %s"
-                                       % (self.name, drawn.get(device.name, 0), device.fingers, device.name))
+                                       % (self.name, drawn.get(device.name, 0), fingers, device.name))
 
     def net_uses(self):
         """Every net with the terminals on it, as 'device.terminal' or 'instance.pin'."""
@@ -216,6 +260,20 @@ class Cell:
             if device.name == name:
                 return device
         raise KeyError(name)
+
+    def flattened(self):
+        """The same cell with every instance replaced by its devices, named INSTANCE_NAME."""
+        if not self.instances:
+            return self
+        devices = list(self.devices)
+        for instance in self.instances:
+            inner = instance.cell.flattened()
+            outer = {pin.name: net for pin, net in zip(inner.pins, instance.nets)}
+            rename = lambda net: outer.get(net, "%s_%s" % (instance.name, net))
+            for device in inner.devices:
+                changes = {terminal: rename(net) for terminal, net in device.terminals()}
+                devices.append(replace(device, name="%s_%s" % (instance.name, device.name), **changes))
+        return Cell(self.name, self.pins, devices, kit=self.kit)
 
     def subcells(self):
         """Every cell below this one, each once, leaves first."""

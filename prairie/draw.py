@@ -52,7 +52,7 @@ class Drawing:
     def via(self, name):
         """A one-cut cell, placed alone or as an array."""
         if name not in self.vias:
-            size = self.kit.rule("V1.a") if name == "Via1" else self.kit.rule("Vn.a")
+            size = self.cut_size(name)
             cell = self.layout.create_cell("prairie_%s" % name.lower())
             half = size // 2
             self.box(cell, name, -half, -half, size - half, size - half)
@@ -71,10 +71,15 @@ class Drawing:
         cell.shapes(self.layout.layer(number, self.kit.text_datatype)).insert(
             pya.Text(name, pya.Trans(box.center().x, box.center().y)))
 
+    def cut_size(self, name):
+        return {"Cont": self.kit.rule("Cnt.a"), "Via1": self.kit.rule("V1.a")}.get(name, self.kit.rule("Vn.a"))
+
+    def cut_space(self, name):
+        return {"Cont": self.kit.rule("Cnt.b"), "Via1": self.kit.rule("V1.b")}.get(name, self.kit.rule("Vn.b"))
+
     def cut_row(self, cell, name, x, y, count=1, pitch=None):
         """A row of one cut cell along x, centred on (x, y), as one array instance."""
-        size = self.kit.rule("V1.a") if name == "Via1" else self.kit.rule("Vn.a")
-        pitch = pitch or size + (self.kit.rule("V1.b") if name == "Via1" else self.kit.rule("Vn.b"))
+        pitch = pitch or self.cut_size(name) + self.cut_space(name)
         first = x - (count - 1) * pitch // 2
         if count == 1:
             self.place(cell, self.via(name), first, y)
@@ -83,17 +88,35 @@ class Drawing:
                                           pya.Vector(pitch, 0), pya.Vector(0, 0), count, 1))
         return first, first + (count - 1) * pitch
 
-    STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"))
+    def contact_row(self, cell, x0, x1, y):
+        """As many contacts as fit between x0 and x1, kept Cnt.c inside both ends."""
+        size, pitch = self.cut_size("Cont"), self.cut_size("Cont") + self.cut_space("Cont")
+        room = x1 - x0 - 2 * self.kit.rule("Cnt.c") - size
+        if room < 0:
+            raise DrawError("no room for a contact between %d and %d" % (x0, x1))
+        count = room // pitch + 1
+        return self.cut_row(cell, "Cont", (x0 + x1) // 2, y, count, pitch)
 
-    def via_stack(self, cell, x, y, lower, upper, count=1):
-        """Cuts from one metal up to another at (x, y), with a pad on each metal between."""
+    STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"))
+    PAD_LENGTH = 720       # a lone pad on Metal2 to Metal4 keeps Mn.d at 200 nm wide
+
+    def via_stack(self, cell, x, y, lower, upper, count=1, away=0):
+        """Cuts from one metal up to another at (x, y), with a pad on each metal between.
+
+        A pad runs up (away=1), down (away=-1) or both ways (away=0) from the cut, so it can be
+        kept off nearby tracks.
+        """
         names = [level[0] for level in self.STACK] + [self.STACK[-1][2]]
         if lower not in names or upper not in names or names.index(lower) >= names.index(upper):
             raise DrawError("no via stack from %s to %s" % (lower, upper))
         for bottom, cut, top in self.STACK[names.index(lower):names.index(upper)]:
             first, last = self.cut_row(cell, cut, x, y, count)
-            if top != upper:
-                self.box(cell, top, first - 145, y - 100, last + 145, y + 100)
+            if top == upper:
+                continue
+            reach = self.PAD_LENGTH - 145
+            low = y - 145 if away > 0 else y - (reach if away < 0 else self.PAD_LENGTH // 2)
+            high = y + 145 if away < 0 else y + (reach if away > 0 else self.PAD_LENGTH // 2)
+            self.box(cell, top, first - 100, low, last + 100, high)
 
     def shapes_of(self, cell, name):
         region = pya.Region(cell.begin_shapes_rec(self.layer(name)))
@@ -105,10 +128,8 @@ class Drawing:
     def draw(self, description):
         if description.name in self.drawn:
             return self.drawn[description.name]
-        if description.instances:
-            raise DrawError("cell %s: cells of instances are drawn by their own generator, not by the row generator"
-                            % description.name)
-        generator = RowCell(self, description)
+        # a cell of instances is drawn flat, so its GDS holds only kit PCells and via cells below it
+        generator = RowCell(self, description.flattened())
         generator.draw()
         self.drawn[description.name] = generator
         return generator
@@ -148,8 +169,8 @@ class RowCell:
 
     def draw(self):
         description = self.cell_description
-        nmos_bulk = {description.device(unit.device).b for unit in description.rows.nmos}
-        pmos_bulk = {description.device(unit.device).b for unit in description.rows.pmos}
+        nmos_bulk = {description.device(unit.device).bulk for unit in description.rows.nmos}
+        pmos_bulk = {description.device(unit.device).bulk for unit in description.rows.pmos}
         if len(nmos_bulk) > 1 or len(pmos_bulk) > 1:
             raise DrawError("cell %s: one bulk net a row, not %s and %s" % (description.name, nmos_bulk, pmos_bulk))
         self.nmos_rail = nmos_bulk.pop() if nmos_bulk else None
@@ -161,27 +182,18 @@ class RowCell:
         channel_low = max([unit["activ"].top + self.PAD_FAR for unit in nmos_units], default=0)
 
         # TRACKS
-        pmos_shift = 0
-        for attempt in range(40):
-            pmos_plan = self._plan_row(description.rows.pmos, pmos_shift)
-            order = self._track_order(nmos_units, pmos_plan)
-            if order is not None:
-                break
-            pmos_shift += 130
-        else:
-            raise DrawError("cell %s: no track order keeps the stubs apart" % description.name)
         track_y = {}
         y = channel_low + self.TRACK_MARGIN
-        for net in order:
+        for net in self._track_order(description):
             track_y[net] = y
             y += self.TRACK_PITCH
         channel_high = y - self.TRACK_PITCH + self.TRACK_MARGIN
 
         # PMOS ROW
         pmos_activ = channel_high + self.PAD_FAR
-        heights = [entry["activ_local"].height() for entry in self._plan_row(description.rows.pmos, pmos_shift)]
+        heights = [entry["activ_local"].height() for entry in self._plan_row(description.rows.pmos)]
         self.pmos_tie = pmos_activ + max(heights, default=0) + self.PMOS_GAP
-        pmos_units = self._row(description.rows.pmos, pmos_activ, side="p", shift=pmos_shift)
+        pmos_units = self._row(description.rows.pmos, pmos_activ, side="p")
 
         # STUBS, TRACKS, RAILS
         self._stubs(nmos_units + pmos_units, track_y)
@@ -206,11 +218,28 @@ class RowCell:
                   "ng": unit.fingers}
         return device, name, params
 
+    def _plan_resistor(self, unit, device, x):
+        """A resistor is placed mirrored, so that both ends of its odd count of bends face the channel."""
+        pcell = self.drawing.pcell(device.model, w="%gu" % (device.w.nm / 1000.0), l="%gu" % (device.l.nm / 1000.0),
+                                   b=device.bends)
+        local = pcell.bbox().transformed(pya.Trans.M0)
+        origin = x + self.UNIT_SPACE - local.left
+        pads = [box.transformed(pya.Trans.M0) for box in self.drawing.shapes_of(pcell, "Metal1")]
+        if len(pads) != 2:
+            raise DrawError("resistor %s: its PCell has %d Metal1 pads, not 2" % (device.name, len(pads)))
+        return {"unit": unit, "device": device, "pcell": pcell, "x": origin, "resistor": True,
+                "pads": sorted(pads, key=lambda box: box.left), "activ_local": local}, origin + local.right + self.UNIT_SPACE
+
     def _plan_row(self, units, shift=0):
         """x of each unit's gate column and its strips, before anything is placed."""
         plan = []
         x = shift
         for unit in units:
+            device = self.cell_description.device(unit.device)
+            if device.polarity == "r":
+                entry, x = self._plan_resistor(unit, device, x)
+                plan.append(entry)
+                continue
             device, name, params = self._unit_params(unit)
             pcell = self.drawing.pcell(name, **params)
             activ = self.drawing.shapes_of(pcell, "Activ")
@@ -230,6 +259,15 @@ class RowCell:
         plan = self._plan_row(units, shift)
         for entry in plan:
             local = entry["activ_local"]
+            if entry.get("resistor"):
+                y = activ_edge - local.bottom
+                self.cell.insert(pya.CellInstArray(entry["pcell"].cell_index(), pya.Trans(pya.Trans.M0, entry["x"], y)))
+                entry["activ"] = local.moved(entry["x"], y)
+                entry["side"] = side
+                for net, pad in zip((entry["device"].a, entry["device"].b), entry["pads"]):
+                    center = pad.moved(entry["x"], y).center()
+                    self.terminals.append((net, center.x, center.y, side))
+                continue
             y = activ_edge - local.bottom
             self.drawing.place(self.cell, entry["pcell"], entry["x"], y)
             entry["activ"] = local.moved(entry["x"], y)
@@ -284,57 +322,46 @@ class RowCell:
 
     # TRACK ORDER
 
-    def _track_nets(self, nmos_units, pmos_plan):
-        columns = []
-        for net, x, y, side in self.terminals:
-            columns.append((net, x, side))
-        for entry in pmos_plan:
-            device = entry["device"]
-            columns.append((device.g, entry["gate_x"], "p"))
-            for index, x in enumerate(entry["strips"]):
-                net = device.s if index % 2 == 0 else device.d
-                if net != self.pmos_rail:
-                    columns.append((net, x, "p"))
-        return columns
+    def _track_order(self, description):
+        """Every net that reaches the channel, in the order of its first device.
 
-    def _track_order(self, nmos_units, pmos_plan):
-        """Tracks bottom to top, so that no NMOS stub meets a PMOS stub of another net.
-
-        Stubs of one net from both rows must share their column exactly or keep clear of each
-        other, because two Via2 cuts that overlap in part break V2.a. None means no order works.
+        NMOS stubs run on Metal2 and PMOS stubs on Metal4, so stubs of the two rows never meet
+        and any order of the Metal3 tracks is legal.
         """
-        columns = self._track_nets(nmos_units, pmos_plan)
-        nets = []
-        for net, x, side in columns:
-            if net not in nets:
-                nets.append(net)
-        below = {net: set() for net in nets}
-        for net_n, x_n, side_n in columns:
-            if side_n != "n":
-                continue
-            for net_p, x_p, side_p in columns:
-                if side_p != "p" or abs(x_n - x_p) >= 410:
-                    continue
-                if net_p != net_n:
-                    below[net_p].add(net_n)
-                elif x_n != x_p:
-                    return None
+        rails = {self.nmos_rail, self.pmos_rail}
         order = []
-        while len(order) < len(nets):
-            ready = [net for net in nets if net not in order and below[net] <= set(order)]
-            if not ready:
-                return None
-            order.append(ready[0])
+        for device in description.devices:
+            for terminal, net in device.terminals():
+                if terminal in ("b", "bulk") or net in order:
+                    continue
+                if net in rails and terminal in ("d", "s"):
+                    continue
+                order.append(net)
+        for net in rails:
+            if net is not None and net not in order and any(
+                    terminal_net == net for terminal_net, _, _, _ in self.terminals):
+                order.append(net)
         return order
 
     # WIRES
 
     def _stubs(self, units, track_y):
         for net, x, y, side in self.terminals:
-            target = track_y[net]
+            if net not in track_y:
+                raise DrawError("cell %s: net %s has a stub but no track" % (self.cell_description.name, net))
+            self._stub(x, y, track_y[net], side)
+
+    def _stub(self, x, y, target, side):
+        """NMOS side: Metal2 up to the Metal3 track. PMOS side: Metal4 down to it."""
+        if side == "n":
             self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal2")
             self.drawing.via_stack(self.cell, x, target, "Metal2", "Metal3")
-            self.drawing.box(self.cell, "Metal2", x - 100, min(y, target) - 145, x + 100, max(y, target) + 145)
+            layer = "Metal2"
+        else:
+            self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal4", away=1)
+            self.drawing.via_stack(self.cell, x, target, "Metal3", "Metal4")
+            layer = "Metal4"
+        self.drawing.box(self.cell, layer, x - 100, min(y, target) - 145, x + 100, max(y, target) + 145)
 
     def _extent(self, units):
         xs = [x for net, x, y, side in self.terminals]
@@ -351,7 +378,6 @@ class RowCell:
                 continue
             self.rail_columns.append((net, x, track_y[net]))
             self.terminals.append((net, x, track_y[net], "rail"))
-            self.drawing.via_stack(self.cell, x, track_y[net], "Metal2", "Metal3")
             x += 450
         if self.rail_columns:
             self.right = x + 100
@@ -367,32 +393,28 @@ class RowCell:
             self.track_boxes[net] = pya.Box(_snap(left), y - 100, _snap(right), y + 100)
 
     def _tie_row(self, side, bottom):
-        """Substrate tie under the NMOS row, N-well tie over the PMOS row, each with its rail."""
-        width_nm = _snap(self.right - self.left - 400, 10)
+        """Substrate tie under the NMOS row, N-well tie over the PMOS row, each under its Metal1 rail.
+
+        The ties are drawn here rather than as kit PCells, so that their contacts are one array
+        instance and not a rectangle each.
+        """
+        y0, y1 = bottom, bottom + self.TIE_HEIGHT
+        net = self.nmos_rail if side == "n" else self.pmos_rail
+        x0, x1 = self.left + 200, self.right - 200
+        self.drawing.box(self.cell, "Activ", x0, y0, x1, y1)
         if side == "n":
-            tie = self.drawing.pcell("ptap1", w="%gu" % (width_nm / 1000.0), l="%gu" % (self.TIE_HEIGHT / 1000.0))
-            y0, y1 = bottom, bottom + self.TIE_HEIGHT
-            net = self.nmos_rail
-        else:
-            height = self.kit.rule("NBL.a")
-            tie = self.drawing.pcell("ntap1", w="%gu" % (width_nm / 1000.0), l="%gu" % (height / 1000.0))
-            y0, y1 = bottom, bottom + height
-            net = self.pmos_rail
-            self.top_rail = (y0, y1)
-        self.drawing.place(self.cell, tie, self.left + 200, y0)
+            self.drawing.box(self.cell, "pSD", x0 - 30, y0 - 30, x1 + 30, y1 + 30)
+        self.drawing.contact_row(self.cell, x0, x1, (y0 + y1) // 2)
         self.drawing.box(self.cell, "Metal1", self.left, y0, self.right, y1)
         self.rail_boxes[net] = pya.Box(_snap(self.left), y0, _snap(self.right), y1)
         for column_net, x, target in self.rail_columns:
-            if column_net != net:
-                continue
-            y = (y0 + y1) // 2
-            self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal2")
-            self.drawing.box(self.cell, "Metal2", x - 100, min(y, target) - 145, x + 100, max(y, target) + 145)
+            if column_net == net:
+                self._stub(x, (y0 + y1) // 2, target, "n" if side == "n" else "p")
 
     def _well(self, pmos_units, tie_bottom):
         nwell_enclosure = self.kit.rule("NW.c")
         bottom = min(unit["activ"].bottom for unit in pmos_units) - nwell_enclosure
-        top = tie_bottom + self.kit.rule("NBL.a") + self.kit.rule("NW.e")
+        top = tie_bottom + self.TIE_HEIGHT + self.kit.rule("NW.e")
         self.drawing.box(self.cell, "NWell", self.left - 100, bottom, self.right + 100, top)
         self.well_box = pya.Box(_snap(self.left - 100), _snap(bottom), _snap(self.right + 100), _snap(top))
 

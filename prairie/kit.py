@@ -21,6 +21,7 @@ class Kit:
     narrow_finger_nm: int          # fingers narrower than this must sit on narrow_step_nm
     narrow_step_nm: int
     models: dict
+    resistors: dict                # model: (minimum w, minimum l) in nm
     pcell_library: str
     technology: str
     layers: dict
@@ -51,13 +52,14 @@ SG13G2 = Kit(
     narrow_finger_nm=300,
     narrow_step_nm=10,
     models={"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"},
+    resistors={"rppd": (500, 500), "rhigh": (500, 960)},
     pcell_library="SG13_dev",
     technology="sg13g2",
     layers={
         "Activ": Layer(1), "GatPoly": Layer(5), "Cont": Layer(6), "nSD": Layer(7),
         "Metal1": Layer(8), "Metal2": Layer(10), "pSD": Layer(14), "Via1": Layer(19),
         "Via2": Layer(29), "Metal3": Layer(30), "NWell": Layer(31), "nBuLay": Layer(32),
-        "Substrate": Layer(40), "Via3": Layer(49), "Metal4": Layer(50), "TEXT": Layer(63),
+        "Substrate": Layer(40), "Via3": Layer(49), "Metal4": Layer(50), "Via4": Layer(66), "Metal5": Layer(67), "TEXT": Layer(63),
         "prBoundary": Layer(189),
     },
     pin_datatype=2,

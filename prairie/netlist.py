@@ -1,8 +1,11 @@
-from .description import Cell
+from .description import Cell, Res
 from .errors import DescriptionError
 
 
 def device_line(device):
+    if isinstance(device, Res):
+        return "X%s %s %s %s %s w=%s l=%s b=%d" % (device.name, device.a, device.b, device.bulk, device.model,
+                                                    device.w.spice(), device.l.spice(), device.bends)
     return "X%s %s %s %s %s %s w=%s l=%s ng=%d" % (
         device.name, device.d, device.g, device.s, device.b, device.model,
         device.total_width.spice(), device.l.spice(), device.fingers)

@@ -69,3 +69,38 @@ def matched_pair(name, model, w, l, fingers, arrangement="common_centroid", cros
     units = tuple(Unit("M" + letter, 1) for letter in order)
     rows = Rows(units, ()) if polarity == "n" else Rows((), units)
     return Cell(name, pins, devices, rows=rows)
+
+
+def delay_chain(name, unit_nmos, unit_pmos, units):
+    """Units of two inverters each, with a tap after every unit (pins t1 to tN)."""
+    from .gates import inv
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DescriptionError("units", "%r is not a whole number of at least 1" % (units,))
+    devices = []
+    previous = "a"
+    for index in range(1, units + 1):
+        middle, tap = "m%d" % index, "t%d" % index
+        devices += inv("%da" % index, previous, middle, unit_nmos, unit_pmos)
+        devices += inv("%db" % index, middle, tap, unit_nmos, unit_pmos)
+        previous = tap
+    pins = [Pin("a", "in")] + [Pin("t%d" % index, "out") for index in range(1, units + 1)]
+    return Cell(name, pins + [Pin("vdd", "power"), Pin("vss", "ground")], devices)
+
+
+def current_mirror(name, model, w, l, reference_fingers, output_fingers, dummies=1):
+    """Reference diode g and output d on a common source s, with dummies at both ends tied to the rail."""
+    polarity = {NMOS: "n", PMOS: "p"}.get(model)
+    if polarity is None:
+        raise DescriptionError("model", "%r is not a device of the current mirror" % (model,))
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise DescriptionError("dummies", "a mirror keeps at least one dummy at each end, not %r" % (dummies,))
+    rail = "vss" if polarity == "n" else "vdd"
+    devices = [Mos("MREF", model, w, l, reference_fingers, "g", "g", "s", rail),
+               Mos("MOUT", model, w, l, output_fingers, "d", "g", "s", rail),
+               Mos("MDUML", model, w, l, dummies, rail, rail, rail, rail),
+               Mos("MDUMR", model, w, l, dummies, rail, rail, rail, rail)]
+    units = (Unit("MDUML", dummies), Unit("MREF", reference_fingers), Unit("MOUT", output_fingers), Unit("MDUMR", dummies))
+    rows = Rows(units, ()) if polarity == "n" else Rows((), units)
+    pins = [Pin("d", "out"), Pin("g", "inout"), Pin("s", "inout"),
+            Pin(rail, "ground" if rail == "vss" else "power")]
+    return Cell(name, pins, devices, rows=rows)

@@ -10,7 +10,7 @@ from prairie import lef  # noqa: E402
 from prairie.cells import library  # noqa: E402
 from prairie.draw import Drawing  # noqa: E402
 
-METALS = ("Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 
 def obstructions(drawing, cell, pins):
