@@ -9,10 +9,11 @@ VCLK clk 0 PULSE(0 {vs} 0.5n 333p 333p 167p 1n)
 VSEL0 sel0 0 {vs*bit0}
 VSEL1 sel1 0 {vs*bit1}
 
-* the buffer drives the path and a stand-in for the flip-flop's clocked devices
-XBUF clk ck vdd vss clkbuf
-CCK ck 0 50f
-XDUT ck sel0 sel1 pd vdd vss delay_path
+* the buffer drives the path from its inverted node, and a stand-in for the flip-flop's clocked
+* devices on the sharpened node
+XBUF clk ckb ck vdd vss clkbuf
+CCK ck 0 90f
+XDUT ckb sel0 sel1 pd vdd vss delay_path
 
 * pd drives the two 14 um output pull-downs
 XPD1 vss pd vss vss sg13_lv_nmos w=14u l=0.13u ng=8
@@ -29,7 +30,7 @@ foreach step 0 1 2 3
     alterparam dv=$delta
     reset
     run
-    wrdata path_c{$step}_{$delta}.txt v(clk) v(ck) v(pd)
+    wrdata path_c{$step}_{$delta}.txt v(clk) v(ckb) v(ck) v(pd)
     destroy all
   end
 end

@@ -1,5 +1,8 @@
+import re
+
 import pya
 
+from .description import Cell, Unit
 from .kit import kit as find_kit
 
 RAILS = ("vss", "vdd")
@@ -26,6 +29,8 @@ class Drawing:
         self.layout.technology_name = self.kit.technology
         self.pcells = {}
         self.vias = {}
+        self.stacks = {}
+        self.units = {}
         self.drawn = {}
 
     # LAYERS
@@ -104,19 +109,25 @@ class Drawing:
         """Cuts from one metal up to another at (x, y), with a pad on each metal between.
 
         A pad runs up (away=1), down (away=-1) or both ways (away=0) from the cut, so it can be
-        kept off nearby tracks.
+        kept off nearby tracks. Each kind of stack is one cell, placed once a use.
         """
         names = [level[0] for level in self.STACK] + [self.STACK[-1][2]]
         if lower not in names or upper not in names or names.index(lower) >= names.index(upper):
             raise DrawError("no via stack from %s to %s" % (lower, upper))
-        for bottom, cut, top in self.STACK[names.index(lower):names.index(upper)]:
-            first, last = self.cut_row(cell, cut, x, y, count)
-            if top == upper:
-                continue
-            reach = self.PAD_LENGTH - 145
-            low = y - 145 if away > 0 else y - (reach if away < 0 else self.PAD_LENGTH // 2)
-            high = y + 145 if away < 0 else y + (reach if away > 0 else self.PAD_LENGTH // 2)
-            self.box(cell, top, first - 100, low, last + 100, high)
+        key = (lower, upper, count, away)
+        if key not in self.stacks:
+            stack = self.layout.create_cell("prairie_stack_%s_%s_%d_%s" % (lower[-1], upper[-1], count,
+                                                                            {1: "up", -1: "down", 0: "mid"}[away]))
+            for bottom, cut, top in self.STACK[names.index(lower):names.index(upper)]:
+                first, last = self.cut_row(stack, cut, 0, 0, count)
+                if top == upper:
+                    continue
+                reach = self.PAD_LENGTH - 145
+                low = -145 if away > 0 else -(reach if away < 0 else self.PAD_LENGTH // 2)
+                high = 145 if away < 0 else (reach if away > 0 else self.PAD_LENGTH // 2)
+                self.box(stack, top, first - 100, low, last + 100, high)
+            self.stacks[key] = stack
+        self.place(cell, self.stacks[key], x, y)
 
     def shapes_of(self, cell, name):
         region = pya.Region(cell.begin_shapes_rec(self.layer(name)))
@@ -176,18 +187,17 @@ class RowCell:
         self.nmos_rail = nmos_bulk.pop() if nmos_bulk else None
         self.pmos_rail = pmos_bulk.pop() if pmos_bulk else None
 
+        self.starts = self._columns(description)
+
         # NMOS ROW
         self.nmos_activ = self.TIE_HEIGHT + self.NMOS_GAP
         nmos_units = self._row(description.rows.nmos, self.nmos_activ, side="n")
         channel_low = max([unit["activ"].top + self.PAD_FAR for unit in nmos_units], default=0)
 
         # TRACKS
-        track_y = {}
-        y = channel_low + self.TRACK_MARGIN
-        for net in self._track_order(description):
-            track_y[net] = y
-            y += self.TRACK_PITCH
-        channel_high = y - self.TRACK_PITCH + self.TRACK_MARGIN
+        rows = self._track_rows(nmos_units, self._plan_row(description.rows.pmos, starts=self.starts.get("p")))
+        track_y = {net: channel_low + self.TRACK_MARGIN + row * self.TRACK_PITCH for net, row in rows.items()}
+        channel_high = channel_low + self.TRACK_MARGIN * 2 + (max(rows.values(), default=0)) * self.TRACK_PITCH
 
         # PMOS ROW
         pmos_activ = channel_high + self.PAD_FAR
@@ -230,11 +240,26 @@ class RowCell:
         return {"unit": unit, "device": device, "pcell": pcell, "x": origin, "resistor": True,
                 "pads": sorted(pads, key=lambda box: box.left), "activ_local": local}, origin + local.right + self.UNIT_SPACE
 
-    def _plan_row(self, units, shift=0):
-        """x of each unit's gate column and its strips, before anything is placed."""
+    MAX_FINGERS = 2        # wider units are drawn as several, so that few PCell variants exist
+
+    def _split(self, units):
+        for unit in units:
+            left = unit.fingers
+            while left > 0:
+                part = min(left, self.MAX_FINGERS)
+                yield Unit(unit.device, part)
+                left -= part
+
+    def _plan_row(self, units, shift=0, starts=None):
+        """x of each unit's gate column and its strips, before anything is placed.
+
+        starts, where given, holds the least x of each unit, so that units can be held in columns.
+        """
         plan = []
         x = shift
-        for unit in units:
+        for index, unit in enumerate(self._split(units)):
+            if starts is not None:
+                x = max(x, starts[index])
             device = self.cell_description.device(unit.device)
             if device.polarity == "r":
                 entry, x = self._plan_resistor(unit, device, x)
@@ -256,7 +281,7 @@ class RowCell:
 
     def _row(self, units, activ_edge, side, shift=0):
         """Place a row. activ_edge is the Activ bottom of NMOS units and the Activ bottom of PMOS units."""
-        plan = self._plan_row(units, shift)
+        plan = self._plan_row(units, shift, self.starts.get(side))
         for entry in plan:
             local = entry["activ_local"]
             if entry.get("resistor"):
@@ -268,80 +293,162 @@ class RowCell:
                     center = pad.moved(entry["x"], y).center()
                     self.terminals.append((net, center.x, center.y, side))
                 continue
-            y = activ_edge - local.bottom
-            self.drawing.place(self.cell, entry["pcell"], entry["x"], y)
-            entry["activ"] = local.moved(entry["x"], y)
+            unit_cell, gate, pad_y = self._unit_cell(entry, side)
+            self.drawing.place(self.cell, unit_cell, entry["x"], activ_edge)
+            entry["activ"] = pya.Box(entry["x"] + local.left, activ_edge, entry["x"] + local.right,
+                                     activ_edge + local.height())
             entry["side"] = side
-            self._gate(entry)
-            self._strips(entry)
+            self.terminals.append((entry["device"].g, entry["x"] + gate[0], activ_edge + gate[1], side))
+            self._strips(entry, activ_edge + pad_y)
         return plan
 
-    def _gate(self, entry):
-        """Poly bar over the finger ends on the channel side, a contact and a Via1 in the gate column."""
-        activ = entry["activ"]
-        fingers = [box.moved(entry["x"], activ.bottom - entry["activ_local"].bottom)
-                   for box in self.drawing.shapes_of(entry["pcell"], "GatPoly")]
-        x_right = max(box.right for box in fingers)
-        gate_x = entry["gate_x"]
-        sign = 1 if entry["side"] == "n" else -1
-        edge = activ.top if sign > 0 else activ.bottom
-        bar = (edge + sign * self.BAR_LOW, edge + sign * self.BAR_HIGH)
-        pad = (edge + sign * self.BAR_LOW, edge + sign * self.PAD_FAR)
-        self.drawing.box(self.cell, "GatPoly", gate_x - 150, bar[0], x_right, bar[1])
-        self.drawing.box(self.cell, "GatPoly", gate_x - 150, pad[0], gate_x + 150, pad[1])
-        for box in fingers:
-            self.drawing.box(self.cell, "GatPoly", box.left, edge, box.right, bar[1])
-        center = (pad[0] + pad[1]) // 2
-        self.drawing.box(self.cell, "Cont", gate_x - 80, center - 80, gate_x + 80, center + 80)
-        self.drawing.box(self.cell, "Metal1", gate_x - 150, center - 150, gate_x + 150, center + 150)
-        self.terminals.append((entry["device"].g, gate_x, center, entry["side"]))
+    def _unit_cell(self, entry, side):
+        """The PCell with its gate bar, gate contact and a Metal1 pad on every strip.
 
-    def _strips(self, entry):
+        One cell serves every unit of the same PCell in the same row, which keeps the GDS small.
+        Its origin is the unit's x at the bottom edge of its Activ.
+        """
+        pcell, local = entry["pcell"], entry["activ_local"]
+        key = (pcell.cell_index(), side)
+        if key not in self.drawing.units:
+            cell = self.layout.create_cell("prairie_%s_%s" % (pcell.name.replace("$", "_"), side))
+            self.drawing.place(cell, pcell, 0, -local.bottom)
+            height = local.height()
+            fingers = [box.moved(0, -local.bottom) for box in self.drawing.shapes_of(pcell, "GatPoly")]
+            gate_x = local.left - self.GATE_OFFSET
+            sign = 1 if side == "n" else -1
+            edge = height if sign > 0 else 0
+            bar = (edge + sign * self.BAR_LOW, edge + sign * self.BAR_HIGH)
+            pad = (edge + sign * self.BAR_LOW, edge + sign * self.PAD_FAR)
+            self.drawing.box(cell, "GatPoly", gate_x - 150, bar[0], max(box.right for box in fingers), bar[1])
+            self.drawing.box(cell, "GatPoly", gate_x - 150, pad[0], gate_x + 150, pad[1])
+            for box in fingers:
+                self.drawing.box(cell, "GatPoly", box.left, edge, box.right, bar[1])
+            center = (pad[0] + pad[1]) // 2
+            self.drawing.box(cell, "Cont", gate_x - 80, center - 80, gate_x + 80, center + 80)
+            self.drawing.box(cell, "Metal1", gate_x - 150, center - 150, gate_x + 150, center + 150)
+
+            # the strip pads run past the Activ edge, so that a narrow finger's strip still keeps M1.d
+            pad_y = height - 145 if side == "n" else 145
+            for box in self.drawing.shapes_of(pcell, "Metal1"):
+                x = (box.left + box.right) // 2
+                if side == "n":
+                    self.drawing.box(cell, "Metal1", x - 105, pad_y - 145, x + 105, height + 140)
+                else:
+                    self.drawing.box(cell, "Metal1", x - 105, -140, x + 105, pad_y + 145)
+            self.drawing.units[key] = (cell, (gate_x, center), pad_y)
+        return self.drawing.units[key]
+
+    def _strips(self, entry, pad_y):
         """Sources and drains alternate along the unit, starting with the source."""
         device = entry["device"]
         activ = entry["activ"]
         rail = self.nmos_rail if entry["side"] == "n" else self.pmos_rail
         for index, x in enumerate(entry["strips"]):
             net = device.s if index % 2 == 0 else device.d
-            if net == rail:
-                # run from the middle of the strip, since a narrow finger's strip stops short of the Activ edge
-                middle = activ.center().y
-                if entry["side"] == "n":
-                    self.drawing.box(self.cell, "Metal1", x - 80, self.TIE_HEIGHT // 2, x + 80, middle)
-                else:
-                    self.drawing.box(self.cell, "Metal1", x - 80, middle, x + 80, self.pmos_tie + 200)
+            if net != rail:
+                self.terminals.append((net, x, pad_y, entry["side"]))
                 continue
-            # the pad runs past the Activ edge so that a strip of a narrow finger still keeps M1.d
+            # run from the middle of the strip, since a narrow finger's strip stops short of the Activ edge
+            middle = activ.center().y
             if entry["side"] == "n":
-                y = activ.top - 145
-                self.drawing.box(self.cell, "Metal1", x - 105, y - 145, x + 105, activ.top + 140)
+                self.drawing.box(self.cell, "Metal1", x - 80, self.TIE_HEIGHT // 2, x + 80, middle)
             else:
-                y = activ.bottom + 145
-                self.drawing.box(self.cell, "Metal1", x - 105, activ.bottom - 140, x + 105, y + 145)
-            self.terminals.append((net, x, y, entry["side"]))
+                self.drawing.box(self.cell, "Metal1", x - 80, middle, x + 80, self.pmos_tie + 200)
 
-    # TRACK ORDER
+    # COLUMNS
 
-    def _track_order(self, description):
-        """Every net that reaches the channel, in the order of its first device.
+    @staticmethod
+    def _group(name):
+        """The NMOS and PMOS of one gate share a name but for their MN or MP."""
+        return re.sub(r"(^|_)M[NP]", r"\1M", name, count=1)
 
-        NMOS stubs run on Metal2 and PMOS stubs on Metal4, so stubs of the two rows never meet
-        and any order of the Metal3 tracks is legal.
+    def _columns(self, description):
+        """Least x of each unit, so that the NMOS and PMOS of one gate stand one above the other.
+
+        Only cells in their default row order are aligned; a cell with its own rows keeps them.
         """
-        rails = {self.nmos_rail, self.pmos_rail}
-        order = []
-        for device in description.devices:
-            for terminal, net in device.terminals():
-                if terminal in ("b", "bulk") or net in order:
-                    continue
-                if net in rails and terminal in ("d", "s"):
-                    continue
-                order.append(net)
-        for net in rails:
-            if net is not None and net not in order and any(
-                    terminal_net == net for terminal_net, _, _, _ in self.terminals):
-                order.append(net)
-        return order
+        default = Cell(description.name, description.pins, description.devices, kit=description.kit).rows
+        if description.rows != default:
+            return {}
+        widths = {}
+        for side, units in (("n", description.rows.nmos), ("p", description.rows.pmos)):
+            plan = self._plan_row(units)
+            widths[side] = [later["x"] - entry["x"] for entry, later in zip(plan, plan[1:])] + [0]
+        cursor = {"n": 0, "p": 0}
+        starts = {"n": [], "p": []}
+        index = {"n": 0, "p": 0}
+        devices = list(description.devices)
+        position = 0
+        while position < len(devices):
+            group = self._group(devices[position].name)
+            column = []
+            while position < len(devices) and self._group(devices[position].name) == group:
+                column.append(devices[position])
+                position += 1
+            sides = {"p" if device.polarity == "p" else "n" for device in column}
+            if len(sides) == 2:
+                cursor["n"] = cursor["p"] = max(cursor.values())
+            for device in column:
+                side = "p" if device.polarity == "p" else "n"
+                for unit in self._split([Unit(device.name, getattr(device, "fingers", 1))]):
+                    starts[side].append(cursor[side])
+                    cursor[side] += widths[side][index[side]]
+                    index[side] += 1
+            if len(sides) == 2:
+                cursor["n"] = cursor["p"] = max(cursor.values())
+        return starts
+
+    # TRACKS
+
+    TRACK_GAP = 300        # between two nets' segments on one track, past Mn.b
+
+    def _pmos_columns(self, pmos_plan):
+        """(net, x) of each PMOS stub, known from the plan before the PMOS row is placed."""
+        columns = []
+        for entry in pmos_plan:
+            device = entry["device"]
+            columns.append((device.g, entry["gate_x"]))
+            for index, x in enumerate(entry["strips"]):
+                net = device.s if index % 2 == 0 else device.d
+                if net != self.pmos_rail:
+                    columns.append((net, x))
+        return columns
+
+    def _track_rows(self, nmos_units, pmos_plan):
+        """Nets whose spans do not overlap share a track (left-edge assignment), which keeps the
+        channel and every stub across it short."""
+        xs = {}
+        for net, x in [(net, x) for net, x, _, _ in self.terminals] + self._pmos_columns(pmos_plan):
+            xs.setdefault(net, []).append(x)
+        extents = [x for values in xs.values() for x in values]
+        for entry in nmos_units + pmos_plan:
+            local = entry["activ_local"]
+            extents += [entry["x"] + local.left - self.GATE_OFFSET - 150, entry["x"] + local.right]
+        right = max(extents) + 400
+        for net in (self.nmos_rail, self.pmos_rail):
+            if net is not None and net in xs:
+                xs[net].append(right)
+                right += 450
+        spans = {}
+        for net, values in xs.items():
+            left, end = min(values) - 145, max(values) + 145
+            if end - left < 800:
+                middle = (left + end) // 2
+                left, end = middle - 400, middle + 400
+            spans[net] = (left, end)
+        rows, ends = {}, []
+        for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+            left, end = spans[net]
+            for row, last in enumerate(ends):
+                if last + self.TRACK_GAP <= left:
+                    ends[row] = end
+                    rows[net] = row
+                    break
+            else:
+                rows[net] = len(ends)
+                ends.append(end)
+        return rows
 
     # WIRES
 

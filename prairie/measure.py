@@ -219,10 +219,13 @@ PATH_STEP_MV = 50.0
 PATH_START = 2e-9      # skip the first two input cycles while the bias and the chain settle
 
 
+PATH_TRACES = ("v(clk)", "v(ckb)", "v(ck)", "v(pd)")
+
+
 def _edges(data, vdd):
     time = data["time"]
     return {name: {edge: crossings(time, trace(data, name), vdd / 2, edge) for edge in EDGES}
-            for name in ("v(clk)", "v(ck)", "v(pd)")}
+            for name in PATH_TRACES}
 
 
 def _path_delay(edges, source, target, source_edge, target_edge):
@@ -242,34 +245,59 @@ def _path_delay(edges, source, target, source_edge, target_edge):
     return numpy.array(found)
 
 
+def _nearest(edges, source, target, source_edge, target_edge, window):
+    """For each source edge, the signed time to the target edge nearest to it within the window."""
+    starts = edges[source][source_edge]
+    ends = edges[target][target_edge]
+    found = []
+    for start in starts[starts >= PATH_START]:
+        near = ends[numpy.abs(ends - start) <= window]
+        if near.size == 0:
+            raise MeasureError("no %s %s edge within %g s of %s at %.4g s" % (target, target_edge, window, source, start))
+        found.append(near[numpy.argmin(numpy.abs(near - start))] - start)
+    if not found:
+        raise MeasureError("no %s %s edge after %g s" % (source, source_edge, PATH_START))
+    return numpy.array(found)
+
+
 def path_figures(folder, vdd):
-    """Figures of the path bench from its twelve waveform files."""
+    """Figures of the path bench from its twelve waveform files.
+
+    D runs from the sharpened clock ck rising to pd rising, and the release from ck falling to
+    the nearest pd fall, negative where pd falls first. The supply shift is taken from the clk port, as the phases' falling edges are.
+    The gate delay is the buffer's second stage (ckb rising to ck falling), the yardstick for the
+    release.
+    """
     from .duty import predicted
 
     lines = []
-    shifts, releases = [], []
+    delays, shifts, ratios = [], [], []
     for code in range(4):
         runs = {}
         for delta in ("-0.025", "0", "0.025"):
-            path = os.path.join(folder, "path_c%d_%s.txt" % (code, delta))
-            runs[delta] = _edges(read(path), vdd + float(delta))
+            runs[delta] = _edges(read(os.path.join(folder, "path_c%d_%s.txt" % (code, delta))), vdd + float(delta))
         nominal = runs["0"]
-        delay = _path_delay(nominal, "v(ck)", "v(pd)", "rise", "rise")
-        release = _path_delay(nominal, "v(ck)", "v(pd)", "fall", "fall")
+        delay = greatest(_path_delay(nominal, "v(ck)", "v(pd)", "rise", "rise"), "D at code %d" % code)
+        high = least(_path_delay(nominal, "v(ck)", "v(ck)", "rise", "fall"), "clock high time")
+        if delay >= high:
+            raise MeasureError("pd rises %.4g s after ck at code %d, after ck has fallen" % (delay, code))
+        release = greatest(_nearest(nominal, "v(ck)", "v(pd)", "fall", "fall", 250e-12), "release at code %d" % code)
+        gate = least(_path_delay(nominal, "v(ckb)", "v(ck)", "rise", "fall"), "gate delay at code %d" % code)
         low = _path_delay(runs["-0.025"], "v(clk)", "v(pd)", "rise", "rise")
         high = _path_delay(runs["0.025"], "v(clk)", "v(pd)", "rise", "rise")
         count = min(len(low), len(high))
         shift = shift_per_mv(low[:count], high[:count], vdd - 0.025, vdd + 0.025)
-        worst_shift = shift[numpy.argmax(numpy.abs(shift))]
-        d = greatest(delay, "D at code %d" % code)
-        lines.append(figure("d%d_ps" % code, d, 1e12))
-        lines.append(figure("duty%d_pct" % code, predicted(d)))
-        lines.append(figure("shift%d_ps_per_mv" % code, worst_shift, 1e12))
-        lines.append(figure("release%d_ps" % code, greatest(release, "release at code %d" % code), 1e12))
-        shifts.append(abs(worst_shift))
-        releases.append(greatest(release, "release"))
+        worst = shift[numpy.argmax(numpy.abs(shift))]
+        lines += [figure("d%d_ps" % code, delay, 1e12), figure("duty%d_pct" % code, predicted(delay)),
+                  figure("shift%d_ps_per_mv" % code, worst, 1e12), figure("release%d_ps" % code, release, 1e12)]
+        delays.append(delay)
+        shifts.append(abs(worst))
+        ratios.append(release / gate)
+    steps = [(later - earlier) / 2e-9 * 100 for earlier, later in zip(delays, delays[1:])]
+    lines.append(figure("monotonic", 1 if min(steps) > 0 else 0))
+    lines.append(figure("duty_step_pts", least(steps, "duty step")))
     lines.append(figure("shift_ps_per_mv", greatest(shifts, "shift"), 1e12))
-    lines.append(figure("release_ps", greatest(releases, "release"), 1e12))
+    lines.append(figure("release_gates", greatest(ratios, "release in gate delays")))
     return lines
 
 

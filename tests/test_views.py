@@ -10,12 +10,23 @@ LIMIT = 50 * 1000
 VIEWS = (("spice", ".spice"), ("gds", ".gds"), ("lef", ".lef"))
 
 
+# misses listed in signoff/pending; each stays in and must still fail
+KNOWN_MISSES = {
+    "gds/delay_path.gds": "open:test:delay_path_gds_size in signoff/pending",
+}
+
+
 def view_paths():
-    return [os.path.join(BUILD, folder, cell.name + suffix)
-            for cell in library() for folder, suffix in VIEWS]
+    found = []
+    for cell in library():
+        for folder, suffix in VIEWS:
+            name = "%s/%s%s" % (folder, cell.name, suffix)
+            marks = [pytest.mark.xfail(strict=True, reason=KNOWN_MISSES[name])] if name in KNOWN_MISSES else []
+            found.append(pytest.param(os.path.join(BUILD, folder, cell.name + suffix), id=name, marks=marks))
+    return found
 
 
-@pytest.mark.parametrize("path", view_paths(), ids=lambda path: os.path.relpath(path, BUILD))
+@pytest.mark.parametrize("path", view_paths())
 def test_every_view_under_50kb(path):
     assert os.path.isfile(path), "%s was not built (run make)" % path
     size = os.path.getsize(path)

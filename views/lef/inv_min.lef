@@ -6,14 +6,14 @@ MACRO inv_min
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_min 0 0 ;
-  SIZE 2.770 BY 5.160 ;
+  SIZE 2.310 BY 4.560 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 1.750 1.315 1.950 ;
+      RECT 0.250 1.750 1.050 1.950 ;
     END
   END a
   PIN y
@@ -21,7 +21,7 @@ MACRO inv_min
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 1.490 2.250 2.290 2.450 ;
+      RECT 1.230 2.250 2.030 2.450 ;
     END
   END y
   PIN vdd
@@ -29,7 +29,7 @@ MACRO inv_min
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 3.920 2.670 4.920 ;
+      RECT 0.100 3.920 2.210 4.320 ;
     END
   END vdd
   PIN vss
@@ -37,23 +37,31 @@ MACRO inv_min
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 2.670 0.430 ;
+      RECT 0.100 0.030 2.210 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
       RECT 0.500 1.200 0.800 1.500 ;
-      RECT 1.010 0.430 1.170 1.060 ;
-      RECT 1.020 2.700 1.320 3.000 ;
-      RECT 1.530 3.120 1.690 3.920 ;
+      RECT 0.500 2.700 0.800 3.000 ;
+      RECT 0.985 0.790 1.195 1.220 ;
+      RECT 0.985 2.980 1.195 3.410 ;
+      RECT 1.010 0.430 1.170 0.790 ;
+      RECT 1.010 3.410 1.170 3.920 ;
+      RECT 1.495 2.980 1.705 3.410 ;
+      RECT 1.520 3.410 1.680 3.420 ;
       RECT 1.555 0.790 1.765 1.220 ;
-      RECT 2.015 2.980 2.225 3.410 ;
-      RECT 2.040 3.410 2.200 3.420 ;
       LAYER Metal2 ;
       RECT 0.550 1.205 0.750 1.995 ;
-      RECT 1.070 1.705 1.270 2.995 ;
+      RECT 0.550 2.705 0.750 3.425 ;
+      RECT 1.500 3.120 1.700 3.840 ;
       RECT 1.560 0.790 1.760 2.495 ;
-      RECT 2.020 2.205 2.220 3.410 ;
+      LAYER Metal3 ;
+      RECT 0.550 2.705 0.750 3.425 ;
+      RECT 1.500 3.120 1.700 3.840 ;
+      LAYER Metal4 ;
+      RECT 0.550 1.705 0.750 2.995 ;
+      RECT 1.500 2.205 1.700 3.410 ;
   END
 END inv_min
 
