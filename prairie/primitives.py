@@ -99,7 +99,12 @@ def current_mirror(name, model, w, l, reference_fingers, output_fingers, dummies
                Mos("MOUT", model, w, l, output_fingers, "d", "g", "s", rail),
                Mos("MDUML", model, w, l, dummies, rail, rail, rail, rail),
                Mos("MDUMR", model, w, l, dummies, rail, rail, rail, rail)]
-    units = (Unit("MDUML", dummies), Unit("MREF", reference_fingers), Unit("MOUT", output_fingers), Unit("MDUMR", dummies))
+    # equal one-finger units, the reference in the middle of the outputs, so that edges and
+    # gradients fall alike on both sides of the ratio
+    half = output_fingers // 2
+    units = ((Unit("MDUML", dummies),) + tuple(Unit("MOUT", 1) for _ in range(half))
+             + tuple(Unit("MREF", 1) for _ in range(reference_fingers))
+             + tuple(Unit("MOUT", 1) for _ in range(output_fingers - half)) + (Unit("MDUMR", dummies),))
     rows = Rows(units, ()) if polarity == "n" else Rows((), units)
     pins = [Pin("d", "out"), Pin("g", "inout"), Pin("s", "inout"),
             Pin(rail, "ground" if rail == "vss" else "power")]

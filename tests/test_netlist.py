@@ -3,7 +3,7 @@ import re
 import pytest
 
 from prairie.cells import by_name, library
-from prairie.description import Cell, Instance, Mos, Pin
+from prairie.description import Cell, Instance, Mos, Pin, Res
 from prairie.errors import DescriptionError
 from prairie.netlist import merged, spice
 from prairie.primitives import NMOS, inverter
@@ -97,6 +97,10 @@ def test_every_device_total_width():
         for device in cell.devices:
             line = next(line for line in lines if line.startswith("X%s " % device.name))
             width = next(word for word in line.split() if word.startswith("w="))
+            if isinstance(device, Res):
+                assert Length.parse(width[2:]) == device.w
+                assert "b=%d" % device.bends in line.split()
+                continue
             assert Length.parse(width[2:]) == device.w * device.fingers
             assert "ng=%d" % device.fingers in line.split()
 
