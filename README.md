@@ -39,5 +39,18 @@ The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prair
 | `inv_stack2` | inverter with two devices in series on each side |
 | `pair_n` | matched NMOS pair, 4 x 1/0.5 um each, common-centroid (A B B A A B B A) |
 | `xpair_p` | cross-coupled PMOS pair, 2 x 2/0.13 um each, interdigitated |
+| `chain` | delay-unit chain of three units of two inverters, a tap after each unit |
+| `clkbuf` | clock buffer of two inverters, with the inverted clock between them as a port |
+| `decoder2` | 2-bit thermometer decoder |
+| `cap_select` | three transmission gates that add equal capacitor banks to the starved node |
+| `source_mirror` | PMOS current mirror, 1 : 16, with dummies |
+| `starved_stage` | current-starved stage and its detector inverter |
+| `bias` | cascoded beta multiplier on rppd with a start-up |
+| `restore` | restoring gate, `pd = NOR(dlb, clkb)` |
+| `delay_path` | the delay path, drawn flat (see `doc/delay_path.md`) |
 
 Every cell has its own substrate tie under the NMOS row and its own N-well tie over the PMOS row.
+
+## Benches and studies
+
+Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `path` measures the delay path on its own, and `python3 -m prairie.measure path` turns its waveforms into figures. `bias_start` starts the bias from a supply ramp. `studies/path_attempts.py` reruns the schematic attempts at the path's supply shift that `doc/delay_path.md` records.
