@@ -44,14 +44,20 @@ def pd_load():
     return "XL1 0 pd 0 0 sg13_lv_nmos w=14u l=0.13u ng=8\nXL2 0 pd 0 0 sg13_lv_nmos w=14u l=0.13u ng=8\n"
 
 
-# ATTEMPT 1: the plan's path (chain from ck, taps, NMOS-starved stage, NAND and inverter)
-def attempt1(code, slope):
-    text = front()
-    taps, previous = ["ck"], "ck"
+def chain(source):
+    """Three units of two inverters from source, with the four taps: source and each unit's output."""
+    text, taps, previous = "", [source], source
     for unit in range(3):
         text += inv("u%da" % unit, previous, "c%d" % unit, "1u", "2u") + inv("u%db" % unit, "c%d" % unit, "t%d" % unit, "1u", "2u")
         previous = "t%d" % unit
         taps.append(previous)
+    return text, taps
+
+
+# ATTEMPT 1: the plan's path (chain from ck, taps, NMOS-starved stage, NAND and inverter)
+def attempt1(code, slope):
+    text, taps = chain("ck")
+    text = front() + text
     for index, tap in enumerate(taps):
         text += tg(str(index), tap, "mx", index, index == code, "0.6u", "1.2u")
     text += "IB vdd vb DC {11u*(1-%g*(vs-vnom))}\n" % slope + mos("ref", "n", "vb", "vb", "0", "1u", "0.5u")
@@ -76,12 +82,8 @@ def restore_nor():
 
 
 def attempt2(code, slope):
-    text = front()
-    taps, previous = ["ab"], "ab"
-    for unit in range(3):
-        text += inv("u%da" % unit, previous, "c%d" % unit, "1u", "2u") + inv("u%db" % unit, "c%d" % unit, "t%d" % unit, "1u", "2u")
-        previous = "t%d" % unit
-        taps.append(previous)
+    text, taps = chain("ab")
+    text = front() + text
     for index, tap in enumerate(taps):
         text += tg(str(index), tap, "mxb", index, index == code, "0.5u", "1u")
     text += starved_pmos(12).replace("SLOPE", "%g" % slope)
