@@ -20,6 +20,17 @@ The code adds capacitance to the starved node, so each step is one bank charged 
 
 The bias draws about 28 uA and starts from a 100 ns supply ramp at every corner (bench `bias_start`). Its output current changes by under 0.03 %/mV across the supply step, in the schematic study of the bias.
 
+## Departures from the plan
+
+The plan builds the delay path from an inverter chain with four taps, a one-hot decoder and a four-way tap selector. The recorded attempts below show why the built path departs from that:
+
+- A chain of two-inverter units steps by 90 to 120 ps at ss. D then runs past the half period at the higher codes, and `pd` never rises there.
+- The code is therefore capacitance on the starved node. The one-hot decoder became a thermometer decoder, and the tap selector became `cap_select`, with three transmission gates.
+- The chain stays in the library as the delay-unit chain primitive and the cell `chain`, but the path does not use it.
+- The path's clock input is `clkb`, the buffer's inverted node, rather than `clk`. The restoring gate is a NOR, so the release comes one gate after `clkb` rises.
+
+The fresh review of these changes is in `doc/design_review.rst` (N1 to N9).
+
 ## Results
 
 Run: `signoff run signoff/clkgen.toml` at commit bf19842, extracted netlists, bench `path` (1 ps step, 6 ns a code and supply level). The sharpened node carries 90 fF as a stand-in for the flip-flop's clocked devices, and `pd` carries two 14 um NMOS gates.
