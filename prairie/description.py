@@ -106,6 +106,7 @@ class Res:
             _name(getattr(self, terminal), terminal)
 
     polarity = "r"
+    fingers = 1        # one PCell, one unit in the row
 
     def terminals(self):
         return (("a", self.a), ("b", self.b), ("bulk", self.bulk))
@@ -210,7 +211,7 @@ class Cell:
 
         if self.rows is None:
             object.__setattr__(self, "rows", Rows(
-                tuple(Unit(device.name, getattr(device, "fingers", 1)) for device in self.devices if device.polarity in "nr"),
+                tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity in "nr"),
                 tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity == "p")))
         self._check_rows()
 
@@ -235,10 +236,9 @@ class Cell:
                     raise DescriptionError("rows", "unit of %s has %r fingers" % (unit.device, unit.fingers))
                 drawn[unit.device] = drawn.get(unit.device, 0) + unit.fingers
         for device in self.devices:
-            fingers = getattr(device, "fingers", 1)
-            if drawn.get(device.name, 0) != fingers:
+            if drawn.get(device.name, 0) != device.fingers:
                 raise DescriptionError("rows", "cell %s draws %d of the %d fingers of %s"
-                                       % (self.name, drawn.get(device.name, 0), fingers, device.name))
+                                       % (self.name, drawn.get(device.name, 0), device.fingers, device.name))
 
     def net_uses(self):
         """Every net with the terminals on it, as 'device.terminal' or 'instance.pin'."""

@@ -391,7 +391,7 @@ class RowCell:
                 cursor["n"] = cursor["p"] = max(cursor.values())
             for device in column:
                 side = "p" if device.polarity == "p" else "n"
-                for unit in self._split([Unit(device.name, getattr(device, "fingers", 1))]):
+                for unit in self._split([Unit(device.name, device.fingers)]):
                     starts[side].append(cursor[side])
                     cursor[side] += widths[side][index[side]]
                     index[side] += 1

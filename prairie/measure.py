@@ -215,40 +215,15 @@ def main(argv=None):
 
 # PATH BENCH
 
-PATH_STEP_MV = 50.0
 PATH_START = 2e-9      # skip the first two input cycles while the bias and the chain settle
+PATH_STEP = 0.025      # the supply is stepped this far below and above the corner's vdd
 
 
-PATH_TRACES = ("v(clk)", "v(ckb)", "v(ck)", "v(pd)")
-
-
-def _edges(data, vdd):
-    time = data["time"]
-    return {name: {edge: crossings(time, trace(data, name), vdd / 2, edge) for edge in EDGES}
-            for name in PATH_TRACES}
-
-
-def _path_delay(edges, source, target, source_edge, target_edge):
-    starts = edges[source][source_edge]
-    starts = starts[starts >= PATH_START]
-    ends = edges[target][target_edge]
-    found = []
-    for index, start in enumerate(starts):
-        later = ends[ends > start]
-        if later.size == 0:
-            if index == len(starts) - 1:
-                break
-            raise MeasureError("%s %s edge missing after %s at %.4g s" % (target, target_edge, source, start))
-        found.append(later[0] - start)
-    if not found:
-        raise MeasureError("no %s %s edge after %g s" % (source, source_edge, PATH_START))
-    return numpy.array(found)
-
-
-def _nearest(edges, source, target, source_edge, target_edge, window):
+def _nearest(data, source, target, source_edge, target_edge, level, window):
     """For each source edge, the signed time to the target edge nearest to it within the window."""
-    starts = edges[source][source_edge]
-    ends = edges[target][target_edge]
+    time = data["time"]
+    starts = crossings(time, trace(data, source), level, source_edge)
+    ends = crossings(time, trace(data, target), level, target_edge)
     found = []
     for start in starts[starts >= PATH_START]:
         near = ends[numpy.abs(ends - start) <= window]
@@ -260,40 +235,46 @@ def _nearest(edges, source, target, source_edge, target_edge, window):
     return numpy.array(found)
 
 
+def _edge_delays(data, source, target, source_edge, target_edge, level):
+    return delays(data["time"], trace(data, source), trace(data, target), level, level,
+                  source_edge, target_edge, PATH_START)
+
+
 def path_figures(folder, vdd):
     """Figures of the path bench from its twelve waveform files.
 
     D runs from the sharpened clock ck rising to pd rising, and the release from ck falling to
-    the nearest pd fall, negative where pd falls first. The supply shift is taken from the clk port, as the phases' falling edges are.
-    The gate delay is the buffer's second stage (ckb rising to ck falling), the yardstick for the
+    the nearest pd fall, negative where pd falls first. The supply shift is taken from the clk
+    port, as the phases' falling edges are. The gate delay is the buffer's second stage (ckb rising to ck falling), the yardstick for the
     release.
     """
     from .duty import predicted
 
     lines = []
-    delays, shifts, ratios = [], [], []
+    path_delays, shifts, ratios = [], [], []
     for code in range(4):
         runs = {}
-        for delta in ("-0.025", "0", "0.025"):
-            runs[delta] = _edges(read(os.path.join(folder, "path_c%d_%s.txt" % (code, delta))), vdd + float(delta))
-        nominal = runs["0"]
-        delay = greatest(_path_delay(nominal, "v(ck)", "v(pd)", "rise", "rise"), "D at code %d" % code)
-        high = least(_path_delay(nominal, "v(ck)", "v(ck)", "rise", "fall"), "clock high time")
-        if delay >= high:
+        for delta in (-PATH_STEP, 0.0, PATH_STEP):
+            name = "path_c%d_%s.txt" % (code, "%g" % delta)
+            runs[delta] = read(os.path.join(folder, name))
+        nominal, half = runs[0.0], vdd / 2
+        delay = greatest(_edge_delays(nominal, "v(ck)", "v(pd)", "rise", "rise", half), "D at code %d" % code)
+        clock_high = least(_edge_delays(nominal, "v(ck)", "v(ck)", "rise", "fall", half), "clock high time")
+        if delay >= clock_high:
             raise MeasureError("pd rises %.4g s after ck at code %d, after ck has fallen" % (delay, code))
-        release = greatest(_nearest(nominal, "v(ck)", "v(pd)", "fall", "fall", 250e-12), "release at code %d" % code)
-        gate = least(_path_delay(nominal, "v(ckb)", "v(ck)", "rise", "fall"), "gate delay at code %d" % code)
-        low = _path_delay(runs["-0.025"], "v(clk)", "v(pd)", "rise", "rise")
-        high = _path_delay(runs["0.025"], "v(clk)", "v(pd)", "rise", "rise")
+        release = greatest(_nearest(nominal, "v(ck)", "v(pd)", "fall", "fall", half, 250e-12), "release at code %d" % code)
+        gate = least(_edge_delays(nominal, "v(ckb)", "v(ck)", "rise", "fall", half), "gate delay at code %d" % code)
+        low = _edge_delays(runs[-PATH_STEP], "v(clk)", "v(pd)", "rise", "rise", (vdd - PATH_STEP) / 2)
+        high = _edge_delays(runs[PATH_STEP], "v(clk)", "v(pd)", "rise", "rise", (vdd + PATH_STEP) / 2)
         count = min(len(low), len(high))
-        shift = shift_per_mv(low[:count], high[:count], vdd - 0.025, vdd + 0.025)
+        shift = shift_per_mv(low[:count], high[:count], vdd - PATH_STEP, vdd + PATH_STEP)
         worst = shift[numpy.argmax(numpy.abs(shift))]
         lines += [figure("d%d_ps" % code, delay, 1e12), figure("duty%d_pct" % code, predicted(delay)),
                   figure("shift%d_ps_per_mv" % code, worst, 1e12), figure("release%d_ps" % code, release, 1e12)]
-        delays.append(delay)
+        path_delays.append(delay)
         shifts.append(abs(worst))
         ratios.append(release / gate)
-    steps = [(later - earlier) / 2e-9 * 100 for earlier, later in zip(delays, delays[1:])]
+    steps = [(later - earlier) / 2e-9 * 100 for earlier, later in zip(path_delays, path_delays[1:])]
     lines.append(figure("monotonic", 1 if min(steps) > 0 else 0))
     lines.append(figure("duty_step_pts", least(steps, "duty step")))
     lines.append(figure("shift_ps_per_mv", greatest(shifts, "shift"), 1e12))
