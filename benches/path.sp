@@ -9,10 +9,13 @@ VCLK clk 0 PULSE(0 {vs} 0.5n 333p 333p 167p 1n)
 VSEL0 sel0 0 {vs*bit0}
 VSEL1 sel1 0 {vs*bit1}
 
-* the buffer drives the path from its inverted node, and a stand-in for the flip-flop's clocked
-* devices on the sharpened node
+* the buffer drives the path from its inverted node. The capacitors stand in for the rest of
+* clkgen, from its extracted netlist: the master's clock device and its wire on ck, the slave's and
+* the retiming's inputs with the routed wire on ckb, and the routed wire on pd
 XBUF clk ckb ck vdd vss clkbuf
-CCK ck 0 90f
+CCK ck 0 15f
+CCKB ckb 0 55f
+CPD pd 0 25f
 XDUT ckb sel0 sel1 pd vdd vss delay_path
 
 * pd drives the two 14 um output pull-downs

@@ -1,4 +1,4 @@
-from .description import Cell, Instance, Pin, Res
+from .description import Cell, GuardRing, Instance, Pin, Res
 from .gates import NMOS, PMOS, inv, nand2, nmos, nor2, pmos, transmission_gate
 from .primitives import current_mirror, delay_chain, inverter, matched_pair
 
@@ -7,7 +7,7 @@ from .primitives import current_mirror, delay_chain, inverter, matched_pair
 
 def clkbuf():
     """Two inverters that sharpen the 333 ps input edge; yb is the inverted clock between them."""
-    devices = inv("1", "a", "yb", ("2u", 2), ("2u", 4)) + inv("2", "yb", "y", ("2u", 3), ("2u", 6))
+    devices = inv("1", "a", "yb", ("2u", 2), ("2u", 4)) + inv("2", "yb", "y", "1u", "2u")
     pins = [Pin("a", "in"), Pin("yb", "out"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
     return Cell("clkbuf", pins, devices)
 
@@ -51,7 +51,7 @@ def starved_stage():
     Only this edge is starved. The detector inverter gives yb, falling D after a falls.
     """
     devices = [pmos("MPSW", "s", "a", "sp", ("2u", 2)), nmos("MNPRE", "s", "a", "vss", "2u")]
-    devices += inv("DET", "s", "yb", "2u", "2u")
+    devices += inv("DET", "s", "yb", "3u", "3u")
     pins = [Pin("a", "in"), Pin("sp", "inout"), Pin("s", "inout"), Pin("yb", "out"),
             Pin("vdd", "power"), Pin("vss", "ground")]
     return Cell("starved_stage", pins, devices)
@@ -79,8 +79,8 @@ def bias():
 def restore():
     """pd = NOR(dlb, clkb): pd rises when the delayed edge arrives while the clock is high, and
     falls one gate after clkb rises, which is as soon as the sharpened clock itself falls."""
-    devices = [nmos("MNCK", "pd", "clkb", "vss", ("1.5u", 2)), nmos("MNDL", "pd", "dlb", "vss", "1u"),
-               pmos("MPCK", "pm", "clkb", "vdd", ("2u", 4)), pmos("MPDL", "pd", "dlb", "pm", ("2u", 4))]
+    devices = [nmos("MNCK", "pd", "clkb", "vss", ("2u", 4)), nmos("MNDL", "pd", "dlb", "vss", "1u"),
+               pmos("MPCK", "pm", "clkb", "vdd", ("2u", 12)), pmos("MPDL", "pd", "dlb", "pm", ("2u", 8))]
     pins = [Pin("dlb", "in"), Pin("clkb", "in"), Pin("pd", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
     return Cell("restore", pins, devices)
 
@@ -98,8 +98,123 @@ def delay_path():
     )
     pins = [Pin("clkb", "in"), Pin("sel0", "in"), Pin("sel1", "in"), Pin("pd", "out"),
             Pin("vdd", "power"), Pin("vss", "ground")]
-    return Cell("delay_path", pins, (), instances)
+    floorplan = (("BIAS",), ("MIR",), ("SEL", "ST", "RES"), ("DEC",))
+    return Cell("delay_path", pins, (), instances, floorplan=floorplan)
 
+
+# CLOCK INPUT, RESET AND FLIP-FLOP
+
+def clkin():
+    """clk to the sharpened clock ck, through yb. A NAND in the second stage holds ck high while
+    run is low, which stops the slave in reset; yb keeps running for the path and the retiming."""
+    devices = inv("1", "a", "yb", ("3u", 2), ("3u", 4))
+    devices += [nmos("MN2a", "y", "yb", "n2", ("3u", 4)), nmos("MN2b", "n2", "run", "vss", ("3u", 4)),
+                pmos("MP2a", "y", "yb", "vdd", ("3u", 4)), pmos("MP2b", "y", "run", "vdd", "1u")]
+    pins = [Pin("a", "in"), Pin("run", "in"), Pin("yb", "out"), Pin("y", "out"),
+            Pin("vdd", "power"), Pin("vss", "ground")]
+    return Cell("clkin", pins, devices)
+
+
+def rsync():
+    """Retimes the release of rst to a rising edge of the clock. x is set while the clock is low,
+    and passes to rn while it is high, so run never changes near a falling edge of the clock."""
+    devices = inv("F", "ckb", "ckf", "0.5u", "1u")
+    devices += [pmos("MPX1", "x1", "rst", "vdd", "1u"), pmos("MPX2", "x", "ckf", "x1", "1u"),
+                nmos("MNXC", "x", "rst", "vss", "1u")]
+    devices += inv("X", "x", "xb", "0.5u", "1u")
+    devices += [pmos("MPXK", "x", "xb", "vdd", "0.3u", l="0.5u"), nmos("MNXK", "x", "xb", "vss", "0.3u", l="0.5u")]
+    devices += [pmos("MPR1", "r1", "xb", "vdd", "2u"), pmos("MPR2", "rn", "ckb", "r1", "2u"),
+                nmos("MNRC", "rn", "rst", "vss", "1u")]
+    devices += inv("S", "rn", "rs", "2u", "4u")
+    devices += [pmos("MPRK", "rn", "rs", "vdd", "0.3u", l="0.5u"), nmos("MNRK", "rn", "rs", "vss", "0.3u", l="0.5u")]
+    devices += inv("R", "rs", "run", "2u", "4u")
+    pins = [Pin("rst", "in"), Pin("ckb", "in"), Pin("run", "out"), Pin("rs", "out"),
+            Pin("vdd", "power"), Pin("vss", "ground")]
+    return Cell("rsync", pins, devices)
+
+
+def _master():
+    """N-type DCVS master: evaluates while ck is high, from the phases fed back to its inputs.
+
+    Its loads are cross-coupled inverters, the paper's semi-static form, so m and mb are driven
+    while ck is low and a rising phase cannot couple into a floating node. rs holds it with m
+    high, so the first phase after a release is phi1."""
+    return [
+        pmos("MPMA", "m", "mb", "vdd", "2u"), pmos("MPMB", "mb", "m", "vdd", "2u"),
+        nmos("MNMA", "m", "phi1", "t", ("2u", 2)), nmos("MNMB", "mb", "phi2", "t", ("2u", 2)),
+        nmos("MNT", "t", "ck", "vss", ("2u", 4)),
+        nmos("MNKA", "m", "mb", "vss", "1u"), nmos("MNKB", "mb", "m", "vss", "1u"),
+        nmos("MNRS", "mb", "rs", "vss", ("2u", 2)),
+    ]
+
+
+def _divided_outputs():
+    return nor2("O2", "mb", "rs", "clk2", "1u", "2u") + nand2("O2B", "m", "run", "clk2_b", "1u", "1u")
+
+
+def _ff_pins(inverted_clock):
+    names = ("ck", "ckb") if inverted_clock else ("ck",)
+    pins = [Pin(name, "in") for name in names + ("pd", "rs", "run")]
+    pins += [Pin(name, "out") for name in ("phi1", "phi2", "clk2", "clk2_b")]
+    return pins + [Pin("vdd", "power"), Pin("vss", "ground")]
+
+
+def dcvs_ff():
+    """Negative-edge DCVS flip-flop wired as a divide-by-two (Karlsson paper, sections 3 and 3.1).
+
+    The P-type slave pulls a phase up through a clocked stack while ck is low, and pd pulls both
+    phases down, which gives the third state. ck is held high in reset, which stops the slave.
+    """
+    devices = _master()
+    devices += inv("G1", "m", "g1", "2u", "4u") + inv("G2", "mb", "g2", "2u", "4u")
+    devices += [
+        pmos("MPD1", "u1", "g1", "vdd", ("4u", 8)), pmos("MPC1", "phi1", "ck", "u1", ("4u", 8)),
+        pmos("MPD2", "u2", "g2", "vdd", ("4u", 8)), pmos("MPC2", "phi2", "ck", "u2", ("4u", 8)),
+        nmos("MNP1", "phi1", "pd", "vss", ("1.75u", 8)), nmos("MNP2", "phi2", "pd", "vss", ("1.75u", 8)),
+    ]
+    return Cell("dcvs_ff", _ff_pins(False), devices + _divided_outputs())
+
+
+def dcvs_ff_out():
+    """The same flip-flop with a small slave that drives one output PMOS a phase.
+
+    The slave is a NAND of ckb, the master node and run, so only small devices are clocked and
+    the phase's rise needs one device instead of a stack. The falling edge still comes from pd
+    through the output pull-down alone.
+    """
+    devices = _master()
+    for phase, other in (("1", "mb"), ("2", "m")):
+        enable = "e" + phase
+        devices += nor2("E" + phase, other, "rs", enable, "1u", ("2u", 2))
+        devices += nand2("S" + phase, "ckb", enable, "s%sb" % phase, ("2u", 2), ("2u", 2))
+        devices += [pmos("MPO" + phase, "phi" + phase, "s%sb" % phase, "vdd", ("2u", 8)),
+                    nmos("MNP" + phase, "phi" + phase, "pd", "vss", ("1.75u", 8))]
+    return Cell("dcvs_ff_out", _ff_pins(True), devices + _divided_outputs())
+
+
+def clkgen(flipflop="dcvs_ff_out"):
+    """The block. The flip-flop is the output-stage variant, which the flip-flop study chose
+    (doc/flipflop.md); clkgen("dcvs_ff") builds the paper's slave for that study."""
+    outputs = ("phi1", "phi2", "clk2", "clk2_b", "vdd", "vss")
+    if flipflop == "dcvs_ff":
+        clock = Instance("IN", clkin(), ("clk", "run", "ckb", "ck", "vdd", "vss"))
+        core = Instance("FF", dcvs_ff(), ("ck", "pd", "rs", "run") + outputs)
+    elif flipflop == "dcvs_ff_out":
+        clock = Instance("IN", clkbuf(), ("clk", "ckb", "ck", "vdd", "vss"))
+        core = Instance("FF", dcvs_ff_out(), ("ck", "ckb", "pd", "rs", "run") + outputs)
+    else:
+        raise KeyError("no flip-flop named %r" % (flipflop,))
+    instances = (
+        clock,
+        Instance("SYNC", rsync(), ("rst", "ckb", "run", "rs", "vdd", "vss")),
+        Instance("PATH", delay_path(), ("ckb", "sel0", "sel1", "pd", "vdd", "vss")),
+        core,
+    )
+    pins = [Pin("clk", "in"), Pin("rst", "in"), Pin("sel0", "in"), Pin("sel1", "in"),
+            Pin("phi1", "out"), Pin("phi2", "out"), Pin("clk2", "out"), Pin("clk2_b", "out"),
+            Pin("vdd", "power"), Pin("vss", "ground")]
+    return Cell("clkgen", pins, (), instances, floorplan=(("PATH",), ("FF",), ("IN", "SYNC")),
+                rings=(GuardRing("substrate", "vss", "0.6u"),))
 
 def library():
     """Every cell that the views are built for, in build order."""
@@ -111,7 +226,7 @@ def library():
         matched_pair("pair_n", NMOS, "1u", "0.5u", 4, "common_centroid"),
         matched_pair("xpair_p", PMOS, "2u", "0.13u", 2, "interdigitated", cross_coupled=True),
         clkbuf(), decoder2(), cap_select(), chain(), source_mirror(), starved_stage(), bias(), restore(),
-        delay_path(),
+        delay_path(), clkin(), rsync(), dcvs_ff(), dcvs_ff_out(), clkgen(),
     ]
 
 

@@ -165,6 +165,29 @@ class Rows:
     pmos: tuple
 
 
+RING_KINDS = {"substrate": "ground", "well": "power"}
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A closed ring around the whole cell: P+ in the substrate tied to a ground pin, or N+ in an
+    N-well tied to a power pin. width is that of its diffusion."""
+    kind: str
+    net: str
+    width: Length = "0.6u"
+    kit: str = "ihp-sg13g2"
+
+    def __post_init__(self):
+        process = find_kit(self.kit)
+        if self.kind not in RING_KINDS:
+            raise DescriptionError("kind", "%r is not a ring kind (known: %s)" % (self.kind, ", ".join(RING_KINDS)))
+        _name(self.net, "net")
+        object.__setattr__(self, "width", _length(self.width, "width", process))
+        least = process.rule("ring.w")
+        if self.width.nm < least:
+            raise DescriptionError("width", "%d nm is under the least ring width of %d nm" % (self.width.nm, least))
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -173,6 +196,8 @@ class Cell:
     instances: tuple = ()
     rows: Rows = None
     kit: str = "ihp-sg13g2"
+    floorplan: tuple = None        # rows of instance names, bottom row first, each left to right
+    rings: tuple = ()
 
     def __post_init__(self):
         find_kit(self.kit)
@@ -214,6 +239,41 @@ class Cell:
                 tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity in "nr"),
                 tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity == "p")))
         self._check_rows()
+        self._check_floorplan()
+        self._check_rings()
+
+    def _check_floorplan(self):
+        if self.floorplan is None:
+            return
+        rows = tuple(tuple(row) for row in self.floorplan)
+        object.__setattr__(self, "floorplan", rows)
+        if self.devices:
+            raise DescriptionError("floorplan", "cell %s places subcells but also holds devices of its own" % self.name)
+        placed = [name for row in rows for name in row]
+        if not rows or any(not row for row in rows):
+            raise DescriptionError("floorplan", "cell %s has an empty row" % self.name)
+        self._unique("placed instance", placed)
+        names = {instance.name for instance in self.instances}
+        for name in placed:
+            if name not in names:
+                raise DescriptionError("floorplan", "cell %s places %s, which it does not hold" % (self.name, name))
+        for name in sorted(names - set(placed)):
+            raise DescriptionError("floorplan", "cell %s does not place instance %s" % (self.name, name))
+
+    def _check_rings(self):
+        object.__setattr__(self, "rings", tuple(self.rings))
+        directions = {pin.name: pin.direction for pin in self.pins}
+        for ring in self.rings:
+            if not isinstance(ring, GuardRing):
+                raise DescriptionError("rings", "cell %s: %r is not a GuardRing" % (self.name, ring))
+            if ring.kit != self.kit:
+                raise DescriptionError("kit", "ring on %s is of %s in a cell of %s" % (ring.net, ring.kit, self.kit))
+            if ring.net not in directions:
+                raise DescriptionError("rings", "cell %s: ring net %s is not a pin of the cell" % (self.name, ring.net))
+            if directions[ring.net] != RING_KINDS[ring.kind]:
+                raise DescriptionError("rings", "cell %s: a %s ring ties to a %s pin, and %s is %s"
+                                       % (self.name, ring.kind, RING_KINDS[ring.kind], ring.net, directions[ring.net]))
+        self._unique("ring kind", [ring.kind for ring in self.rings])
 
     def _unique(self, what, names):
         seen = set()

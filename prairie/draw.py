@@ -102,14 +102,16 @@ class Drawing:
         count = room // pitch + 1
         return self.cut_row(cell, "Cont", (x0 + x1) // 2, y, count, pitch)
 
-    STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"))
+    STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
+             ("Metal4", "Via4", "Metal5"))
     PAD_LENGTH = 720       # a lone pad on Metal2 to Metal4 keeps Mn.d at 200 nm wide
 
-    def via_stack(self, cell, x, y, lower, upper, count=1, away=0):
+    def via_stack(self, cell, x, y, lower, upper, count=1, away=0, rows=1):
         """Cuts from one metal up to another at (x, y), with a pad on each metal between.
 
         A pad runs up (away=1), down (away=-1) or both ways (away=0) from the cut, so it can be
-        kept off nearby tracks. Each kind of stack is one cell, placed once a use.
+        kept off nearby tracks. Each kind of stack is one cell, placed once a use, or as one
+        array of rows upwards from y.
         """
         names = [level[0] for level in self.STACK] + [self.STACK[-1][2]]
         if lower not in names or upper not in names or names.index(lower) >= names.index(upper):
@@ -127,7 +129,37 @@ class Drawing:
                 high = 145 if away < 0 else (reach if away > 0 else self.PAD_LENGTH // 2)
                 self.box(stack, top, first - 100, low, last + 100, high)
             self.stacks[key] = stack
-        self.place(cell, self.stacks[key], x, y)
+        if rows == 1:
+            self.place(cell, self.stacks[key], x, y)
+        else:
+            pitch = self.cut_size("Via1") + self.cut_space("Via1")
+            cell.insert(pya.CellInstArray(self.stacks[key].cell_index(), pya.Trans(pya.Point(_snap(x), _snap(y))),
+                                          pya.Vector(0, 0), pya.Vector(0, pitch), 1, rows))
+
+    def strap(self, cell, layer, box, rails):
+        """A rail on an upper metal over box, with a via array down to every rail (layer, box)
+        that it crosses, filling the crossing. Returns how many rails it reached."""
+        names = [level[0] for level in self.STACK] + [self.STACK[-1][2]]
+        if layer not in names[1:]:
+            raise DrawError("no strap on %s" % layer)
+        self.box(cell, layer, box.left, box.bottom, box.right, box.top)
+        reached = 0
+        pitch = self.cut_size("Via1") + self.cut_space("Via1")
+        margin = 100 + self.kit.rule("Mn.c1")
+        for rail_layer, rail in rails:
+            if rail_layer not in names or names.index(rail_layer) >= names.index(layer):
+                raise DrawError("a strap on %s cannot reach a rail on %s" % (layer, rail_layer))
+            cross = box & rail
+            if cross.empty():
+                continue
+            columns = (cross.width() - 2 * margin) // pitch + 1
+            rows = (cross.height() - 2 * margin) // pitch + 1
+            if columns < 1 or rows < 1:
+                raise DrawError("a strap on %s crosses a rail on %s too narrowly for a cut" % (layer, rail_layer))
+            first_y = cross.center().y - (rows - 1) * pitch // 2
+            self.via_stack(cell, cross.center().x, first_y, rail_layer, layer, count=columns, rows=rows)
+            reached += 1
+        return reached
 
     def shapes_of(self, cell, name):
         region = pya.Region(cell.begin_shapes_rec(self.layer(name)))
@@ -137,11 +169,22 @@ class Drawing:
     # CELL FROM ITS DESCRIPTION
 
     def draw(self, description):
+        """Draw a cell once, its outline's lower left corner at the origin."""
         if description.name in self.drawn:
             return self.drawn[description.name]
-        # a cell of instances is drawn flat, so its GDS holds only kit PCells and via cells below it
-        generator = RowCell(self, description.flattened())
+        if description.floorplan is not None:
+            from .place import PlacedCell
+            generator = PlacedCell(self, description)
+        else:
+            # a cell of instances without a floorplan is drawn flat, so its GDS holds only kit
+            # PCells and via cells below it
+            generator = RowCell(self, description.flattened())
         generator.draw()
+        box = generator.cell.bbox()
+        shift = pya.Trans(-box.left, -box.bottom)
+        generator.cell.transform(shift)
+        generator.pins = [(name, layer, shift * pin_box) for name, layer, pin_box in generator.pins]
+        generator.taps = [(net, layer, shift * tap_box) for net, layer, tap_box in generator.taps]
         self.drawn[description.name] = generator
         return generator
 
@@ -174,6 +217,7 @@ class RowCell:
         self.cell = self.layout.create_cell(description.name)
         self.terminals = []          # (net, x, y, side) for each stub
         self.pins = []               # (pin name, layer name, box)
+        self.taps = []               # (net, layer name, box) of each stub, where a route may land
         self.track_boxes = {}
         self.rail_boxes = {}
         self.rail_columns = []
@@ -456,9 +500,9 @@ class RowCell:
         for net, x, y, side in self.terminals:
             if net not in track_y:
                 raise DrawError("cell %s: net %s has a stub but no track" % (self.cell_description.name, net))
-            self._stub(x, y, track_y[net], side)
+            self._stub(x, y, track_y[net], side, net)
 
-    def _stub(self, x, y, target, side):
+    def _stub(self, x, y, target, side, net):
         """NMOS side: Metal2 up to the Metal3 track. PMOS side: Metal4 down to it."""
         if side == "n":
             self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal2")
@@ -469,6 +513,7 @@ class RowCell:
             self.drawing.via_stack(self.cell, x, target, "Metal3", "Metal4")
             layer = "Metal4"
         self.drawing.box(self.cell, layer, x - 100, min(y, target) - 145, x + 100, max(y, target) + 145)
+        self.taps.append((net, layer, pya.Box(_snap(x - 100), _snap(min(y, target) - 145), _snap(x + 100), _snap(max(y, target) + 145))))
 
     def _extent(self, units):
         xs = [x for net, x, y, side in self.terminals]
@@ -516,7 +561,7 @@ class RowCell:
         self.rail_boxes[net] = pya.Box(_snap(self.left), y0, _snap(self.right), y1)
         for column_net, x, target in self.rail_columns:
             if column_net == net:
-                self._stub(x, (y0 + y1) // 2, target, "n" if side == "n" else "p")
+                self._stub(x, (y0 + y1) // 2, target, "n" if side == "n" else "p", net)
 
     def _well(self, pmos_units, tie_bottom):
         nwell_enclosure = self.kit.rule("NW.c")

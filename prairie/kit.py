@@ -102,6 +102,7 @@ SG13G2 = Kit(
         "NBL.a": 1000,     # ntap1 drawn at least this wide
         "LU.a": 20000,     # P+ in NWell to an N-well tie
         "LU.b": 20000,     # N+ in PWell to a substrate tie
+        "ring.w": 300,     # guard ring diffusion: one contact row with Cnt.c on each side
     },
 )
 

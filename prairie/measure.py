@@ -203,6 +203,13 @@ def main(argv=None):
     path.add_argument("--vdd", type=float)
     path.set_defaults(run=_path)
 
+    for name, run, about in (("phases", _phases, "figures of the phases bench"),
+                             ("reset", _reset, "misaligned releases of the reset bench")):
+        bench = commands.add_parser(name, help=about)
+        bench.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+        bench.add_argument("--vdd", type=float)
+        bench.set_defaults(run=run)
+
     options = parser.parse_args(argv)
     try:
         options.run(options)
@@ -287,6 +294,266 @@ def _path(options):
     if not numpy.isfinite(vdd) or vdd <= 0:
         raise MeasureError("no supply voltage: give --vdd or set SIGNOFF_VDD")
     for line in path_figures(options.folder, vdd):
+        print(line)
+
+
+# PHASES BENCH
+
+PHASES_START = 3e-9     # rst is released at about 2.42 ns; a floating node before then can cross anything
+PHASES_PERIOD = 2e-9
+PHASES_EDGES = 30
+PHASES_IDD_WINDOW = 32e-9
+FALL_TAIL = 100e-12
+
+
+def gaps(time, first, second, level, start=PHASES_START):
+    """For each fall of first at or after start, the time to the next rise of second."""
+    return delays(time, first, second, level, level, "fall", "rise", start)
+
+
+def fall_times(time, values, vdd, start=PHASES_START):
+    """80 % to 20 % fall times, one for each fall through 0.8 vdd at or after start."""
+    if not vdd > 0:
+        raise MeasureError("supply %r V is not positive" % (vdd,))
+    time, values = _waveform(time, values, vdd)
+    tops = crossings(time, values, 0.8 * vdd, "fall")
+    bottoms = crossings(time, values, 0.2 * vdd, "fall")
+    tops = tops[tops >= start]
+    index = numpy.searchsorted(bottoms, tops, side="right")
+
+    found = []
+    for position, top in enumerate(tops):
+        last = position + 1 == len(tops)
+        following = math.inf if last else tops[position + 1]
+        if index[position] < len(bottoms) and bottoms[index[position]] < following:
+            found.append(bottoms[index[position]] - top)
+            continue
+        # Drop a last edge that the end of the run cuts off, but only within FALL_TAIL of the end;
+        # an earlier one is a fall that stalled.
+        if last and time[-1] - top <= FALL_TAIL:
+            break
+        raise MeasureError("fall through %.4g V at %.6g s does not reach %.4g V before the %s"
+                           % (0.8 * vdd, top, 0.2 * vdd, "end of the data" if last else "next fall"))
+    return numpy.array(found)
+
+
+def mean_current(time, current, start, stop):
+    """Mean of -current over [start, stop], trapezoid rule, interpolated at both ends."""
+    time, current = _waveform(time, current, 0.0)
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise MeasureError("current window %g s to %g s is empty" % (start, stop))
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("current window %g s to %g s lies outside the data, %g s to %g s"
+                           % (start, stop, time[0], time[-1]))
+
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.concatenate(([numpy.interp(start, time, current)], current[inside],
+                                [numpy.interp(stop, time, current)]))
+    area = numpy.sum(numpy.diff(points) * (values[1:] + values[:-1]) / 2)
+    return -float(area) / (stop - start)
+
+
+def pulse_widths(time, values, level, start=PHASES_START):
+    """For each rise at or after start, the time to the next fall."""
+    return delays(time, values, values, level, level, "rise", "fall", start)
+
+
+def since_latest(events, references):
+    """For each event, the time since the latest reference strictly before it."""
+    events = numpy.asarray(events, dtype=float)
+    references = numpy.asarray(references, dtype=float)
+    index = numpy.searchsorted(references, events, side="left") - 1
+    if numpy.any(index < 0):
+        raise MeasureError("no reference edge before the edge at %.6g s" % events[numpy.argmax(index < 0)])
+    return events - references[index]
+
+
+def check_phases(time, first, second, level, start=PHASES_START):
+    """Fail unless both phases rise often enough, in turn, and are never high together after start."""
+    time, first = _waveform(time, first, level)
+    time, second = _waveform(time, second, level)
+
+    # Edge count
+    rises = []
+    for name, values in (("phi1", first), ("phi2", second)):
+        found = crossings(time, values, level, "rise")
+        found = found[found >= start]
+        if len(found) < PHASES_EDGES:
+            raise MeasureError("%s rises %d times after %g s, need %d" % (name, len(found), start, PHASES_EDGES))
+        rises.append(found)
+
+    # Alternation
+    times = numpy.concatenate(rises)
+    owners = numpy.repeat([1, 2], [len(rises[0]), len(rises[1])])
+    order = numpy.argsort(times, kind="stable")
+    times, owners = times[order], owners[order]
+    repeated = numpy.flatnonzero(owners[1:] == owners[:-1])
+    if repeated.size:
+        position = repeated[0] + 1
+        raise MeasureError("phi%d rises again at %.6g s with no phi%d rise since %.6g s"
+                           % (owners[position], times[position], 3 - owners[position], times[position - 1]))
+
+    # Overlap
+    both = numpy.flatnonzero((time >= start) & (first > level) & (second > level))
+    if both.size:
+        raise MeasureError("phi1 and phi2 are both above %.4g V at %.6g s" % (level, time[both[0]]))
+
+
+def phases_figures(data, vdd):
+    """Figures of the phases bench from its waveform."""
+    time = data["time"]
+    phases = {"phi1": trace(data, "v(phi1)"), "phi2": trace(data, "v(phi2)")}
+    ck, pd, current = trace(data, "v(xdut.ck)"), trace(data, "v(xdut.pd)"), trace(data, "i(vdd)")
+    half = vdd / 2
+    check_phases(time, phases["phi1"], phases["phi2"], half)
+
+    # Non-overlap and edges
+    gap12 = least(gaps(time, phases["phi1"], phases["phi2"], half), "gaps from phi1 to phi2")
+    gap21 = least(gaps(time, phases["phi2"], phases["phi1"], half), "gaps from phi2 to phi1")
+    falls = numpy.concatenate([fall_times(time, values, vdd) for values in phases.values()])
+    fall = greatest(falls, "phase fall times")
+
+    # Supply and duty
+    idd = mean_current(time, current, time[-1] - PHASES_IDD_WINDOW, time[-1])
+    duties = []
+    for name, values in phases.items():
+        widths = _finite(pulse_widths(time, values, half), "%s pulse widths" % name)
+        duties.append(numpy.mean(widths) / PHASES_PERIOD * 100)
+
+    # Phase edges against the path
+    ck_falls = crossings(time, ck, half, "fall")
+    pd_rises = crossings(time, pd, half, "rise")
+    phase_rises, phase_falls = [], []
+    for values in phases.values():
+        for edge, found in (("rise", phase_rises), ("fall", phase_falls)):
+            edges = crossings(time, values, half, edge)
+            found.append(edges[edges >= PHASES_START])
+    rise_lag = greatest(since_latest(numpy.concatenate(phase_rises), ck_falls), "ck fall to phase rise")
+    fall_lag = greatest(since_latest(numpy.concatenate(phase_falls), pd_rises), "pd rise to phase fall")
+
+    return [figure("gap12_ps", gap12, 1e12), figure("gap21_ps", gap21, 1e12), figure("fall_ps", fall, 1e12),
+            figure("idd_ua", idd, 1e6), figure("duty1_pct", duties[0]), figure("duty2_pct", duties[1]),
+            figure("tr_ps", rise_lag, 1e12), figure("tf_ps", fall_lag, 1e12),
+            figure("skew_ps", rise_lag - fall_lag, 1e12)]
+
+
+# RESET BENCH
+
+RESET_GRACE = 1.5e-9    # outputs may still be settling this long after rst rises
+RESET_RUN = 3e-9
+RESET_SHORT = 0.9
+
+
+def release_windows(time, rst, level):
+    """From each fall of rst to its next rise, or to the end of the data."""
+    releases = crossings(time, rst, level, "fall")
+    assertions = crossings(time, rst, level, "rise")
+    if not len(releases):
+        raise MeasureError("rst never falls through %.4g V" % level)
+
+    windows = []
+    for release in releases:
+        later = assertions[assertions > release]
+        stop = later[0] if len(later) else time[-1]
+        if stop - release < RESET_RUN:
+            raise MeasureError("rst released at %.6g s runs only %.4g s, need %g s"
+                               % (release, stop - release, RESET_RUN))
+        windows.append((release, stop))
+    return windows
+
+
+def hold_windows(time, rst, level):
+    """From each rise of rst plus the grace to its next fall, or to the end of the data."""
+    releases = crossings(time, rst, level, "fall")
+    windows = []
+    for assertion in crossings(time, rst, level, "rise"):
+        later = releases[releases > assertion]
+        if not len(later) and time[-1] <= assertion + RESET_GRACE:
+            break
+        stop = later[0] if len(later) else time[-1]
+        if stop <= assertion + RESET_GRACE:
+            raise MeasureError("rst asserted at %.6g s is held only %.4g s, within the %g s grace"
+                               % (assertion, stop - assertion, RESET_GRACE))
+        windows.append((assertion + RESET_GRACE, stop))
+    return windows
+
+
+def window_pulses(time, values, level, start, stop):
+    """Rises inside [start, stop], and the widths of the pulses that also fall inside it."""
+    rises = crossings(time, values, level, "rise")
+    falls = numpy.append(crossings(time, values, level, "fall"), math.inf)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    ends = falls[numpy.searchsorted(falls, rises, side="right")]
+    return rises, (ends - rises)[ends <= stop]
+
+
+def misaligned_release(first_rises, second_rises, widths, reference):
+    """True when a release window has no phase rise, starts on the second phase, or holds a short pulse."""
+    if not (len(first_rises) or len(second_rises)):
+        return True
+    if len(second_rises) and (not len(first_rises) or second_rises[0] < first_rises[0]):
+        return True
+    return bool(numpy.any(numpy.asarray(widths) < RESET_SHORT * reference))
+
+
+def held_high(time, traces, level, start, stop):
+    """True when any trace is above level at a sample inside [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    return any(bool(numpy.any(values[inside] > level)) for values in traces)
+
+
+def reset_figures(data, vdd):
+    """Figures of the reset bench from its waveform."""
+    time = data["time"]
+    rst, phi1, phi2, clk2 = (trace(data, name) for name in ("v(rst)", "v(phi1)", "v(phi2)", "v(clk2)"))
+    half = vdd / 2
+
+    # Release windows
+    windows = release_windows(time, rst, half)
+    found = [(window_pulses(time, phi1, half, start, stop), window_pulses(time, phi2, half, start, stop))
+             for start, stop in windows]
+    widths = numpy.concatenate([pulses[1] for pair in found for pulses in pair])
+    if not widths.size:
+        raise MeasureError("no phase pulse rises and falls inside a release window")
+    reference = float(numpy.median(widths))
+    misaligned = sum(misaligned_release(first[0], second[0], numpy.concatenate((first[1], second[1])), reference)
+                     for first, second in found)
+
+    # Hold windows
+    misaligned += sum(held_high(time, (phi1, phi2, clk2), half, start, stop)
+                      for start, stop in hold_windows(time, rst, half))
+    return [figure("misaligned", misaligned), figure("releases", len(windows))]
+
+
+def _supply(options):
+    if options.vdd is not None:
+        vdd = options.vdd
+    else:
+        try:
+            vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        except ValueError:
+            raise MeasureError("SIGNOFF_VDD %r is not a number" % os.environ["SIGNOFF_VDD"]) from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError("no positive supply voltage: give --vdd or set SIGNOFF_VDD")
+    return vdd
+
+
+def _folder(options):
+    if options.folder is None:
+        raise MeasureError("no folder: give one or set SIGNOFF_DIR")
+    return options.folder
+
+
+def _phases(options):
+    vdd = _supply(options)
+    for line in phases_figures(read(os.path.join(_folder(options), "phases.txt")), vdd):
+        print(line)
+
+
+def _reset(options):
+    vdd = _supply(options)
+    for line in reset_figures(read(os.path.join(_folder(options), "reset.txt")), vdd):
         print(line)
 
 

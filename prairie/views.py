@@ -10,24 +10,17 @@ from prairie import lef  # noqa: E402
 from prairie.cells import library  # noqa: E402
 from prairie.draw import Drawing  # noqa: E402
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 
-def obstructions(drawing, cell, pins):
+def obstructions(drawing, cell):
+    """One rectangle a metal over all that the cell draws on it, pins included, so that the
+    LEF of a placed block stays small."""
     found = {}
     for name in METALS:
-        metal = pya.Region(cell.begin_shapes_rec(drawing.layer(name)))
-        for pin_name, layer, box in pins:
-            if layer == name:
-                metal -= pya.Region(box)
-        metal.merge()
-        boxes = []
-        for polygon in metal.each():
-            for part in polygon.decompose_trapezoids():
-                box = part.bbox()
-                boxes.append((box.left, box.bottom, box.right, box.top))
-        if boxes:
-            found[name] = sorted(boxes)
+        box = pya.Region(cell.begin_shapes_rec(drawing.layer(name))).bbox()
+        if not box.empty():
+            found[name] = [(box.left, box.bottom, box.right, box.top)]
     return found
 
 
@@ -47,7 +40,10 @@ def main(out, names):
     cells = [cell for cell in library() if not names or cell.name in names]
     missing = set(names) - {cell.name for cell in cells}
     if missing:
-        raise SystemExit("no description for %s" % ", ".join(sorted(missing)))
+        # SystemExit with a message leaves klayout -zz with status 0, so the error is printed
+        # and the status set here
+        sys.stderr.write("no description for %s\n" % ", ".join(sorted(missing)))
+        sys.exit(1)
     for description in cells:
         generator = drawing.draw(description)
         cell = generator.cell
@@ -58,7 +54,7 @@ def main(out, names):
         directions = {pin.name: pin.direction for pin in description.pins}
         pin_shapes = [(name, directions[name], [(layer, (b.left, b.bottom, b.right, b.top))])
                       for name, layer, b in pins]
-        text = lef.macro(description.name, box.width(), box.height(), pin_shapes, obstructions(drawing, cell, pins))
+        text = lef.macro(description.name, box.width(), box.height(), pin_shapes, obstructions(drawing, cell))
         with open(os.path.join(out, "lef", description.name + ".lef"), "w") as handle:
             handle.write(lef.library([text]))
         save(drawing.layout, cell, os.path.join(out, "gds", description.name + ".gds"))

@@ -38,3 +38,21 @@ def test_draw_one_cell(tmp_path):
     assert gds.stat().st_size > 1000
     lef = (tmp_path / "build" / "lef" / "inv_min.lef").read_text()
     assert [line.split()[1] for line in lef.splitlines() if line.strip().startswith("PIN ")] == ["a", "y", "vdd", "vss"]
+
+
+def test_strap_reaches_only_the_rails_it_crosses(tmp_path):
+    result = run_klayout("tests/cases/strap_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    # two crossings of 1000 x 400 nm: two cuts across and one row each, on each level
+    assert "reached 2 via1 4 via2 4 via3 0" in lines
+    assert "refused Metal1 over Metal1: yes" in lines
+    assert "refused Metal2 over Metal3: yes" in lines
+    assert "refused TopMetal1 over Metal1: yes" in lines
+    assert "refused narrow: yes" in lines
+
+
+def test_pin_has_shape_and_label_on_its_metal(tmp_path):
+    result = run_klayout("tests/cases/pin_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "pin 30/2 (0,0;1000,200) label 30/25 a at 500,100" in result.stdout.splitlines()

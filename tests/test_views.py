@@ -13,6 +13,7 @@ VIEWS = (("spice", ".spice"), ("gds", ".gds"), ("lef", ".lef"))
 # misses listed in signoff/pending; each stays in and must still fail
 KNOWN_MISSES = {
     "gds/delay_path.gds": "open:test:delay_path_gds_size in signoff/pending",
+    "gds/clkgen.gds": "open:test:clkgen_gds_size in signoff/pending",
 }
 
 

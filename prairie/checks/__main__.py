@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import Result, lef_order
+from . import Result, guard_ring, lef_order
 
 
 def lef_order_views(build, cell):
@@ -10,17 +10,31 @@ def lef_order_views(build, cell):
                            os.path.join(build, "lef", cell + ".lef"), cell)
 
 
+def guard_ring_views(build, cell):
+    # The library is imported here, so that a cell library that does not import fails this
+    # check alone and lef_order still runs.
+    from .. import cells
+    try:
+        description = cells.by_name(cell)
+    except KeyError:
+        return Result("guard_ring", cell, False, "guard_ring: no cell %s in prairie.cells" % cell)
+    return guard_ring.check(os.path.join(build, "gds", cell + ".gds"), cell, description.rings)
+
+
 CHECKS = (
     ("lef_order", lef_order_views),
+    ("guard_ring", guard_ring_views),
 )
 
 
 def run(name, check, build, cell):
+    """Results of one check on one cell: a check judges a cell once, once a ring, or not at all."""
     # A check that raises still gets its FAIL line, so one broken check cannot hide the others.
     try:
-        return check(build, cell)
+        results = check(build, cell)
     except Exception as error:
-        return Result(name, cell, False, "%s: %s" % (type(error).__name__, error))
+        return [Result(name, cell, False, "%s: %s" % (type(error).__name__, error))]
+    return [results] if isinstance(results, Result) else list(results)
 
 
 def main(argv):
@@ -35,13 +49,13 @@ def main(argv):
     passed = failed = 0
     for cell in options.cells:
         for name, check in CHECKS:
-            result = run(name, check, options.build, cell)
-            if result.passed:
-                print("PASS %s %s" % (name, cell))
-                passed += 1
-            else:
-                print("FAIL %s %s: %s" % (name, cell, " ".join(str(result.detail).split())))
-                failed += 1
+            for result in run(name, check, options.build, cell):
+                if result.passed:
+                    print("PASS %s %s" % (name, cell))
+                    passed += 1
+                else:
+                    print("FAIL %s %s: %s" % (name, cell, " ".join(str(result.detail).split())))
+                    failed += 1
     print("%d passed, %d failed" % (passed, failed))
     return 1 if failed else 0
 

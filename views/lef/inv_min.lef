@@ -42,26 +42,13 @@ MACRO inv_min
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.500 1.200 0.800 1.500 ;
-      RECT 0.500 2.700 0.800 3.000 ;
-      RECT 0.985 0.790 1.195 1.220 ;
-      RECT 0.985 2.980 1.195 3.410 ;
-      RECT 1.010 0.430 1.170 0.790 ;
-      RECT 1.010 3.410 1.170 3.920 ;
-      RECT 1.495 2.980 1.705 3.410 ;
-      RECT 1.520 3.410 1.680 3.420 ;
-      RECT 1.555 0.790 1.765 1.220 ;
+      RECT 0.100 0.030 2.210 4.320 ;
       LAYER Metal2 ;
-      RECT 0.550 1.205 0.750 1.995 ;
-      RECT 0.550 2.705 0.750 3.425 ;
-      RECT 1.500 3.120 1.700 3.840 ;
-      RECT 1.560 0.790 1.760 2.495 ;
+      RECT 0.550 0.790 1.760 3.840 ;
       LAYER Metal3 ;
-      RECT 0.550 2.705 0.750 3.425 ;
-      RECT 1.500 3.120 1.700 3.840 ;
+      RECT 0.250 1.750 2.030 3.840 ;
       LAYER Metal4 ;
-      RECT 0.550 1.705 0.750 2.995 ;
-      RECT 1.500 2.205 1.700 3.410 ;
+      RECT 0.550 1.705 1.700 3.410 ;
   END
 END inv_min
 

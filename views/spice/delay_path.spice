@@ -34,15 +34,15 @@ XMPT3 c3 thb3 s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 .subckt starved_stage a sp s yb vdd vss
 XMPSW s a sp vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMNPRE s a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMNDET yb s vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMPDET yb s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMNDET yb s vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMPDET yb s vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 .ends starved_stage
 
 .subckt restore dlb clkb pd vdd vss
-XMNCK pd clkb vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMNCK pd clkb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMNDL pd dlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMPCK pm clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMPDL pd dlb pm vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMPCK pm clkb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XMPDL pd dlb pm vdd sg13_lv_pmos w=16u l=0.13u ng=8
 .ends restore
 
 .subckt source_mirror d g s vdd

@@ -1,0 +1,27 @@
+* clkgen phases: gaps, fall time, duty and supply current over 64 input cycles after a reset
+.param code=0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VCLK clk 0 PULSE(0 {vdd} 0.5n 333p 333p 167p 1n)
+VRST rst 0 PWL(0 {vdd} 2.37n {vdd} 2.47n 0)
+VSEL0 sel0 0 {vdd*bit0}
+VSEL1 sel1 0 {vdd*bit1}
+
+XDUT clk rst sel0 sel1 phi1 phi2 clk2 clk2_b vdd vss clkgen
+CPHI1 phi1 0 50f
+CPHI2 phi2 0 50f
+CCLK2 clk2 0 10f
+CCLK2B clk2_b 0 10f
+
+.tran 5p 67.5n 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata phases.txt v(clk) v(xdut.ck) v(xdut.pd) v(phi1) v(phi2) v(clk2) v(clk2_b) i(vdd)
+echo "phases_runs = 1"
+.endc
+.end

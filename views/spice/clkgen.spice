@@ -1,0 +1,151 @@
+* clkgen, written by prairie.netlist from its description
+
+.subckt clkbuf a yb y vdd vss
+XMN1 yb a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMP1 yb a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMN2 y yb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP2 y yb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends clkbuf
+
+.subckt rsync rst ckb run rs vdd vss
+XMNF ckf ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPF ckf ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPX1 x1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPX2 x ckf x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMNXC x rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNX xb x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPX xb x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPXK x xb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMNXK x xb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMPR1 r1 xb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMPR2 rn ckb r1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMNRC rn rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNS rs rn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMPS rs rn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMPRK rn rs vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XMNRK rn rs vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMNR run rs vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMPR run rs vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+.ends rsync
+
+.subckt decoder2 sel0 sel1 th1 th2 th3 thb1 thb2 thb3 vdd vss
+XMNAa thb1 sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNAb thb1 sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPAa thb1 sel0 pa vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPAb pa sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNA th1 thb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPA th1 thb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNB1 thb2 sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPB1 thb2 sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNB2 th2 thb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPB2 th2 thb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNCa thb3 sel0 nc vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNCb nc sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPCa thb3 sel0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPCb thb3 sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNC th3 thb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPC th3 thb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+.ends decoder2
+
+.subckt cap_select s th1 th2 th3 thb1 thb2 thb3 vdd vss
+XMC1 vdd c1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
+XMC2 vdd c2 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
+XMC3 vdd c3 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
+XMNT1 c1 th1 s vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPT1 c1 thb1 s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNT2 c2 th2 s vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPT2 c2 thb2 s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNT3 c3 th3 s vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPT3 c3 thb3 s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+.ends cap_select
+
+.subckt starved_stage a sp s yb vdd vss
+XMPSW s a sp vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMNPRE s a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMNDET yb s vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMPDET yb s vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+.ends starved_stage
+
+.subckt restore dlb clkb pd vdd vss
+XMNCK pd clkb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMNDL pd dlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMPCK pm clkb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XMPDL pd dlb pm vdd sg13_lv_pmos w=16u l=0.13u ng=8
+.ends restore
+
+.subckt source_mirror d g s vdd
+XMREF g g s vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMOUT d g s vdd sg13_lv_pmos w=16u l=0.5u ng=16
+XMDUML vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMDUMR vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+.ends source_mirror
+
+.subckt bias ibias vdd vss
+XM1 vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=2
+XM2 nd vbn ns vss sg13_lv_nmos w=12u l=0.5u ng=12
+XM6 vbp vc nd vss sg13_lv_nmos w=24u l=0.5u ng=4
+XM3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+XM4 vc vbp vdd vdd sg13_lv_pmos w=14u l=2u ng=4
+XM5 nd vbp vdd vdd sg13_lv_pmos w=1.2u l=0.15u ng=1
+XM7 ibias vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=2
+XR1 ns vss vss rppd w=0.5u l=1.205u b=3
+XR2 vc vbn vss rppd w=0.5u l=1.865u b=7
+XS1 x vbn vdd vdd sg13_lv_pmos w=0.15u l=6u ng=1
+XS2 vbp x vc vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+XS3 x vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+.ends bias
+
+.subckt delay_path clkb sel0 sel1 pd vdd vss
+XDEC sel0 sel1 th1 th2 th3 thb1 thb2 thb3 vdd vss decoder2
+XSEL s th1 th2 th3 thb1 thb2 thb3 vdd vss cap_select
+XST clkb sp s dlb vdd vss starved_stage
+XRES dlb clkb pd vdd vss restore
+XMIR sp ibias vdd vdd source_mirror
+XBIAS ibias vdd vss bias
+.ends delay_path
+
+.subckt dcvs_ff_out ck ckb pd rs run phi1 phi2 clk2 clk2_b vdd vss
+XMPMA m mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMPMB mb m vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMNMA m phi1 t vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNMB mb phi2 t vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNT t ck vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMNKA m mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNKB mb m vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNRS mb rs vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNE1a e1 mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNE1b e1 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMPE1a e1 mb pe1 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMPE1b pe1 rs vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMNS1a s1b ckb ns1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNS1b ns1 e1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMPS1a s1b ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMPS1b s1b e1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMPO1 phi1 s1b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XMNP1 phi1 pd vss vss sg13_lv_nmos w=14u l=0.13u ng=8
+XMNE2a e2 m vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNE2b e2 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMPE2a e2 m pe2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMPE2b pe2 rs vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMNS2a s2b ckb ns2 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNS2b ns2 e2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMPS2a s2b ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMPS2b s2b e2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMPO2 phi2 s2b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XMNP2 phi2 pd vss vss sg13_lv_nmos w=14u l=0.13u ng=8
+XMNO2a clk2 mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNO2b clk2 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMPO2a clk2 mb po2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMPO2b po2 rs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMNO2Ba clk2_b m no2b vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNO2Bb no2b run vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMPO2Ba clk2_b m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPO2Bb clk2_b run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends dcvs_ff_out
+
+.subckt clkgen clk rst sel0 sel1 phi1 phi2 clk2 clk2_b vdd vss
+XIN clk ckb ck vdd vss clkbuf
+XSYNC rst ckb run rs vdd vss rsync
+XPATH ckb sel0 sel1 pd vdd vss delay_path
+XFF ck ckb pd rs run phi1 phi2 clk2 clk2_b vdd vss dcvs_ff_out
+.ends clkgen
