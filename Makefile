@@ -18,6 +18,7 @@ all: views
 setup:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
 # VIEWS
 views: setup $(SPICE) $(GDS) $(LEF) build/prairie.spice build/prairie.gds build/prairie.lef
@@ -33,7 +34,7 @@ $(GDS) $(LEF) build/prairie.gds build/prairie.lef &: $(SOURCES)
 test: setup views
 	$(PYTHON) -m pytest -q tests
 
-checks: views
+checks: setup views
 	$(PYTHON) -m prairie.checks build $(CELLS)
 
 signoff: views

@@ -18,9 +18,9 @@ CCKB ckb 0 55f
 CPD pd 0 25f
 XDUT ckb sel0 sel1 pd vdd vss delay_path
 
-* pd drives the two 14 um output pull-downs
-XPD1 vss pd vss vss sg13_lv_nmos w=14u l=0.13u ng=8
-XPD2 vss pd vss vss sg13_lv_nmos w=14u l=0.13u ng=8
+* pd drives the two 16 um output pull-downs
+XPD1 vss pd vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+XPD2 vss pd vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 .tran 1p 6n
 .control

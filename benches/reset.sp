@@ -11,7 +11,9 @@ VSEL1 sel1 0 {vdd*bit1}
 * rst falls (50 ps edge) at 2 + 10 i ns plus, in turn: mid clk low, mid clk high, clk rising at
 * vdd/2 -20, 0, +20, +60, +100, +140 and +180 ps, clk falling -20, 0 and +20 ps. The later points
 * after the rising edge cover the retiming clock, which lags clk by the buffer. Each release runs
-* for 6 ns before rst is asserted again.
+* for 6 ns before rst is asserted again. Then two short pulses of rst, 100 ps and 130 ps, start
+* 300 ps after clk falls and end before clk rises. A phase still high at the retiming edge would
+* start the divider on the wrong phase. At ss the phase is still rising 300 ps after clk falls.
 VRST rst 0 PWL(0 {vdd} 2.3915n {vdd} 2.4415n 0 8.3915n 0
 + 8.4415n {vdd} 12.8915n {vdd} 12.9415n 0 18.8915n 0
 + 18.9415n {vdd} 22.6215n {vdd} 22.6715n 0 28.6215n 0
@@ -24,7 +26,9 @@ VRST rst 0 PWL(0 {vdd} 2.3915n {vdd} 2.4415n 0 8.3915n 0
 + 88.8715n {vdd} 93.1215n {vdd} 93.1715n 0 99.1215n 0
 + 99.1715n {vdd} 103.1415n {vdd} 103.1915n 0 109.1415n 0
 + 109.1915n {vdd} 113.1615n {vdd} 113.2115n 0 119.1615n 0
-+ 119.2115n {vdd})
++ 119.2115n {vdd} 122.3915n {vdd} 122.4415n 0 127.46n 0
++ 127.48n {vdd} 127.56n {vdd} 127.58n 0 134.46n 0
++ 134.48n {vdd} 134.59n {vdd} 134.61n 0)
 
 XDUT clk rst sel0 sel1 phi1 phi2 clk2 clk2_b vdd vss clkgen
 CPHI1 phi1 0 50f
@@ -32,7 +36,7 @@ CPHI2 phi2 0 50f
 CCLK2 clk2 0 10f
 CCLK2B clk2_b 0 10f
 
-.tran 5p 120n 0 5p
+.tran 5p 141n 0 5p
 .control
 set wr_singlescale
 set wr_vecnames

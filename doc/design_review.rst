@@ -12,7 +12,7 @@ The library core and the delay path are built:
 - the Makefile, CI and the sign-off configuration
 - the delay path and its cells, the ``path`` and ``bias_start`` benches, ``prairie.duty`` and ``prairie.measure``
 
-The flip-flop, the block's benches, the guard ring and the top cell do not exist yet, so most rows below are marked not built yet.
+The flip-flop, the top cell ``clkgen`` placed in its guard ring, the ``phases`` and ``reset`` benches, the placement of subcells and the guard-ring check are built too (``doc/flipflop.md``, ``doc/layout.md``). The code sweep, the mismatch gaps, the supply step, the glitch scan and the jitter bench are not, so the rows that they cover are marked not built yet.
 
 Review of the plan
 ------------------
@@ -41,14 +41,14 @@ Review of the plan
      - serious
      - One sharpened clock node drives the master, the slave and the delay path. Rise and fall delays t_r and t_f are budgeted within 25 ps of each other at every corner, and the stack and a pull-down of about 14 um are sized together at ss.
      - t_r and t_f per corner in the flip-flop study, and the ``duty_error`` and ``fall_time`` rows.
-     - not built yet
+     - Missed, listed as ``open:case:rise_fall_budget``. ``studies/flipflop.py`` and the ``phases`` bench print t_r and t_f as the plan defines them, t_r from ``clk``. After extraction t_r - t_f is 112 to 274 ps, since t_r holds the input buffer, the slave's NAND and the output PMOS (``doc/flipflop.md``). ``fall_time`` is met at every corner. ``duty_error`` waits for the code sweep.
    * - R3
      - An asynchronous reset release gives a short pulse or the wrong first phase.
      - A release in the ``clk``-low half started a phase at once through the transparent slave, up to 500 ps short. With ``clk2`` held low, ``phi2`` came first after every release.
      - serious
      - The release is retimed to a rising edge of ``clk``, where the master first sets ``clk2`` high, so ``phi1`` comes first.
      - The reset bench, with releases in mid-half and within 20 ps of each ``clk`` edge, and the ``reset_align`` row.
-     - not built yet
+     - Built as ``rsync`` and the reset path of ``dcvs_ff_out``. The ``reset`` bench releases ``rst`` twelve times a corner and after two short pulses, 15 releases in all with the first, and counts 0 misaligned at tt, ss and ff after extraction (``doc/flipflop.md``).
    * - R4
      - Wildcard spec rows in the locked pending list let a met row regress.
      - With ``clkgen:spec:*`` locked, an open ``gap12_mc`` kept the wildcard legal. A later landing broke ``fall_time`` and signoff ended OPEN with exit 0.
@@ -62,28 +62,28 @@ Review of the plan
      - serious
      - ``make checks`` runs the own checks on every built cell, ``.ci/run`` runs it, and the guard-ring fault uses the same target.
      - ``make checks`` in CI and the ``guard_ring_removed`` fault.
-     - Only the LEF-order check exists, and ``make checks`` runs it on every built cell, the delay path's cells included. The guard-ring, LU.b and wide-metal checks and the fault are not built yet.
+     - ``make checks`` runs the LEF-order check on every built cell and the guard-ring check on ``clkgen``, which declares a ring. The ``guard_ring_removed`` fault is caught by it. The LU.b and wide-metal checks are not built yet.
    * - R6
      - The current budget counted only the phase loads.
      - At 1.2 V the output stage with a 2 x 32 um stack and 50 fF drew 150 uA, not 60 uA. At ff a release 50 ps late raised it to 182 uA and 100 ps late to 278 uA, and the total came to 414 uA against 400 uA.
      - serious
      - The budget is re-based on the simulated stage, about 350 uA in total and worst at ff. The release must be on time at ff.
      - The ``supply_current`` row at ff and the release delay in the delay path study.
-     - The bias and its mirror reference draw about 39 uA against the 30 uA line (N8). The block's current is not measured yet.
+     - Measured on the extracted block: 873 to 948 uA at 1.2 V over the corners and codes, against 400 uA. Listed as ``clkgen:spec:supply_current``. At tt, where the supply is 1.2 V in both, the schematic block draws 687 to 735 uA (``studies/flipflop.py``) and the extracted one 874 to 918 uA, so about 185 uA goes to the routed wiring, 42 fF of it on ``ckb`` alone at af8a900.
    * - R7
      - The CI time was half of what the plan's own scaling gives.
      - A 100-transistor deck over 64 ns took 81 to 86 s at a 1 ps step, so 24 phases runs need about 32 core-minutes. With the pull-down fault rerunning ``fall_time`` at 12 points the total was about 115 core-minutes, 58 minutes on 2 cores.
      - serious
      - A 5 ps step (19 s for the same deck) for benches judged by interpolated edges, checked once against a 1 ps run within 1 ps. A re-based table of about 81 core-minutes, with named cuts that never touch corners, samples, codes or rows.
      - The first bench issue times one extracted run of each bench. CI prints its wall time.
-     - One extracted ``path`` run (12 transients at a 1 ps step) took 89 s of one core. The other benches and the re-based table are not built yet. CI prints its wall time.
+     - ``doc/ci_budget.md`` re-bases the table on a timed sign-off run, about 47 core-minutes. ``studies/step_check.py`` compared the 5 ps step with 1 ps on ``phases`` and ``reset``, within 0.19 ps. CI prints its wall time.
    * - R8
      - The top's GDS goes over 50 KB.
      - At about 64 bytes a rectangle, one row of single contacts around the ring is about 30 KB and each PCell variant adds 1.5 to 6.4 KB, so ``clkgen.gds`` reached about 58 KB before any wire.
      - serious
      - Contact and via rows are placed as arrays of one small cell, few PCell variants are used, and GDS is written without context information.
      - ``tests/test_views.py::test_every_view_under_50kb``, which holds every built view of every cell under 50 KB.
-     - Every cell but ``delay_path`` is under 50 KB. The flat ``delay_path`` is about 86 KB, a known miss in ``tests/test_views.py`` listed as ``open:test:delay_path_gds_size``. The top cell is not built yet.
+     - Every leaf cell is under 50 KB. The placed ``delay_path`` (about 114 KB) and ``clkgen`` (about 182 KB) are known misses in ``tests/test_views.py``, listed as ``open:test:delay_path_gds_size`` and ``open:test:clkgen_gds_size``. Contact rows and rings are arrays, and each leaf cell is drawn once, but the PCell variants of the leaf cells are too many.
    * - R9
      - Lengths held as floats break the grid test.
      - ``0.13e-6 % 5e-9`` is not zero, so the kit minimum L raises for the wrong reason.
@@ -97,7 +97,7 @@ Review of the plan
      - minor
      - The budget is a 41.8 um square. Its middle lies about 19 um from the ring, so NMOS rows keep their own ties.
      - The ``area`` row and the LU.b measurement.
-     - not built yet
+     - The placed ``clkgen`` covers 6430 um2 with its ring, against 2000 um2, listed as ``clkgen:spec:area``. The LU.b measurement is not built yet.
    * - R11
      - A missing SG13_dev library gives a near-empty GDS without an error.
      - With KLAYOUT_PATH unset and an empty HOME, KLayout wrote a 104-byte GDS.
@@ -142,7 +142,7 @@ A second review found four more cases by reading the plan alone. We read each ca
      - serious
      - The reset bench steps the release through a whole input period in 10 ps steps, bisects to 1 ps where the start moves by a cycle, and counts misaligned starts and short pulses at every point.
      - The reset bench and the ``reset_align`` row.
-     - not built yet, listed in ``signoff/pending``
+     - Partly built. The ``reset`` bench adds releases 60, 100, 140 and 180 ps after ``clk`` rises, where the retiming clock falls at the corners, and counts 0 misaligned. The 10 ps sweep with bisection is not built, so the case stays listed.
    * - C2
      - A block whose duty hardly changes with the code passes every binding row.
      - D of 200, 201, 202 and 203 ps gives 35.00 to 35.15 % duty, monotonic and on equation (1). Only the stretch row ``duty_reach`` looks at reach, and at the top code alone.
@@ -156,14 +156,14 @@ A second review found four more cases by reading the plan alone. We read each ca
      - serious
      - A device sets the master at the first rising edge after release. The reset bench also counts any high level on ``phi1``, ``phi2`` or ``clk2`` while ``rst`` is asserted.
      - The reset bench with its count of high levels during reset, and the ``reset_align`` row.
-     - not built yet, listed in ``signoff/pending``
+     - Built. ``rs`` holds the master with ``m`` high, so the first falling edge after the release raises ``phi1``. The ``reset`` bench counts any high ``phi1``, ``phi2`` or ``clk2`` later than 1.5 ns into a hold, and finds none.
    * - C4
      - D includes the clock buffer, while t_r is budgeted from the sharpened node.
      - D runs from the ``clk`` port to ``pd`` with the buffer inside. Joined, the duty at ss would lie 164 ps / 2 ns = 8.2 points below equation (1), 6.2 at tt and 4.7 at ff, against a limit of 2.
      - serious
      - D and t_r are both measured from the sharpened node, in the studies, ``prairie.duty`` and the codes bench. The lone path is driven through an identically loaded buffer, and ``fall_shift`` stays measured from the ``clk`` port.
      - The ``duty_error`` row of the codes bench and the delay path study.
-     - not built yet, listed in ``signoff/pending``
+     - Partly fixed. The ``phases`` bench measures t_r from ``ck`` and D from ``ck``. The lone ``path`` bench is driven through the same buffer, with capacitors for the rest of the block taken from its extracted netlist. Listed until the code sweep measures D on a path instance beside the block.
 
 Review of the delay path changes
 --------------------------------
@@ -187,7 +187,7 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - serious
      - Track sharing and gate columns in the row generator brought it to about 2100 um2 and 86 KB. A placement with local wiring and fewer PCell variants is still needed.
      - The ``area`` row and ``tests/test_views.py``.
-     - Open, listed as ``open:layout:delay_path_area`` and ``open:test:delay_path_gds_size``.
+     - Open. The placed ``delay_path`` covers 2910 um2 and its GDS about 114 KB, listed as ``open:layout:delay_path_area`` and ``open:test:delay_path_gds_size``.
    * - N2
      - A NAND and an inverter after the sharpened clock release ``pd`` late.
      - ``pd`` fell 138, 219 and 92 ps (tt, ss, ff) after the sharpened clock, and the phase rise moved by about 130 ps across corners, 6.5 points of ``duty_error``.
@@ -236,11 +236,185 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - minor
      - Not re-based yet.
      - ``supply_current``.
-     - Open, listed as ``open:review:n8_current_budget``.
+     - Open, listed as ``open:review:n8_current_budget``. The block's current is now measured (R6).
    * - N9
      - Splitting the mirror into two-finger units spoils its ratio.
      - A one-finger reference beside two-finger outputs has other diffusion edges (reasoning only).
      - minor
      - ``current_mirror`` now draws equal one-finger units with the reference in the middle.
      - ``tests/test_primitives.py``.
-     - Fixed in the standalone mirror cell. The flat ``delay_path`` still draws it in device order, listed as ``open:review:n9_mirror_in_flat_path``.
+     - Fixed. The placed ``delay_path`` places ``source_mirror`` as its own cell, with the reference in the middle of equal units.
+
+Review of the plan after the first landing
+------------------------------------------
+
+One reviewer read the plan, the landed project and the next four work items, and found five serious faults (S1 to S5 in the plan's review). Each is fixed in the plan, and the table gives where each stands in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S1
+     - The path's shift target lets the block fail while the path passes.
+     - The pull-down alone moves -0.12 ps/mV at ss, so a path at -0.25 ps/mV from ``clk`` to ``pd`` gives a block at -0.37 against 0.3, and a path at +0.30 is refused although its block would read +0.18.
+     - serious
+     - The path bench carries the output pull-down and a precharged 50 fF phase, and its shift is taken at the phase's falling edge, signed, per corner and code, within 0.25 ps/mV.
+     - The path bench's figure at the phase edge, and the block's ``supply`` bench.
+     - not built yet. The ``path`` bench still takes the shift from ``clk`` to ``pd``, with the pull-down gates as its load.
+   * - S2
+     - No work item owned ``supply_current``, and the candidate fixes raise it.
+     - The best studied path drew 200, 168 and 240 uA (tt, ss, ff), and the output stages, pull-down gates and ``clk2`` loads take about 207 uA, so ff reaches at least 447 uA before the flip-flop core.
+     - serious
+     - The path's current at 1.2 V, standing current included, is an acceptance figure of every path attempt, capped at 400 uA less the block's other lines as measured on the block.
+     - The path bench's current figure, and the ``supply_current`` row.
+     - Partly built. The block's current is measured, 873 to 948 uA (R6). The path bench does not print its own current yet.
+   * - S3
+     - Tuning the path before the block is placed makes the placement undo it.
+     - 41 to 49 fF of wiring on the starved node against 24 fF decided whether ``pd`` rose at all.
+     - serious
+     - The block is placed inside its ring first, on the present path, and the path is chosen and drawn once inside the placed block.
+     - The order of the work, and the figures before and after placement in ``doc/layout.md``.
+     - Done for this landing. ``clkgen`` is placed in its ring on the present path. Drawn flat, the same block gave no figure at ss and over 960 uA at tt, and placed it meets the gaps and the fall time at every corner (``doc/layout.md``).
+   * - S4
+     - Three binding rows had no bench in any work item: ``overlap``, ``gap12_mc`` and ``gap21_mc``.
+     - A selector switched live from code 3 to 0 while ``clk`` is high can leave no tap or two taps driving for a few picoseconds, so a phase falls early or a pull-down stays on.
+     - serious
+     - The ``glitch`` bench comes with the chosen path, and ``gaps_mc`` with the code sweep.
+     - The ``overlap``, ``gap12_mc`` and ``gap21_mc`` rows.
+     - not built yet, listed in ``signoff/pending``
+   * - S5
+     - The code sweep could compare the block against the wrong path's D.
+     - If the block takes the tap path while the ``codes`` deck measures D on the capacitance path, a block 2.5 points off equation (1) reads 0.5 points and passes.
+     - serious
+     - The ``codes`` deck takes its lone path from the path instance inside ``clkgen``'s description, a test fails if they differ, and the decoder fault is planted in the decoder that ``clkgen`` uses.
+     - That test and the ``decoder_msb_inverted`` fault.
+     - Partly built. ``tests/test_floorplan.py`` holds the ``PATH`` instance of ``clkgen`` equal to the library's ``delay_path``. The ``codes`` deck and the fault are not built yet.
+
+Review of the flip-flop and the placed block
+--------------------------------------------
+
+One fresh reviewer got the requirements, the plan, ``doc/flipflop.md``, ``doc/layout.md`` and the cells of this landing, and ran small schematic ngspice cases against them. Its written report was lost when the machine that held it was shut down. The rows below are restated from our working notes of it, in their order there, so a failing case is given as far as the notes hold it. Where a case was reasoned and not run, the row says so. Rows F2, F4, F8, F11 and F14 were changed in the cells, and the measurement of F1 was changed; the others are listed in ``signoff/pending`` as ``open:review`` rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - t_r and D were taken from different references.
+     - The ``phases`` bench took t_r from the sharpened clock ``ck``, while the plan takes both t_r and D from ``clk``. The input buffer's delay then sat in D but not in t_r, and t_r - t_f read -14 to +23 ps where the plan's definition gives 112 to 274 ps after extraction.
+     - serious
+     - ``prairie.measure`` takes t_r from ``clk`` falling, as the plan defines it, and a test places ``ck`` 60 ps after ``clk`` so that the wrong reference fails. The budget itself is missed (R2). The ``path`` bench still takes D from ``ck``; ``open:case:d_from_sharpened_node`` holds it.
+     - ``tests/test_measure_phases.py::test_command_prints_the_bench_figures`` and the ``rise_fall_skew`` stretch row.
+     - The measurement is fixed. The budget is open as ``open:case:rise_fall_budget``.
+   * - F2
+     - The slave's enables did not look at the other phase.
+     - With ``e1 = NOR(mb, rs)``, a ``pd`` pulse that comes late or not at all leaves ``phi2`` high while the slave raises ``phi1``, so the phases overlap. ``studies/missing_pd.py`` holds one ``pd`` pulse off in the schematic block at code 3: the lower phase then peaks at 105.6 to 105.7 % of vdd at tt, ss and ff.
+     - serious
+     - ``e1 = NOR3(phi2, rs, mb)`` and ``e2 = NOR3(phi1, rs, m)``: a phase is enabled only while the other is low, so a missing ``pd`` stalls the divider instead of overlapping the phases.
+     - ``studies/missing_pd.py`` (0.5 to 0.6 % with the interlock), the ``phases`` and ``reset`` benches after extraction, and the ``glitch`` bench when it is built.
+     - Fixed in ``dcvs_ff_out``. It costs 47 ps of t_r at ss, code 3, where ``phi2`` falls late (``doc/flipflop.md``).
+   * - F3
+     - At power-up the delay path's bias starts later than a short reset.
+     - Until the bias has started, ``pd`` does not rise, so a release before that starts the divider with no third state (reasoning on the ``bias_start`` bench's figure).
+     - moderate
+     - None in the circuit. ``rst`` must be held until the bias has started; the minimum reset time at power-up is to be stated in the datasheet from the ``bias_start`` bench.
+     - The ``bias_start`` bench.
+     - Open.
+   * - F4
+     - ``clk2_b`` was not the complement of ``clk2``.
+     - ``clk2 = NOR(mb, rs)`` and ``clk2_b = NAND(m, run)`` switch from different master nodes and different reset nets, so the two skew at each edge and can be high together around a release (reasoning on the netlist).
+     - moderate
+     - ``clk2_b`` is an inverter of ``clk2``. ``run`` left ``rsync``, and ``clkin`` of the ``dcvs_ff`` variant makes its own from ``rs``.
+     - The ``phases`` and ``reset`` benches; the hold windows check ``clk2`` low in reset.
+     - Fixed.
+   * - F5
+     - A rare short first pulse after a release.
+     - A release within a few picoseconds of the retiming edge can give a first ``phi1`` shorter than the code's (the second review's C1). The ``reset`` bench's twelve points do not land there.
+     - serious
+     - None yet. The 10 ps sweep with bisection of C1.
+     - ``open:case:reset_release_sweep``.
+     - Open.
+   * - F6
+     - An assertion of ``rst`` just as the slave opens can leave a runt.
+     - A variant of the ``reset`` bench with a 130 ps pulse starting at 134.30 ns, as ``ckb`` opens the slave, counted 1 misaligned at ss and ff (schematic run on the cells before their last sizing, not rerun since). The pulses kept in ``benches/reset.sp`` start at 127.48 and 134.48 ns, and the extracted block passes them at every corner. While sizing, a 100 ps pulse that came as ``phi1`` was still rising left a runt after the release at ss, and the block met it only once its rise was fast enough.
+     - moderate
+     - None yet. The plan names no minimum ``rst`` pulse; ours is to be stated in the datasheet.
+     - That variant, not committed.
+     - Open.
+   * - F7
+     - The idle phase is held low only while ``pd`` is high.
+     - Between the fall of ``pd`` and the phase's next rise, a low phase is held by no device and floats on its 50 fF, so a coupled edge from the other phase or ``clk2`` moves it (reasoning).
+     - moderate
+     - None yet. A weak keeper on each phase, gated by its own enable, is the candidate.
+     - The ``glitch`` bench's ``overlap``.
+     - Open.
+   * - F8
+     - The clock buffer's second stage was small for the master and the retiming.
+     - With ``ck`` from a 1/2 um inverter, the master evaluated late at ss (schematic runs).
+     - moderate
+     - Stage 2 of ``clkbuf`` is 2/4 um, and stage 1, which drives ``ckb``, is 8/16 um. Partly fixed: the buffer is still the largest part of t_r (F1, R2).
+     - The ``phases`` bench's ``rise_fall_skew`` and, later, ``duty_error``.
+     - Partly fixed.
+   * - F9
+     - A release just after the rising edge of ``clk`` at ff races the retiming clock.
+     - At ff the retiming edge follows ``clk`` by less than at ss, so the reset bench's points at +60 to +180 ps cover ss and tt better than ff (reasoning; the bench counts 0 misaligned at ff).
+     - minor
+     - None yet; the sweep of C1 covers it.
+     - ``open:case:reset_release_sweep``.
+     - Open.
+   * - F10
+     - The flip-flop study did not carry every figure that chose the slave.
+     - The study compares gaps, fall time, current and t_r against t_f, but not the duty error or the supply shift of the two slaves.
+     - minor
+     - None yet; the ``codes`` and ``supply`` benches will give both.
+     - ``studies/flipflop.py``.
+     - Open.
+   * - F11
+     - SPICE folds case in device names.
+     - Two devices named ``MNa`` and ``MNA`` are one device to ngspice, while the description took them as two.
+     - moderate
+     - The description refuses names that differ only in case.
+     - ``tests/test_description.py::test_device_names_that_differ_only_in_case``.
+     - Fixed.
+   * - F12
+     - Metal5 columns run over sensitive nodes of the subcells.
+     - A column of a clock net crosses the delay path's starved node and the detector inside ``PATH``, and adds coupling that the path's tuning did not see (reasoning on the layout).
+     - moderate
+     - None yet. Keep-out regions for columns over named nodes.
+     - The extracted ``path`` and ``phases`` figures.
+     - Open.
+   * - F13
+     - One supply column a rail, and the block's ``vss`` pin is on the ring.
+     - All the ground current of the rows reaches the pin through one spine and the ring's Metal1 (reasoning; no IR-drop run).
+     - minor
+     - None yet.
+     - No run yet.
+     - Open.
+   * - F14
+     - Wide-metal spacing.
+     - The placement spaced different nets 230 nm apart, which Mn.e of the kit (240 nm where one line is wider than 0.39 um over more than 1 um) refuses next to a supply or a wide pad. DRC passed only because no such pair was drawn.
+     - moderate
+     - The placement spaces different nets by 240 nm everywhere.
+     - ``signoff run``'s drc on ``clkgen``.
+     - Fixed.
+   * - F15
+     - The rows are not flipped, so neighbouring rows do not share their rails.
+     - Each row has its own rails and a channel on both sides, which the issue's placement (alternate rows flipped) would save (reasoning on ``doc/layout.md``).
+     - moderate
+     - None yet.
+     - The ``area`` row.
+     - Open, with ``clkgen:spec:area``.

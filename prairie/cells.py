@@ -1,5 +1,5 @@
 from .description import Cell, GuardRing, Instance, Pin, Res
-from .gates import NMOS, PMOS, inv, nand2, nmos, nor2, pmos, transmission_gate
+from .gates import NMOS, PMOS, inv, nand2, nmos, nor2, nor3, pmos, transmission_gate
 from .primitives import current_mirror, delay_chain, inverter, matched_pair
 
 
@@ -7,7 +7,7 @@ from .primitives import current_mirror, delay_chain, inverter, matched_pair
 
 def clkbuf():
     """Two inverters that sharpen the 333 ps input edge; yb is the inverted clock between them."""
-    devices = inv("1", "a", "yb", ("2u", 2), ("2u", 4)) + inv("2", "yb", "y", "1u", "2u")
+    devices = inv("1", "a", "yb", ("2u", 4), ("2u", 8)) + inv("2", "yb", "y", "2u", "4u")
     pins = [Pin("a", "in"), Pin("yb", "out"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
     return Cell("clkbuf", pins, devices)
 
@@ -106,30 +106,29 @@ def delay_path():
 
 def clkin():
     """clk to the sharpened clock ck, through yb. A NAND in the second stage holds ck high while
-    run is low, which stops the slave in reset; yb keeps running for the path and the retiming."""
-    devices = inv("1", "a", "yb", ("3u", 2), ("3u", 4))
+    rs is high, which stops the slave of dcvs_ff in reset; yb keeps running for the path and the
+    retiming."""
+    devices = inv("1", "a", "yb", ("3u", 2), ("3u", 4)) + inv("R", "rs", "run", "1u", "2u")
     devices += [nmos("MN2a", "y", "yb", "n2", ("3u", 4)), nmos("MN2b", "n2", "run", "vss", ("3u", 4)),
                 pmos("MP2a", "y", "yb", "vdd", ("3u", 4)), pmos("MP2b", "y", "run", "vdd", "1u")]
-    pins = [Pin("a", "in"), Pin("run", "in"), Pin("yb", "out"), Pin("y", "out"),
+    pins = [Pin("a", "in"), Pin("rs", "in"), Pin("yb", "out"), Pin("y", "out"),
             Pin("vdd", "power"), Pin("vss", "ground")]
     return Cell("clkin", pins, devices)
 
 
 def rsync():
     """Retimes the release of rst to a rising edge of the clock. x is set while the clock is low,
-    and passes to rn while it is high, so run never changes near a falling edge of the clock."""
+    and passes to rn while it is high, so rs falls only while the clock is high."""
     devices = inv("F", "ckb", "ckf", "0.5u", "1u")
     devices += [pmos("MPX1", "x1", "rst", "vdd", "1u"), pmos("MPX2", "x", "ckf", "x1", "1u"),
                 nmos("MNXC", "x", "rst", "vss", "1u")]
     devices += inv("X", "x", "xb", "0.5u", "1u")
     devices += [pmos("MPXK", "x", "xb", "vdd", "0.3u", l="0.5u"), nmos("MNXK", "x", "xb", "vss", "0.3u", l="0.5u")]
-    devices += [pmos("MPR1", "r1", "xb", "vdd", "2u"), pmos("MPR2", "rn", "ckb", "r1", "2u"),
-                nmos("MNRC", "rn", "rst", "vss", "1u")]
-    devices += inv("S", "rn", "rs", "2u", "4u")
+    devices += [pmos("MPR1", "r1", "xb", "vdd", ("2u", 2)), pmos("MPR2", "rn", "ckb", "r1", ("2u", 2)),
+                nmos("MNRC", "rn", "rst", "vss", "2u")]
+    devices += inv("S", "rn", "rs", ("2u", 2), ("4u", 2))
     devices += [pmos("MPRK", "rn", "rs", "vdd", "0.3u", l="0.5u"), nmos("MNRK", "rn", "rs", "vss", "0.3u", l="0.5u")]
-    devices += inv("R", "rs", "run", "2u", "4u")
-    pins = [Pin("rst", "in"), Pin("ckb", "in"), Pin("run", "out"), Pin("rs", "out"),
-            Pin("vdd", "power"), Pin("vss", "ground")]
+    pins = [Pin("rst", "in"), Pin("ckb", "in"), Pin("rs", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
     return Cell("rsync", pins, devices)
 
 
@@ -149,12 +148,12 @@ def _master():
 
 
 def _divided_outputs():
-    return nor2("O2", "mb", "rs", "clk2", "1u", "2u") + nand2("O2B", "m", "run", "clk2_b", "1u", "1u")
+    return nor2("O2", "mb", "rs", "clk2", "1u", "2u") + inv("O2N", "clk2", "clk2_b", "1u", "2u")
 
 
 def _ff_pins(inverted_clock):
     names = ("ck", "ckb") if inverted_clock else ("ck",)
-    pins = [Pin(name, "in") for name in names + ("pd", "rs", "run")]
+    pins = [Pin(name, "in") for name in names + ("pd", "rs")]
     pins += [Pin(name, "out") for name in ("phi1", "phi2", "clk2", "clk2_b")]
     return pins + [Pin("vdd", "power"), Pin("vss", "ground")]
 
@@ -171,6 +170,7 @@ def dcvs_ff():
         pmos("MPD1", "u1", "g1", "vdd", ("4u", 8)), pmos("MPC1", "phi1", "ck", "u1", ("4u", 8)),
         pmos("MPD2", "u2", "g2", "vdd", ("4u", 8)), pmos("MPC2", "phi2", "ck", "u2", ("4u", 8)),
         nmos("MNP1", "phi1", "pd", "vss", ("1.75u", 8)), nmos("MNP2", "phi2", "pd", "vss", ("1.75u", 8)),
+        nmos("MNR1", "phi1", "rs", "vss", "1u"), nmos("MNR2", "phi2", "rs", "vss", "1u"),
     ]
     return Cell("dcvs_ff", _ff_pins(False), devices + _divided_outputs())
 
@@ -178,17 +178,19 @@ def dcvs_ff():
 def dcvs_ff_out():
     """The same flip-flop with a small slave that drives one output PMOS a phase.
 
-    The slave is a NAND of ckb, the master node and run, so only small devices are clocked and
-    the phase's rise needs one device instead of a stack. The falling edge still comes from pd
-    through the output pull-down alone.
+    The slave is a NAND of ckb and an enable, so only small devices are clocked and the phase's
+    rise needs one device instead of a stack. The falling edge still comes from pd through the
+    output pull-down alone. A phase is enabled only while the other is low, so a missing pd
+    stalls the divider instead of overlapping the phases, and rs pulls both phases low.
     """
     devices = _master()
-    for phase, other in (("1", "mb"), ("2", "m")):
+    for phase, node, other in (("1", "mb", "phi2"), ("2", "m", "phi1")):
         enable = "e" + phase
-        devices += nor2("E" + phase, other, "rs", enable, "1u", ("2u", 2))
+        devices += nor3("E" + phase, other, "rs", node, enable, "1u", ("2u", 4))
         devices += nand2("S" + phase, "ckb", enable, "s%sb" % phase, ("2u", 2), ("2u", 2))
         devices += [pmos("MPO" + phase, "phi" + phase, "s%sb" % phase, "vdd", ("2u", 8)),
-                    nmos("MNP" + phase, "phi" + phase, "pd", "vss", ("1.75u", 8))]
+                    nmos("MNP" + phase, "phi" + phase, "pd", "vss", ("2u", 8)),
+                    nmos("MNR" + phase, "phi" + phase, "rs", "vss", "1u")]
     return Cell("dcvs_ff_out", _ff_pins(True), devices + _divided_outputs())
 
 
@@ -197,16 +199,16 @@ def clkgen(flipflop="dcvs_ff_out"):
     (doc/flipflop.md); clkgen("dcvs_ff") builds the paper's slave for that study."""
     outputs = ("phi1", "phi2", "clk2", "clk2_b", "vdd", "vss")
     if flipflop == "dcvs_ff":
-        clock = Instance("IN", clkin(), ("clk", "run", "ckb", "ck", "vdd", "vss"))
-        core = Instance("FF", dcvs_ff(), ("ck", "pd", "rs", "run") + outputs)
+        clock = Instance("IN", clkin(), ("clk", "rs", "ckb", "ck", "vdd", "vss"))
+        core = Instance("FF", dcvs_ff(), ("ck", "pd", "rs") + outputs)
     elif flipflop == "dcvs_ff_out":
         clock = Instance("IN", clkbuf(), ("clk", "ckb", "ck", "vdd", "vss"))
-        core = Instance("FF", dcvs_ff_out(), ("ck", "ckb", "pd", "rs", "run") + outputs)
+        core = Instance("FF", dcvs_ff_out(), ("ck", "ckb", "pd", "rs") + outputs)
     else:
         raise KeyError("no flip-flop named %r" % (flipflop,))
     instances = (
         clock,
-        Instance("SYNC", rsync(), ("rst", "ckb", "run", "rs", "vdd", "vss")),
+        Instance("SYNC", rsync(), ("rst", "ckb", "rs", "vdd", "vss")),
         Instance("PATH", delay_path(), ("ckb", "sel0", "sel1", "pd", "vdd", "vss")),
         core,
     )

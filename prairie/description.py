@@ -276,11 +276,12 @@ class Cell:
         self._unique("ring kind", [ring.kind for ring in self.rings])
 
     def _unique(self, what, names):
+        # SPICE folds case, so MNa and MNA are one device to ngspice
         seen = set()
         for name in names:
-            if name in seen:
+            if name.lower() in seen:
                 raise DescriptionError(what, "%s is used twice in cell %s" % (name, self.name))
-            seen.add(name)
+            seen.add(name.lower())
 
     def _check_rows(self):
         devices = {device.name: device for device in self.devices}

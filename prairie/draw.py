@@ -175,6 +175,8 @@ class Drawing:
         if description.floorplan is not None:
             from .place import PlacedCell
             generator = PlacedCell(self, description)
+        elif description.rings:
+            raise DrawError("cell %s declares a guard ring but no floorplan; only placed blocks draw rings" % description.name)
         else:
             # a cell of instances without a floorplan is drawn flat, so its GDS holds only kit
             # PCells and via cells below it

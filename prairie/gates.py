@@ -37,5 +37,14 @@ def nor2(name, a, b, y, n, p):
             pmos("MP%sa" % name, y, a, middle, p), pmos("MP%sb" % name, middle, b, "vdd", p)]
 
 
+def nor3(name, a, b, c, y, n, p):
+    """Input a on the PMOS next to the output, c next to the rail."""
+    upper, lower = "p%sa" % name.lower(), "p%sb" % name.lower()
+    return [nmos("MN%sa" % name, y, a, "vss", n), nmos("MN%sb" % name, y, b, "vss", n),
+            nmos("MN%sc" % name, y, c, "vss", n),
+            pmos("MP%sa" % name, y, a, upper, p), pmos("MP%sb" % name, upper, b, lower, p),
+            pmos("MP%sc" % name, lower, c, "vdd", p)]
+
+
 def transmission_gate(name, a, y, enable, enable_b, n, p):
     return [nmos("MN" + name, y, enable, a, n), pmos("MP" + name, y, enable_b, a, p)]

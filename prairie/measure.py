@@ -404,7 +404,7 @@ def phases_figures(data, vdd):
     """Figures of the phases bench from its waveform."""
     time = data["time"]
     phases = {"phi1": trace(data, "v(phi1)"), "phi2": trace(data, "v(phi2)")}
-    ck, pd, current = trace(data, "v(xdut.ck)"), trace(data, "v(xdut.pd)"), trace(data, "i(vdd)")
+    clk, pd, current = trace(data, "v(clk)"), trace(data, "v(xdut.pd)"), trace(data, "i(vdd)")
     half = vdd / 2
     check_phases(time, phases["phi1"], phases["phi2"], half)
 
@@ -421,15 +421,16 @@ def phases_figures(data, vdd):
         widths = _finite(pulse_widths(time, values, half), "%s pulse widths" % name)
         duties.append(numpy.mean(widths) / PHASES_PERIOD * 100)
 
-    # Phase edges against the path
-    ck_falls = crossings(time, ck, half, "fall")
+    # Phase edges against the path: t_r from clk falling, as the plan defines it (Timing and
+    # equation (1)), so the input buffer counts in t_r as it counts in D
+    clk_falls = crossings(time, clk, half, "fall")
     pd_rises = crossings(time, pd, half, "rise")
     phase_rises, phase_falls = [], []
     for values in phases.values():
         for edge, found in (("rise", phase_rises), ("fall", phase_falls)):
             edges = crossings(time, values, half, edge)
             found.append(edges[edges >= PHASES_START])
-    rise_lag = greatest(since_latest(numpy.concatenate(phase_rises), ck_falls), "ck fall to phase rise")
+    rise_lag = greatest(since_latest(numpy.concatenate(phase_rises), clk_falls), "clk fall to phase rise")
     fall_lag = greatest(since_latest(numpy.concatenate(phase_falls), pd_rises), "pd rise to phase fall")
 
     return [figure("gap12_ps", gap12, 1e12), figure("gap21_ps", gap21, 1e12), figure("fall_ps", fall, 1e12),
@@ -464,17 +465,18 @@ def release_windows(time, rst, level):
 
 
 def hold_windows(time, rst, level):
-    """From each rise of rst plus the grace to its next fall, or to the end of the data."""
+    """From each rise of rst plus the grace to its next fall, or to the end of the data.
+
+    A pulse of rst no longer than the grace leaves nothing settled to judge, so it gives no hold
+    window. Its release is still judged like any other.
+    """
     releases = crossings(time, rst, level, "fall")
     windows = []
     for assertion in crossings(time, rst, level, "rise"):
         later = releases[releases > assertion]
-        if not len(later) and time[-1] <= assertion + RESET_GRACE:
-            break
         stop = later[0] if len(later) else time[-1]
         if stop <= assertion + RESET_GRACE:
-            raise MeasureError("rst asserted at %.6g s is held only %.4g s, within the %g s grace"
-                               % (assertion, stop - assertion, RESET_GRACE))
+            continue
         windows.append((assertion + RESET_GRACE, stop))
     return windows
 

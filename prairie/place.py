@@ -23,7 +23,8 @@ class PlacedCell:
     SUPPLY_WIDTH = 1000
     SUPPLY_CUTS = 2
     CHANNEL_MARGIN = 600   # row outline to the nearest track edge
-    SPACE = 230            # between shapes of different nets on one metal, past Mn.b
+    SPACE = 240            # between shapes of different nets on one metal: Mn.e, the wide-metal space, so that a
+                           # narrow shape next to a supply or a wide pad is spaced right too (fresh review, F14)
     STEP = 50              # pin access search step along a pin
     END = 150              # metal past the last cut, past Mn.c1
     PAD_HALF = 360         # intermediate pads of a stack, as Drawing.via_stack draws them

@@ -234,3 +234,12 @@ def test_fingers_do_not_fill_common_centroid():
 def test_odd_fingers_do_not_fill_common_centroid():
     error = refusal(lambda: matched_pair("pair", NMOS, "1u", "0.13u", 3, "common_centroid"))
     assert error.field == "fingers"
+
+
+def test_device_names_that_differ_only_in_case():
+    from prairie.gates import nmos, pmos
+    devices = [nmos("MNa", "y", "a", "vss", "1u"), nmos("MNA", "y", "a", "vss", "1u"),
+               pmos("MPa", "y", "a", "vdd", "2u")]
+    with pytest.raises(DescriptionError) as error:
+        Cell("twice", [Pin("a", "in"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")], devices)
+    assert "MNA is used twice" in str(error.value)

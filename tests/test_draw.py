@@ -56,3 +56,13 @@ def test_pin_has_shape_and_label_on_its_metal(tmp_path):
     result = run_klayout("tests/cases/pin_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "pin 30/2 (0,0;1000,200) label 30/25 a at 500,100" in result.stdout.splitlines()
+
+
+def test_placed_block_of_two_rows(tmp_path):
+    result = run_klayout("tests/cases/place_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert "origin 0 0" in lines
+    assert [line for line in lines if line.startswith("pin ")] == [
+        "pin a Metal4 inside True", "pin y Metal4 inside True", "pin vdd Metal5 inside True", "pin vss Metal5 inside True"]
+    assert "ring without floorplan: refused" in lines

@@ -32,7 +32,7 @@ def grid(stop=10 * NS, step=PS):
 
 
 # BENCH WAVEFORM
-# phi1 is high 700 ps from 100 ps after a ck fall, phi2 760 ps from 120 ps after the next one, and
+# phi1 is high 700 ps from 100 ps after a clk fall, phi2 760 ps from 120 ps after the next one, and
 # pd rises 80 ps before each phi1 fall and 160 ps before each phi2 fall. The phi2 pulse of cycle 10
 # comes 20 ps early and the phi1 pulse of cycle 20 30 ps early, so the least gaps are 300 ps and
 # 190 ps. The supply draws 50 uA more before 30 ns, outside the current window.
@@ -51,7 +51,7 @@ def bench(step=5 * PS, stop=67.5 * NS):
     early = numpy.where(time < 30 * NS, 50e-6, 0.0)
     traces = {
         "v(clk)": train(time, cycles + 0.5 * NS, cycles + 1.0 * NS, 333 * PS, 333 * PS),
-        "v(xdut.ck)": train(time, cycles + 0.5 * NS, cycles + 1.0 * NS),
+        "v(xdut.ck)": train(time, cycles + 0.56 * NS, cycles + 1.06 * NS),   # lags clk; t_r is not taken from it
         "v(xdut.pd)": train(time, cycles + 0.72 * NS, cycles + 0.95 * NS),
         "v(phi1)": train(time, phi1_rises, phi1_falls, fall=50 * PS),
         "v(phi2)": train(time, phi2_rises, phi2_falls, fall=60 * PS),

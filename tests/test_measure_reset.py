@@ -145,9 +145,15 @@ def test_short_run_after_a_release_fails():
         reset_figures(bench(releases=RELEASES[:2] + (38 * NS,)), VDD)
 
 
-def test_assertion_shorter_than_the_grace_fails():
-    with pytest.raises(MeasureError, match="held only 1e-09 s"):
-        reset_figures(bench(assertions=(15.4 * NS, 26.4 * NS)), VDD)
+def test_pulse_shorter_than_the_grace_gives_no_hold_window():
+    data = bench(assertions=(15.4 * NS, 26.4 * NS))
+    windows = numpy.array(hold_windows(data["time"], data["v(rst)"], VDD / 2))
+    assert windows.ravel() == pytest.approx([27.9 * NS, 30.4 * NS], abs=PS)
+
+
+def test_release_after_a_short_pulse_is_still_judged():
+    lines = reset_figures(bench(assertions=(15.4 * NS, 26.4 * NS), swapped=(1,)), VDD)
+    assert "misaligned = 1" in lines
 
 
 def test_last_assertion_cut_off_by_the_end_is_dropped():

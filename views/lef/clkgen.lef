@@ -6,14 +6,14 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 62.780 BY 92.350 ;
+  SIZE 69.250 BY 92.850 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 4.530 74.910 5.330 75.110 ;
+      RECT 4.530 76.710 5.330 76.910 ;
     END
   END clk
   PIN rst
@@ -21,7 +21,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 13.750 74.910 14.550 75.110 ;
+      RECT 18.070 76.710 18.870 76.910 ;
     END
   END rst
   PIN sel0
@@ -45,7 +45,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 27.200 60.750 28.000 60.950 ;
+      RECT 28.850 59.450 29.650 59.650 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 43.460 60.750 44.260 60.950 ;
+      RECT 18.630 59.450 19.430 59.650 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 52.100 60.750 52.900 60.950 ;
+      RECT 58.700 59.450 59.500 59.650 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 55.400 60.750 56.200 60.950 ;
+      RECT 63.920 59.450 64.720 59.650 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 60.000 58.000 61.000 90.720 ;
+      RECT 66.470 58.000 67.470 91.220 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,20 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 92.320 ;
+      RECT 0.030 0.030 0.630 92.820 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 62.750 92.320 ;
+      RECT 0.030 0.030 69.220 92.820 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 57.550 88.890 ;
+      RECT 0.230 2.270 64.420 89.390 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 57.595 88.890 ;
+      RECT 0.230 2.270 64.720 89.390 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 61.150 90.570 ;
+      RECT 0.230 1.780 67.620 91.070 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 61.000 90.720 ;
+      RECT 0.230 1.630 67.470 91.220 ;
   END
 END clkgen
 

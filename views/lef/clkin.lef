@@ -6,7 +6,7 @@ MACRO clkin
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkin 0 0 ;
-  SIZE 13.560 BY 10.460 ;
+  SIZE 15.210 BY 10.960 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
@@ -16,20 +16,20 @@ MACRO clkin
       RECT 0.505 4.450 2.955 4.650 ;
     END
   END a
-  PIN run
+  PIN rs
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 9.145 4.950 11.595 5.150 ;
+      RECT 4.570 4.450 5.370 4.650 ;
     END
-  END run
+  END rs
   PIN yb
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 1.455 4.950 7.275 5.150 ;
+      RECT 1.455 4.950 8.925 5.150 ;
     END
   END yb
   PIN y
@@ -37,7 +37,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 5.775 5.450 10.385 5.650 ;
+      RECT 7.425 5.950 12.035 6.150 ;
     END
   END y
   PIN vdd
@@ -45,7 +45,7 @@ MACRO clkin
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 9.820 13.460 10.220 ;
+      RECT 0.100 10.320 15.110 10.720 ;
     END
   END vdd
   PIN vss
@@ -53,18 +53,18 @@ MACRO clkin
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 13.460 0.430 ;
+      RECT 0.100 0.030 15.110 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 13.460 10.220 ;
+      RECT 0.100 0.030 15.110 10.720 ;
       LAYER Metal2 ;
-      RECT 0.550 3.490 12.500 7.040 ;
+      RECT 0.550 1.490 14.150 7.540 ;
       LAYER Metal3 ;
-      RECT 0.505 4.450 12.545 7.040 ;
+      RECT 0.505 4.450 14.195 7.540 ;
       LAYER Metal4 ;
-      RECT 0.550 4.405 10.340 6.610 ;
+      RECT 0.550 4.405 11.990 7.110 ;
   END
 END clkin
 

@@ -6,7 +6,7 @@ MACRO dcvs_ff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff 0 0 ;
-  SIZE 59.160 BY 14.460 ;
+  SIZE 57.510 BY 13.460 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 17.905 7.450 33.315 7.650 ;
+      RECT 17.905 6.950 33.315 7.150 ;
     END
   END pd
   PIN rs
@@ -32,20 +32,12 @@ MACRO dcvs_ff
       RECT 12.445 4.450 54.405 4.650 ;
     END
   END rs
-  PIN run
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal3 ;
-      RECT 40.135 8.450 57.705 8.650 ;
-    END
-  END run
   PIN phi1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 3.950 34.265 4.150 ;
+      RECT 0.505 3.950 36.425 4.150 ;
     END
   END phi1
   PIN phi2
@@ -61,7 +53,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 36.135 3.950 53.705 4.150 ;
+      RECT 39.435 3.950 56.055 4.150 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +61,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 39.435 7.950 58.655 8.150 ;
+      RECT 56.460 3.450 57.260 3.650 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +69,7 @@ MACRO dcvs_ff
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 13.820 59.060 14.220 ;
+      RECT 0.100 12.820 57.410 13.220 ;
     END
   END vdd
   PIN vss
@@ -85,18 +77,18 @@ MACRO dcvs_ff
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 59.060 0.430 ;
+      RECT 0.100 0.030 57.410 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 59.060 14.220 ;
+      RECT 0.100 0.030 57.410 13.220 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 58.610 10.040 ;
+      RECT 0.550 1.490 56.960 9.040 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 58.655 10.040 ;
+      RECT 0.505 3.450 57.260 9.040 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 58.610 9.610 ;
+      RECT 0.550 3.405 56.960 8.610 ;
   END
 END dcvs_ff
 

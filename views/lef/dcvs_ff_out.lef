@@ -6,7 +6,7 @@ MACRO dcvs_ff_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff_out 0 0 ;
-  SIZE 53.820 BY 11.460 ;
+  SIZE 60.690 BY 11.960 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 8.125 5.950 34.455 6.150 ;
+      RECT 16.765 4.450 42.975 4.650 ;
     END
   END ckb
   PIN pd
@@ -29,7 +29,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 22.225 6.950 45.255 7.150 ;
+      RECT 23.875 6.450 50.205 6.650 ;
     END
   END pd
   PIN rs
@@ -37,23 +37,15 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 5.965 7.450 49.065 7.650 ;
+      RECT 8.125 6.950 57.585 7.150 ;
     END
   END rs
-  PIN run
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal3 ;
-      RECT 43.315 5.950 52.365 6.150 ;
-    END
-  END run
   PIN phi1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 3.950 29.945 4.150 ;
+      RECT 0.505 3.950 34.455 4.150 ;
     END
   END phi1
   PIN phi2
@@ -61,7 +53,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 2.665 5.450 46.205 5.650 ;
+      RECT 2.665 5.450 54.725 5.650 ;
     END
   END phi2
   PIN clk2
@@ -69,7 +61,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 39.315 4.450 50.015 4.650 ;
+      RECT 54.675 3.950 59.235 4.150 ;
     END
   END clk2
   PIN clk2_b
@@ -77,7 +69,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 42.615 3.950 51.665 4.150 ;
+      RECT 59.640 3.450 60.440 3.650 ;
     END
   END clk2_b
   PIN vdd
@@ -85,7 +77,7 @@ MACRO dcvs_ff_out
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 10.820 53.720 11.220 ;
+      RECT 0.100 11.320 60.590 11.720 ;
     END
   END vdd
   PIN vss
@@ -93,18 +85,18 @@ MACRO dcvs_ff_out
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 53.720 0.430 ;
+      RECT 0.100 0.030 60.590 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 53.720 11.220 ;
+      RECT 0.100 0.030 60.590 11.720 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 53.270 9.040 ;
+      RECT 0.550 1.490 60.140 9.540 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 53.315 9.040 ;
+      RECT 0.505 3.450 60.440 9.540 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 44.510 8.610 ;
+      RECT 0.550 3.405 60.140 9.110 ;
   END
 END dcvs_ff_out
 

@@ -6,7 +6,7 @@ MACRO rsync
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rsync 0 0 ;
-  SIZE 17.840 BY 11.460 ;
+  SIZE 17.720 BY 11.460 ;
   SYMMETRY X Y ;
   PIN rst
     DIRECTION INPUT ;
@@ -21,23 +21,15 @@ MACRO rsync
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 3.450 11.065 3.650 ;
+      RECT 0.505 3.450 11.575 3.650 ;
     END
   END ckb
-  PIN run
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal3 ;
-      RECT 16.790 3.450 17.590 3.650 ;
-    END
-  END run
   PIN rs
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 13.375 3.450 16.385 3.650 ;
+      RECT 14.395 3.450 15.895 3.650 ;
     END
   END rs
   PIN vdd
@@ -45,7 +37,7 @@ MACRO rsync
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 10.820 17.740 11.220 ;
+      RECT 0.100 10.820 17.620 11.220 ;
     END
   END vdd
   PIN vss
@@ -53,18 +45,18 @@ MACRO rsync
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 17.740 0.430 ;
+      RECT 0.100 0.030 17.620 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 17.740 11.220 ;
+      RECT 0.100 0.030 17.620 11.220 ;
       LAYER Metal2 ;
-      RECT 0.550 0.790 17.290 7.040 ;
+      RECT 0.550 0.790 17.170 7.040 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 17.590 7.040 ;
+      RECT 0.505 3.450 17.215 7.040 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 17.290 6.610 ;
+      RECT 0.550 3.405 17.170 6.610 ;
   END
 END rsync
 

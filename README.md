@@ -4,7 +4,7 @@ prairie-phase is a Python library of typed layout primitives for the IHP SG13G2 
 
 ## Use
 
-Two commands, each of which installs what it needs (numpy, pytest) where missing:
+Two commands, each of which installs what it needs (numpy, pytest, klayout) where missing:
 
 ```
 make          # every view of every cell, under build/
@@ -23,7 +23,7 @@ The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prair
 
 ## Tools the project needs
 
-- Python 3.11 with numpy and pytest
+- Python 3.11 with numpy, pytest and the `klayout` package (for the guard-ring check)
 - KLayout with the `ihp-sg13g2` kit under `PDK_ROOT` (the Makefile sets `KLAYOUT_PATH` to the kit's klayout folder)
 - ngspice, Magic and Netgen, which sign-off runs
 - `signoff`, the sign-off command of this machine
@@ -47,10 +47,17 @@ The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prair
 | `starved_stage` | current-starved stage and its detector inverter |
 | `bias` | cascoded beta multiplier on rppd with a start-up |
 | `restore` | restoring gate, `pd = NOR(dlb, clkb)` |
-| `delay_path` | the delay path, drawn flat (see `doc/delay_path.md`) |
+| `delay_path` | the delay path, placed from its subcells (see `doc/delay_path.md` and `doc/layout.md`) |
+| `clkin` | clock input whose second stage stops the clock in reset, for `dcvs_ff` |
+| `rsync` | retiming of the release of `rst` to a rising edge of the clock |
+| `dcvs_ff` | negative-edge DCVS flip-flop as a divide-by-two, the paper's slave with clocked stacks |
+| `dcvs_ff_out` | the same flip-flop with a small slave driving one output PMOS a phase, the block's choice (see `doc/flipflop.md`) |
+| `clkgen` | the block: clock buffer, retiming, delay path and flip-flop, placed inside a P+ guard ring on `vss` |
 
-Every cell has its own substrate tie under the NMOS row and its own N-well tie over the PMOS row.
+Every row cell has its own substrate tie under the NMOS row and its own N-well tie over the PMOS row. A cell with a floorplan, such as `delay_path` or `clkgen`, is drawn as its placed subcells with routing channels between the rows (`prairie/place.py`, `doc/layout.md`). `make checks` runs the LEF-order check on every cell and the guard-ring check on every cell that declares a ring.
 
 ## Benches and studies
 
-Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `path` measures the delay path on its own, and `python3 -m prairie.measure path` turns its waveforms into figures. `bias_start` starts the bias from a supply ramp. `studies/path_attempts.py` reruns the schematic attempts at the path's supply shift that `doc/delay_path.md` records.
+Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `phases` runs `clkgen` for 64 input cycles after a reset at each code, and `reset` releases `rst` at twelve clock phases and after two short pulses. `python3 -m prairie.measure phases` and `reset` turn their waveforms into figures. `path` measures the delay path on its own, and `bias_start` starts the bias from a supply ramp.
+
+Studies in `studies/` are not run by CI; each runs from the command line that its first line gives: `path_attempts.py` (the schematic attempts at the path's supply shift in `doc/delay_path.md`), `flipflop.py` (the two slaves on the `phases` bench, `doc/flipflop.md`), `missing_pd.py` (the phases when one pulse of `pd` is held off, review finding F2) and `step_check.py` (a signoff run's decks at a 1 ps step against the 5 ps step that CI uses). `doc/picture.py` draws `doc/clkgen.png` from the built GDS.

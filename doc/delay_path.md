@@ -11,10 +11,10 @@ The path takes `clkb`, the inverted clock between the two stages of `clkbuf`. D 
 | `decoder2` | thermometer decoder: `th1`, `th2` and `th3` are high for codes of at least 1, 2 and 3, with their complements |
 | `cap_select` | three equal transmission gates, each of which adds one equal PMOS capacitor bank (3 x 1/0.5 um) to the starved node `s` |
 | `starved_stage` | `s` is held low while `clkb` is high; when `clkb` falls, a PMOS switch lets the mirrored source current charge `s`, and a detector inverter gives `dlb` |
-| `source_mirror` | PMOS mirror of one reference finger and 16 output fingers (1/0.5 um each), one dummy at each end; its own cell puts the reference in the middle of equal one-finger units, but the flat `delay_path` still draws it in device order (listed) |
+| `source_mirror` | PMOS mirror of one reference finger and 16 output fingers (1/0.5 um each), one dummy at each end, with the reference in the middle of equal one-finger units |
 | `bias` | cascoded beta multiplier on rppd with a three-transistor start-up; `ibias` sinks about 11 uA from the mirror's reference |
 | `restore` | `pd = NOR(dlb, clkb)`, driving the two 14 um output pull-down gates |
-| `delay_path` | the above, drawn flat by the row generator, ports `clkb sel0 sel1 pd vdd vss` |
+| `delay_path` | the above, placed in four rows, ports `clkb sel0 sel1 pd vdd vss` |
 
 The code adds capacitance to the starved node, so each step is one bank charged at a constant current. This gives equal steps, and the thermometer code makes D rise with the code by construction. The release comes from `clkb` through one NMOS of the NOR, so `pd` falls within a few picoseconds of `ck` crossing vdd/2 falling, at every code (R1). Only the edge that turns the pull-downs on is starved.
 
@@ -33,35 +33,47 @@ The fresh review of these changes is in `doc/design_review.rst` (N1 to N9).
 
 ## Results
 
-Run: `signoff run signoff/clkgen.toml` at commit bf19842, extracted netlists, bench `path` (1 ps step, 6 ns a code and supply level). The sharpened node carries 90 fF as a stand-in for the flip-flop's clocked devices, and `pd` carries two 14 um NMOS gates.
+Run: the `path` bench of `signoff run signoff/clkgen.toml` on the tree of the commit that adds `doc/flipflop.md`'s results, extracted netlists (1 ps step, 6 ns a code and supply level). The path is driven through `clkbuf` as the block drives it, and capacitors stand in for the rest of `clkgen`: 15 fF on `ck`, 55 fF on `ckb` and 25 fF on `pd`, taken from the extracted netlist of commit af8a900 and not updated for the final flip-flop. `pd` also carries two 16 um NMOS gates, the output pull-downs.
 
 | corner | code | D (ps) | predicted duty (%) | shift from `clk` (ps/mV) | release (ps) |
 |---|---|---|---|---|---|
-| tt | 0 | 145 | 32.2 | -0.41 | 12 |
-| tt | 1 | 182 | 34.1 | -0.42 | 12 |
-| tt | 2 | 223 | 36.1 | -0.41 | 12 |
-| tt | 3 | 265 | 38.3 | -0.39 | 12 |
-| ss | 0 | 209 | 35.4 | -0.68 | 14 |
-| ss | 1 | 248 | 37.4 | -0.69 | 11 |
-| ss | 2 | 289 | 39.4 | -0.69 | 5 |
-| ss | 3 | 330 | 41.5 | -0.70 | -7 |
-| ff | 0 | 101 | 30.1 | -0.24 | 10 |
-| ff | 1 | 135 | 31.8 | -0.23 | 10 |
-| ff | 2 | 175 | 33.8 | -0.21 | 10 |
-| ff | 3 | 219 | 36.0 | -0.19 | 10 |
+| tt | 0 | 130 | 31.5 | -0.39 | 11 |
+| tt | 1 | 166 | 33.3 | -0.41 | 11 |
+| tt | 2 | 206 | 35.3 | -0.40 | 11 |
+| tt | 3 | 251 | 37.5 | -0.38 | 11 |
+| ss | 0 | 192 | 34.6 | -0.64 | 16 |
+| ss | 1 | 230 | 36.5 | -0.67 | 15 |
+| ss | 2 | 271 | 38.6 | -0.67 | 14 |
+| ss | 3 | 314 | 40.7 | -0.66 | 12 |
+| ff | 0 | 91 | 29.6 | -0.24 | 9 |
+| ff | 1 | 121 | 31.1 | -0.24 | 9 |
+| ff | 2 | 160 | 33.0 | -0.22 | 9 |
+| ff | 3 | 206 | 35.3 | -0.19 | 9 |
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
-| least duty step (points) | 1.88 | 1.98 | 1.69 | at least 1 |
+| least duty step (points) | 1.76 | 1.93 | 1.51 | at least 1 |
 | D rises with the code | yes | yes | yes | strictly |
-| D at code 3 (ps) | 265 | 330 | 219 | under 400 at ss |
-| predicted duty at code 3 (%) | 38.3 | 41.5 | 36.0 | at least 40 (stretch) |
-| worst shift magnitude (ps/mV) | 0.42 | 0.70 | 0.24 | at most 0.25 |
-| latest release (gate delays) | 0.19 | 0.15 | 0.22 | at most 1 |
+| D at code 3 (ps) | 251 | 314 | 206 | under 400 at ss |
+| predicted duty at code 3 (%) | 37.5 | 40.7 | 35.3 | at least 40 (stretch) |
+| worst shift magnitude (ps/mV) | 0.41 | 0.67 | 0.24 | at most 0.25 |
+| latest release (gate delays) | 0.23 | 0.22 | 0.26 | at most 1 |
 
-The release is the time from `ck` falling to `pd` falling at vdd/2, and it is negative where `pd` falls first. Its yardstick is the buffer's second stage, whose delay is one gate.
+The release is the time from `ck` falling to `pd` falling at vdd/2, and it is negative where `pd` falls first. Its yardstick is the buffer's second stage, whose delay is one gate. With the second stage at 2/4 um, `ck` now falls before `pd`, by 9 to 16 ps, about a quarter of a gate delay.
 
-D and the release were checked once against ngspice `meas` on the same extracted tt netlist. At code 0, `meas` gave 143.9 ps and 144.5 ps on two edges, against 144.6 ps from `prairie.measure` (the greatest over edges). At code 3 it gave 261.2 ps and 265.3 ps against 265.3 ps, and the release was 12.1 ps both ways. Those runs were on commit 1845f93. The delay path's layout is the same at bf19842, and the sign-off run there gave the same figures to six digits.
+The block agrees with equation (1) on these figures to within 0.14 to 0.71 points at tt and ff and 1.31 to 3.02 points at ss (`doc/flipflop.md`, Results after extraction). At ss the enables that wait for the other phase delay the rise at the higher codes (`doc/flipflop.md`). D here is taken from `ck`; the plan takes it from `clk`, which adds the buffer's 110 to 194 ps (`open:case:d_from_sharpened_node`).
+
+The first landing measured D and the release against ngspice `meas` on the extracted tt netlist at commit 1845f93, within 1 ps. That comparison was not repeated on this layout.
+
+### Changes with the block
+
+The path was retuned and redrawn when the flip-flop joined it:
+
+- The clock buffer's second stage drives only the master's clock device, and is 2/4 um (review finding F8). The first stage drives the path, the slave and the retiming, and is 8/16 um.
+- The detector inverter is 3/3 um, and the restoring NOR has a 24 um PMOS on `clkb`, a 16 um PMOS on `dlb` and an 8 um NMOS on `clkb`. With the first sizes the phases fell in 47 to 55 ps at ss after extraction, against the 40 ps of `fall_time`, because `pd` rose in about 100 ps.
+- `delay_path` is placed from its subcells (`doc/layout.md`) and no longer drawn flat.
+
+The earlier results, at commit bf19842, were taken with the flat layout, a 6/12 um second stage and a 90 fF stand-in on `ck`. They are in the history of this file.
 
 ## Supply shift
 
@@ -83,20 +95,16 @@ The analysis:
 - Inside the gap budget (D under 400 ps at ss), the starved delay can't grow enough to cancel the fixed part.
 - A bias whose current falls with vdd scales the starved stage's gain. But the gain needed at ss is several times the gain that ff tolerates, so no single slope serves all three corners.
 
-Best figure: 0.70 ps/mV at ss, 0.42 ps/mV at tt and 0.24 ps/mV at ff (run above). The row stays open as `open:study:path_shift` in `signoff/pending`. The block's own row, `fall_shift`, is not measured yet.
+Best figure, in the run above: 0.67 ps/mV at ss, 0.41 ps/mV at tt and 0.24 ps/mV at ff (0.75, 0.43 and 0.26 at af8a900, with 14 um pull-downs and a 1/2 um second buffer stage). The first landing's flat layout had given 0.70, 0.42 and 0.24 ps/mV. The row stays open as `open:study:path_shift` in `signoff/pending`. The block's own row, `fall_shift`, is not measured yet.
 
 ## Layout
 
-Every cell is drawn by the two-row generator in `prairie.draw`. The delay path is drawn flat from its flattened description. NMOS stubs run on Metal2 and PMOS stubs on Metal4, up to shared Metal3 tracks. The NMOS and PMOS of each gate stand in one column.
-
-In the first layouts the starved node carried 41 to 49 fF of wiring, and `pd` never rose on the extracted netlist. We then placed blocks that share fast nets side by side, moved the mirror out of the starved stage, aligned gate columns and let nets share tracks. That brought it to about 24 fF.
-
-The flat layout is too large for the plan. `delay_path` alone covers about 2100 um2 against 2000 um2 for the whole block, and its GDS is about 86 KB against 50 KB. Both are listed in `signoff/pending`. The fix is a placement with local wiring and fewer PCell variants, which belongs with the top cell.
+The subcells are drawn by the two-row generator in `prairie.draw` and placed by `prairie.place` in four rows (`doc/layout.md`). The placed path covers 2910 um2 by signoff's figure, and its GDS is about 114 KB. Both are over the block's budgets and are listed in `signoff/pending`.
 
 ## Not done
 
-- The reach row asks for 40 % at code 3. The path predicts 38.3 % at tt and 36.0 % at ff, so it is listed.
-- The 90 fF stand-in on `ck` is an estimate. It is replaced by the real flip-flop when the block is joined.
+- The reach row asks for 40 % at code 3. The path predicts 37.5 % at tt and 35.3 % at ff, so it is listed; at ss it predicts 40.7 %, and the block measures 37.7 to 38.0 % there.
+- The capacitors that stand in for the block on `ck`, `ckb` and `pd` are sums of the extracted block's gate and wiring capacitance, not the block itself.
 - No mismatch run of the path was made.
 - The crossing corners were not run.
 - The path was not checked against a 5 ps step, because it keeps the 1 ps step that sub-picosecond shifts need.

@@ -29,9 +29,17 @@ Port labels of the leaf cells stay in their own cells, and `delay_path` and `clk
 
 ## Size
 
-LAYOUT_TABLE
+Before placement the block was drawn flat by the two-row generator, and after extraction it did not work. We ran the `phases` bench on that layout in this landing's work, on a tree that was not committed, with the same cells as af8a900 but the first restoring gate and detector sizes:
 
-The picture is `doc/clkgen.png`, made by `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/picture.py -rd gds=build/gds/clkgen.gds -rd png=doc/clkgen.png` after `make`.
+| layout | outline (um) | area (um2) | GDS (KB) | `phases` after extraction |
+|---|---|---|---|---|
+| flat, one strip | 173.4 x 21.6 | 3745 | 145 | no figure at ss, where the phases stopped alternating or `pd` never rose, and 963 to 984 uA at tt |
+| placed, four subcells in three rows and a ring, at af8a900 | 62.8 x 92.4 | 5798 | 178 | every code and corner measured, gaps and fall time met |
+| placed, final cells of this landing (240 nm between nets, larger clock buffer, reset pull-downs, NOR3 enables) | 69.2 x 92.9 | 6430 | 182 | every code and corner measured; gaps, fall time and reset met |
+
+On the flat strip `phi2` ran beside the master's node `m` with about 9 fF of coupling, and `ckb`, `pd` and the bias nodes ran beside each other for up to 170 um. Placed, the block's nets between subcells carry 441 fF of wiring capacitance in all, 42 fF of it on `ckb` and 31 fF on `pd`, by `signoff extract` on commit af8a900's layout. We tried two other floorplans of the same rows. Neither lowered the wiring on `ckb` or in all.
+
+The last row's area is signoff's `clkgen.area_um2` in the sign-off run of the final cells (doc/flipflop.md), and its GDS is `build/gds/clkgen.gds` from `make views`. The picture is `doc/clkgen.png`, made by `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/picture.py -rd gds=build/gds/clkgen.gds -rd png=doc/clkgen.png` after `make`.
 
 ![clkgen](clkgen.png)
 
