@@ -257,8 +257,9 @@ class Cell:
         for name in placed:
             if name not in names:
                 raise DescriptionError("floorplan", "cell %s places %s, which it does not hold" % (self.name, name))
-        for name in sorted(names - set(placed)):
-            raise DescriptionError("floorplan", "cell %s does not place instance %s" % (self.name, name))
+        unplaced = sorted(names - set(placed))
+        if unplaced:
+            raise DescriptionError("floorplan", "cell %s does not place instance %s" % (self.name, unplaced[0]))
 
     def _check_rings(self):
         object.__setattr__(self, "rings", tuple(self.rings))

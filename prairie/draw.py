@@ -84,13 +84,23 @@ class Drawing:
 
     def cut_row(self, cell, name, x, y, count=1, pitch=None):
         """A row of one cut cell along x, centred on (x, y), as one array instance."""
+        return self._cut_array(cell, name, x, y, count, pitch, vertical=False)
+
+    def cut_column(self, cell, name, x, y, count=1, pitch=None):
+        """A column of one cut cell along y, centred on (x, y), as one array instance."""
+        return self._cut_array(cell, name, x, y, count, pitch, vertical=True)
+
+    def _cut_array(self, cell, name, x, y, count, pitch, vertical):
+        """Returns the first and last cut's centre along the array."""
         pitch = pitch or self.cut_size(name) + self.cut_space(name)
-        first = x - (count - 1) * pitch // 2
+        first = (y if vertical else x) - (count - 1) * pitch // 2
+        start = (x, first) if vertical else (first, y)
         if count == 1:
-            self.place(cell, self.via(name), first, y)
+            self.place(cell, self.via(name), *start)
         else:
-            cell.insert(pya.CellInstArray(self.via(name).cell_index(), pya.Trans(pya.Point(_snap(first), _snap(y))),
-                                          pya.Vector(pitch, 0), pya.Vector(0, 0), count, 1))
+            step = pya.Vector(0, pitch) if vertical else pya.Vector(pitch, 0)
+            cell.insert(pya.CellInstArray(self.via(name).cell_index(), pya.Trans(pya.Point(_snap(start[0]), _snap(start[1]))),
+                                          step, pya.Vector(0, 0), count, 1))
         return first, first + (count - 1) * pitch
 
     def contact_row(self, cell, x0, x1, y):

@@ -198,12 +198,8 @@ def main(argv=None):
     delay.add_argument("--worst", choices=("least", "greatest"), default="greatest")
     delay.set_defaults(run=_delay)
 
-    path = commands.add_parser("path", help="figures of the path bench")
-    path.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    path.add_argument("--vdd", type=float)
-    path.set_defaults(run=_path)
-
-    for name, run, about in (("phases", _phases, "figures of the phases bench"),
+    for name, run, about in (("path", _path, "figures of the path bench"),
+                             ("phases", _phases, "figures of the phases bench"),
                              ("reset", _reset, "misaligned releases of the reset bench")):
         bench = commands.add_parser(name, help=about)
         bench.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
@@ -290,10 +286,8 @@ def path_figures(folder, vdd):
 
 
 def _path(options):
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan")) if options.vdd is None else options.vdd
-    if not numpy.isfinite(vdd) or vdd <= 0:
-        raise MeasureError("no supply voltage: give --vdd or set SIGNOFF_VDD")
-    for line in path_figures(options.folder, vdd):
+    vdd = _supply(options)
+    for line in path_figures(_folder(options), vdd):
         print(line)
 
 

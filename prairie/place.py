@@ -209,9 +209,7 @@ class PlacedCell:
                 pads = self._stack_shapes(tap_layer, x, y_tap, cuts)
                 if not all(self._free(local[level], pad) for level, pad in pads):
                     continue
-                if any(other_net != net and other_instance == pin["instance"] and other_layer == level
-                       and pad.enlarged(self.SPACE, self.SPACE).overlaps(other_pad)
-                       for other_net, other_instance, other_layer, other_pad in self.pads for level, pad in pads):
+                if self._pads_clash(net, pin["instance"], pads):
                     continue
                 access = self._column(net, pin, channel, drawn, x, y_tap, width, cuts, pads, None, tap_layer)
                 if access:
@@ -228,18 +226,21 @@ class PlacedCell:
             pads = self._stack_shapes(layer, x, y, cuts)
             if not all(self._free(local[level], pad) for level, pad in pads):
                 continue
-            if any(other_net != net and other_instance == pin["instance"] and other_layer == level
-                   and pad.enlarged(self.SPACE, self.SPACE).overlaps(other_pad)
-                   for other_net, other_instance, other_layer, other_pad in self.pads for level, pad in pads):
+            if self._pads_clash(net, pin["instance"], pads):
                 continue
-            if extension is not None and any(other_instance == pin["instance"] and other_layer == layer
-                                             and extension.enlarged(self.SPACE, self.SPACE).overlaps(other_pad)
-                                             for _, other_instance, other_layer, other_pad in self.pads):
+            if extension is not None and self._pads_clash(None, pin["instance"], [(layer, extension)]):
                 continue
             access = self._column(net, pin, channel, drawn, x, y, width, cuts, pads, extension, layer)
             if access:
                 return access
         return None
+
+    def _pads_clash(self, net, instance, pads):
+        """True when one of pads, (layer, box) in the instance's own coordinates, comes within
+        SPACE of a pad already placed on that instance for another net; with net None, for any net."""
+        return any(other_net != net and other_instance == instance and other_layer == layer
+                   and pad.enlarged(self.SPACE, self.SPACE).overlaps(other_pad)
+                   for other_net, other_instance, other_layer, other_pad in self.pads for layer, pad in pads)
 
     def _column(self, net, pin, channel, drawn, x, y, width, cuts, pads, extension, layer):
         span = self._column_span(pin["row"], channel)
@@ -457,7 +458,7 @@ class PlacedCell:
 
     def _pins(self, plan):
         for pin in self.cell_description.pins:
-            if pin.name in getattr(self, "ring_pins", {}):
+            if pin.name in self.ring_pins:
                 layer, box = "Metal1", self.ring_pins[pin.name]
             elif pin.name in self.supply:
                 layer, box = "Metal5", self.spines[pin.name]

@@ -20,18 +20,6 @@ def _loop(drawing, cell, layer, outer, inner):
     drawing.box(cell, layer, inner.right, inner.bottom, outer.right, inner.top)
 
 
-def cut_column(drawing, cell, name, x, y, count=1, pitch=None):
-    """A column of one cut cell along y, centred on (x, y), as one array instance."""
-    pitch = pitch or drawing.cut_size(name) + drawing.cut_space(name)
-    first = y - (count - 1) * pitch // 2
-    if count == 1:
-        drawing.place(cell, drawing.via(name), x, first)
-    else:
-        cell.insert(pya.CellInstArray(drawing.via(name).cell_index(), pya.Trans(pya.Point(x, first)),
-                                      pya.Vector(0, 0), pya.Vector(0, pitch), 1, count))
-    return first, first + (count - 1) * pitch
-
-
 def _fit(low, high, size, pitch, grid):
     """Count and grid centre of the most cuts of a pitch that fit wholly between low and high."""
     # Both ends keep one grid step of slack, so that snapping the centre cannot push a cut out.
@@ -60,7 +48,7 @@ def _contacts(drawing, cell, activ, hole):
     half = size // 2
     count, y = _fit(low_y + (size - half) + space, high_y - half - space, size, pitch, grid)
     for x in (_down(activ.left + width // 2, grid), _up(activ.right - width // 2, grid)):
-        cut_column(drawing, cell, "Cont", x, y, count, pitch)
+        drawing.cut_column(cell, "Cont", x, y, count, pitch)
 
 
 def draw_ring(drawing, cell, inner, ring):

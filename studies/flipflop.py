@@ -5,8 +5,6 @@ Schematic study of the two flip-flops in clkgen on the phases bench, at codes 0 
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -19,30 +17,17 @@ from prairie.cells import clkgen  # noqa: E402
 from prairie.measure import MeasureError, phases_figures, read  # noqa: E402
 from prairie.netlist import spice  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "studies"))
+from ngspice import CORNERS, RunError, header, run  # noqa: E402
+
 VARIANTS = ("dcvs_ff", "dcvs_ff_out")
-CORNERS = {"tt": ("tt", 1.2, 25, "typ"), "ss": ("ss", 1.08, 125, "wcs"), "ff": ("ff", 1.32, -40, "bcs")}
 CODES = (0, 3)
 BENCH = os.path.join(ROOT, "benches", "phases.sp")
 FIGURES = ("gap12_ps", "gap21_ps", "fall_ps", "idd_ua", "duty1_pct", "duty2_pct", "tr_ps", "tf_ps")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
-class RunError(Exception):
-    pass
-
-
 # DECK
-def kit():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-
-
-def header(corner):
-    process, vdd, temp, passive = CORNERS[corner]
-    models = os.path.join(kit(), "models")
-    return (".lib %s/cornerMOSlv.lib mos_%s\n.lib %s/cornerRES.lib res_%s\n.lib %s/cornerCAP.lib cap_%s\n"
-            ".temp %d\n.param vdd=%g\n" % (models, process, models, passive, models, passive, temp, vdd))
-
-
 def bench_body(text, code):
     lines = text.splitlines()[1:]
     while lines and not lines[-1].strip():
@@ -68,41 +53,25 @@ def deck(variant, corner, code, text):
 
 
 # RUN
-def simulate(job, text):
-    variant, corner, code = job
-    body = deck(variant, corner, code, text)
+def run_bench(body):
+    """Run a deck built on the phases bench and return its waveform, which must reach the end of the run."""
     with tempfile.TemporaryDirectory(prefix="flipflop_") as folder:
         with open(os.path.join(folder, "deck.sp"), "w") as handle:
             handle.write(body)
-
-        # The kit's init names its model plugins through $PDK, so PDK must name this kit.
-        init = os.path.join(folder, ".spiceinit")
-        shutil.copy(os.path.join(kit(), ".spiceinit"), init)
-        with open(init, "a") as handle:
-            handle.write("\nset num_threads=1\n")
-        environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1")
-
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                    env=environment, timeout=3600)
-        except subprocess.TimeoutExpired:
-            raise RunError("ngspice did not finish within an hour") from None
-        log = result.stdout + result.stderr
-        errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-        if errors:
-            raise RunError("ngspice failed: %s" % errors[0])
-        if result.returncode:
-            raise RunError("ngspice failed with exit status %d" % result.returncode)
-        if "phases_runs = 1" not in result.stdout:
+        if "phases_runs = 1" not in run(folder):
             raise RunError("ngspice did not reach the end of the control block")
-
         data = read(os.path.join(folder, "phases.txt"))
 
     # A run cut short still leaves a readable waveform, and would still give figures.
     end = stop_time(body)
     if data["time"][-1] < end * (1 - 1e-6):
         raise RunError("the waveform stops at %.6g s, before the end of the run at %.6g s" % (data["time"][-1], end))
-    return figures(data, CORNERS[corner][1])
+    return data
+
+
+def simulate(job, text):
+    variant, corner, code = job
+    return figures(run_bench(deck(variant, corner, code, text)), CORNERS[corner][1])
 
 
 def figures(data, vdd):

@@ -10,10 +10,7 @@ peak before the held pulse as a baseline.
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -27,7 +24,8 @@ from prairie.measure import MeasureError, read, trace  # noqa: E402
 from prairie.netlist import spice  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "studies"))
-from flipflop import BENCH, CORNERS, RunError, bench_body, header, kit  # noqa: E402
+from flipflop import BENCH, bench_body, run_bench  # noqa: E402
+from ngspice import CORNERS, RunError, header  # noqa: E402
 
 CODE = 3
 HOLD = (30.5e-9, 31.5e-9)
@@ -47,22 +45,7 @@ def block_with_killer():
 def simulate(corner, text):
     body = ("* clkgen phases with one pd pulse held, %s, code %d\n" % (corner, CODE) + header(corner)
             + bench_body(text, CODE) + "\n" + block_with_killer() + "\n.end\n")
-    with tempfile.TemporaryDirectory(prefix="missing_pd_") as folder:
-        with open(os.path.join(folder, "deck.sp"), "w") as handle:
-            handle.write(body)
-        init = os.path.join(folder, ".spiceinit")
-        shutil.copy(os.path.join(kit(), ".spiceinit"), init)
-        with open(init, "a") as handle:
-            handle.write("\nset num_threads=1\n")
-        environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                    env=environment, timeout=3600)
-        except subprocess.TimeoutExpired:
-            raise RunError("ngspice did not finish within an hour") from None
-        if result.returncode or "phases_runs = 1" not in result.stdout:
-            raise RunError("ngspice failed: %s" % (result.stdout + result.stderr)[-400:])
-        data = read(os.path.join(folder, "phases.txt"))
+    data = run_bench(body)
     return lower_phase_peaks(data, CORNERS[corner][1])
 
 

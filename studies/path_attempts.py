@@ -5,19 +5,13 @@ the slope attempt lets it fall with vdd, so none of these netlists is a product 
 """
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
-CORNERS = {"tt": ("tt", 1.2, 25, "typ"), "ss": ("ss", 1.08, 125, "wcs"), "ff": ("ff", 1.32, -40, "bcs")}
-
-
-def header(corner):
-    process, vdd, temp, passive = CORNERS[corner]
-    models = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/models"
-    return (".lib %s/cornerMOSlv.lib mos_%s\n.lib %s/cornerRES.lib res_%s\n.lib %s/cornerCAP.lib cap_%s\n"
-            ".temp %d\n.param vnom=%g\n" % (models, process, models, passive, models, passive, temp, vdd))
+# The study runs as a script from the checkout; its helpers sit beside it.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ngspice import CORNERS, header, run as run_deck  # noqa: E402
 
 
 def mos(name, kind, d, g, s, w, l="0.13u"):
@@ -110,19 +104,14 @@ MEASURES = ("meas tran d trig v(ck) val={half} rise=3 targ v(pd) val={half} rise
 
 def run(builder, slope, corner, code, delta):
     vs = CORNERS[corner][1] + delta
-    deck = ("* delay path attempt\n" + header(corner) + ".param vs={vnom+%g}\nVDD vdd 0 {vs}\n" % delta
+    deck = ("* delay path attempt\n" + header(corner, "vnom") + ".param vs={vnom+%g}\nVDD vdd 0 {vs}\n" % delta
             + builder(code, slope) + ".tran 1p 4.6n\n.control\nrun\n" + MEASURES.replace("{half}", "%.6f" % (vs / 2))
             + ".endc\n.end\n")
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, "deck.sp"), "w") as handle:
             handle.write(deck)
-        init = os.path.join(folder, ".spiceinit")
-        with open(init, "w") as handle:
-            osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-            handle.write("set num_threads=1\n" + "".join("osdi %s/%s\n" % (osdi, name) for name in sorted(os.listdir(osdi))))
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, SPICE_USERINIT_DIR=folder), timeout=600)
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+        printed = run_deck(folder, timeout=600, measures_may_fail=True)
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", printed, re.M)}
 
 
 def main(names):

@@ -13,6 +13,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "studies"))
+from ngspice import RunError, run  # noqa: E402
+
 TRAN = re.compile(r"^\.tran\s+5p\s+(\S+)\s+0\s+5p\s*$", re.MULTILINE)
 VDD = re.compile(r"^\.param\s+vdd=(\S+)\s*$", re.MULTILINE)
 TOLERANCE_PS = 1.0
@@ -27,16 +30,14 @@ def simulate(job):
         raise SystemExit("%s: no '.tran 5p T 0 5p' line to change" % source)
     deck = TRAN.sub(lambda match: ".tran %s %s 0 %s" % (step, match.group(1), step), deck)
     shutil.copy(os.path.join(source, "cells.spice"), folder)
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(kit, folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    try:
+        run(folder, "run.sp")
+    except RunError as error:
+        raise SystemExit("%s at %s: %s" % (source, step, error))
     seconds = time.monotonic() - start
-    if done.returncode != 0:
-        raise SystemExit("%s at %s: ngspice exited %d" % (source, step, done.returncode))
     return seconds
 
 

@@ -1,6 +1,4 @@
 import os
-import re
-import shutil
 import subprocess
 import sys
 
@@ -174,17 +172,8 @@ def test_bad_figure_fails(name, value):
 
 
 # AGAINST NGSPICE
-def test_delays_agree_with_ngspice_meas(tmp_path):
-    # Fail rather than skip without ngspice, so the comparison cannot pass unseen.
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    run = subprocess.run(["ngspice", "-b", case("rc_delay.cir")], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-
-    printed = {}
-    for name, value in re.findall(r"^(delay_rise|delay_fall)\s*=\s*(\S+)", run.stdout, re.MULTILINE):
-        printed.setdefault(name, float(value))
-    assert set(printed) == {"delay_rise", "delay_fall"}, run.stdout
+def test_delays_agree_with_ngspice_meas(tmp_path, ngspice_meas):
+    printed = ngspice_meas(case("rc_delay.cir"), tmp_path, ("delay_rise", "delay_fall"))
 
     data = read(tmp_path / "rc_delay.txt")
     measured = {}

@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy
 import pytest
 
@@ -119,3 +123,31 @@ def test_pd_that_never_rises_fails(tmp_path):
 def test_release_of_either_sign(tmp_path, release, gates):
     write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0], release=release)
     assert figures(tmp_path)["release_gates"] == pytest.approx(gates, abs=0.05)
+
+
+# COMMAND LINE
+def command(*arguments, environment):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    clean = {name: value for name, value in os.environ.items() if name not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+    return subprocess.run([sys.executable, "-m", "prairie.measure", "path", *arguments], cwd=root,
+                          capture_output=True, text=True, env=dict(clean, **environment))
+
+
+def test_command_takes_folder_and_supply_from_the_environment(tmp_path):
+    write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0])
+    done = command(environment={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+    assert (done.returncode, done.stderr) == (0, "")
+    assert done.stdout.splitlines()[0].startswith("d0_ps = 200")
+
+
+def test_command_fails_on_a_garbled_supply(tmp_path):
+    write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0])
+    done = command(str(tmp_path), environment={"SIGNOFF_VDD": "1,2"})
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr == "prairie.measure: SIGNOFF_VDD '1,2' is not a number\n"
+
+
+def test_command_fails_without_a_folder():
+    done = command("--vdd", "1.2", environment={})
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr == "prairie.measure: no folder: give one or set SIGNOFF_DIR\n"

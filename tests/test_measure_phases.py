@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -204,17 +203,8 @@ def test_too_few_edges_fail():
 
 
 # AGAINST NGSPICE
-def test_gap_and_fall_agree_with_ngspice_meas(tmp_path):
-    # Fail rather than skip without ngspice, so the comparison cannot pass unseen.
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    done = subprocess.run(["ngspice", "-b", os.path.join(CASES, "gap_fall.cir")], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-
-    printed = {}
-    for name, value in re.findall(r"^(gap12|fall1)\s*=\s*(\S+)", done.stdout, re.MULTILINE):
-        printed.setdefault(name, float(value))
-    assert set(printed) == {"gap12", "fall1"}, done.stdout
+def test_gap_and_fall_agree_with_ngspice_meas(tmp_path, ngspice_meas):
+    printed = ngspice_meas(os.path.join(CASES, "gap_fall.cir"), tmp_path, ("gap12", "fall1"))
 
     data = read(tmp_path / "gap_fall.txt")
     gap = gaps(data["time"], trace(data, "v(phi1)"), trace(data, "v(phi2)"), 0.6)

@@ -60,4 +60,4 @@ Every row cell has its own substrate tie under the NMOS row and its own N-well t
 
 Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `phases` runs `clkgen` for 64 input cycles after a reset at each code, and `reset` releases `rst` at twelve clock phases and after two short pulses. `python3 -m prairie.measure phases` and `reset` turn their waveforms into figures. `path` measures the delay path on its own, and `bias_start` starts the bias from a supply ramp.
 
-Studies in `studies/` are not run by CI; each runs from the command line that its first line gives: `path_attempts.py` (the schematic attempts at the path's supply shift in `doc/delay_path.md`), `flipflop.py` (the two slaves on the `phases` bench, `doc/flipflop.md`), `missing_pd.py` (the phases when one pulse of `pd` is held off, review finding F2) and `step_check.py` (a signoff run's decks at a 1 ps step against the 5 ps step that CI uses). `doc/picture.py` draws `doc/clkgen.png` from the built GDS.
+Studies in `studies/` are not run by CI; each runs from the command line that its first line gives: `path_attempts.py` (the schematic attempts at the path's supply shift in `doc/delay_path.md`), `flipflop.py` (the two slaves on the `phases` bench, `doc/flipflop.md`), `missing_pd.py` (the phases when one pulse of `pd` is held off, review finding F2) and `step_check.py` (a signoff run's decks at a 1 ps step against the 5 ps step that CI uses). `studies/ngspice.py` holds what the studies share: the corners, the model header and one ngspice run with the kit's init and one thread. `doc/picture.py` draws `doc/clkgen.png` from the built GDS.
