@@ -83,7 +83,7 @@ Review of the plan
      - serious
      - Contact and via rows are placed as arrays of one small cell, few PCell variants are used, and GDS is written without context information.
      - ``tests/test_views.py::test_every_view_under_50kb``, which holds every built view of every cell under 50 KB.
-     - Every leaf cell is under 50 KB. The placed ``delay_path`` (about 114 KB) and ``clkgen`` (about 182 KB) are known misses in ``tests/test_views.py``, listed as ``open:test:delay_path_gds_size`` and ``open:test:clkgen_gds_size``. Contact rows and rings are arrays, and each leaf cell is drawn once, but the PCell variants of the leaf cells are too many.
+     - Every leaf cell is under 50 KB. The placed ``delay_path`` (56.9 KB) and ``clkgen`` (89.2 KB) are known misses in ``tests/test_views.py``, listed as ``open:test:delay_path_gds_size`` and ``open:test:clkgen_gds_size`` with three recorded attempts in ``doc/layout.md``. Transistors are now drawn as whole units with arrays of fingers, strips and contacts, and stubs are arrays of one cell, but the leaf cells and the placement still hold about 1400 records.
    * - R9
      - Lengths held as floats break the grid test.
      - ``0.13e-6 % 5e-9`` is not zero, so the kit minimum L raises for the wrong reason.
@@ -187,7 +187,7 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - serious
      - Track sharing and gate columns in the row generator brought it to about 2100 um2 and 86 KB. A placement with local wiring and fewer PCell variants is still needed.
      - The ``area`` row and ``tests/test_views.py``.
-     - Open. The placed ``delay_path`` covers 2910 um2 and its GDS about 114 KB, listed as ``open:layout:delay_path_area`` and ``open:test:delay_path_gds_size``.
+     - Open. The placed ``delay_path`` covers 2361 um2 and its GDS is 56.9 KB, listed as ``open:layout:delay_path_area`` and ``open:test:delay_path_gds_size``.
    * - N2
      - A NAND and an inverter after the sharpened clock release ``pd`` late.
      - ``pd`` fell 138, 219 and 92 ps (tt, ss, ff) after the sharpened clock, and the phase rise moved by about 130 ps across corners, 6.5 points of ``duty_error``.

@@ -16,6 +16,24 @@ def _snap(value, grid=5):
     return int(round(value / grid)) * grid
 
 
+def _runs(values):
+    """Sorted values as (first, step, count) runs of equal steps, each as long as it can be."""
+    runs, index = [], 0
+    while index < len(values):
+        end = index + 1
+        if end < len(values):
+            step = values[end] - values[index]
+            while end + 1 < len(values) and values[end + 1] - values[end] == step:
+                end += 1
+            if step > 0:
+                runs.append((values[index], step, end - index + 1))
+                index = end + 1
+                continue
+        runs.append((values[index], 0, 1))
+        index += 1
+    return runs
+
+
 class Drawing:
     """One layout holding every drawn cell, their PCell variants and via cells."""
 
@@ -66,6 +84,112 @@ class Drawing:
 
     def place(self, parent, child, x, y):
         parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Point(_snap(x), _snap(y)))))
+
+    def place_row(self, parent, child, xs, y):
+        """child at each x of xs on one y: each run of equal steps is one array instance."""
+        xs = sorted(_snap(x) for x in xs)
+        for start, step, count in _runs(xs):
+            if count == 1:
+                self.place(parent, child, start, y)
+            else:
+                parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Point(start, _snap(y))),
+                                                pya.Vector(step, 0), pya.Vector(0, 0), count, 1))
+
+    def bar(self, layer, width, length):
+        """A cell of one box, width wide and length long upwards from its origin."""
+        key = ("bar", layer, width, length)
+        if key not in self.units:
+            cell = self.layout.create_cell("prairie_bar_%s_%d_%d" % (layer.lower(), width, length))
+            self.box(cell, layer, -width // 2, 0, width - width // 2, length)
+            self.units[key] = cell
+        return self.units[key]
+
+    def gate_head(self, height):
+        """The gate's poly pad, contact and Metal1, centred on the contact."""
+        key = ("head", height)
+        if key not in self.units:
+            cell = self.layout.create_cell("prairie_gate_head_%d" % height)
+            self.box(cell, "GatPoly", -150, -height // 2, 150, height - height // 2)
+            self.place(cell, self.via("Cont"), 0, 0)
+            self.box(cell, "Metal1", -150, -150, 150, 150)
+            self.units[key] = cell
+        return self.units[key]
+
+    def stub(self, side, rise):
+        """A strip's or a gate's way to its channel track, rise above its pad. NMOS side: a
+        Metal2 stub up to the Metal3 track. PMOS side: a Metal4 stub down to it."""
+        key = ("stub", side, rise)
+        if key not in self.units:
+            cell = self.layout.create_cell("prairie_stub_%s_%d" % (side, rise))
+            if side == "n":
+                self.via_stack(cell, 0, 0, "Metal1", "Metal2")
+                self.via_stack(cell, 0, rise, "Metal2", "Metal3")
+                layer = "Metal2"
+            else:
+                self.via_stack(cell, 0, 0, "Metal1", "Metal4", away=1)
+                self.via_stack(cell, 0, rise, "Metal3", "Metal4")
+                layer = "Metal4"
+            self.box(cell, layer, -100, min(0, rise) - 145, 100, max(0, rise) + 145)
+            self.units[key] = cell
+        return self.units[key]
+
+    def mos_strips(self, l, fingers):
+        """x of each source and drain strip of a MOS drawn from its Activ's left edge, as the kit's
+        PCell spaces them: a contact, Cnt.f to the gate, the gate, Cnt.f to the next contact."""
+        first = self.kit.rule("Cnt.c") + self.kit.rule("Cnt.a") // 2
+        pitch = self.kit.rule("Cnt.a") + 2 * self.kit.rule("Cnt.f") + l
+        return [first + index * pitch for index in range(fingers + 1)]
+
+    def mos_unit(self, device, fingers, side, gate_offset, gate_bar):
+        """A MOS of fingers fingers sharing their diffusion, with its gate bar toward the channel,
+        gate contact left of its Activ and a Metal1 strip on every source and drain.
+
+        Drawn here rather than by the kit's PCell, so that its fingers, strips and contacts are
+        arrays of one cell each. The geometry is the PCell's. Its origin is the left edge of its
+        Activ at the Activ's bottom. Returns the cell, the gate contact's centre and the y where
+        a strip's stub lands, level with the gate contact.
+        """
+        w, l = device.w.nm, device.l.nm
+        bar_low, bar_high, pad_far = gate_bar
+        key = ("mos", device.polarity, w, l, fingers, side)
+        if key not in self.units:
+            rule = self.kit.rule
+            strips = self.mos_strips(l, fingers)
+            right = strips[-1] + rule("Cnt.c") + rule("Cnt.a") // 2
+            pitch = strips[1] - strips[0]
+            cell = self.layout.create_cell("prairie_%smos_%d_%d_%d_%s" % (device.polarity, w, l, fingers, side))
+            self.box(cell, "Activ", 0, 0, right, w)
+            if device.polarity == "p":
+                self.box(cell, "pSD", -rule("pSD.c"), -300, right + rule("pSD.c"), w + 300)
+            sign = 1 if side == "n" else -1
+            edge = w if side == "n" else 0
+            bar = sorted((edge + sign * bar_low, edge + sign * bar_high))
+            pad = sorted((edge + sign * bar_low, edge + sign * pad_far))
+            # fingers from their endcap past the far Activ edge to the gate bar
+            far = -rule("Gat.c") if side == "n" else w + rule("Gat.c")
+            finger_x = strips[0] + rule("Cnt.a") // 2 + rule("Cnt.f")
+            finger = self.bar("GatPoly", l, abs(edge + sign * bar_high - far))
+            cell.insert(pya.CellInstArray(finger.cell_index(), pya.Trans(pya.Point(finger_x + l // 2, min(far, edge + sign * bar_high))),
+                                          pya.Vector(pitch, 0), pya.Vector(0, 0), fingers, 1))
+            gate_x = -gate_offset
+            center = (pad[0] + pad[1]) // 2
+            self.box(cell, "GatPoly", gate_x - 150, bar[0], finger_x + (fingers - 1) * pitch + l, bar[1])
+            self.place(cell, self.gate_head(pad[1] - pad[0]), gate_x, center)
+            # each strip: its contacts, and Metal1 on past the Activ edge over the gate bar to the
+            # height of the gate contact, wide enough for Via1, where its stub lands; so a strip's
+            # stub and a gate's stub to one track are alike
+            reach = w + pad_far if side == "n" else -pad_far
+            strip = self.units.get(("strip", w, side))
+            if strip is None:
+                strip = self.layout.create_cell("prairie_strip_%d_%s" % (w, side))
+                count = (w - 2 * rule("Cnt.c") - rule("Cnt.a")) // (rule("Cnt.a") + rule("Cnt.b")) + 1
+                self.cut_column(strip, "Cont", 0, w // 2, count)
+                self.box(strip, "Metal1", -105, min(0, reach), 105, max(w, reach))
+                self.units[("strip", w, side)] = strip
+            cell.insert(pya.CellInstArray(strip.cell_index(), pya.Trans(pya.Point(strips[0], 0)),
+                                          pya.Vector(pitch, 0), pya.Vector(0, 0), fingers + 1, 1))
+            self.units[key] = (cell, (gate_x, center), center)
+        return self.units[key]
 
     # PINS AND VIAS
 
@@ -233,6 +357,7 @@ class RowCell:
         self.track_boxes = {}
         self.rail_boxes = {}
         self.rail_columns = []
+        self.rail_strips = []        # (x, bottom, top) of each strip that runs to its row's rail
 
     def draw(self):
         description = self.cell_description
@@ -246,7 +371,8 @@ class RowCell:
         self.starts = self._columns(description)
 
         # NMOS ROW
-        self.nmos_activ = self.TIE_HEIGHT + self.NMOS_GAP
+        heights = [entry["activ_local"].height() for entry in self._plan_row(description.rows.nmos)]
+        self.nmos_activ = self.TIE_HEIGHT + self.NMOS_GAP + max(heights, default=0)
         nmos_units = self._row(description.rows.nmos, self.nmos_activ, side="n")
         channel_low = max([unit["activ"].top + self.PAD_FAR for unit in nmos_units], default=0)
 
@@ -263,6 +389,7 @@ class RowCell:
 
         # STUBS, TRACKS, RAILS
         self._stubs(nmos_units + pmos_units, track_y)
+        self._rail_strips()
         self._extent(nmos_units + pmos_units)
         self._rail_columns(track_y)
         self._tracks(track_y)
@@ -296,15 +423,9 @@ class RowCell:
         return {"unit": unit, "device": device, "pcell": pcell, "x": origin, "resistor": True,
                 "pads": sorted(pads, key=lambda box: box.left), "activ_local": local}, origin + local.right + self.UNIT_SPACE
 
-    MAX_FINGERS = 2        # wider units are drawn as several, so that few PCell variants exist
-
     def _split(self, units):
-        for unit in units:
-            left = unit.fingers
-            while left > 0:
-                part = min(left, self.MAX_FINGERS)
-                yield Unit(unit.device, part)
-                left -= part
+        """Each unit is drawn whole, its fingers sharing their diffusion."""
+        return list(units)
 
     def _plan_row(self, units, shift=0, starts=None):
         """x of each unit's gate column and its strips, before anything is placed.
@@ -321,27 +442,35 @@ class RowCell:
                 entry, x = self._plan_resistor(unit, device, x)
                 plan.append(entry)
                 continue
-            device, name, params = self._unit_params(unit)
-            pcell = self.drawing.pcell(name, **params)
-            activ = self.drawing.shapes_of(pcell, "Activ")
-            activ_box = pya.Box()
-            for box in activ:
-                activ_box += box
+            if device.w.nm < self.kit.narrow_finger_nm:
+                # a finger narrower than a contact takes the kit's PCell, which widens its Activ
+                # under each contact
+                device, name, params = self._unit_params(unit)
+                pcell = self.drawing.pcell(name, **params)
+                activ_box = pya.Box()
+                for box in self.drawing.shapes_of(pcell, "Activ"):
+                    activ_box += box
+                strips = [(box.left + box.right) // 2 for box in self.drawing.shapes_of(pcell, "Metal1")]
+            else:
+                pcell = None
+                strips = self.drawing.mos_strips(device.l.nm, unit.fingers)
+                activ_box = pya.Box(0, 0, strips[-1] + self.kit.rule("Cnt.c") + self.kit.rule("Cnt.a") // 2, device.w.nm)
             origin = x + self.GATE_OFFSET + 150 - activ_box.left
-            strips = [origin + (box.left + box.right) // 2 for box in self.drawing.shapes_of(pcell, "Metal1")]
             plan.append({"unit": unit, "device": device, "pcell": pcell, "x": origin,
-                         "gate_x": origin + activ_box.left - self.GATE_OFFSET, "strips": strips,
-                         "activ_local": activ_box})
+                         "gate_x": origin + activ_box.left - self.GATE_OFFSET,
+                         "strips": [origin + strip for strip in strips], "activ_local": activ_box})
             x = origin + activ_box.right + self.UNIT_SPACE
         return plan
 
     def _row(self, units, activ_edge, side, shift=0):
-        """Place a row. activ_edge is the Activ bottom of NMOS units and the Activ bottom of PMOS units."""
+        """Place a row. activ_edge is the Activ top of NMOS units and the Activ bottom of PMOS
+        units: the edge toward the channel, so that every stub of a row has one length a track."""
         plan = self._plan_row(units, shift, self.starts.get(side))
         for entry in plan:
             local = entry["activ_local"]
+            bottom = activ_edge - local.height() if side == "n" else activ_edge
             if entry.get("resistor"):
-                y = activ_edge - local.bottom
+                y = bottom - local.bottom
                 self.cell.insert(pya.CellInstArray(entry["pcell"].cell_index(), pya.Trans(pya.Trans.M0, entry["x"], y)))
                 entry["activ"] = local.moved(entry["x"], y)
                 entry["side"] = side
@@ -349,21 +478,21 @@ class RowCell:
                     center = pad.moved(entry["x"], y).center()
                     self.terminals.append((net, center.x, center.y, side))
                 continue
-            unit_cell, gate, pad_y = self._unit_cell(entry, side)
-            self.drawing.place(self.cell, unit_cell, entry["x"], activ_edge)
-            entry["activ"] = pya.Box(entry["x"] + local.left, activ_edge, entry["x"] + local.right,
-                                     activ_edge + local.height())
+            if entry["pcell"] is None:
+                unit_cell, gate, pad_y = self.drawing.mos_unit(entry["device"], entry["unit"].fingers, side,
+                                                               self.GATE_OFFSET, (self.BAR_LOW, self.BAR_HIGH, self.PAD_FAR))
+            else:
+                unit_cell, gate, pad_y = self._unit_cell(entry, side)
+            self.drawing.place(self.cell, unit_cell, entry["x"], bottom)
+            entry["activ"] = pya.Box(entry["x"] + local.left, bottom, entry["x"] + local.right, bottom + local.height())
             entry["side"] = side
-            self.terminals.append((entry["device"].g, entry["x"] + gate[0], activ_edge + gate[1], side))
-            self._strips(entry, activ_edge + pad_y)
+            self.terminals.append((entry["device"].g, entry["x"] + gate[0], bottom + gate[1], side))
+            self._strips(entry, bottom + pad_y)
         return plan
 
     def _unit_cell(self, entry, side):
-        """The PCell with its gate bar, gate contact and a Metal1 pad on every strip.
-
-        One cell serves every unit of the same PCell in the same row, which keeps the GDS small.
-        Its origin is the unit's x at the bottom edge of its Activ.
-        """
+        """A narrow-finger unit: the kit's PCell with its gate bar, gate contact and a Metal1 pad
+        on every strip. Its origin is the unit's x at the bottom edge of its Activ."""
         pcell, local = entry["pcell"], entry["activ_local"]
         key = (pcell.cell_index(), side)
         if key not in self.drawing.units:
@@ -396,7 +525,9 @@ class RowCell:
         return self.drawing.units[key]
 
     def _strips(self, entry, pad_y):
-        """Sources and drains alternate along the unit, starting with the source."""
+        """Sources and drains alternate along the unit, starting with the source. A strip on the
+        rail of its row runs straight to it on Metal1, from the middle of the strip, since a narrow
+        finger's strip stops short of the Activ edge."""
         device = entry["device"]
         activ = entry["activ"]
         rail = self.nmos_rail if entry["side"] == "n" else self.pmos_rail
@@ -405,12 +536,19 @@ class RowCell:
             if net != rail:
                 self.terminals.append((net, x, pad_y, entry["side"]))
                 continue
-            # run from the middle of the strip, since a narrow finger's strip stops short of the Activ edge
             middle = activ.center().y
             if entry["side"] == "n":
-                self.drawing.box(self.cell, "Metal1", x - 80, self.TIE_HEIGHT // 2, x + 80, middle)
+                self.rail_strips.append((x, self.TIE_HEIGHT // 2, middle))
             else:
-                self.drawing.box(self.cell, "Metal1", x - 80, middle, x + 80, self.pmos_tie + 200)
+                self.rail_strips.append((x, middle, self.pmos_tie + 200))
+
+    def _rail_strips(self):
+        """Equal rail strips at equal steps are one array."""
+        groups = {}
+        for x, low, high in self.rail_strips:
+            groups.setdefault((low, high), []).append(x)
+        for (low, high), xs in sorted(groups.items()):
+            self.drawing.place_row(self.cell, self.drawing.bar("Metal1", 160, high - low), xs, low)
 
     # COLUMNS
 
@@ -509,22 +647,24 @@ class RowCell:
     # WIRES
 
     def _stubs(self, units, track_y):
+        """Stubs of one net from one row to its track are alike; those at equal steps are one array."""
+        groups = {}
         for net, x, y, side in self.terminals:
             if net not in track_y:
                 raise DrawError("cell %s: net %s has a stub but no track" % (self.cell_description.name, net))
-            self._stub(x, y, track_y[net], side, net)
+            groups.setdefault((net, y, track_y[net], side), []).append(x)
+        for (net, y, target, side), xs in sorted(groups.items()):
+            self.drawing.place_row(self.cell, self.drawing.stub(side, target - y), xs, y)
+            for x in xs:
+                self._tap(net, x, y, target, side)
 
     def _stub(self, x, y, target, side, net):
         """NMOS side: Metal2 up to the Metal3 track. PMOS side: Metal4 down to it."""
-        if side == "n":
-            self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal2")
-            self.drawing.via_stack(self.cell, x, target, "Metal2", "Metal3")
-            layer = "Metal2"
-        else:
-            self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal4", away=1)
-            self.drawing.via_stack(self.cell, x, target, "Metal3", "Metal4")
-            layer = "Metal4"
-        self.drawing.box(self.cell, layer, x - 100, min(y, target) - 145, x + 100, max(y, target) + 145)
+        self.drawing.place(self.cell, self.drawing.stub(side, target - y), x, y)
+        self._tap(net, x, y, target, side)
+
+    def _tap(self, net, x, y, target, side):
+        layer = "Metal2" if side == "n" else "Metal4"
         self.taps.append((net, layer, pya.Box(_snap(x - 100), _snap(min(y, target) - 145), _snap(x + 100), _snap(max(y, target) + 145))))
 
     def _extent(self, units):

@@ -66,3 +66,20 @@ def test_placed_block_of_two_rows(tmp_path):
     assert [line for line in lines if line.startswith("pin ")] == [
         "pin a Metal4 inside True", "pin y Metal4 inside True", "pin vdd Metal5 inside True", "pin vss Metal5 inside True"]
     assert "ring without floorplan: refused" in lines
+
+
+def test_mos_unit_body_is_the_pcell_body(tmp_path):
+    result = run_klayout("tests/cases/mos_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if "mos w=" in line]
+    assert len(lines) == 14
+    assert all("body as pcell True" in line for line in lines), "\n".join(lines)
+    assert "pmos w=3500 l=2000 ng=4 side=p body as pcell True strips 5 gate -290,-270" in lines
+    assert "nmos w=1000 l=130 ng=1 side=n body as pcell True strips 2 gate -290,1270" in lines
+
+
+def test_equal_steps_become_one_array(tmp_path):
+    result = run_klayout("tests/cases/mos_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    # 0, 1000, 2000 then 3500, 5000 then 9000 alone
+    assert "runs 3 2 1" in result.stdout.splitlines()

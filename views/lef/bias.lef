@@ -6,14 +6,14 @@ MACRO bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bias 0 0 ;
-  SIZE 44.550 BY 15.460 ;
+  SIZE 37.710 BY 14.960 ;
   SYMMETRY X Y ;
   PIN ibias
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 27.670 8.950 28.470 9.150 ;
+      RECT 20.830 8.950 21.630 9.150 ;
     END
   END ibias
   PIN vdd
@@ -21,7 +21,7 @@ MACRO bias
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 14.820 44.450 15.220 ;
+      RECT 0.100 14.320 37.610 14.720 ;
     END
   END vdd
   PIN vss
@@ -29,18 +29,18 @@ MACRO bias
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 44.450 0.430 ;
+      RECT 0.100 0.030 37.610 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 44.450 15.220 ;
+      RECT 0.100 0.030 37.610 14.720 ;
       LAYER Metal2 ;
-      RECT 0.550 0.085 44.000 11.540 ;
+      RECT 0.550 0.085 37.160 11.040 ;
       LAYER Metal3 ;
-      RECT 0.505 7.450 44.045 11.540 ;
+      RECT 0.505 7.450 37.205 11.040 ;
       LAYER Metal4 ;
-      RECT 0.550 7.405 24.000 11.110 ;
+      RECT 0.550 7.405 22.860 10.610 ;
   END
 END bias
 

@@ -6,14 +6,14 @@ MACRO cap_select
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cap_select 0 0 ;
-  SIZE 20.310 BY 7.560 ;
+  SIZE 16.890 BY 7.560 ;
   SYMMETRY X Y ;
   PIN s
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 15.705 4.550 19.295 4.750 ;
+      RECT 12.285 4.550 15.875 4.750 ;
     END
   END s
   PIN th1
@@ -21,7 +21,7 @@ MACRO cap_select
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 15.010 3.550 15.810 3.750 ;
+      RECT 11.590 3.550 12.390 3.750 ;
     END
   END th1
   PIN th2
@@ -29,7 +29,7 @@ MACRO cap_select
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 16.660 3.550 17.460 3.750 ;
+      RECT 13.240 3.550 14.040 3.750 ;
     END
   END th2
   PIN th3
@@ -37,7 +37,7 @@ MACRO cap_select
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 18.310 2.050 19.110 2.250 ;
+      RECT 14.890 2.050 15.690 2.250 ;
     END
   END th3
   PIN thb1
@@ -45,7 +45,7 @@ MACRO cap_select
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 15.010 4.050 15.810 4.250 ;
+      RECT 11.590 4.050 12.390 4.250 ;
     END
   END thb1
   PIN thb2
@@ -53,7 +53,7 @@ MACRO cap_select
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 16.660 4.050 17.460 4.250 ;
+      RECT 13.240 4.050 14.040 4.250 ;
     END
   END thb2
   PIN thb3
@@ -61,7 +61,7 @@ MACRO cap_select
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 18.310 3.550 19.110 3.750 ;
+      RECT 14.890 3.550 15.690 3.750 ;
     END
   END thb3
   PIN vdd
@@ -69,7 +69,7 @@ MACRO cap_select
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 6.920 20.210 7.320 ;
+      RECT 0.100 6.920 16.790 7.320 ;
     END
   END vdd
   PIN vss
@@ -77,18 +77,18 @@ MACRO cap_select
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 20.210 0.430 ;
+      RECT 0.100 0.030 16.790 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 20.210 7.320 ;
+      RECT 0.100 0.030 16.790 7.320 ;
       LAYER Metal2 ;
-      RECT 0.550 1.090 19.760 6.140 ;
+      RECT 0.550 1.505 16.340 5.725 ;
       LAYER Metal3 ;
-      RECT 0.505 2.050 19.805 6.140 ;
+      RECT 0.505 2.050 16.385 5.725 ;
       LAYER Metal4 ;
-      RECT 0.550 2.005 19.760 5.710 ;
+      RECT 0.550 2.005 16.340 5.295 ;
   END
 END cap_select
 

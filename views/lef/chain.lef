@@ -60,11 +60,11 @@ MACRO chain
       LAYER Metal1 ;
       RECT 0.100 0.030 10.400 6.220 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 9.950 4.040 ;
+      RECT 0.550 1.905 9.950 3.625 ;
       LAYER Metal3 ;
-      RECT 0.250 2.450 10.250 4.040 ;
+      RECT 0.250 2.450 10.250 3.625 ;
       LAYER Metal4 ;
-      RECT 0.550 2.405 9.950 3.610 ;
+      RECT 0.550 2.405 9.950 3.195 ;
   END
 END chain
 

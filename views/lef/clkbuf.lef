@@ -6,14 +6,14 @@ MACRO clkbuf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkbuf 0 0 ;
-  SIZE 10.890 BY 9.960 ;
+  SIZE 7.470 BY 9.460 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 3.450 7.275 3.650 ;
+      RECT 0.250 3.450 1.050 3.650 ;
     END
   END a
   PIN yb
@@ -21,7 +21,7 @@ MACRO clkbuf
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 1.455 3.950 9.435 4.150 ;
+      RECT 1.455 3.450 6.015 3.650 ;
     END
   END yb
   PIN y
@@ -29,7 +29,7 @@ MACRO clkbuf
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 9.840 3.450 10.640 3.650 ;
+      RECT 6.420 3.450 7.220 3.650 ;
     END
   END y
   PIN vdd
@@ -37,7 +37,7 @@ MACRO clkbuf
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 9.320 10.790 9.720 ;
+      RECT 0.100 8.820 7.370 9.220 ;
     END
   END vdd
   PIN vss
@@ -45,18 +45,18 @@ MACRO clkbuf
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 10.790 0.430 ;
+      RECT 0.100 0.030 7.370 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 10.790 9.720 ;
+      RECT 0.100 0.030 7.370 9.220 ;
       LAYER Metal2 ;
-      RECT 0.550 2.490 10.340 5.540 ;
+      RECT 0.550 2.905 6.920 4.625 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 10.640 5.540 ;
+      RECT 0.250 3.450 7.220 4.625 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 10.340 5.110 ;
+      RECT 0.550 3.405 6.920 4.195 ;
   END
 END clkbuf
 

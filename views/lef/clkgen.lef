@@ -6,14 +6,14 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 69.250 BY 92.850 ;
+  SIZE 59.350 BY 92.350 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 4.530 76.710 5.330 76.910 ;
+      RECT 4.530 76.210 5.330 76.410 ;
     END
   END clk
   PIN rst
@@ -21,7 +21,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 18.070 76.710 18.870 76.910 ;
+      RECT 14.650 76.210 15.450 76.410 ;
     END
   END rst
   PIN sel0
@@ -45,7 +45,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 28.850 59.450 29.650 59.650 ;
+      RECT 22.640 59.750 23.440 59.950 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 18.630 59.450 19.430 59.650 ;
+      RECT 43.850 60.250 44.650 60.450 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 58.700 59.450 59.500 59.650 ;
+      RECT 50.720 59.750 51.520 59.950 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 63.920 59.450 64.720 59.650 ;
+      RECT 54.020 59.750 54.820 59.950 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 66.470 58.000 67.470 91.220 ;
+      RECT 56.570 57.000 57.570 90.720 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,20 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 92.820 ;
+      RECT 0.030 0.030 0.630 92.320 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 69.220 92.820 ;
+      RECT 0.030 0.030 59.320 92.320 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 64.420 89.390 ;
+      RECT 0.230 2.270 54.520 88.890 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 64.720 89.390 ;
+      RECT 0.230 2.270 54.820 88.890 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 67.620 91.070 ;
+      RECT 0.230 1.780 57.720 90.570 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 67.470 91.220 ;
+      RECT 0.230 1.630 57.570 90.720 ;
   END
 END clkgen
 

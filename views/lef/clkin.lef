@@ -6,14 +6,14 @@ MACRO clkin
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkin 0 0 ;
-  SIZE 15.210 BY 10.960 ;
+  SIZE 11.790 BY 10.460 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 4.450 2.955 4.650 ;
+      RECT 0.250 4.450 1.050 4.650 ;
     END
   END a
   PIN rs
@@ -21,7 +21,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 4.570 4.450 5.370 4.650 ;
+      RECT 3.430 4.950 4.230 5.150 ;
     END
   END rs
   PIN yb
@@ -29,7 +29,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 1.455 4.950 8.925 5.150 ;
+      RECT 1.455 4.450 5.625 4.650 ;
     END
   END yb
   PIN y
@@ -37,7 +37,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 7.425 5.950 12.035 6.150 ;
+      RECT 6.285 4.450 9.755 4.650 ;
     END
   END y
   PIN vdd
@@ -45,7 +45,7 @@ MACRO clkin
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 10.320 15.110 10.720 ;
+      RECT 0.100 9.820 11.690 10.220 ;
     END
   END vdd
   PIN vss
@@ -53,18 +53,18 @@ MACRO clkin
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 15.110 0.430 ;
+      RECT 0.100 0.030 11.690 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 15.110 10.720 ;
+      RECT 0.100 0.030 11.690 10.220 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 14.150 7.540 ;
+      RECT 0.550 3.905 10.730 6.625 ;
       LAYER Metal3 ;
-      RECT 0.505 4.450 14.195 7.540 ;
+      RECT 0.250 4.450 10.775 6.625 ;
       LAYER Metal4 ;
-      RECT 0.550 4.405 11.990 7.110 ;
+      RECT 0.550 4.405 9.710 6.195 ;
   END
 END clkin
 

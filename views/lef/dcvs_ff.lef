@@ -6,14 +6,14 @@ MACRO dcvs_ff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff 0 0 ;
-  SIZE 57.510 BY 13.460 ;
+  SIZE 42.690 BY 12.960 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 4.825 5.950 50.595 6.150 ;
+      RECT 4.825 5.950 32.715 6.150 ;
     END
   END ck
   PIN pd
@@ -21,7 +21,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 17.905 6.950 33.315 7.150 ;
+      RECT 16.765 6.950 22.275 7.150 ;
     END
   END pd
   PIN rs
@@ -29,7 +29,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 12.445 4.450 54.405 4.650 ;
+      RECT 11.305 4.450 39.585 4.650 ;
     END
   END rs
   PIN phi1
@@ -37,7 +37,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 3.950 36.425 4.150 ;
+      RECT 0.505 3.950 28.445 4.150 ;
     END
   END phi1
   PIN phi2
@@ -45,7 +45,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 2.665 5.450 51.545 5.650 ;
+      RECT 2.665 5.450 36.725 5.650 ;
     END
   END phi2
   PIN clk2
@@ -53,7 +53,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 39.435 3.950 56.055 4.150 ;
+      RECT 31.455 3.950 41.235 4.150 ;
     END
   END clk2
   PIN clk2_b
@@ -61,7 +61,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 56.460 3.450 57.260 3.650 ;
+      RECT 41.640 3.450 42.440 3.650 ;
     END
   END clk2_b
   PIN vdd
@@ -69,7 +69,7 @@ MACRO dcvs_ff
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 12.820 57.410 13.220 ;
+      RECT 0.100 12.320 42.590 12.720 ;
     END
   END vdd
   PIN vss
@@ -77,18 +77,18 @@ MACRO dcvs_ff
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 57.410 0.430 ;
+      RECT 0.100 0.030 42.590 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 57.410 13.220 ;
+      RECT 0.100 0.030 42.590 12.720 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 56.960 9.040 ;
+      RECT 0.550 2.905 42.140 8.125 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 57.260 9.040 ;
+      RECT 0.505 3.450 42.440 8.125 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 56.960 8.610 ;
+      RECT 0.550 3.405 42.140 7.695 ;
   END
 END dcvs_ff
 

@@ -6,14 +6,14 @@ MACRO dcvs_ff_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff_out 0 0 ;
-  SIZE 60.690 BY 11.960 ;
+  SIZE 50.790 BY 11.960 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 4.825 6.950 7.275 7.150 ;
+      RECT 4.570 6.450 5.370 6.650 ;
     END
   END ck
   PIN ckb
@@ -21,7 +21,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 16.765 4.450 42.975 4.650 ;
+      RECT 13.345 4.450 34.845 4.650 ;
     END
   END ckb
   PIN pd
@@ -29,7 +29,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 23.875 6.450 50.205 6.650 ;
+      RECT 22.735 5.950 39.165 6.150 ;
     END
   END pd
   PIN rs
@@ -37,7 +37,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 8.125 6.950 57.585 7.150 ;
+      RECT 6.985 6.450 47.685 6.650 ;
     END
   END rs
   PIN phi1
@@ -45,7 +45,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 3.950 34.455 4.150 ;
+      RECT 0.505 3.950 29.895 4.150 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 2.665 5.450 54.725 5.650 ;
+      RECT 2.665 5.450 45.335 5.650 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 54.675 3.950 59.235 4.150 ;
+      RECT 42.915 4.450 49.335 4.650 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 59.640 3.450 60.440 3.650 ;
+      RECT 49.740 3.450 50.540 3.650 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO dcvs_ff_out
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 11.320 60.590 11.720 ;
+      RECT 0.100 11.320 50.690 11.720 ;
     END
   END vdd
   PIN vss
@@ -85,18 +85,18 @@ MACRO dcvs_ff_out
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 60.590 0.430 ;
+      RECT 0.100 0.030 50.690 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 60.590 11.720 ;
+      RECT 0.100 0.030 50.690 11.720 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 60.140 9.540 ;
+      RECT 0.550 2.905 50.240 9.125 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 60.440 9.540 ;
+      RECT 0.505 3.450 50.540 9.125 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 60.140 9.110 ;
+      RECT 0.550 3.405 50.240 8.695 ;
   END
 END dcvs_ff_out
 

@@ -92,11 +92,11 @@ MACRO decoder2
       LAYER Metal1 ;
       RECT 0.100 0.030 13.700 5.620 ;
       LAYER Metal2 ;
-      RECT 0.550 0.790 13.250 4.840 ;
+      RECT 0.550 1.205 13.250 4.425 ;
       LAYER Metal3 ;
-      RECT 0.505 1.750 13.550 4.840 ;
+      RECT 0.505 1.750 13.550 4.425 ;
       LAYER Metal4 ;
-      RECT 0.550 1.705 13.250 4.410 ;
+      RECT 0.550 1.705 13.250 3.995 ;
   END
 END decoder2
 

@@ -44,11 +44,11 @@ MACRO inv_min
       LAYER Metal1 ;
       RECT 0.100 0.030 2.210 4.320 ;
       LAYER Metal2 ;
-      RECT 0.550 0.790 1.760 3.840 ;
+      RECT 0.550 0.790 1.760 3.425 ;
       LAYER Metal3 ;
-      RECT 0.250 1.750 2.030 3.840 ;
+      RECT 0.250 1.750 2.030 3.425 ;
       LAYER Metal4 ;
-      RECT 0.550 1.705 1.700 3.410 ;
+      RECT 0.550 1.705 1.700 2.995 ;
   END
 END inv_min
 

@@ -44,11 +44,11 @@ MACRO inv_stack2
       LAYER Metal1 ;
       RECT 0.100 0.030 3.800 7.720 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 3.350 5.540 ;
+      RECT 0.550 1.905 3.350 5.125 ;
       LAYER Metal3 ;
-      RECT 0.505 2.450 3.395 5.540 ;
+      RECT 0.505 2.450 3.395 5.125 ;
       LAYER Metal4 ;
-      RECT 0.550 2.405 3.350 5.110 ;
+      RECT 0.550 2.405 3.350 4.695 ;
   END
 END inv_stack2
 

@@ -60,7 +60,7 @@ MACRO pair_n
       LAYER Metal1 ;
       RECT 0.000 0.030 16.560 2.200 ;
       LAYER Metal2 ;
-      RECT 0.450 1.490 16.110 4.695 ;
+      RECT 0.450 1.905 16.110 4.695 ;
       LAYER Metal3 ;
       RECT 0.405 2.450 16.155 4.650 ;
   END

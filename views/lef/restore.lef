@@ -6,14 +6,14 @@ MACRO restore
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN restore 0 0 ;
-  SIZE 22.200 BY 8.960 ;
+  SIZE 13.080 BY 8.460 ;
   SYMMETRY X Y ;
   PIN dlb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 4.825 4.950 20.235 5.150 ;
+      RECT 3.685 4.450 8.055 4.650 ;
     END
   END dlb
   PIN clkb
@@ -21,7 +21,7 @@ MACRO restore
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.505 3.450 11.595 3.650 ;
+      RECT 0.250 3.450 1.050 3.650 ;
     END
   END clkb
   PIN pd
@@ -29,7 +29,7 @@ MACRO restore
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 1.455 3.950 21.185 4.150 ;
+      RECT 1.455 3.450 12.065 3.650 ;
     END
   END pd
   PIN vdd
@@ -37,7 +37,7 @@ MACRO restore
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 8.320 22.100 8.720 ;
+      RECT 0.100 7.820 12.980 8.220 ;
     END
   END vdd
   PIN vss
@@ -45,18 +45,18 @@ MACRO restore
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 22.100 0.430 ;
+      RECT 0.100 0.030 12.980 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 22.100 8.720 ;
+      RECT 0.100 0.030 12.980 8.220 ;
       LAYER Metal2 ;
-      RECT 0.550 1.490 21.650 6.540 ;
+      RECT 0.550 2.905 12.530 5.625 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 21.695 6.540 ;
+      RECT 0.250 3.450 12.575 5.625 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 21.650 6.110 ;
+      RECT 0.550 3.405 12.530 5.195 ;
   END
 END restore
 

@@ -52,11 +52,11 @@ MACRO rsync
       LAYER Metal1 ;
       RECT 0.100 0.030 17.620 11.220 ;
       LAYER Metal2 ;
-      RECT 0.550 0.790 17.170 7.040 ;
+      RECT 0.550 2.905 17.170 6.625 ;
       LAYER Metal3 ;
-      RECT 0.505 3.450 17.215 7.040 ;
+      RECT 0.505 3.450 17.215 6.625 ;
       LAYER Metal4 ;
-      RECT 0.550 3.405 17.170 6.610 ;
+      RECT 0.550 3.405 17.170 6.195 ;
   END
 END rsync
 

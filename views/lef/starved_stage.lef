@@ -60,11 +60,11 @@ MACRO starved_stage
       LAYER Metal1 ;
       RECT 0.100 0.030 4.310 9.720 ;
       LAYER Metal2 ;
-      RECT 0.550 2.490 3.860 6.540 ;
+      RECT 0.550 3.905 3.860 6.125 ;
       LAYER Metal3 ;
-      RECT 0.250 4.450 4.160 6.540 ;
+      RECT 0.250 4.450 4.160 6.125 ;
       LAYER Metal4 ;
-      RECT 0.550 4.405 3.860 6.110 ;
+      RECT 0.550 4.405 3.860 5.695 ;
   END
 END starved_stage
 

@@ -36,11 +36,11 @@ MACRO xpair_p
       LAYER Metal1 ;
       RECT 0.100 0.995 7.100 4.315 ;
       LAYER Metal2 ;
-      RECT 0.550 1.000 6.650 2.135 ;
+      RECT 0.550 1.000 6.650 1.720 ;
       LAYER Metal3 ;
-      RECT 0.505 0.045 6.695 2.135 ;
+      RECT 0.505 0.045 6.695 1.720 ;
       LAYER Metal4 ;
-      RECT 0.550 0.000 6.650 1.705 ;
+      RECT 0.550 0.000 6.650 1.290 ;
   END
 END xpair_p
 

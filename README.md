@@ -16,7 +16,7 @@ make test     # the tests
 | view | file | written by |
 |---|---|---|
 | SPICE subcircuit | `build/spice/CELL.spice` | `prairie.netlist`, from the description |
-| layout | `build/gds/CELL.gds` | `prairie.draw` in `klayout -zz -r prairie/views.py`, from SG13_dev PCells |
+| layout | `build/gds/CELL.gds` | `prairie.draw` in `klayout -zz -r prairie/views.py`, transistors drawn by the library, narrow fingers and resistors from SG13_dev PCells |
 | abstract | `build/lef/CELL.lef` | the same KLayout run |
 
 The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prairie.lef`. The SPICE and LEF of each cell are also committed under `views/`, and sign-off holds them equal to what was just built, so copy them from `build/` after a change to a cell.

@@ -99,7 +99,7 @@ Best figure, in the run above: 0.67 ps/mV at ss, 0.41 ps/mV at tt and 0.24 ps/mV
 
 ## Layout
 
-The subcells are drawn by the two-row generator in `prairie.draw` and placed by `prairie.place` in four rows (`doc/layout.md`). The placed path covers 2910 um2 by signoff's figure, and its GDS is about 114 KB. Both are over the block's budgets and are listed in `signoff/pending`.
+The subcells are drawn by the two-row generator in `prairie.draw` and placed by `prairie.place` in four rows (`doc/layout.md`). The placed path covers 2361 um2 by signoff's figure, and its GDS is 56.9 KB (doc/layout.md). Both are over the block's budgets and are listed in `signoff/pending`.
 
 ## Not done
 

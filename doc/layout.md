@@ -2,6 +2,10 @@
 
 Every leaf cell is drawn by the two-row generator in `prairie.draw`: an NMOS row over its own substrate tie and `vss` rail, a PMOS row under its own N-well tie and `vdd` rail, and the cell's nets on Metal3 tracks in the channel between the rows. NMOS stubs run on Metal2 and PMOS stubs on Metal4.
 
+Each transistor is one unit with all its fingers sharing their diffusion, and the generator draws it itself with the geometry of the kit's PCell (160 nm contacts, 110 nm from contact to gate, 70 nm of Activ past a contact, 180 nm poly endcap, pSD 180 nm and 300 nm past the Activ). Its fingers, strips and contacts are arrays of one small cell each. A finger narrower than a contact (300 nm) still takes the SG13_dev PCell, which widens the Activ under each contact, and so do the resistors. The PCell's HeatTrans, TEXT and Substrate shapes are not drawn, and one NWell covers the PMOS row.
+
+The units of a row stand with their Activ edge on the channel side in line. Every strip's Metal1 runs over the gate bar to the height of the gate contact, where its stub lands, so a gate's stub and a strip's stub to one track are the same cell. Stubs and rail strips of one net at equal steps are placed as one array.
+
 A cell whose description carries a floorplan is drawn by `prairie.place` as its subcells. Each subcell is drawn once and placed as an instance, so a block's GDS holds every leaf cell once. `delay_path` and `clkgen` are drawn this way:
 
 | cell | floorplan, bottom row first |
@@ -35,15 +39,51 @@ Before placement the block was drawn flat by the two-row generator, and after ex
 |---|---|---|---|---|
 | flat, one strip | 173.4 x 21.6 | 3745 | 145 | no figure at ss, where the phases stopped alternating or `pd` never rose, and 963 to 984 uA at tt |
 | placed, four subcells in three rows and a ring, at af8a900 | 62.8 x 92.4 | 5798 | 178 | every code and corner measured, gaps and fall time met |
-| placed, final cells of this landing (240 nm between nets, larger clock buffer, reset pull-downs, NOR3 enables) | 69.2 x 92.9 | 6430 | 182 | every code and corner measured; gaps, fall time and reset met |
+| placed, final flip-flop cells (240 nm between nets, larger clock buffer, reset pull-downs, NOR3 enables) | 69.2 x 92.9 | 6430 | 182 | every code and corner measured; gaps, fall time and reset met |
+| placed, transistors drawn as whole units | 59.4 x 92.4 | 5481 | 89 | every code and corner measured; gaps, fall time and reset met |
 
 On the flat strip `phi2` ran beside the master's node `m` with about 9 fF of coupling, and `ckb`, `pd` and the bias nodes ran beside each other for up to 170 um. Placed, the block's nets between subcells carry 441 fF of wiring capacitance in all, 42 fF of it on `ckb` and 31 fF on `pd`, by `signoff extract` on commit af8a900's layout. We tried two other floorplans of the same rows. Neither lowered the wiring on `ckb` or in all.
 
-The last row's area is signoff's `clkgen.area_um2` in the sign-off run of the final cells (doc/flipflop.md), and its GDS is `build/gds/clkgen.gds` from `make views`. The picture is `doc/clkgen.png`, made by `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/picture.py -rd gds=build/gds/clkgen.gds -rd png=doc/clkgen.png` after `make`.
+The last two rows' areas are signoff's `clkgen.area_um2` in the sign-off runs of the final flip-flop cells (doc/flipflop.md) and of the whole units (below), and each GDS is `build/gds/clkgen.gds` from `make views`. The picture is `doc/clkgen.png`, made by `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/picture.py -rd gds=build/gds/clkgen.gds -rd png=doc/clkgen.png` after `make`.
 
 ![clkgen](clkgen.png)
 
-The block misses both the `area` row and the 50 KB limit on a GDS. The leaf cells alone cover about 2300 um2, because the two-row generator gives each cell a full channel of tracks and draws every device in units of at most two fingers. The placement itself adds channels, spines and the ring. Denser leaf cells and fewer PCell variants are the next steps, and both misses are listed in `signoff/pending`.
+## Transistors drawn as whole units
+
+Drawing each transistor as one unit shortened the rows and shrank every GDS. The figures below come from `signoff run signoff/clkgen.toml` on the commit that brought it in (8 cores, SIGNOFF OPEN; lock, rebuilt, lef, lvs, pex and drc passed on all 19 cells, and the 3 planted faults were caught), against the run of the final flip-flop cells (doc/flipflop.md). Current is at 1.2 V, the other figures at the corner's own supply, all after extraction.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gap12 / gap21, least over codes (ps) | 259.5 / 255.8 (was 260.8 / 256.2) | 228.5 / 231.5 (was 242.4 / 244.2) | 295.7 / 293.4 (was 297.6 / 294.6) |
+| fall time, worst (ps) | 23.3 (was 24.0) | 36.5 (was 37.6) | 16.5 (was 16.8) |
+| reset_align, misaligned releases | 0 | 0 | 0 |
+| supply current (uA) | 819 to 864 (was 874 to 918) | 817 to 854 (was 873 to 908) | 841 to 893 (was 895 to 948) |
+| t_r from clk less t_f (ps) | 147 to 148 (was 156 to 157) | 205 to 228 (was 218 to 252) | 105 to 107 (was 112 to 114) |
+| path D at code 0 / 3 (ps) | 127.2 / 247.8 | 185.6 / 307.9 | 89.3 / 204.8 |
+| path shift (ps/mV) | 0.40 (was 0.41) | 0.65 (was 0.67) | 0.23 (was 0.24) |
+| predicted duty at code 3 (%) | 37.4 (was 37.5) | 40.4 (was 40.7) | 35.2 (was 35.3) |
+
+| cell | outline before (um) | outline after (um) | GDS before (KB) | GDS after (KB) |
+|---|---|---|---|---|
+| `clkgen` | 69.25 x 92.85 (6430 um2) | 59.35 x 92.35 (5481 um2) | 185.9 | 89.2 |
+| `delay_path` | 54.22 x 53.67 (2910 um2) | 44.83 x 52.67 (2361 um2) | 114.4 | 56.9 |
+| `dcvs_ff_out` | 60.69 x 11.96 | 50.79 x 11.96 | 44.2 | 20.3 |
+| `bias` | 44.55 x 15.46 | 37.71 x 14.96 | 39.7 | 22.3 |
+| `restore` | 22.20 x 8.96 | 13.08 x 8.46 | 17.3 | 10.4 |
+
+Every other cell's GDS is under 17 KB. The GDS sizes are from `make views` on the same tree, and the areas are signoff's `area_um2` figures.
+
+## GDS size
+
+Two cells still miss the plan's 50 KB, which holds each cell's file with its whole hierarchy. These attempts are recorded:
+
+| attempt | commit | `clkgen.gds` (KB) | `delay_path.gds` (KB) |
+|---|---|---|---|
+| ring and tie contacts as arrays, each leaf cell drawn once, one unit cell for each PCell variant and row | af8a900 | 178 | 114 |
+| transistors drawn as whole units with arrays of fingers, strips and contacts, stubs as arrays of one cell | this landing | 97 | 62 |
+| strip stubs level with the gate contact, so one stub cell serves a track, and one gate head cell | this landing | 89 | 57 |
+
+The second and third rows were measured on `make views` of the working tree, and the third is the committed one. In the third, `clkgen.gds` holds about 1400 records: the nine leaf cells take 44 KB (`dcvs_ff_out` alone 10 KB, each transistor costing a unit, a gate stub and one or two arrays of stubs), the placement of `clkgen` and `delay_path` 16 KB, the 32 unit cells 13 KB, the stub, strip and finger cells 13 KB and the two resistor PCells 7 KB. Under 50 KB would need about half of the records of the leaf cells and of the placement gone, which this generator cannot give. A generator that shares diffusion between neighbouring devices and joins strips of one net in Metal1 before they reach the channel is the next step, and both misses stay listed in `signoff/pending` with these figures.
 
 ## Departures from the plan
 
