@@ -6,7 +6,7 @@ We keep here the findings of the review of the plan. Each row gives the failing 
 The library core and the delay path are built:
 
 - units, the description dataclasses and the kit facts
-- the SPICE writer, the drawing with SG13_dev PCells and the LEF writer
+- the SPICE writer, the drawing (transistors as whole units, narrow fingers and resistors as SG13_dev PCells) and the LEF writer
 - the inverter and the matched and cross-coupled pair primitives
 - the LEF-order check
 - the Makefile, CI and the sign-off configuration
@@ -418,3 +418,76 @@ One fresh reviewer got the requirements, the plan, ``doc/flipflop.md``, ``doc/la
      - None yet.
      - The ``area`` row.
      - Open, with ``clkgen:spec:area``.
+
+Review of the transistors drawn as whole units
+----------------------------------------------
+
+The leaf generator stopped drawing transistors with the SG13_dev PCells and draws each device itself as one unit with all its fingers (``doc/layout.md``). One fresh reviewer got the requirements, the plan and the diff of ``prairie/draw.py``. It drew cases with the changed library in a copy of the tree, ran the kit's KLayout deck on them (inverters at l of 0.13 to 2 um, w of 0.3 to 10 um and 1 to 8 fingers, a transmission gate, a series NMOS row, narrow-finger PCell units beside drawn ones, an rppd in the NMOS row and cells of one device), extracted some with Magic, and compared the drawn unit with the PCell in 80 combinations of polarity, l, w and fingers. The deck found no errors on those cases. Where a row below was reasoned and not run, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G1
+     - A gate length with an odd 5 nm half was drawn off the grid.
+     - At l = 0.135 um the finger cell floored its half width, so the gate came out 140 nm long and 2 nm off the grid. The kit's deck flagged Cnt.f and off-grid poly, and Magic extracted 0.14 um (drawn, run on the deck and extracted by the reviewer).
+     - moderate
+     - Bar cells are drawn from their lower left corner and placed by their left edge, so no half width is taken.
+     - ``tests/test_draw.py::test_mos_unit_body_is_the_pcell_body`` with l = 0.135 um, which fails on the code before the fix.
+     - Fixed. The cells of the block use no such length, and their GDS is unchanged by XOR.
+   * - G2
+     - One gate contact now drives every finger through the poly bar.
+     - An 8-finger unit at l = 0.13 um puts about 165 ohm of salicided poly (7 ohm/sq, 180 nm bar) before its far finger, against about 45 ohm with a contact every two fingers. For the 16 um pull-downs that is about 2.5 ps of Elmore delay at the far finger, and Magic gives gate poly no resistance, so pex does not show it (estimate from the kit's sheet resistance; not simulated).
+     - moderate
+     - None yet. A second gate contact at the far end of units over four fingers, or a wider bar, with the term added to the flip-flop study.
+     - A study run at ss with the bar as an RC ladder.
+     - Open, as ``open:review:g2_gate_bar_resistance``.
+   * - G3
+     - Matched devices of unequal finger count no longer see the same diffusion edges.
+     - A one-finger reference beside a multi-finger output has Activ edges on both sides while the output's inner fingers share diffusion, so stress shifts their thresholds differently and the ratio moves. The models take no SA or SB and Magic extracts none, so no bench shows it (reasoning only). The mirror is still drawn in one-finger units by its own rows, but the beta multiplier in ``bias`` now draws its 2 and 12 finger devices as whole units.
+     - moderate
+     - None yet. Matched devices drawn as units of one finger count, or with dummy fingers at both ends.
+     - A drawing test that every matched finger has the same distance to its Activ edges.
+     - Open, as ``open:review:g3_matched_diffusion``.
+   * - G4
+     - Shared diffusion lowers the source capacitance of signal nodes.
+     - Magic splits a shared strip evenly between fingers, so a source on a signal net loses its end diffusion (1.36 to 1.06 um2 for four fingers of 1 um), and stack nodes, the starved node and the transmission gates lose a few fF (checked with Magic by the reviewer on three cells).
+     - minor
+     - None to the drawing. The path and flip-flop figures of ``doc/delay_path.md`` and ``doc/flipflop.md`` were taken before the change, and ``doc/layout.md`` gives the figures after it.
+     - The extracted benches of ``signoff run``.
+     - Recorded.
+   * - G5
+     - The block still breaks the 50 KB budget.
+     - ``clkgen.gds`` is 89 KB and ``delay_path.gds`` 57 KB against 50 KB.
+     - moderate
+     - Listed with their figures and three recorded attempts (``doc/layout.md``).
+     - ``tests/test_views.py::test_every_view_under_50kb``, which holds both as known misses.
+     - Open, as ``open:test:clkgen_gds_size`` and ``open:test:delay_path_gds_size``.
+   * - G6
+     - The plan no longer says how devices are drawn.
+     - The plan's table of views names SG13_dev PCells, multi-finger devices were to use the PCell's ng, and the budget counts about ten PCell variants. The PCell's HeatTrans, TEXT and Substrate shapes, its NWell and its Metal1 pin shapes are no longer drawn. The kit's Magic rules ignore HeatTrans and make a tap from Substrate only on P+ outside an NWell, and the KLayout deck has no rule on either (read in the kit's rule files by the reviewer).
+     - minor
+     - The departure is written in ``doc/layout.md`` and the README, and a stale comment in ``Drawing.draw`` was corrected.
+     - This row.
+     - Fixed in the project's documents.
+   * - G7
+     - ``nmos_activ`` changed meaning from the Activ bottom to its top.
+     - A reader outside ``draw.py`` that took it as the bottom would be off by the tallest unit (reasoning only).
+     - minor
+     - It is now a local ``nmos_activ_top``. A search of the tree found no other reader.
+     - The search, and the build of every cell.
+     - Fixed.
+   * - G8
+     - The first strip's Metal1 keeps M1.b from the gate head by 5 nm.
+     - The strip is 185 nm from the gate head's Metal1 against 180 nm, so a change of the gate offset, the strip width or the head would break M1.b on every device (checked with a space check by the reviewer).
+     - minor
+     - ``Drawing.mos_unit`` raises when the gate offset leaves less than M1.b.
+     - ``signoff run``'s drc on every cell.
+     - Fixed.

@@ -96,11 +96,11 @@ class Drawing:
                                                 pya.Vector(step, 0), pya.Vector(0, 0), count, 1))
 
     def bar(self, layer, width, length):
-        """A cell of one box, width wide and length long upwards from its origin."""
+        """A cell of one box, width wide and length long, its origin at the lower left corner."""
         key = ("bar", layer, width, length)
         if key not in self.units:
             cell = self.layout.create_cell("prairie_bar_%s_%d_%d" % (layer.lower(), width, length))
-            self.box(cell, layer, -width // 2, 0, width - width // 2, length)
+            self.box(cell, layer, 0, 0, width, length)
             self.units[key] = cell
         return self.units[key]
 
@@ -169,9 +169,12 @@ class Drawing:
             far = -rule("Gat.c") if side == "n" else w + rule("Gat.c")
             finger_x = strips[0] + rule("Cnt.a") // 2 + rule("Cnt.f")
             finger = self.bar("GatPoly", l, abs(edge + sign * bar_high - far))
-            cell.insert(pya.CellInstArray(finger.cell_index(), pya.Trans(pya.Point(finger_x + l // 2, min(far, edge + sign * bar_high))),
+            cell.insert(pya.CellInstArray(finger.cell_index(), pya.Trans(pya.Point(finger_x, min(far, edge + sign * bar_high))),
                                           pya.Vector(pitch, 0), pya.Vector(0, 0), fingers, 1))
             gate_x = -gate_offset
+            if strips[0] - 105 - (gate_x + 150) < rule("M1.b"):
+                raise DrawError("gate contact %d nm left of the Activ leaves its Metal1 under M1.b from the first strip"
+                                % gate_offset)
             center = (pad[0] + pad[1]) // 2
             self.box(cell, "GatPoly", gate_x - 150, bar[0], finger_x + (fingers - 1) * pitch + l, bar[1])
             self.place(cell, self.gate_head(pad[1] - pad[0]), gate_x, center)
@@ -312,8 +315,7 @@ class Drawing:
         elif description.rings:
             raise DrawError("cell %s declares a guard ring but no floorplan; only placed blocks draw rings" % description.name)
         else:
-            # a cell of instances without a floorplan is drawn flat, so its GDS holds only kit
-            # PCells and via cells below it
+            # a cell of instances without a floorplan is drawn flat, as one row cell
             generator = RowCell(self, description.flattened())
         generator.draw()
         box = generator.cell.bbox()
@@ -372,8 +374,8 @@ class RowCell:
 
         # NMOS ROW
         heights = [entry["activ_local"].height() for entry in self._plan_row(description.rows.nmos)]
-        self.nmos_activ = self.TIE_HEIGHT + self.NMOS_GAP + max(heights, default=0)
-        nmos_units = self._row(description.rows.nmos, self.nmos_activ, side="n")
+        nmos_activ_top = self.TIE_HEIGHT + self.NMOS_GAP + max(heights, default=0)
+        nmos_units = self._row(description.rows.nmos, nmos_activ_top, side="n")
         channel_low = max([unit["activ"].top + self.PAD_FAR for unit in nmos_units], default=0)
 
         # TRACKS
@@ -548,7 +550,7 @@ class RowCell:
         for x, low, high in self.rail_strips:
             groups.setdefault((low, high), []).append(x)
         for (low, high), xs in sorted(groups.items()):
-            self.drawing.place_row(self.cell, self.drawing.bar("Metal1", 160, high - low), xs, low)
+            self.drawing.place_row(self.cell, self.drawing.bar("Metal1", 160, high - low), [x - 80 for x in xs], low)
 
     # COLUMNS
 

@@ -72,10 +72,11 @@ def test_mos_unit_body_is_the_pcell_body(tmp_path):
     result = run_klayout("tests/cases/mos_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
     lines = [line for line in result.stdout.splitlines() if "mos w=" in line]
-    assert len(lines) == 14
+    assert len(lines) == 16
     assert all("body as pcell True" in line for line in lines), "\n".join(lines)
     assert "pmos w=3500 l=2000 ng=4 side=p body as pcell True strips 5 gate -290,-270" in lines
     assert "nmos w=1000 l=130 ng=1 side=n body as pcell True strips 2 gate -290,1270" in lines
+    assert "nmos w=1000 l=135 ng=3 side=p body as pcell True strips 4 gate -290,-270" in lines
 
 
 def test_equal_steps_become_one_array(tmp_path):

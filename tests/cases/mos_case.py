@@ -18,7 +18,7 @@ def region(cell, name):
 
 
 # BODY AGAINST THE KIT'S PCELL
-for polarity, w, l, fingers in (("n", 1000, 130, 1), ("n", 2000, 130, 2), ("p", 2000, 130, 2), ("n", 1000, 500, 2),
+for polarity, w, l, fingers in (("n", 1000, 130, 1), ("n", 2000, 130, 2), ("p", 2000, 130, 2), ("n", 1000, 500, 2), ("n", 1000, 135, 3),
                                 ("p", 3500, 2000, 4), ("p", 600, 130, 3), ("n", 305, 130, 2)):
     model = "sg13_lv_nmos" if polarity == "n" else "sg13_lv_pmos"
     device = Mos("M", model, "%dn" % w, "%dn" % l, fingers, "d", "g", "s", "b")

@@ -89,3 +89,4 @@ The second and third rows were measured on `make views` of the working tree, and
 
 - The plan places rows that share their rails, with alternate rows flipped. The generator's cells differ in height, so rows are not flipped. The rails of a row are bridged instead, and the supplies run in the channels.
 - The row cells carry their own ties and no N-well ring is declared, so `clkgen` has the substrate ring alone.
+- The plan draws devices as SG13_dev PCells, multi-finger devices with the PCell's ng, and counts on about ten PCell variants. The generator draws transistors itself instead, as whole units with the PCell's geometry, and keeps the PCells for fingers under 300 nm and for resistors. The fresh review of this change is in `doc/design_review.rst` (G1 to G8).
