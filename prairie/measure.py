@@ -220,6 +220,7 @@ def main(argv=None):
 
 PATH_START = 2e-9      # skip the first two input cycles while the bias and the chain settle
 PATH_STEP = 0.025      # the supply is stepped this far below and above the corner's vdd
+PATH_IDD_WINDOW = (2e-9, 5e-9)      # three whole input cycles
 
 
 def _nearest(data, source, target, source_edge, target_edge, level, window):
@@ -238,50 +239,77 @@ def _nearest(data, source, target, source_edge, target_edge, level, window):
     return numpy.array(found)
 
 
-def _edge_delays(data, source, target, source_edge, target_edge, level):
-    return delays(data["time"], trace(data, source), trace(data, target), level, level,
+def _edge_delays(data, source, target, source_edge, target_edge, level, levels=None):
+    source_level, target_level = levels or (level, level)
+    return delays(data["time"], trace(data, source), trace(data, target), source_level, target_level,
                   source_edge, target_edge, PATH_START)
 
 
+def _shift(folder, prefix, vdd, source_level):
+    """Signed shift of the phase's falling edge from clk rising, edge by edge over the supply step;
+    the worst magnitude, in s/mV. source_level gives clk's half level at a supply."""
+    runs = [read(os.path.join(folder, "%s_%g.txt" % (prefix, delta))) for delta in (-PATH_STEP, PATH_STEP)]
+    times = [_edge_delays(run, "v(clk)", "v(ph)", "rise", "fall", None, (source_level(vdd + delta), (vdd + delta) / 2))
+             for run, delta in zip(runs, (-PATH_STEP, PATH_STEP))]
+    count = min(len(times[0]), len(times[1]))
+    if count == 0:
+        raise MeasureError("%s: no phase edge to compare" % prefix)
+    shift = shift_per_mv(times[0][:count], times[1][:count], vdd - PATH_STEP, vdd + PATH_STEP)
+    return shift[numpy.argmax(numpy.abs(shift))]
+
+
 def path_figures(folder, vdd):
-    """Figures of the path bench from its twelve waveform files.
+    """Figures of the path bench from its waveform files.
 
     D runs from the sharpened clock ck rising to pd rising, and the release from ck falling to
-    the nearest pd fall, negative where pd falls first. The supply shift is taken from the clk
-    port, as the phases' falling edges are. The gate delay is the buffer's second stage (ckb rising to ck falling), the yardstick for the
-    release.
+    the nearest pd fall, negative where pd falls first. The gate delay is the buffer's second stage
+    (ckb rising to ck falling), the yardstick for the release. The supply shift is taken at the
+    phase's falling edge from clk at half its own amplitude, signed, with clk swinging to the
+    stepped supply and, as a study figure, with clk held at the corner's supply. The path's current
+    is its own supply's mean at 1.2 V over whole input cycles.
     """
     from .duty import predicted
 
     lines = []
-    path_delays, shifts, ratios = [], [], []
+    path_delays, edge_shifts, held_shifts, pd_shifts, ratios, currents = [], [], [], [], [], []
     for code in range(4):
-        runs = {}
-        for delta in (-PATH_STEP, 0.0, PATH_STEP):
-            name = "path_c%d_%s.txt" % (code, "%g" % delta)
-            runs[delta] = read(os.path.join(folder, name))
-        nominal, half = runs[0.0], vdd / 2
+        nominal = read(os.path.join(folder, "path_c%d_0.txt" % code))
+        half = vdd / 2
         delay = greatest(_edge_delays(nominal, "v(ck)", "v(pd)", "rise", "rise", half), "D at code %d" % code)
         clock_high = least(_edge_delays(nominal, "v(ck)", "v(ck)", "rise", "fall", half), "clock high time")
         if delay >= clock_high:
             raise MeasureError("pd rises %.4g s after ck at code %d, after ck has fallen" % (delay, code))
         release = greatest(_nearest(nominal, "v(ck)", "v(pd)", "fall", "fall", half, 250e-12), "release at code %d" % code)
         gate = least(_edge_delays(nominal, "v(ckb)", "v(ck)", "rise", "fall", half), "gate delay at code %d" % code)
-        low = _edge_delays(runs[-PATH_STEP], "v(clk)", "v(pd)", "rise", "rise", (vdd - PATH_STEP) / 2)
-        high = _edge_delays(runs[PATH_STEP], "v(clk)", "v(pd)", "rise", "rise", (vdd + PATH_STEP) / 2)
+
+        edge = _shift(folder, "path_c%d" % code, vdd, lambda supply: supply / 2)
+        held = _shift(folder, "path_c%d_held" % code, vdd, lambda supply: vdd / 2)
+        runs = [read(os.path.join(folder, "path_c%d_%g.txt" % (code, delta))) for delta in (-PATH_STEP, PATH_STEP)]
+        low, high = (_edge_delays(run, "v(clk)", "v(pd)", "rise", "rise", (vdd + delta) / 2)
+                     for run, delta in zip(runs, (-PATH_STEP, PATH_STEP)))
         count = min(len(low), len(high))
-        shift = shift_per_mv(low[:count], high[:count], vdd - PATH_STEP, vdd + PATH_STEP)
-        worst = shift[numpy.argmax(numpy.abs(shift))]
+        pd_shift = shift_per_mv(low[:count], high[:count], vdd - PATH_STEP, vdd + PATH_STEP)
+
+        at_nominal = read(os.path.join(folder, "path_c%d_1.2.txt" % code))
+        current = mean_current(at_nominal["time"], trace(at_nominal, "i(vddp)"), PATH_IDD_WINDOW[0], PATH_IDD_WINDOW[1])
+
         lines += [figure("d%d_ps" % code, delay, 1e12), figure("duty%d_pct" % code, predicted(delay)),
-                  figure("shift%d_ps_per_mv" % code, worst, 1e12), figure("release%d_ps" % code, release, 1e12)]
+                  figure("edge_shift_ps_per_mv", edge, 1e12), figure("held_shift%d_ps_per_mv" % code, held, 1e12),
+                  figure("release%d_ps" % code, release, 1e12), figure("current%d_ua" % code, current, 1e6)]
         path_delays.append(delay)
-        shifts.append(abs(worst))
+        edge_shifts.append(abs(edge))
+        held_shifts.append(abs(held))
+        pd_shifts.append(numpy.max(numpy.abs(pd_shift)))
         ratios.append(release / gate)
+        currents.append(current)
     steps = [(later - earlier) / 2e-9 * 100 for earlier, later in zip(path_delays, path_delays[1:])]
     lines.append(figure("monotonic", 1 if min(steps) > 0 else 0))
     lines.append(figure("duty_step_pts", least(steps, "duty step")))
-    lines.append(figure("shift_ps_per_mv", greatest(shifts, "shift"), 1e12))
+    lines.append(figure("shift_ps_per_mv", greatest(edge_shifts, "shift at the phase edge"), 1e12))
+    lines.append(figure("held_shift_ps_per_mv", greatest(held_shifts, "shift with the clock held"), 1e12))
+    lines.append(figure("pd_shift_ps_per_mv", greatest(pd_shifts, "shift of pd"), 1e12))
     lines.append(figure("release_gates", greatest(ratios, "release in gate delays")))
+    lines.append(figure("current_ua", greatest(currents, "path current"), 1e6))
     return lines
 
 

@@ -15,9 +15,11 @@ def kit():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 
-def header(corner, supply="vdd"):
-    """Model libraries, temperature and the corner's supply as the parameter named supply."""
-    process, vdd, temp, passive = CORNERS[corner]
+def header(corner, supply="vdd", passive=None):
+    """Model libraries, temperature and the corner's supply as the parameter named supply. passive
+    (typ, wcs or bcs) overrides the corner's resistor and capacitor corner."""
+    process, vdd, temp, own = CORNERS[corner]
+    passive = passive or own
     models = os.path.join(kit(), "models")
     return (".lib %s/cornerMOSlv.lib mos_%s\n.lib %s/cornerRES.lib res_%s\n.lib %s/cornerCAP.lib cap_%s\n"
             ".temp %d\n.param %s=%g\n" % (models, process, models, passive, models, passive, temp, supply, vdd))
