@@ -1,6 +1,7 @@
 * delay path with the output pull-downs on a precharged 50 fF phase: D, release, shift at the phase edge, current
 .param code=0 dv=0 held=0 nominal=0
-.param vs={nominal > 0 ? 1.2 : vdd+dv}
+.param vstep={vdd+dv}
+.param vs={nominal > 0 ? 1.2 : vstep}
 .param vclock={held > 0 ? vdd : vs}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)}
 

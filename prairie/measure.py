@@ -245,10 +245,25 @@ def _edge_delays(data, source, target, source_edge, target_edge, level, levels=N
                   source_edge, target_edge, PATH_START)
 
 
+def _once_a_cycle(data, source, target, target_edge, source_level, target_level):
+    """target must cross once in each period of source (rise to rise) after PATH_START: a second
+    pd pulse or phase fall in one cycle would pair the wrong edges."""
+    time = data["time"]
+    starts = crossings(time, trace(data, source), source_level, "rise")
+    starts = starts[starts >= PATH_START]
+    edges = crossings(time, trace(data, target), target_level, target_edge)
+    for start, end in zip(starts, starts[1:]):
+        count = int(numpy.sum((edges > start) & (edges <= end)))
+        if count != 1:
+            raise MeasureError("%s %ss %d times in the cycle of %s from %.4g s" % (target, target_edge, count, source, start))
+
+
 def _shift(folder, prefix, vdd, source_level):
     """Signed shift of the phase's falling edge from clk rising, edge by edge over the supply step;
     the worst magnitude, in s/mV. source_level gives clk's half level at a supply."""
     runs = [read(os.path.join(folder, "%s_%g.txt" % (prefix, delta))) for delta in (-PATH_STEP, PATH_STEP)]
+    for run, delta in zip(runs, (-PATH_STEP, PATH_STEP)):
+        _once_a_cycle(run, "v(clk)", "v(ph)", "fall", source_level(vdd + delta), (vdd + delta) / 2)
     times = [_edge_delays(run, "v(clk)", "v(ph)", "rise", "fall", None, (source_level(vdd + delta), (vdd + delta) / 2))
              for run, delta in zip(runs, (-PATH_STEP, PATH_STEP))]
     count = min(len(times[0]), len(times[1]))
@@ -275,6 +290,7 @@ def path_figures(folder, vdd):
     for code in range(4):
         nominal = read(os.path.join(folder, "path_c%d_0.txt" % code))
         half = vdd / 2
+        _once_a_cycle(nominal, "v(ck)", "v(pd)", "rise", half, half)
         delay = greatest(_edge_delays(nominal, "v(ck)", "v(pd)", "rise", "rise", half), "D at code %d" % code)
         clock_high = least(_edge_delays(nominal, "v(ck)", "v(ck)", "rise", "fall", half), "clock high time")
         if delay >= clock_high:

@@ -135,6 +135,24 @@ def test_missing_held_or_current_run_fails(tmp_path, name):
         path_figures(str(tmp_path), VDD)
 
 
+def test_second_pd_pulse_in_a_cycle_fails(tmp_path):
+    # a 40 ps glitch on pd as ck rises, before the delayed pulse, would read as D = 40 ps
+    write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0])
+    path = tmp_path / "path_c1_0.txt"
+    lines = path.read_text().splitlines()
+    out = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        time = float(fields[0])
+        in_glitch = any(start + 130e-12 < time < start + 170e-12 for start in [0.5e-9 + n * 1e-9 for n in range(6)])
+        if in_glitch:
+            fields[4] = "%.9e" % VDD
+        out.append(" ".join(fields))
+    path.write_text("\n".join(out) + "\n")
+    with pytest.raises(MeasureError, match="2 times in the cycle"):
+        path_figures(str(tmp_path), VDD)
+
+
 def test_phase_that_never_falls_fails(tmp_path):
     write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0])
     write_run(tmp_path / "path_c0_-0.025.txt", VDD - 0.025, 200e-12, fall=10e-9)
