@@ -199,6 +199,7 @@ def main(argv=None):
     delay.set_defaults(run=_delay)
 
     for name, run, about in (("path", _path, "figures of the path bench"),
+                             ("chain", _chain, "figures of the chain bench"),
                              ("phases", _phases, "figures of the phases bench"),
                              ("reset", _reset, "misaligned releases of the reset bench")):
         bench = commands.add_parser(name, help=about)
@@ -332,6 +333,37 @@ def path_figures(folder, vdd):
 def _path(options):
     vdd = _supply(options)
     for line in path_figures(_folder(options), vdd):
+        print(line)
+
+
+# CHAIN BENCH
+
+def chain_figures(path, vdd):
+    """D from the chain's input falling to each tap rising, both at vdd/2, the greatest over the
+    input cycles after PATH_START, and the duty that equation (1) predicts from it. Code k takes
+    tap tk, so the steps between codes are the chain's own."""
+    from .duty import predicted
+
+    data = read(path)
+    taps = sorted((name for name in data if re.fullmatch(r"v\(t\d+\)", name)), key=lambda name: int(name[3:-1]))
+    if len(taps) < 2 or [int(name[3:-1]) for name in taps] != list(range(len(taps))):
+        raise MeasureError("%s: the taps must be v(t0) to v(tN), found %s" % (path, ", ".join(taps) or "none"))
+    half = vdd / 2
+    lines, chain_delays = [], []
+    for code, tap in enumerate(taps):
+        delay = greatest(delays(data["time"], trace(data, "v(a)"), trace(data, tap), half, half, "fall", "rise",
+                                PATH_START), "D at %s" % tap)
+        lines += [figure("d%d_ps" % code, delay, 1e12), figure("duty%d_pct" % code, predicted(delay))]
+        chain_delays.append(delay)
+    steps = [(later - earlier) / 2e-9 * 100 for earlier, later in zip(chain_delays, chain_delays[1:])]
+    lines.append(figure("monotonic", 1 if min(steps) > 0 else 0))
+    lines.append(figure("duty_step_pts", least(steps, "duty step")))
+    return lines
+
+
+def _chain(options):
+    vdd = _supply(options)
+    for line in chain_figures(os.path.join(_folder(options), "chain.txt"), vdd):
         print(line)
 
 
