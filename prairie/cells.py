@@ -1,6 +1,6 @@
 from .description import Cell, GuardRing, Instance, Pin, Res
 from .gates import NMOS, PMOS, inv, nand2, nmos, nor2, nor3, pmos, transmission_gate
-from .primitives import current_mirror, delay_chain, inverter, matched_pair
+from .primitives import current_mirror, inverter, matched_pair, tapped_chain
 
 
 # CLOCK BUFFER
@@ -38,7 +38,8 @@ def cap_select():
 
 
 def chain():
-    return delay_chain("chain", "1u", "2u", 3)
+    """The tap path's chain: clkb to t0, then three units of two 2/4 um inverters."""
+    return tapped_chain("chain", "2u", "4u", 3)
 
 
 def source_mirror():

@@ -87,6 +87,22 @@ def delay_chain(name, unit_nmos, unit_pmos, units):
     return Cell(name, pins + [Pin("vdd", "power"), Pin("vss", "ground")], devices)
 
 
+def tapped_chain(name, unit_nmos, unit_pmos, units):
+    """An inverter from a to tap t0, then units of two inverters with a tap after each (t1 to tN),
+    and a dummy inverter that loads tN as the next unit loads the taps before it."""
+    from .gates import inv
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DescriptionError("units", "%r is not a whole number of at least 1" % (units,))
+    devices = inv("0", "a", "t0", unit_nmos, unit_pmos)
+    for index in range(1, units + 1):
+        middle = "m%d" % index
+        devices += inv("%da" % index, "t%d" % (index - 1), middle, unit_nmos, unit_pmos)
+        devices += inv("%db" % index, middle, "t%d" % index, unit_nmos, unit_pmos)
+    devices += inv("D", "t%d" % units, "md", unit_nmos, unit_pmos)
+    pins = [Pin("a", "in")] + [Pin("t%d" % index, "out") for index in range(units + 1)]
+    return Cell(name, pins + [Pin("vdd", "power"), Pin("vss", "ground")], devices)
+
+
 def current_mirror(name, model, w, l, reference_fingers, output_fingers, dummies=1):
     """Reference diode g and output d on a common source s, with dummies at both ends tied to the rail."""
     polarity = {NMOS: "n", PMOS: "p"}.get(model)

@@ -12,9 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from ngspice import CORNERS, header, run  # noqa: E402
+from ngspice import CORNERS, RunError, header, run  # noqa: E402
 
-from prairie.measure import path_figures  # noqa: E402
+from prairie.measure import MeasureError, path_figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DUT = "XDUT ckb sel0 sel1 pd vddp vss delay_path"
@@ -83,12 +83,18 @@ def main(argv=None):
     corners = options.corners.split(",")
     name = os.path.splitext(os.path.basename(options.path))[0] + ("_res_" + options.res if options.res else "")
     folders = {corner: os.path.join(options.folder, name, corner) for corner in corners}
+    def attempt(corner):
+        try:
+            return summary(bench(options.path, corner, folders[corner], options.res, options.probe))
+        except (BenchError, RunError, MeasureError) as error:
+            return "FAIL %s" % error
+
     with ThreadPoolExecutor(int(os.environ.get("JOBS", "3"))) as pool:
-        results = dict(zip(corners, pool.map(lambda corner: bench(options.path, corner, folders[corner], options.res,
-                                                                  options.probe), corners)))
+        results = dict(zip(corners, pool.map(attempt, corners)))
     for corner in corners:
-        print("%s %s  %s" % (name, corner, summary(results[corner])))
+        print("%s %s  %s" % (name, corner, results[corner]))
+    return 1 if any(result.startswith("FAIL") for result in results.values()) else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

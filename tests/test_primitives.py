@@ -5,7 +5,7 @@ from prairie.description import Cell, Instance, Mos, Pin, Res
 from prairie.errors import DescriptionError
 from prairie.gates import nand2, nor2, transmission_gate
 from prairie.netlist import subckt
-from prairie.primitives import NMOS, PMOS, current_mirror, delay_chain, inverter
+from prairie.primitives import NMOS, PMOS, current_mirror, delay_chain, inverter, tapped_chain
 from prairie.units import Length
 
 
@@ -266,6 +266,24 @@ def test_delay_chain_taps():
 @pytest.mark.parametrize("units", [0, True])
 def test_delay_chain_without_units(units):
     error = refusal(lambda: delay_chain("chain", "1u", "2u", units))
+    assert error.field == "units"
+
+
+def test_tapped_chain_taps_and_dummy():
+    cell = tapped_chain("chain", "2u", "4u", 3)
+    assert [pin.name for pin in cell.pins] == ["a", "t0", "t1", "t2", "t3", "vdd", "vss"]
+    assert len(cell.devices) == 16
+    assert all(device.g == "a" and device.d == "t0" for device in (cell.device("MN0"), cell.device("MP0")))
+    for index in range(1, 4):
+        assert cell.device("MN%da" % index).g == "t%d" % (index - 1)
+        assert cell.device("MN%db" % index).d == "t%d" % index
+    # the dummy loads t3 as unit 3's first inverter loads t2
+    assert cell.device("MND").g == "t3" and cell.device("MPD").w == cell.device("MP3a").w
+
+
+@pytest.mark.parametrize("units", [0, False])
+def test_tapped_chain_without_units(units):
+    error = refusal(lambda: tapped_chain("chain", "2u", "4u", units))
     assert error.field == "units"
 
 

@@ -6,22 +6,30 @@ MACRO chain
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN chain 0 0 ;
-  SIZE 10.500 BY 6.460 ;
+  SIZE 13.800 BY 9.460 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 0.250 2.450 1.050 2.650 ;
+      RECT 0.250 3.450 1.050 3.650 ;
     END
   END a
+  PIN t0
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+      RECT 1.455 3.450 2.445 3.650 ;
+    END
+  END t0
   PIN t1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 3.105 2.450 4.095 2.650 ;
+      RECT 4.755 3.450 5.745 3.650 ;
     END
   END t1
   PIN t2
@@ -29,7 +37,7 @@ MACRO chain
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 6.405 2.450 7.395 2.650 ;
+      RECT 8.055 3.450 9.045 3.650 ;
     END
   END t2
   PIN t3
@@ -37,7 +45,7 @@ MACRO chain
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 9.450 2.450 10.250 2.650 ;
+      RECT 11.355 3.450 12.345 3.650 ;
     END
   END t3
   PIN vdd
@@ -45,7 +53,7 @@ MACRO chain
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 5.820 10.400 6.220 ;
+      RECT 0.100 8.820 13.700 9.220 ;
     END
   END vdd
   PIN vss
@@ -53,18 +61,18 @@ MACRO chain
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 10.400 0.430 ;
+      RECT 0.100 0.030 13.700 0.430 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 10.400 6.220 ;
+      RECT 0.100 0.030 13.700 9.220 ;
       LAYER Metal2 ;
-      RECT 0.550 1.905 9.950 3.625 ;
+      RECT 0.550 2.905 13.250 4.625 ;
       LAYER Metal3 ;
-      RECT 0.250 2.450 10.250 3.625 ;
+      RECT 0.250 3.450 13.550 4.625 ;
       LAYER Metal4 ;
-      RECT 0.550 2.405 9.950 3.195 ;
+      RECT 0.550 3.405 13.250 4.195 ;
   END
 END chain
 
