@@ -97,14 +97,93 @@ The analysis:
 
 Best figure, in the run above: 0.67 ps/mV at ss, 0.41 ps/mV at tt and 0.24 ps/mV at ff (0.75, 0.43 and 0.26 at af8a900, with 14 um pull-downs and a 1/2 um second buffer stage). The first landing's flat layout had given 0.70, 0.42 and 0.24 ps/mV. The row stays open as `open:study:path_shift` in `signoff/pending`. The block's own row, `fall_shift`, is not measured yet.
 
+## The path bench at the phase edge
+
+Review finding S1 moved the path's shift from `pd` to the phase. The `path` bench (`benches/path.sp`) now drives the two 16 um pull-downs from `pd`, one of them on a 50 fF phase that a PMOS precharges to vdd while the clock is low, and takes the shift at the phase's falling edge from `clk` at half its own amplitude, signed, for each code. The path runs on a supply of its own, and the bench prints its mean current at 1.2 V over three input cycles with the bias and every standing current in it (S2). As a study figure that gates nothing, it also prints the shift with the clock's amplitude held at the corner's supply. The same deck serves the schematic studies, where `studies/path_bench.py` puts another path cell in place of `delay_path`.
+
+The measurement refuses a run in which `pd` rises twice or the phase falls twice in one clock cycle, because a glitch as the clock rises would otherwise pair with the clock edge and read as a short D. The tap path's first run showed such a glitch at ss.
+
+We checked the new figures once against ngspice's own `meas` on the schematic bench at tt (third clock edge, and the average of the path's current from 2 ns to 5 ns). The shift at the phase edge agreed within 0.0001 ps/mV at all four codes, and the current within 0.01 uA.
+
+The built path after extraction (`signoff sim signoff/clkgen.toml path` on commit aa00b77):
+
+| corner | D per code (ps) | shift at the phase per code (ps/mV) | held clock (ps/mV) | least step (points) | release (gates) | current at 1.2 V (uA) |
+|---|---|---|---|---|---|---|
+| tt | 126 / 162 / 202 / 247 | -0.45 / -0.46 / -0.45 / -0.43 | -0.24 to -0.27 | 1.77 | 0.18 | 265 to 309 |
+| ss | 185 / 223 / 264 / 307 | -0.74 / -0.76 / -0.76 / -0.76 | -0.49 to -0.51 | 1.92 | 0.17 | 266 to 304 |
+| ff | 89 / 119 / 159 / 204 | -0.27 / -0.26 / -0.24 / -0.22 | -0.06 to -0.11 | 1.53 | 0.21 | 272 to 321 |
+
+The output pull-down adds about -0.05 to -0.1 ps/mV to the shift that `pd` alone gave (0.39 / 0.65 / 0.23 ps/mV at its worst code).
+
+## Choosing the path
+
+We studied the specification's tap path and three new starved ramps at schematic level on the bench above, with the kit's models, the library's bias (no ideal source) and the built path beside them. The earlier attempts are in the table too, with what their own bench measured.
+
+A path is eligible when its shift at the phase edge is within 0.25 ps/mV at every code and corner, its least duty step is at least 1 point, D at code 3 is under 400 ps at ss, its release is within one gate delay, and its current at 1.2 V fits the cap of S2. That cap is 400 uA less the block's other lines. On the block as it stands (`doc/layout.md`, current at 1.2 V of 864 / 854 / 893 uA at its worst code at tt / ss / ff, against 309 / 304 / 321 uA for the extracted path on the bench) the other lines take 550 to 572 uA, so the cap is below zero and no path can fit it. We therefore judge the other four figures and report the current beside them.
+
+| path | command | corner | D per code (ps) | shift at the phase per code (ps/mV) | least step (points) | release (gates) | current (uA) |
+|---|---|---|---|---|---|---|---|
+| attempt 1: the plan's tap path, ideal bias | `studies/path_attempts.py 1` at 1845f93 | tt / ss / ff | not kept | at `pd`: -0.88 / -1.03 / -0.48 worst | `pd` never rises at ss, codes 1 to 3 | not measured | not measured |
+| attempt 2: chain from `clkb`, PMOS-starved, NOR, ideal bias | `studies/path_attempts.py 2` at 1845f93 | tt / ss / ff | not kept | at `pd`: -0.72 / -0.97 / -0.41 worst | `pd` never rises at ss, codes 2 and 3 | not measured | not measured |
+| attempt 3: capacitance on the starved node, ideal bias | `studies/path_attempts.py 3` at 1845f93 | tt / ss / ff | not kept | at `pd`: -0.38 / -0.68 / -0.18 worst | not measured | not measured | not measured |
+| `delay_path` as built | `studies/path_bench.py delay_path` | tt | 104 / 138 / 180 / 225 | -0.39 / -0.39 / -0.39 / -0.37 | 1.71 | 0.16 | 294 |
+| | | ss | 146 / 183 / 226 / 271 | -0.64 / -0.66 / -0.67 / -0.67 | 1.86 | 0.14 | 289 |
+| | | ff | 77 / 108 / 148 / 194 | -0.23 / -0.22 / -0.20 / -0.17 | 1.55 | 0.20 | 307 |
+| tap path, plain chain (`taps_plain`) | `studies/path_bench.py studies/paths/taps_plain.sp` | tt | 224 / 284 / 342 / 397 | -0.59 / -0.69 / -0.79 / -0.98 | 2.76 | 0.19 | 537 |
+| | | ss | 321 at code 0; at code 1 the phase does not fall at -25 mV, at 2 `pd` never rises, at 3 `pd` follows the clock | -0.86 at code 0 | none | 0.09 at code 0 | 529 |
+| | | ff | 161 / 200 / 238 / 275 | -0.35 / -0.40 / -0.45 / -0.50 | 1.81 | 0.22 | 554 |
+| tap path, starved chain (`taps_starved`) | `studies/tap_chain.py studies/paths/taps_starved.sp` | ss | the chain alone reaches 438 ps at its third tap | not run on the path bench | | | |
+| attempt 4: always-on source steered into a clamp (`ramp4`) | `studies/path_bench.py studies/paths/ramp4.sp` | tt | 296 / 326 / 354 / 382 | -0.17 / -0.16 / -0.15 / -0.14 | 1.38 | 0.18 | 279 |
+| | | ss | 259 / 283 / 306 / 328 | -0.22 / -0.18 / -0.14 / -0.09 | 1.12 | 0.15 | 280 |
+| | | ff | 280 / 311 / 341 / 371 | -0.07 / -0.05 / -0.04 / -0.02 | 1.50 | 0.21 | 299 |
+| attempt 5: `ramp4` with a reference that falls with vdd (`ramp5`) | `studies/path_bench.py studies/paths/ramp5.sp --res typ`, `--res bcs` | tt | 312 / 334 / 355 / 376 | -0.05 / -0.04 / -0.02 / -0.00 | 1.04 | 0.17 | 317 |
+| | `--res wcs` | ss | 252 / 269 / 285 / 301 | not measured: the run stopped at ff, where `pd` never rises at code 3 | | | |
+| | `--res bcs` | ff | 316 / 342 / 366 / 391 | +0.08 to +0.16 | 1.22 | 0.20 | 339 |
+| attempt 6: `ramp4` with its detector skewed low (`ramp6`) | `studies/path_bench.py studies/paths/ramp6.sp` | tt | 252 / 284 / 315 / 345 | -0.20 / -0.20 / -0.20 / -0.20 | 1.48 | 0.18 | 276 |
+| | | ss | 212 / 236 / 260 / 284 | -0.09 / -0.03 / +0.11 / +0.22 | 1.18 | 0.16 | 278 |
+| | | ff | 233 / 265 / 296 / 327 | -0.12 / -0.11 / -0.10 / -0.10 | 1.52 | 0.21 | 295 |
+
+Every row on the new bench ran with the corner's own resistor corner (typ, wcs and bcs for tt, ss and ff), apart from `ramp5`, whose commands are named in its rows. The `ramp` rows also ran `studies/ramp_probe.py` on each folder. It checks that the source device's |Vds| stays at least 50 mV above the model's vdss from the clock's edge until the detector's output crosses half supply, and it passed at every code of `ramp4` and `ramp6` at their corners. The `delay_path` and tap path rows have no such probe, since their source is switched and not steered.
+
+The attempts in short:
+
+- The tap path is the plan's: a one-hot decoder, a tri-state selector branch on each tap (so each tap carries the same load whether selected or not), a chain of an inverter from `clkb` and three units of two 2/4 um inverters with a dummy on the last tap, the library's starved stage, mirror and bias, and the NOR restore. Its fixed part (first inverter, selector, starved stage and NOR) already takes 224 ps at tt and 321 ps at ss at code 0, and each unit adds 100 to 107 ps and about -0.2 ps/mV at ss. Starved units on the same bias were two to three times slower for the same load and shifted no less. Its current is about 540 uA, most of it the chain and the selector switching at 1 GHz.
+- `ramp4` keeps its source always on and steers its current into an NMOS clamp on `clkb`. With no switch in series, no charge jumps onto the ramp as it starts, and the source stays saturated at every corner. The code banks are NMOS capacitors switched at their ground side. At ss the clamp holds the ramp near 0.2 V before it lets go, about 25 mV lower at the higher supply, and that accounts for much of the positive term there.
+- `ramp5` adds a reference current that falls with vdd. It helped at tt and ff, where no help is needed, and not at ss, where vdd is low and its subtraction smallest.
+- `ramp6` lowers the detector's trip point. It is faster and has more saturation margin, but its shift at ss rises with the code.
+
+At the resistor corners that the sign-off corners do not pair (the crossing runs), neither `ramp4` nor `ramp6` holds. `ramp4` misses the step at ss with typ resistors (0.95 points), misses shift, step and the saturation margin at ss with bcs (+0.41 ps/mV, 0.68 points), and `pd` rises too late at ff with wcs. `ramp6` reaches +0.47 and +0.79 ps/mV at ss with typ and bcs resistors. The bias current follows the rppd corner, and at ss the clamp's holding level follows the current, so the ss gain moves with the resistor.
+
+**Choice.** No path is eligible, because the cap of S2 is below zero on the block as measured. Leaving the current aside, `ramp4` and `ramp6` meet the other four figures at every code of the three sign-off corners, and the built path and the tap path do not. We choose `ramp4`. Its shift is nearly flat across the codes (a spread of 0.13 ps/mV at ss against 0.31 for `ramp6`), so capacitance that the layout adds to the ramp moves all codes together, and it fails fewer crossing runs. Its current, 279 to 299 uA, is close to that of the built path. Its D at code 3 predicts a duty of 44.1 / 41.4 / 43.6 % at tt / ss / ff, which also meets the 40 % of `duty_reach`, and D at code 3 is 328 ps at ss. The next issue draws it inside the placed block, and the tap path as its own cell.
+
+The analysis of what remains:
+
+- The current cannot fit. The block's other lines take about 560 uA at 1.2 V, and any path that drives the two 16 um pull-down gates at 1 GHz spends about 150 uA on that load alone (an estimate, not measured separately). The block's current needs the re-based budget of the next issue.
+- The ramp's positive term at ss rests on the bias current and the clamp's level. A bias that does not follow the rppd corner, and a clamp sized so that its holding level is set on purpose, are the next steps for the crossing runs.
+- These are schematic figures. The placed block adds capacitance on the ramp node and on `pd`, and S3 found the path sensitive to a few fF there.
+
+## The chain alone
+
+`benches/chain.sp` drives the tap path's chain (`chain`: an inverter from `clkb` to `t0`, then three units of two 2/4 um inverters with a tap after each, and a dummy on `t3`) from the clock buffer's inverted node, with each tap loaded by one selector branch's gates. It measures D from the chain's input falling to each tap rising, at vdd/2, and equation (1)'s duty for each code, code k taking tap k. After extraction (`signoff sim signoff/clkgen.toml chain` on commit 4da319c):
+
+| corner | D at t0 / t1 / t2 / t3 (ps) | predicted duty per code (%) | least step (points) |
+|---|---|---|---|
+| tt | 44.0 / 105.3 / 166.3 / 227.2 | 27.2 / 30.3 / 33.3 / 36.4 | 3.05 |
+| ss | 62.6 / 158.9 / 255.4 / 351.9 | 28.1 / 32.9 / 37.8 / 42.6 | 4.81 |
+| ff | 31.3 / 72.2 / 112.4 / 152.7 | 26.6 / 28.6 / 30.6 / 32.6 | 2.01 |
+
+One unit adds 40 ps at ff, twice the 20 ps that a 1 point step needs, and D at the last tap is 352 ps at ss. The chain alone meets equation (1)'s steps, but the rest of the tap path adds about 260 ps at ss before `pd` (its D at code 0 is 321 ps, of which the chain's first inverter takes 63), which is why the whole path misses. The schematic gives 8 to 10 % more D at the last tap than the extracted chain (`signoff sim signoff/clkgen.toml chain --schematic`: 167.8 ps at ff and 378.9 ps at ss), because the schematic's devices carry unshared diffusion.
+
 ## Layout
 
 The subcells are drawn by the two-row generator in `prairie.draw` and placed by `prairie.place` in four rows (`doc/layout.md`). The placed path covers 2361 um2 by signoff's figure, and its GDS is 56.9 KB (doc/layout.md). Both are over the block's budgets and are listed in `signoff/pending`.
 
 ## Not done
 
-- The reach row asks for 40 % at code 3. The path predicts 37.5 % at tt and 35.3 % at ff, so it is listed; at ss it predicts 40.7 %, and the block measures 37.7 to 38.0 % there.
+- The reach row asks for 40 % at code 3. The block's path predicts 37.4 % at tt and 35.2 % at ff after extraction, so it is listed; at ss it predicts 40.4 %. `ramp4` predicts 41.4 to 44.1 % at schematic level.
+- `ramp4` is not drawn, so it has no figure after extraction yet.
 - The capacitors that stand in for the block on `ck`, `ckb` and `pd` are sums of the extracted block's gate and wiring capacitance, not the block itself.
-- No mismatch run of the path was made.
-- The crossing corners were not run.
-- The path was not checked against a 5 ps step, because it keeps the 1 ps step that sub-picosecond shifts need.
+- No mismatch run of any path was made.
+- Of the crossing corners, only the resistor corners against tt, ss and ff were run, for `ramp4`, `ramp5`, `ramp6` and the tap path. No temperature or supply crossing was run.
+- The paths were not checked against a 5 ps step, because they keep the 1 ps step that sub-picosecond shifts need.
+- The saturation voltage in `studies/ramp_probe.py` is the PSP model's vdss. It was compared once, in scratch runs that are not in the repository, with a DC sweep of the 24/0.5 um source at ss at the bench's gate voltage: the drain current was 94 % of its saturated value at vdss and 96 % at vdss plus 50 mV, and vdss (0.227 V) was above |Vgs - Vth| (0.193 V).
