@@ -31,7 +31,7 @@ CPH ph 0 50f
 XPRE ph preb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 VPRE preb 0 PULSE({vs} 0 0.4n 20p 20p 200p 1n)
 
-.tran 1p 6n
+.tran 5p 26n 0 5p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -491,3 +491,90 @@ The leaf generator stopped drawing transistors with the SG13_dev PCells and draw
      - ``Drawing.mos_unit`` raises when the gate offset leaves less than M1.b.
      - ``signoff run``'s drc on every cell.
      - Fixed.
+
+Review of the path choice
+-------------------------
+
+One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it stood after the study, the study circuits, the benches, ``studies/path_bench.py`` and ``studies/ramp_probe.py``. It ran schematic cases on a copy of the tree (``ramp4`` and ``ramp6`` at the sign-off and crossing corners, added capacitance on the ramp node, 40 ns runs, live code changes and a larger stand-in on ``ckb``). Rows that it reasoned and did not run say so. After P2 every row of the choice was rerun on the settled bench, and the choice in ``doc/delay_path.md`` is restated on those figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - P1
+     - ``ramp4``'s D has little margin to the clock's high time, and a few fF on the ramp node use it up.
+     - With 5 fF added on ``s``, D at code 3 was 428 ps at tt and 414 ps at ff. With 10 fF, ``pd`` never rose at tt code 3 and the phase did not fall at tt code 2. D moves about 9.5 ps per fF at tt. At ff with wcs resistors ``pd`` at code 3 is a pulse of 3 to 20 ps and the phase misses cycles, with no added capacitance. D is longest at tt and ff for this path, not at ss.
+     - serious
+     - None yet. The source current and the ramp's own capacitance are to be scaled together so that wiring is a small part of the node, D judged against 400 ps at every corner and crossing, and ``pd`` required to rise a set margin before ``ck`` falls.
+     - The path bench with the placed block's wiring on ``s`` at tt, ss, ff and ff with wcs.
+     - Open, as ``open:review:p1_ramp_margin``. ``ramp4`` must be resized before it is drawn.
+   * - P2
+     - The path bench measured before the ramp's bias settled.
+     - In 40 ns runs at ss the source's Vsg climbed from 0.555 to 0.573 V over about 20 ns. At the third edge, where the bench measured, D at code 3 was 319 ps against 287 ps settled, and the shift at code 3 read -0.09 ps/mV against +0.12 settled.
+     - serious
+     - The bench runs 26 ns at a 5 ps step and measures after 20 ns, and ``prairie.measure`` refuses a shift whose last two cycles differ by more than 0.01 ps/mV. Every row of the choice was rerun.
+     - ``tests/test_measure_path.py::test_shift_not_settled_fails`` and the rerun in ``doc/delay_path.md``.
+     - Fixed.
+   * - P3
+     - ``ramp4``'s positive term comes from a clamp that is still discharging the ramp when it lets go.
+     - At ss code 3 ``s`` read 0.242, 0.191 and 0.180 V at 300, 400 and 450 ps after ``ckb`` rose, so the ramp starts from a level that depends on the supply by accident. Raising the clamp's threshold by 30 mV (an assumption for spread and mismatch, not a simulated figure) moved the ss shift to -0.11 to +0.41 ps/mV.
+     - serious
+     - None yet. A clamp that settles at every corner and code, and a positive term with a controlled coefficient.
+     - A probe that ``s`` has settled within a few mV before ``ckb`` falls, and a 30-sample mismatch run of the shift at ss code 3.
+     - Open, as ``open:review:p3_clamp_start``.
+   * - P4
+     - The ranking counted crossing failures instead of weighing them.
+     - ``ramp6`` works at ff with wcs resistors, where ``ramp4`` loses phases, and its failures elsewhere are shift misses only (run by the reviewer).
+     - moderate
+     - The choice is restated on the settled figures. ``ramp6`` misses the shift at ss (+0.38 ps/mV) at a sign-off corner, and ``ramp4`` does not, so ``ramp4`` stays the best at the sign-off corners. Its phase loss at ff with wcs is written down as a worse failure than a shift miss.
+     - ``doc/delay_path.md``, Choosing the path.
+     - Fixed in the document.
+   * - P5
+     - The probe does not show the source's current held through the ramp.
+     - vdss plus 50 mV lies on the knee, where the drain current is 96 % of its saturated value, the ramp's slope at 0.5 V rose about 2 % for +50 mV of supply, and the source current still follows vdd by about 0.04 %/mV. The probe stops at the detector's switching and does not look at the clamp (run in part by the reviewer).
+     - moderate
+     - None yet. Compare the mean source current over the ramp between the two supply levels against a stated limit, next to P3's settling probe.
+     - ``studies/ramp_probe.py`` at every corner and crossing.
+     - Open, as ``open:review:p5_probe_current``.
+   * - P6
+     - Disabled bank nodes go below ground.
+     - In live code changes at ss, tt and ff no run showed a double or missing ``pd``, but a bank node that is switched off floats and reached -0.55 V, which forward-biases its junction and turns the off switch on next to the ramp (run by the reviewer).
+     - moderate
+     - None yet. Hold a disabled bank node at a set level, for example with a PMOS to vdd.
+     - The ``glitch`` bench on the placed block, with a probe on the bank nodes.
+     - Open, as ``open:review:p6_bank_nodes``.
+   * - P7
+     - The tap path was not given the best starved stage.
+     - It used the library's switched starved stage, which the plan found in triode at ss, and units of 55 to 100 ps against the 20 ps that one point needs. The starved-unit chain never ran on the path bench (reasoned).
+     - moderate
+     - The conclusion is argued in ``doc/delay_path.md``: the tap path's negative shift grows by about 0.1 ps/mV a code at tt and ff, which a fixed stage after the selector cannot cancel. A bench run with ``ramp4``'s stage after the selector is still to be made.
+     - ``studies/path_bench.py`` on such a variant.
+     - Open, as ``open:review:p7_tap_path_stage``.
+   * - P8
+     - The stand-in loads of the path bench are stale, and ``ramp4`` is sensitive to them.
+     - The 55 fF on ``ckb`` dates from af8a900. At 80 fF the ss shift at code 3 moved from -0.09 to +0.06 ps/mV (run by the reviewer on the unsettled bench).
+     - moderate
+     - None yet. The stand-ins are to be taken from the placed block's extraction before the chosen path is confirmed.
+     - The path bench with the new stand-ins.
+     - Open, as ``open:review:p8_stand_ins``.
+   * - P9
+     - Start-up and a stopped clock are not covered.
+     - In the first cycles after the bias starts, D at ss code 3 was up to 60 ps longer than settled (350 against 287 ps), so the first phases after power-up at a marginal corner can run into the release. With the clock stopped low the source sinks about 66 uA into the clamp (reasoned).
+     - moderate
+     - None yet.
+     - The ``reset`` bench with ``rst`` released soon after the supply ramp, at ff with wcs.
+     - Open, as ``open:review:p9_start_up``.
+   * - P10
+     - The study's document contradicted itself in places.
+     - The ``ramp5`` row said the run stopped at ff although each corner runs alone, a level of "about 25 mV" did not match the run, the chain section subtracted an extracted D from a schematic one, and the 150 uA estimate for the ``pd`` load was not measured.
+     - minor
+     - Corrected when the rows were rerun.
+     - ``doc/delay_path.md``.
+     - Fixed.

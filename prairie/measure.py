@@ -219,9 +219,11 @@ def main(argv=None):
 
 # PATH BENCH
 
-PATH_START = 2e-9      # skip the first two input cycles while the bias and the chain settle
+PATH_START = 20e-9     # the ramp's bias drifts for about 20 ns after the clock starts (review P2)
+PATH_SETTLED = 0.01e-12  # s/mV: the shift of the last two cycles must agree this closely
+CHAIN_START = 2e-9
 PATH_STEP = 0.025      # the supply is stepped this far below and above the corner's vdd
-PATH_IDD_WINDOW = (2e-9, 5e-9)      # three whole input cycles
+PATH_IDD_WINDOW = (20e-9, 25e-9)    # five whole input cycles
 
 
 def _nearest(data, source, target, source_edge, target_edge, level, window):
@@ -268,9 +270,12 @@ def _shift(folder, prefix, vdd, source_level):
     times = [_edge_delays(run, "v(clk)", "v(ph)", "rise", "fall", None, (source_level(vdd + delta), (vdd + delta) / 2))
              for run, delta in zip(runs, (-PATH_STEP, PATH_STEP))]
     count = min(len(times[0]), len(times[1]))
-    if count == 0:
-        raise MeasureError("%s: no phase edge to compare" % prefix)
+    if count < 2:
+        raise MeasureError("%s: %d phase edges to compare, not at least 2" % (prefix, count))
     shift = shift_per_mv(times[0][:count], times[1][:count], vdd - PATH_STEP, vdd + PATH_STEP)
+    if abs(shift[-1] - shift[-2]) > PATH_SETTLED:
+        raise MeasureError("%s: the shift of the last two cycles differs by %.3g ps/mV, not settled"
+                           % (prefix, abs(shift[-1] - shift[-2]) * 1e12))
     return shift[numpy.argmax(numpy.abs(shift))]
 
 
@@ -340,7 +345,7 @@ def _path(options):
 
 def chain_figures(path, vdd):
     """D from the chain's input falling to each tap rising, both at vdd/2, the greatest over the
-    input cycles after PATH_START, and the duty that equation (1) predicts from it. Code k takes
+    input cycles after CHAIN_START, and the duty that equation (1) predicts from it. Code k takes
     tap tk, so the steps between codes are the chain's own."""
     from .duty import predicted
 
@@ -352,7 +357,7 @@ def chain_figures(path, vdd):
     lines, chain_delays = [], []
     for code, tap in enumerate(taps):
         delay = greatest(delays(data["time"], trace(data, "v(a)"), trace(data, tap), half, half, "fall", "rise",
-                                PATH_START), "D at %s" % tap)
+                                CHAIN_START), "D at %s" % tap)
         lines += [figure("d%d_ps" % code, delay, 1e12), figure("duty%d_pct" % code, predicted(delay))]
         chain_delays.append(delay)
     steps = [(later - earlier) / 2e-9 * 100 for earlier, later in zip(chain_delays, chain_delays[1:])]

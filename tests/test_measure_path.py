@@ -8,11 +8,12 @@ import pytest
 from prairie.measure import MeasureError, path_figures
 
 VDD = 1.2
-STEP = 1e-12
-STOP = 6e-9
+STEP = 4e-12
+STOP = 26e-9
+CYCLES = 26
 
 
-def square(rises, falls, vdd, ramp=10e-12):
+def square(rises, falls, vdd, ramp=40e-12):
     """A trace at 0 before its first rise, with linear edges of the given ramp centred on each time."""
     time = numpy.arange(0.0, STOP, STEP)
     values = numpy.zeros_like(time)
@@ -25,14 +26,16 @@ def square(rises, falls, vdd, ramp=10e-12):
 
 
 def write_run(path, vdd, delay, release=80e-12, gate=40e-12, port_to_ck=100e-12, fall=30e-12, clock_vdd=None,
-              current=100e-6, columns=("v(clk)", "v(ckb)", "v(ck)", "v(pd)", "v(ph)", "i(vddp)")):
-    clk_rises = [0.5e-9 + n * 1e-9 for n in range(6)]
+              current=100e-6, columns=("v(clk)", "v(ckb)", "v(ck)", "v(pd)", "v(ph)", "i(vddp)"), late_last=0.0):
+    clk_rises = [0.5e-9 + n * 1e-9 for n in range(CYCLES)]
     clk_falls = [rise + 0.5e-9 for rise in clk_rises]
     ck_rises = [rise + port_to_ck for rise in clk_rises]
     ck_falls = [fall_time + port_to_ck for fall_time in clk_falls]
     ab_rises = [fall_time - gate for fall_time in ck_falls]
     ab_falls = [rise - gate for rise in ck_rises]
     pd_rises = [rise + delay for rise in ck_rises]
+    # the last complete cycle before the run ends
+    pd_rises[CYCLES - 2] += late_last
     pd_falls = [fall_time + release for fall_time in ck_falls]
     time, clk = square(clk_rises, clk_falls, clock_vdd or vdd)
     _, ck = square(ck_rises, ck_falls, vdd)
@@ -144,7 +147,7 @@ def test_second_pd_pulse_in_a_cycle_fails(tmp_path):
     for line in lines[1:]:
         fields = line.split()
         time = float(fields[0])
-        in_glitch = any(start + 130e-12 < time < start + 170e-12 for start in [0.5e-9 + n * 1e-9 for n in range(6)])
+        in_glitch = any(start + 120e-12 < time < start + 180e-12 for start in [0.5e-9 + n * 1e-9 for n in range(CYCLES)])
         if in_glitch:
             fields[4] = "%.9e" % VDD
         out.append(" ".join(fields))
@@ -153,9 +156,25 @@ def test_second_pd_pulse_in_a_cycle_fails(tmp_path):
         path_figures(str(tmp_path), VDD)
 
 
+def test_shift_not_settled_fails(tmp_path):
+    # the last cycle's phase edge at +25 mV lands 1 ps later than the others: 0.02 ps/mV apart
+    write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0])
+    path = tmp_path / "path_c2_0.025.txt"
+    write_run(path, VDD + 0.025, 300e-12, late_last=1e-12)
+    with pytest.raises(MeasureError, match="not settled"):
+        path_figures(str(tmp_path), VDD)
+
+
+def test_shift_settled_within_the_limit_passes(tmp_path):
+    # 0.4 ps later on the last cycle: 0.008 ps/mV apart, inside the 0.01 allowed
+    write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0])
+    write_run(tmp_path / "path_c2_0.025.txt", VDD + 0.025, 300e-12, late_last=0.4e-12)
+    assert figures(tmp_path)["edge_shift_ps_per_mv"][2] == pytest.approx(0.008, abs=0.001)
+
+
 def test_phase_that_never_falls_fails(tmp_path):
     write_bench(tmp_path, [200e-12, 250e-12, 300e-12, 350e-12], [0, 0, 0, 0])
-    write_run(tmp_path / "path_c0_-0.025.txt", VDD - 0.025, 200e-12, fall=10e-9)
+    write_run(tmp_path / "path_c0_-0.025.txt", VDD - 0.025, 200e-12, fall=30e-9)
     with pytest.raises(MeasureError):
         path_figures(str(tmp_path), VDD)
 

@@ -9,15 +9,15 @@ import ramp_probe  # noqa: E402
 
 PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "studies", "paths", "ramp4.sp")
 VDD = 1.2
-STEP = 1e-12
+STEP = 2e-12
 
 
 def write_runs(folder, switch_level=0.6):
-    """clkb falls at 2.5 ns and every ns after; s ramps at 2 V/ns from 0 until the detector falls as
+    """clkb falls at 0.5 ns and every ns after; s ramps at 2 V/ns from 0 until the detector falls as
     s passes switch_level, and both reset as clkb rises 500 ps later. The source's gate sits at 0.5 V."""
     corner = folder / "tt"
     corner.mkdir()
-    time = numpy.arange(0.0, 6e-9, STEP)
+    time = numpy.arange(0.0, 26e-9, STEP)
     phase = numpy.mod(time - 0.5e-9, 1e-9)
     for code in range(4):
         for delta in (-0.025, 0.0, 0.025):

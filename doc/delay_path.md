@@ -103,7 +103,7 @@ Review finding S1 moved the path's shift from `pd` to the phase. The `path` benc
 
 The measurement refuses a run in which `pd` rises twice or the phase falls twice in one clock cycle, because a glitch as the clock rises would otherwise pair with the clock edge and read as a short D. The tap path's first run showed such a glitch at ss.
 
-We checked the new figures once against ngspice's own `meas` on the schematic bench at tt (third clock edge, and the average of the path's current from 2 ns to 5 ns). The shift at the phase edge agreed within 0.0001 ps/mV at all four codes, and the current within 0.01 uA.
+We checked the new figures once against ngspice's own `meas` on the schematic bench at tt, in its first form of 6 ns at a 1 ps step (third clock edge, and the average of the path's current from 2 ns to 5 ns). The shift at the phase edge agreed within 0.0001 ps/mV at all four codes, and the current within 0.01 uA.
 
 The built path after extraction (`signoff sim signoff/clkgen.toml path` on commit aa00b77):
 
@@ -121,46 +121,48 @@ We studied the specification's tap path and three new starved ramps at schematic
 
 A path is eligible when its shift at the phase edge is within 0.25 ps/mV at every code and corner, its least duty step is at least 1 point, D at code 3 is under 400 ps at ss, its release is within one gate delay, and its current at 1.2 V fits the cap of S2. That cap is 400 uA less the block's other lines. On the block as it stands (`doc/layout.md`, current at 1.2 V of 864 / 854 / 893 uA at its worst code at tt / ss / ff, against 309 / 304 / 321 uA for the extracted path on the bench) the other lines take 550 to 572 uA, so the cap is below zero and no path can fit it. We therefore judge the other four figures and report the current beside them.
 
+The ramps' bias drifts for about 20 ns after the clock starts (review finding P2), so the bench runs 26 ns and measures after 20 ns, and the measurement refuses a shift whose last two cycles differ by more than 0.01 ps/mV. Every row on the new bench below comes from that settled bench. Its 5 ps step was checked once against a 1 ps run of `ramp4` at ss: D agreed within 0.004 ps, the shift within 0.0004 ps/mV, the release within 0.03 ps and the current within 0.02 uA.
+
 | path | command | corner | D per code (ps) | shift at the phase per code (ps/mV) | least step (points) | release (gates) | current (uA) |
 |---|---|---|---|---|---|---|---|
 | attempt 1: the plan's tap path, ideal bias | `studies/path_attempts.py 1` at 1845f93 | tt / ss / ff | not kept | at `pd`: -0.88 / -1.03 / -0.48 worst | `pd` never rises at ss, codes 1 to 3 | not measured | not measured |
 | attempt 2: chain from `clkb`, PMOS-starved, NOR, ideal bias | `studies/path_attempts.py 2` at 1845f93 | tt / ss / ff | not kept | at `pd`: -0.72 / -0.97 / -0.41 worst | `pd` never rises at ss, codes 2 and 3 | not measured | not measured |
 | attempt 3: capacitance on the starved node, ideal bias | `studies/path_attempts.py 3` at 1845f93 | tt / ss / ff | not kept | at `pd`: -0.38 / -0.68 / -0.18 worst | not measured | not measured | not measured |
-| `delay_path` as built | `studies/path_bench.py delay_path` | tt | 104 / 138 / 180 / 225 | -0.39 / -0.39 / -0.39 / -0.37 | 1.71 | 0.16 | 294 |
-| | | ss | 146 / 183 / 226 / 271 | -0.64 / -0.66 / -0.67 / -0.67 | 1.86 | 0.14 | 289 |
-| | | ff | 77 / 108 / 148 / 194 | -0.23 / -0.22 / -0.20 / -0.17 | 1.55 | 0.20 | 307 |
-| tap path, plain chain (`taps_plain`) | `studies/path_bench.py studies/paths/taps_plain.sp` | tt | 224 / 284 / 342 / 397 | -0.59 / -0.69 / -0.79 / -0.98 | 2.76 | 0.19 | 537 |
-| | | ss | 321 at code 0; at code 1 the phase does not fall at -25 mV, at 2 `pd` never rises, at 3 `pd` follows the clock | -0.86 at code 0 | none | 0.09 at code 0 | 529 |
-| | | ff | 161 / 200 / 238 / 275 | -0.35 / -0.40 / -0.45 / -0.50 | 1.81 | 0.22 | 554 |
+| `delay_path` as built | `studies/path_bench.py delay_path` | tt | 104 / 139 / 180 / 227 | -0.39 / -0.39 / -0.38 / -0.36 | 1.72 | 0.16 | 296 |
+| | | ss | 146 / 184 / 227 / 272 | -0.64 / -0.66 / -0.67 / -0.67 | 1.87 | 0.14 | 289 |
+| | | ff | 77 / 109 / 148 / 195 | -0.23 / -0.22 / -0.20 / -0.16 | 1.56 | 0.20 | 311 |
+| tap path, plain chain (`taps_plain`) | `studies/path_bench.py studies/paths/taps_plain.sp` | tt | 225 / 285 / 343 / 398 | -0.59 / -0.69 / -0.79 / -0.98 | 2.77 | 0.19 | 537 |
+| | | ss | the phase does not fall in every cycle; on the earlier 6 ns bench only code 0 worked (D 321 ps, -0.86 ps/mV), `pd` never rose at code 2 and followed the clock at code 3 | | none | | 529 (6 ns bench) |
+| | | ff | 161 / 201 / 239 / 275 | -0.35 / -0.40 / -0.45 / -0.50 | 1.82 | 0.21 | 555 |
 | tap path, starved chain (`taps_starved`) | `studies/tap_chain.py studies/paths/taps_starved.sp` | ss | the chain alone reaches 438 ps at its third tap | not run on the path bench | | | |
-| attempt 4: always-on source steered into a clamp (`ramp4`) | `studies/path_bench.py studies/paths/ramp4.sp` | tt | 296 / 326 / 354 / 382 | -0.17 / -0.16 / -0.15 / -0.14 | 1.38 | 0.18 | 279 |
-| | | ss | 259 / 283 / 306 / 328 | -0.22 / -0.18 / -0.14 / -0.09 | 1.12 | 0.15 | 280 |
-| | | ff | 280 / 311 / 341 / 371 | -0.07 / -0.05 / -0.04 / -0.02 | 1.50 | 0.21 | 299 |
-| attempt 5: `ramp4` with a reference that falls with vdd (`ramp5`) | `studies/path_bench.py studies/paths/ramp5.sp --res typ`, `--res bcs` | tt | 312 / 334 / 355 / 376 | -0.05 / -0.04 / -0.02 / -0.00 | 1.04 | 0.17 | 317 |
-| | `--res wcs` | ss | 252 / 269 / 285 / 301 | not measured: the run stopped at ff, where `pd` never rises at code 3 | | | |
-| | `--res bcs` | ff | 316 / 342 / 366 / 391 | +0.08 to +0.16 | 1.22 | 0.20 | 339 |
-| attempt 6: `ramp4` with its detector skewed low (`ramp6`) | `studies/path_bench.py studies/paths/ramp6.sp` | tt | 252 / 284 / 315 / 345 | -0.20 / -0.20 / -0.20 / -0.20 | 1.48 | 0.18 | 276 |
-| | | ss | 212 / 236 / 260 / 284 | -0.09 / -0.03 / +0.11 / +0.22 | 1.18 | 0.16 | 278 |
-| | | ff | 233 / 265 / 296 / 327 | -0.12 / -0.11 / -0.10 / -0.10 | 1.52 | 0.21 | 295 |
+| attempt 4: always-on source steered into a clamp (`ramp4`) | `studies/path_bench.py studies/paths/ramp4.sp` | tt | 279 / 309 / 338 / 366 | -0.15 / -0.14 / -0.13 / -0.12 | 1.39 | 0.18 | 282 |
+| | | ss | 236 / 259 / 282 / 303 | -0.15 / -0.08 / +0.01 / +0.12 | 1.07 | 0.16 | 283 |
+| | | ff | 266 / 298 / 328 / 358 | -0.06 / -0.05 / -0.03 / -0.02 | 1.50 | 0.21 | 301 |
+| attempt 5: `ramp4` with a reference that falls with vdd (`ramp5`) | `studies/path_bench.py studies/paths/ramp5.sp` | tt | 277 / 299 / 321 / 342 | -0.04 / -0.02 / -0.01 / +0.01 | 1.04 | 0.18 | 324 |
+| | | ss | 216 / 232 / 248 / 264 | -0.19 / -0.17 / -0.15 / -0.14 | 0.80 | 0.16 | 331 |
+| | | ff | 285 / 310 / 334 / 359 | +0.08 / +0.11 / +0.13 / +0.16 | 1.21 | 0.20 | 346 |
+| attempt 6: `ramp4` with its detector skewed low (`ramp6`) | `studies/path_bench.py studies/paths/ramp6.sp` | tt | 236 / 269 / 300 / 330 | -0.19 / -0.18 / -0.18 / -0.18 | 1.49 | 0.18 | 278 |
+| | | ss | 189 / 211 / 233 / 255 | -0.00 / +0.10 / +0.23 / +0.38 | 1.08 | 0.16 | 281 |
+| | | ff | 221 / 253 / 285 / 315 | -0.11 / -0.10 / -0.09 / -0.09 | 1.52 | 0.21 | 295 |
 
-Every row on the new bench ran with the corner's own resistor corner (typ, wcs and bcs for tt, ss and ff), apart from `ramp5`, whose commands are named in its rows. The `ramp` rows also ran `studies/ramp_probe.py` on each folder. It checks that the source device's |Vds| stays at least 50 mV above the model's vdss from the clock's edge until the detector's output crosses half supply, and it passed at every code of `ramp4` and `ramp6` at their corners. The `delay_path` and tap path rows have no such probe, since their source is switched and not steered.
+Every row on the new bench ran with the corner's own resistor corner (typ, wcs and bcs for tt, ss and ff). `studies/ramp_probe.py` ran on the folders of `ramp4` and `ramp6`. It checks that the source device's |Vds| stays at least 50 mV above the model's vdss from the clock's edge until the detector's output crosses half supply, and it passed at every code and corner of both, with 65 mV of margin at worst (`ramp4`, ss, code 0). The `delay_path` and tap path rows have no such probe, since their source is switched and not steered.
 
 The attempts in short:
 
-- The tap path is the plan's: a one-hot decoder, a tri-state selector branch on each tap (so each tap carries the same load whether selected or not), a chain of an inverter from `clkb` and three units of two 2/4 um inverters with a dummy on the last tap, the library's starved stage, mirror and bias, and the NOR restore. Its fixed part (first inverter, selector, starved stage and NOR) already takes 224 ps at tt and 321 ps at ss at code 0, and each unit adds 100 to 107 ps and about -0.2 ps/mV at ss. Starved units on the same bias were two to three times slower for the same load and shifted no less. Its current is about 540 uA, most of it the chain and the selector switching at 1 GHz.
-- `ramp4` keeps its source always on and steers its current into an NMOS clamp on `clkb`. With no switch in series, no charge jumps onto the ramp as it starts, and the source stays saturated at every corner. The code banks are NMOS capacitors switched at their ground side. At ss the clamp holds the ramp near 0.2 V before it lets go, about 25 mV lower at the higher supply, and that accounts for much of the positive term there.
-- `ramp5` adds a reference current that falls with vdd. It helped at tt and ff, where no help is needed, and not at ss, where vdd is low and its subtraction smallest.
-- `ramp6` lowers the detector's trip point. It is faster and has more saturation margin, but its shift at ss rises with the code.
+- The tap path is the plan's: a one-hot decoder, a tri-state selector branch on each tap (so each tap carries the same load whether selected or not), a chain of an inverter from `clkb` and three units of two 2/4 um inverters with a dummy on the last tap, the library's starved stage, mirror and bias, and the NOR restore. Its fixed part (first inverter, selector, starved stage and NOR) already takes 225 ps at tt at code 0, and at ss the starved stage does not reset in time at the upper codes. Its shift grows more negative by about 0.1 ps/mV a code at tt and 0.05 at ff, because each unit adds plain CMOS delay, and a fixed stage after the selector cannot cancel a term that grows with the code. Starved units on the same bias were two to three times slower for the same load and shifted no less. Its current is about 540 uA, most of it the chain and the selector switching at 1 GHz.
+- `ramp4` keeps its source always on and steers its current into an NMOS clamp on `clkb`. With no switch in series, no charge jumps onto the ramp as it starts, and the source stays saturated at every corner. The code banks are NMOS capacitors switched at their ground side. At ss the clamp has not finished discharging the ramp when it lets go, and the ramp starts 36 to 59 mV lower at the higher supply once settled (review P3). That accounts for much of the positive term at ss.
+- `ramp5` adds a reference current that falls with vdd. It flattened the shift at tt and left ff positive, but its steps shrank to 0.80 points at ss.
+- `ramp6` lowers the detector's trip point. It is faster and has more saturation margin, but its shift at ss rises with the code to +0.38 ps/mV.
 
-At the resistor corners that the sign-off corners do not pair (the crossing runs), neither `ramp4` nor `ramp6` holds. `ramp4` misses the step at ss with typ resistors (0.95 points), misses shift, step and the saturation margin at ss with bcs (+0.41 ps/mV, 0.68 points), and `pd` rises too late at ff with wcs. `ramp6` reaches +0.47 and +0.79 ps/mV at ss with typ and bcs resistors. The bias current follows the rppd corner, and at ss the clamp's holding level follows the current, so the ss gain moves with the resistor.
+At the resistor corners that the sign-off corners do not pair (the crossing runs, made on the earlier 6 ns bench), neither `ramp4` nor `ramp6` holds. `ramp4` missed the step at ss with typ resistors (0.95 points), missed shift, step and the saturation margin at ss with bcs (+0.41 ps/mV, 0.68 points), and at ff with wcs its `pd` rose too late at the upper codes, so the phase missed cycles. `ramp6` reached +0.47 and +0.79 ps/mV at ss with typ and bcs resistors but kept its phases at ff with wcs. The bias current follows the rppd corner, and at ss the clamp's starting level follows the current, so the ss gain moves with the resistor.
 
-**Choice.** No path is eligible, because the cap of S2 is below zero on the block as measured. Leaving the current aside, `ramp4` and `ramp6` meet the other four figures at every code of the three sign-off corners, and the built path and the tap path do not. We choose `ramp4`. Its shift is nearly flat across the codes (a spread of 0.13 ps/mV at ss against 0.31 for `ramp6`), so capacitance that the layout adds to the ramp moves all codes together, and it fails fewer crossing runs. Its current, 279 to 299 uA, is close to that of the built path. Its D at code 3 predicts a duty of 44.1 / 41.4 / 43.6 % at tt / ss / ff, which also meets the 40 % of `duty_reach`, and D at code 3 is 328 ps at ss. The next issue draws it inside the placed block, and the tap path as its own cell.
+**Choice.** No path is eligible, because the cap of S2 is below zero on the block as measured. Leaving the current aside, only `ramp4` meets the other four figures at every code of the three sign-off corners: the built path and the tap path miss the shift, `ramp5` misses the step at ss and `ramp6` the shift at ss. We choose `ramp4` as the best. Its current, 282 to 301 uA, is close to that of the built path, and its D at code 3 predicts a duty of 43.3 / 40.2 / 42.9 % at tt / ss / ff, which also meets the 40 % of `duty_reach`. It is not fit to draw as it stands. Its D moves about 9.5 ps per fF on the ramp node (P1), so a few fF of wiring would stop `pd` at code 3, its positive term at ss rests on an unsettled clamp (P3), its phases are lost at ff with wcs resistors, and its disabled bank nodes float below ground in a live code change (P6). The next issue resizes it against those findings before drawing it inside the placed block, and draws the tap path as its own cell.
 
 The analysis of what remains:
 
-- The current cannot fit. The block's other lines take about 560 uA at 1.2 V, and any path that drives the two 16 um pull-down gates at 1 GHz spends about 150 uA on that load alone (an estimate, not measured separately). The block's current needs the re-based budget of the next issue.
-- The ramp's positive term at ss rests on the bias current and the clamp's level. A bias that does not follow the rppd corner, and a clamp sized so that its holding level is set on purpose, are the next steps for the crossing runs.
-- These are schematic figures. The placed block adds capacitance on the ramp node and on `pd`, and S3 found the path sensitive to a few fF there.
+- The current cannot fit. The block's other lines take about 560 uA at 1.2 V. Any path that drives the two 16 um pull-down gates at 1 GHz also spends part of its current on that load; an estimate of about 150 uA for it was not measured.
+- The ramp's positive term at ss rests on the bias current and the clamp's level. A bias that does not follow the rppd corner, and a clamp that settles at a level set on purpose, are the next steps for the crossing runs.
+- These are schematic figures. The placed block adds capacitance on the ramp node and on `pd`, and S3 and P1 found the path sensitive to a few fF there.
 
 ## The chain alone
 
@@ -172,7 +174,7 @@ The analysis of what remains:
 | ss | 62.6 / 158.9 / 255.4 / 351.9 | 28.1 / 32.9 / 37.8 / 42.6 | 4.81 |
 | ff | 31.3 / 72.2 / 112.4 / 152.7 | 26.6 / 28.6 / 30.6 / 32.6 | 2.01 |
 
-One unit adds 40 ps at ff, twice the 20 ps that a 1 point step needs, and D at the last tap is 352 ps at ss. The chain alone meets equation (1)'s steps, but the rest of the tap path adds about 260 ps at ss before `pd` (its D at code 0 is 321 ps, of which the chain's first inverter takes 63), which is why the whole path misses. The schematic gives 8 to 10 % more D at the last tap than the extracted chain (`signoff sim signoff/clkgen.toml chain --schematic`: 167.8 ps at ff and 378.9 ps at ss), because the schematic's devices carry unshared diffusion.
+One unit adds 40 ps at ff, twice the 20 ps that a 1 point step needs, and D at the last tap is 352 ps at ss. The chain alone meets equation (1)'s steps, but the rest of the tap path adds about 260 ps at ss before `pd` on the schematic (its D at code 0 was 321 ps, of which the schematic chain's first inverter takes 63 ps in `studies/tap_chain.py`), which is why the whole path misses. The schematic gives 8 to 10 % more D at the last tap than the extracted chain (`signoff sim signoff/clkgen.toml chain --schematic`: 167.8 ps at ff and 378.9 ps at ss), because the schematic's devices carry unshared diffusion.
 
 ## Layout
 
@@ -180,7 +182,7 @@ The subcells are drawn by the two-row generator in `prairie.draw` and placed by 
 
 ## Not done
 
-- The reach row asks for 40 % at code 3. The block's path predicts 37.4 % at tt and 35.2 % at ff after extraction, so it is listed; at ss it predicts 40.4 %. `ramp4` predicts 41.4 to 44.1 % at schematic level.
+- The reach row asks for 40 % at code 3. The block's path predicts 37.4 % at tt and 35.2 % at ff after extraction, so it is listed; at ss it predicts 40.4 %. `ramp4` predicts 40.2 to 43.3 % at schematic level.
 - `ramp4` is not drawn, so it has no figure after extraction yet.
 - The capacitors that stand in for the block on `ck`, `ckb` and `pd` are sums of the extracted block's gate and wiring capacitance, not the block itself.
 - No mismatch run of any path was made.
