@@ -372,6 +372,52 @@ def _chain(options):
         print(line)
 
 
+# SUPPLY STEP AND GLITCH SCAN
+
+def overlap_pct(time, first, second, vdd, start=0.0):
+    """Peak over the run, from start on, of the lower of the two phases, in percent of vdd."""
+    if not vdd > 0:
+        raise MeasureError("supply %r V is not positive" % (vdd,))
+    time, first = _waveform(time, first, 0.0)
+    _, second = _waveform(time, second, 0.0)
+    inside = time >= start
+    if not numpy.any(inside):
+        raise MeasureError("no sample at or after %g s" % start)
+    return float(numpy.max(numpy.minimum(first[inside], second[inside]))) / vdd * 100.0
+
+
+def mean_edges(time, clock, phase, clock_level, phase_level, first, last):
+    """Mean time from each clock rise to the phase's next fall, over the phase falls in [first, last)."""
+    starts = crossings(time, clock, clock_level, "rise")
+    falls = crossings(time, phase, phase_level, "fall")
+    falls = falls[(falls >= first) & (falls < last)]
+    if not len(falls):
+        raise MeasureError("no phase fall between %g s and %g s" % (first, last))
+    before = numpy.searchsorted(starts, falls, side="right") - 1
+    if numpy.any(before < 0):
+        raise MeasureError("a phase fall at %g s comes before any clock rise" % falls[numpy.argmin(before)])
+    return float(numpy.mean(falls - starts[before])), len(falls)
+
+
+def step_shift(time, clock, phase, low, high, step, edges=16, settle=8e-9):
+    """Shift of the phase's falling edge for a supply step from low to high at time step, in s/mV.
+
+    The mean edge over the edges falls before the step is taken from the mean over the edges falls
+    that follow a settling time, each from the clock at half its own amplitude at that time.
+    """
+    if not high > low:
+        raise MeasureError("the supply steps from %g V to %g V, not upwards" % (low, high))
+    falls = crossings(time, phase, (low + high) / 4, "fall")
+    before = falls[falls < step][-edges:]
+    after = falls[falls >= step + settle][:edges]
+    if len(before) < edges or len(after) < edges:
+        raise MeasureError("%d phase falls before the step and %d after settling, not %d each"
+                           % (len(before), len(after), edges))
+    mean_before, _ = mean_edges(time, clock, phase, low / 2, low / 2, before[0], step)
+    mean_after, _ = mean_edges(time, clock, phase, high / 2, high / 2, after[0], after[-1] + 1e-15)
+    return (mean_after - mean_before) / ((high - low) * 1000)
+
+
 # PHASES BENCH
 
 PHASES_START = 3e-9     # rst is released at about 2.42 ns; a floating node before then can cross anything
