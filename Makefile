@@ -26,9 +26,12 @@ views: setup $(SPICE) $(GDS) $(LEF) build/prairie.spice build/prairie.gds build/
 $(SPICE) build/prairie.spice &: $(SOURCES)
 	$(PYTHON) -m prairie.netlist build
 
+# The kit's PCell library writes preprocessed modules under TMPDIR and deletes them after loading,
+# so two builds at once (the sign-off's fault builds) must not share that folder.
 $(GDS) $(LEF) build/prairie.gds build/prairie.lef &: $(SOURCES)
 	@test -d "$(KLAYOUT_PATH)" || { echo "no kit klayout folder at $(KLAYOUT_PATH): set PDK_ROOT"; exit 1; }
-	$(KLAYOUT) -zz -r prairie/views.py -rd out=build
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r prairie/views.py -rd out=build; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # TESTS AND CHECKS
 test: setup views

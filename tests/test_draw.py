@@ -11,7 +11,7 @@ KIT_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
 def run_klayout(script, tmp_path, klayout_path, **values):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
-    environment = dict(os.environ, KLAYOUT_PATH=klayout_path, HOME=str(tmp_path))
+    environment = dict(os.environ, KLAYOUT_PATH=klayout_path, HOME=str(tmp_path), TMPDIR=str(tmp_path))
     command = ["klayout", "-zz", "-r", script]
     for key, value in values.items():
         command += ["-rd", "%s=%s" % (key, value)]

@@ -160,7 +160,7 @@ def test_drawn_rings_pass(tmp_path):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
     path = tmp_path / "drawn.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT, HOME=str(tmp_path))
+    environment = dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT, HOME=str(tmp_path), TMPDIR=str(tmp_path))
     completed = subprocess.run(["klayout", "-zz", "-r", os.path.join(CASES, "draw_rings.py"),
                                 "-rd", "root=%s" % ROOT, "-rd", "out=%s" % path],
                                cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)

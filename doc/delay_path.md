@@ -105,13 +105,13 @@ The measurement refuses a run in which `pd` rises twice or the phase falls twice
 
 We checked the new figures once against ngspice's own `meas` on the schematic bench at tt, in its first form of 6 ns at a 1 ps step (third clock edge, and the average of the path's current from 2 ns to 5 ns). The shift at the phase edge agreed within 0.0001 ps/mV at all four codes, and the current within 0.01 uA.
 
-The built path after extraction (`signoff sim signoff/clkgen.toml path` on commit aa00b77):
+The built path after extraction, on the settled bench (`signoff run signoff/clkgen.toml` on commit 908b5c9):
 
 | corner | D per code (ps) | shift at the phase per code (ps/mV) | held clock (ps/mV) | least step (points) | release (gates) | current at 1.2 V (uA) |
 |---|---|---|---|---|---|---|
-| tt | 126 / 162 / 202 / 247 | -0.45 / -0.46 / -0.45 / -0.43 | -0.24 to -0.27 | 1.77 | 0.18 | 265 to 309 |
-| ss | 185 / 223 / 264 / 307 | -0.74 / -0.76 / -0.76 / -0.76 | -0.49 to -0.51 | 1.92 | 0.17 | 266 to 304 |
-| ff | 89 / 119 / 159 / 204 | -0.27 / -0.26 / -0.24 / -0.22 | -0.06 to -0.11 | 1.53 | 0.21 | 272 to 321 |
+| tt | 127 / 162 / 204 / 250 | -0.45 / -0.45 / -0.44 / -0.41 | -0.23 to -0.26 | 1.78 | 0.18 | 265 to 309 |
+| ss | 185 / 224 / 265 / 309 | -0.74 / -0.76 / -0.76 / -0.75 | -0.50 to -0.51 | 1.94 | 0.16 | 266 to 304 |
+| ff | 89 / 120 / 160 / 206 | -0.27 / -0.26 / -0.23 / -0.20 | -0.05 to -0.11 | 1.54 | 0.21 | 272 to 325 |
 
 The output pull-down adds about -0.05 to -0.1 ps/mV to the shift that `pd` alone gave (0.39 / 0.65 / 0.23 ps/mV at its worst code).
 
@@ -119,7 +119,7 @@ The output pull-down adds about -0.05 to -0.1 ps/mV to the shift that `pd` alone
 
 We studied the specification's tap path and three new starved ramps at schematic level on the bench above, with the kit's models, the library's bias (no ideal source) and the built path beside them. The earlier attempts are in the table too, with what their own bench measured.
 
-A path is eligible when its shift at the phase edge is within 0.25 ps/mV at every code and corner, its least duty step is at least 1 point, D at code 3 is under 400 ps at ss, its release is within one gate delay, and its current at 1.2 V fits the cap of S2. That cap is 400 uA less the block's other lines. On the block as it stands (`doc/layout.md`, current at 1.2 V of 864 / 854 / 893 uA at its worst code at tt / ss / ff, against 309 / 304 / 321 uA for the extracted path on the bench) the other lines take 550 to 572 uA, so the cap is below zero and no path can fit it. We therefore judge the other four figures and report the current beside them.
+A path is eligible when its shift at the phase edge is within 0.25 ps/mV at every code and corner, its least duty step is at least 1 point, D at code 3 is under 400 ps at ss, its release is within one gate delay, and its current at 1.2 V fits the cap of S2. That cap is 400 uA less the block's other lines. On the block as it stands (`doc/layout.md`, current at 1.2 V of 864 / 854 / 893 uA at its worst code at tt / ss / ff, against 309 / 304 / 325 uA for the extracted path on the bench) the other lines take 550 to 568 uA, so the cap is below zero and no path can fit it. We therefore judge the other four figures and report the current beside them.
 
 The ramps' bias drifts for about 20 ns after the clock starts (review finding P2), so the bench runs 26 ns and measures after 20 ns, and the measurement refuses a shift whose last two cycles differ by more than 0.01 ps/mV. Every row on the new bench below comes from that settled bench. Its 5 ps step was checked once against a 1 ps run of `ramp4` at ss: D agreed within 0.004 ps, the shift within 0.0004 ps/mV, the release within 0.03 ps and the current within 0.02 uA.
 
@@ -182,7 +182,7 @@ The subcells are drawn by the two-row generator in `prairie.draw` and placed by 
 
 ## Not done
 
-- The reach row asks for 40 % at code 3. The block's path predicts 37.4 % at tt and 35.2 % at ff after extraction, so it is listed; at ss it predicts 40.4 %. `ramp4` predicts 40.2 to 43.3 % at schematic level.
+- The reach row asks for 40 % at code 3. The block's path predicts 37.5 % at tt and 35.3 % at ff after extraction on the settled bench, so it is listed; at ss it predicts 40.4 %. `ramp4` predicts 40.2 to 43.3 % at schematic level.
 - `ramp4` is not drawn, so it has no figure after extraction yet.
 - The capacitors that stand in for the block on `ck`, `ckb` and `pd` are sums of the extracted block's gate and wiring capacitance, not the block itself.
 - No mismatch run of any path was made.
