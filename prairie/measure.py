@@ -200,6 +200,8 @@ def main(argv=None):
 
     for name, run, about in (("path", _path, "figures of the path bench"),
                              ("chain", _chain, "figures of the chain bench"),
+                             ("supply", _supply_bench, "phase edge shift of the supply step bench"),
+                             ("glitch", _glitch, "overlap of the phases in the glitch scan"),
                              ("phases", _phases, "figures of the phases bench"),
                              ("reset", _reset, "misaligned releases of the reset bench")):
         bench = commands.add_parser(name, help=about)
@@ -399,23 +401,64 @@ def mean_edges(time, clock, phase, clock_level, phase_level, first, last):
     return float(numpy.mean(falls - starts[before])), len(falls)
 
 
-def step_shift(time, clock, phase, low, high, step, edges=16, settle=8e-9):
+def step_shift(time, clock, phase, low, high, step, edges=16, settle=8e-9, clock_levels=None):
     """Shift of the phase's falling edge for a supply step from low to high at time step, in s/mV.
 
     The mean edge over the edges falls before the step is taken from the mean over the edges falls
-    that follow a settling time, each from the clock at half its own amplitude at that time.
+    that follow a settling time, each from the clock at half its own amplitude at that time
+    (clock_levels, before and after, where the clock does not follow the supply).
     """
     if not high > low:
         raise MeasureError("the supply steps from %g V to %g V, not upwards" % (low, high))
+    clock_before, clock_after = clock_levels or (low / 2, high / 2)
     falls = crossings(time, phase, (low + high) / 4, "fall")
     before = falls[falls < step][-edges:]
     after = falls[falls >= step + settle][:edges]
     if len(before) < edges or len(after) < edges:
         raise MeasureError("%d phase falls before the step and %d after settling, not %d each"
                            % (len(before), len(after), edges))
-    mean_before, _ = mean_edges(time, clock, phase, low / 2, low / 2, before[0], step)
-    mean_after, _ = mean_edges(time, clock, phase, high / 2, high / 2, after[0], after[-1] + 1e-15)
+    mean_before, _ = mean_edges(time, clock, phase, clock_before, low / 2, before[0], step)
+    mean_after, _ = mean_edges(time, clock, phase, clock_after, high / 2, after[0], after[-1] + 1e-15)
     return (mean_after - mean_before) / ((high - low) * 1000)
+
+
+SUPPLY_STEP_AT = 40.2e-9
+SUPPLY_HALF = 0.025
+SUPPLY_EDGES = 8        # falls of one phase in 16 input cycles
+
+
+def supply_figures(folder, vdd):
+    """Signed shift of each phase's falling edge for the bench's step, with the clock following
+    the supply and held at vdd, and the largest magnitude of each."""
+    low, high = vdd - SUPPLY_HALF, vdd + SUPPLY_HALF
+    lines, worst = [], {}
+    for held, label in ((0, "fall_shift_ps_per_mv"), (1, "held_shift_ps_per_mv")):
+        data = read(os.path.join(folder, "supply_%d.txt" % held))
+        levels = (vdd / 2, vdd / 2) if held else None
+        for phase in ("phi1", "phi2"):
+            shift = step_shift(data["time"], trace(data, "v(clk)"), trace(data, "v(%s)" % phase), low, high,
+                               SUPPLY_STEP_AT, SUPPLY_EDGES, 8e-9, levels)
+            lines.append(figure("%s_%s" % (phase, label.replace("_ps_per_mv", "")), shift, 1e12))
+            worst[label] = max(worst.get(label, 0.0), abs(shift))
+    lines += [figure(label, value, 1e12) for label, value in worst.items()]
+    return lines
+
+
+def glitch_figures(path, vdd):
+    data = read(path)
+    return [figure("overlap_pct", overlap_pct(data["time"], trace(data, "v(phi1)"), trace(data, "v(phi2)"), vdd))]
+
+
+def _glitch(options):
+    vdd = _supply(options)
+    for line in glitch_figures(os.path.join(_folder(options), "glitch.txt"), vdd):
+        print(line)
+
+
+def _supply_bench(options):
+    vdd = _supply(options)
+    for line in supply_figures(_folder(options), vdd):
+        print(line)
 
 
 # PHASES BENCH

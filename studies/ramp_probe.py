@@ -1,10 +1,18 @@
-"""Run as: python3 studies/ramp_probe.py PATH FOLDER [--device XMSRC] [--ramp s] [--detector dlb] [--corners tt,ss,ff] [--res typ|wcs|bcs]
+"""Run as: python3 studies/ramp_probe.py PATH FOLDER [--check saturation|settling|both] [--device XMSRC] [--ramp s]
+       [--detector dlb] [--corners tt,ss,ff] [--res typ|wcs|bcs]
 
-Checks that the ramp's source device stays saturated until the detector has switched, in every supply-step
-run of a path bench folder (studies/path_bench.py with --probe for the device's nodes, the ramp node and the
-detector output). The ramp runs from clkb falling through half supply, where the clamp lets go, to the
-detector output falling through half supply. Its saturation voltage is the PSP model's vdss, from an
-operating point of the same device at the same corner and at the run's terminal voltages.
+Reads every supply-step run of a path bench folder (studies/path_bench.py with --probe for the device's nodes,
+the ramp node and the detector output) and checks, per corner and code:
+
+saturation: the ramp's source device stays saturated until the detector has switched. The ramp runs from
+clkb falling through half supply, where the clamp lets go, to the detector output falling through half
+supply. Its saturation voltage is the PSP model's vdss, from an operating point of the same device at the
+same corner and at the run's terminal voltages.
+
+settling (review P3): the clamp has finished with the ramp node before it lets go. The clamp phase ends
+where clkb, falling, last stands at 98 % of the supply; the ramp node's level there is the level at the end
+of the clamp phase. Over the 100 ps before that instant the node must stay within 5 mV of that level, in
+every cycle after the bench's settling time and at every supply step.
 """
 import argparse
 import os
@@ -20,6 +28,14 @@ from ngspice import CORNERS, RunError, header, run  # noqa: E402
 from prairie.measure import PATH_START, PATH_STEP, MeasureError, crossings, read  # noqa: E402
 
 MARGIN = 0.05
+# At 98 % of the supply the clamp's gate has lost about 22 mV of drive, which moves a settled
+# clamp level by well under a millivolt; lower down, the ramp starting is read as unsettled.
+SETTLE_END = 0.98
+# A node settling with a time constant up to 144 ps (100 ps / ln 2) that moves less than the limit in the
+# window is also within the limit of its final value. 5 mV against the ramp's slope of 2 to 4 mV/ps is at
+# most 2.5 ps of D, and over the 50 mV supply step at most 0.05 ps/mV of shift.
+SETTLE_WINDOW = 100e-12
+SETTLE_LIMIT = 0.005
 DELTAS = (-PATH_STEP, 0.0, PATH_STEP)
 # ports of the path and the bench nodes they meet; vss is the bench's ground
 PORTS = {"clkb": "v(ckb)", "sel0": "v(sel0)", "sel1": "v(sel1)", "pd": "v(pd)", "vdd": None, "vss": None}
@@ -135,6 +151,62 @@ def check_corner(options, source, corner):
     return verdicts
 
 
+# SETTLING
+def clamp_ends(data, supply):
+    """For each clkb fall after the settling time, the last instant before it at SETTLE_END of the supply."""
+    time, clkb = data["time"], data["v(ckb)"]
+    ends = []
+    for fall in crossings(time, clkb, supply / 2, "fall"):
+        if fall < PATH_START + SETTLE_WINDOW:
+            continue
+        high = numpy.flatnonzero((time < fall) & (clkb >= SETTLE_END * supply))
+        if high.size == 0:
+            raise ProbeError("clkb does not reach %.0f %% of the supply before its fall at %.4g s"
+                             % (SETTLE_END * 100, fall))
+        last = high[-1]
+        # interpolate the crossing between the last high sample and the next
+        span = clkb[last] - clkb[last + 1]
+        share = (clkb[last] - SETTLE_END * supply) / span if span > 0 else 0.0
+        ends.append(time[last] + share * (time[last + 1] - time[last]))
+    if not ends:
+        raise ProbeError("no clkb fall after %g s" % (PATH_START + SETTLE_WINDOW))
+    return ends
+
+
+def settling(data, supply, ramp):
+    """Largest excursion of the ramp node from its level at the end of the clamp phase, over the window
+    before it, worst cycle first: (excursion, level, end time)."""
+    time = data["time"]
+    node = vector(ramp)
+    if node not in data:
+        raise ProbeError("no trace %s; add it with --probe" % node)
+    values = data[node]
+    worst = None
+    for end in clamp_ends(data, supply):
+        start = end - SETTLE_WINDOW
+        inside = (time > start) & (time < end)
+        window = numpy.concatenate(([numpy.interp(start, time, values)], values[inside],
+                                    [numpy.interp(end, time, values)]))
+        level = window[-1]
+        excursion = float(numpy.max(numpy.abs(window - level)))
+        if worst is None or excursion > worst[0]:
+            worst = (excursion, float(level), end)
+    return worst
+
+
+def check_settling(options, corner):
+    vdd = CORNERS[corner][1]
+    folder = os.path.join(options.folder, corner)
+    verdicts = {}
+    for code in range(4):
+        for delta in DELTAS:
+            data = read(os.path.join(folder, "path_c%d_%g.txt" % (code, delta)))
+            excursion, level, end = settling(data, vdd + delta, options.ramp)
+            if code not in verdicts or excursion > verdicts[code][0]:
+                verdicts[code] = (excursion, level, delta, end)
+    return verdicts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="studies/ramp_probe.py")
     parser.add_argument("path")
@@ -145,10 +217,15 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--res", choices=("typ", "wcs", "bcs"))
     parser.add_argument("--margin", type=float, default=MARGIN)
+    parser.add_argument("--check", choices=("saturation", "settling", "both"), default="saturation")
     options = parser.parse_args(argv)
     options.scratch = os.path.join(options.folder, "ramp_probe")
 
     failed = False
+    if options.check in ("settling", "both"):
+        failed = settle_report(options)
+    if options.check == "settling":
+        return 1 if failed else 0
     try:
         source = device(options.path, options.device)
     except (OSError, ProbeError) as error:
@@ -169,6 +246,26 @@ def main(argv=None):
                   "%s at %.3f V when the detector switched"
                   % (corner, code, verdict, least, limit, margin, options.margin, delta, options.ramp, switched))
     return 1 if failed else 0
+
+
+def settle_report(options):
+    failed = False
+    for corner in options.corners.split(","):
+        try:
+            verdicts = check_settling(options, corner)
+        except (OSError, ValueError, MeasureError, ProbeError) as error:
+            print("ramp_probe %s settling FAIL %s" % (corner, error))
+            failed = True
+            continue
+        for code in range(4):
+            excursion, level, delta, end = verdicts[code]
+            verdict = "PASS" if excursion <= SETTLE_LIMIT else "FAIL"
+            failed = failed or verdict == "FAIL"
+            print("ramp_probe %s c%d settling %s  %s moved %.1f mV in the %.0f ps before the clamp let go "
+                  "(limit %.0f mV), level %.4f V, at dv %+g, %.4g s"
+                  % (corner, code, verdict, options.ramp, excursion * 1e3, SETTLE_WINDOW * 1e12,
+                     SETTLE_LIMIT * 1e3, level, delta, end))
+    return failed
 
 
 if __name__ == "__main__":

@@ -83,3 +83,77 @@ def test_missing_trace_fails(tmp_path):
     data = read(str(path))
     with pytest.raises(MeasureError):
         trace(data, "v(phi2)")
+
+
+# SUPPLY BENCH FIGURES
+def supply_file(path, vdd, phi1_shift, phi2_shift, held=False, clock_ramp=333e-12):
+    """The bench's file for a step from vdd - 25 mV to vdd + 25 mV at 40.2 ns: each phase falls
+    every 2 ns, 300 ps after a clock rise, moved by its shift times 50 mV after the step."""
+    low, high, step = vdd - 0.025, vdd + 0.025, 40.2e-9
+    time = numpy.arange(0.0, 65e-9, DT)
+    supply = numpy.where(time < step, low, high)
+    clock = numpy.zeros_like(time)
+    phases = [numpy.ones_like(time), numpy.ones_like(time)]
+    for cycle in range(65):
+        rise = 0.5e-9 + cycle * 1e-9
+        up = numpy.clip((time - rise) / clock_ramp + 0.5, 0, 1)
+        down = numpy.clip((rise + 0.5e-9 - time) / clock_ramp + 0.5, 0, 1)
+        clock = numpy.maximum(clock, numpy.minimum(up, down))
+        index = cycle % 2
+        moved = 300e-12 + ((phi1_shift, phi2_shift)[index] * 50e-12 if rise > step else 0.0)
+        fall = rise + moved
+        phases[index] = numpy.minimum(phases[index], numpy.maximum(ramp(time, fall, False), ramp(time, fall + 1.2e-9, True)))
+    clock = clock * (vdd if held else supply)
+    with open(path, "w") as handle:
+        handle.write("time v(clk) v(phi1) v(phi2)\n")
+        for row in zip(time, clock, phases[0] * supply, phases[1] * supply):
+            handle.write(" ".join("%.9e" % value for value in row) + "\n")
+
+
+def supply_figures_of(folder, vdd=1.2):
+    from prairie.measure import supply_figures
+    return {name: float(value) for name, value in (line.split(" = ") for line in supply_figures(str(folder), vdd))}
+
+
+@pytest.mark.parametrize("shifts, worst", [((0.2, -0.1), 0.2), ((0.1, -0.25), 0.25)])
+def test_supply_worst_phase_in_both_orders(tmp_path, shifts, worst):
+    supply_file(tmp_path / "supply_0.txt", 1.2, *shifts)
+    supply_file(tmp_path / "supply_1.txt", 1.2, 0.0, 0.0, held=True)
+    found = supply_figures_of(tmp_path)
+    assert found["phi1_fall_shift"] == pytest.approx(shifts[0], abs=0.005)
+    assert found["phi2_fall_shift"] == pytest.approx(shifts[1], abs=0.005)
+    assert found["fall_shift_ps_per_mv"] == pytest.approx(worst, abs=0.005)
+
+
+def test_held_clock_is_read_at_half_the_corner_supply(tmp_path):
+    # read at the stepped half level, the 333 ps clock edge would cross 3.5 ps later after the
+    # step and the held shift would read -0.07 ps/mV
+    supply_file(tmp_path / "supply_0.txt", 1.2, 0.0, 0.0)
+    supply_file(tmp_path / "supply_1.txt", 1.2, 0.0, 0.0, held=True)
+    found = supply_figures_of(tmp_path)
+    assert found["held_shift_ps_per_mv"] == pytest.approx(0.0, abs=0.005)
+    assert found["fall_shift_ps_per_mv"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_missing_held_run_fails(tmp_path):
+    supply_file(tmp_path / "supply_0.txt", 1.2, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        supply_figures_of(tmp_path)
+
+
+def test_glitch_command_on_a_file(tmp_path):
+    import subprocess
+    import sys
+    time, first, second = overlap_waves(0.101)
+    with open(tmp_path / "glitch.txt", "w") as handle:
+        handle.write("time v(phi1) v(phi2)\n")
+        for row in zip(time, first, second):
+            handle.write(" ".join("%.9e" % value for value in row) + "\n")
+    root = __file__.rsplit("/tests/", 1)[0]
+    done = subprocess.run([sys.executable, "-m", "prairie.measure", "glitch", str(tmp_path), "--vdd", "1.2"],
+                          cwd=root, capture_output=True, text=True)
+    assert (done.returncode, done.stdout) == (0, "overlap_pct = 10.1\n")
+    (tmp_path / "glitch.txt").write_text("time v(phi1)\n0 0\n1e-9 1.2\n")
+    done = subprocess.run([sys.executable, "-m", "prairie.measure", "glitch", str(tmp_path), "--vdd", "1.2"],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 1 and "phi2" in done.stderr
