@@ -12,9 +12,10 @@ VDD = 1.2
 STEP = 2e-12
 
 
-def write_runs(folder, switch_level=0.6):
+def write_runs(folder, switch_level=0.6, tail=0.0, leave_out=()):
     """clkb falls at 0.5 ns and every ns after; s ramps at 2 V/ns from 0 until the detector falls as
-    s passes switch_level, and both reset as clkb rises 500 ps later. The source's gate sits at 0.5 V."""
+    s passes switch_level, and both reset as clkb rises 500 ps later. The source's gate sits at 0.5 V.
+    While clkb is high, s falls linearly by tail every 100 ps and reaches 0 as clkb falls."""
     corner = folder / "tt"
     corner.mkdir()
     time = numpy.arange(0.0, 26e-9, STEP)
@@ -23,9 +24,10 @@ def write_runs(folder, switch_level=0.6):
         for delta in (-0.025, 0.0, 0.025):
             supply = VDD + delta
             clkb = numpy.where(phase < 0.5e-9, 0.0, supply)
-            s = numpy.where(phase < 0.5e-9, numpy.minimum(2e9 * phase, 0.9), 0.0)
+            s = numpy.where(phase < 0.5e-9, numpy.minimum(2e9 * phase, 0.9), tail * (1e-9 - phase) / 100e-12)
             dlb = numpy.where((phase < 0.5e-9) & (s >= switch_level), 0.0, supply)
             columns = {"v(ckb)": clkb, "v(xdut.s)": s, "v(xdut.dlb)": dlb, "v(xdut.ibias)": numpy.full_like(time, 0.5)}
+            columns = {name: values for name, values in columns.items() if name not in leave_out}
             with open(corner / ("path_c%d_%g.txt" % (code, delta)), "w") as handle:
                 handle.write("time " + " ".join(columns) + "\n")
                 for row in zip(time, *columns.values()):
@@ -72,3 +74,28 @@ def test_detector_that_never_switches_fails(tmp_path, monkeypatch, capsys):
 def test_unknown_device_fails(tmp_path, capsys):
     assert ramp_probe.main([PATH, str(tmp_path), "--device", "XMNONE"]) == 1
     assert "no MOS device XMNONE" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("tail, status", [(0.0049, 0), (0.0051, 1)])
+def test_settling_just_inside_and_just_past(tmp_path, capsys, tail, status):
+    # s moves by exactly tail over the 100 ps before the clamp lets go, against the 5 mV allowed
+    write_runs(tmp_path, tail=tail)
+    assert ramp_probe.main([PATH, str(tmp_path), "--corners", "tt", "--check", "settling"]) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 4
+    assert all(("settling FAIL" if status else "settling PASS") in line for line in lines)
+
+
+def test_settling_without_ramp_trace_fails(tmp_path, capsys):
+    write_runs(tmp_path, leave_out=("v(xdut.s)",))
+    assert ramp_probe.main([PATH, str(tmp_path), "--corners", "tt", "--check", "settling"]) == 1
+    assert "no trace v(xdut.s)" in capsys.readouterr().out
+
+
+def test_both_checks_report_each(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, tail=0.0051)
+    monkeypatch.setattr(ramp_probe, "saturation", lambda corner, passive, source, points, folder: [0.1] * len(points))
+    assert ramp_probe.main([PATH, str(tmp_path), "--corners", "tt", "--check", "both"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert sum("settling FAIL" in line for line in lines) == 4
+    assert sum(" PASS " in line and "settling" not in line for line in lines) == 4

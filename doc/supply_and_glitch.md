@@ -25,7 +25,7 @@ Results after extraction (`signoff sim signoff/clkgen.toml supply` on the tree o
 
 `fall_shift` (at most 0.3 ps/mV) is met at ff and missed at tt and ss, and stays listed in `signoff/pending`. The block reads within 0.03 ps/mV of the path bench's shift at the phase edge (`doc/delay_path.md`: -0.45 / -0.76 / -0.27 at worst), which is what review finding S1 asked of that bench.
 
-We checked the in-run step once against two static runs of the same extracted deck at tt, code 0, with the supply held at vdd - 25 mV and at vdd + 25 mV (`python3 studies/supply_check.py build/signoff/clkgen.sim.supply/spec/supply/tt_code_0 --step 1p`). The static runs gave -0.443 and -0.446 ps/mV for phi1 and phi2, against -0.449 and -0.453 from the step, within 0.007 ps/mV.
+We checked the in-run step once against two static runs of the same extracted deck at tt, code 0, with the supply held at vdd - 25 mV and at vdd + 25 mV (`python3 studies/supply_check.py build/signoff/clkgen.sim.supply/spec/supply/tt_code_0 --step 1p`). The static runs gave -0.443 and -0.446 ps/mV for phi1 and phi2, against -0.449 and -0.453 from the step, within 0.007 ps/mV. The same study reran the stepped deck at a 1 ps step: -0.4489 and -0.4533 ps/mV against -0.4492 and -0.4528 at 5 ps, and the held figures within 0.0005 ps/mV as well.
 
 ## Glitch scan
 
@@ -37,9 +37,9 @@ We checked the in-run step once against two static runs of the same extracted de
 | ss | 3.11 |
 | ff | 3.10 |
 
-Run: `signoff sim signoff/clkgen.toml glitch` on the same tree. The peak is where one phase's fall crosses the other's rise, 31 to 41 mV, and no code change gave a larger one. `overlap` (at most 10 %) is met at every corner.
+Run: `signoff sim signoff/clkgen.toml glitch` on the same tree. The peak is where one phase's fall crosses the other's rise, 31 to 41 mV, and no code change gave a larger one. `overlap` (at most 10 %) is met at every corner. The 5 ps step was checked once against 1 ps at tt with `JOBS=2 python3 studies/step_check.py build/signoff/clkgen.sim.glitch/spec/glitch/tt`: 3.16 against 3.20 % of vdd, within the 0.5 % asked.
 
 ## Not done
 
 - Both benches measure the block's present path. They are to be rerun when the chosen path is drawn.
-- The issue asks for a 1 ps step on the supply bench. The bench runs at 5 ps, like `phases`, to keep CI within its time on 2 cores, and the comparison with a 1 ps run is given below when it has run.
+- The issue asks for a 1 ps step on the supply bench. The bench runs at 5 ps, like `phases`, to keep CI within its time on 2 cores. The 1 ps run above agreed within 0.0005 ps/mV at tt, code 0, and no other code or corner was compared.
