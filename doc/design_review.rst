@@ -12,7 +12,7 @@ The library core and the delay path are built:
 - the Makefile, CI and the sign-off configuration
 - the delay path and its cells, the ``path`` and ``bias_start`` benches, ``prairie.duty`` and ``prairie.measure``
 
-The flip-flop, the top cell ``clkgen`` placed in its guard ring, the ``phases`` and ``reset`` benches, the placement of subcells and the guard-ring check are built too (``doc/flipflop.md``, ``doc/layout.md``). The code sweep, the mismatch gaps, the supply step, the glitch scan and the jitter bench are not, so the rows that they cover are marked not built yet.
+The flip-flop, the top cell ``clkgen`` placed in its guard ring, the ``phases`` and ``reset`` benches, the placement of subcells and the guard-ring check are built too (``doc/flipflop.md``, ``doc/layout.md``). The supply step and the glitch scan run on the block's present path (``doc/supply_and_glitch.md``). The code sweep, the mismatch gaps and the jitter bench are not built, so the rows that they cover are marked not built yet.
 
 Review of the plan
 ------------------
@@ -97,7 +97,7 @@ Review of the plan
      - minor
      - The budget is a 41.8 um square. Its middle lies about 19 um from the ring, so NMOS rows keep their own ties.
      - The ``area`` row and the LU.b measurement.
-     - The placed ``clkgen`` covers 6430 um2 with its ring, against 2000 um2, listed as ``clkgen:spec:area``. The LU.b measurement is not built yet.
+     - The placed ``clkgen`` covers 5481 um2 with its ring, against 2000 um2, listed as ``clkgen:spec:area``. The LU.b measurement is not built yet.
    * - R11
      - A missing SG13_dev library gives a near-empty GDS without an error.
      - With KLAYOUT_PATH unset and an empty HOME, KLayout wrote a 104-byte GDS.
@@ -267,14 +267,14 @@ One reviewer read the plan, the landed project and the next four work items, and
      - serious
      - The path bench carries the output pull-down and a precharged 50 fF phase, and its shift is taken at the phase's falling edge, signed, per corner and code, within 0.25 ps/mV.
      - The path bench's figure at the phase edge, and the block's ``supply`` bench.
-     - not built yet. The ``path`` bench still takes the shift from ``clk`` to ``pd``, with the pull-down gates as its load.
+     - Built. The ``path`` bench takes the signed shift at a precharged 50 fF phase per code (``doc/delay_path.md``), and the block's ``supply`` bench reads within 0.03 ps/mV of it at every corner (``doc/supply_and_glitch.md``).
    * - S2
      - No work item owned ``supply_current``, and the candidate fixes raise it.
      - The best studied path drew 200, 168 and 240 uA (tt, ss, ff), and the output stages, pull-down gates and ``clk2`` loads take about 207 uA, so ff reaches at least 447 uA before the flip-flop core.
      - serious
      - The path's current at 1.2 V, standing current included, is an acceptance figure of every path attempt, capped at 400 uA less the block's other lines as measured on the block.
      - The path bench's current figure, and the ``supply_current`` row.
-     - Partly built. The block's current is measured, 873 to 948 uA (R6). The path bench does not print its own current yet.
+     - Built. The path bench prints the path's current at 1.2 V, and every path studied draws 278 to 555 uA while the block's other lines leave the cap below zero (``doc/delay_path.md``, ``open:study:path_current``).
    * - S3
      - Tuning the path before the block is placed makes the placement undo it.
      - 41 to 49 fF of wiring on the starved node against 24 fF decided whether ``pd`` rose at all.
@@ -288,7 +288,7 @@ One reviewer read the plan, the landed project and the next four work items, and
      - serious
      - The ``glitch`` bench comes with the chosen path, and ``gaps_mc`` with the code sweep.
      - The ``overlap``, ``gap12_mc`` and ``gap21_mc`` rows.
-     - not built yet, listed in ``signoff/pending``
+     - Partly built. The ``glitch`` bench runs on the block's present path and ``overlap`` is met at 3.1 % of vdd at every corner (``doc/supply_and_glitch.md``). It is to be rerun when the chosen path is drawn. ``gaps_mc`` is not built yet.
    * - S5
      - The code sweep could compare the block against the wrong path's D.
      - If the block takes the tap path while the ``codes`` deck measures D on the capacitance path, a block 2.5 points off equation (1) reads 0.5 points and passes.
