@@ -514,7 +514,7 @@ One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it s
      - serious
      - None yet. The source current and the ramp's own capacitance are to be scaled together so that wiring is a small part of the node, D judged against 400 ps at every corner and crossing, and ``pd`` required to rise a set margin before ``ck`` falls.
      - The path bench with the placed block's wiring on ``s`` at tt, ss, ff and ff with wcs.
-     - Open, as ``open:review:p1_ramp_margin``. ``ramp4`` must be resized before it is drawn.
+     - Answered at schematic level by ``ramp7b``, whose D moves 6.0 to 6.7 ps per fF and whose ``pd`` still rises with 10 fF added at every code and corner. Open until it is drawn and extracted, as ``open:review:p1_ramp_margin``.
    * - P2
      - The path bench measured before the ramp's bias settled.
      - In 40 ns runs at ss the source's Vsg climbed from 0.555 to 0.573 V over about 20 ns. At the third edge, where the bench measured, D at code 3 was 319 ps against 287 ps settled, and the shift at code 3 read -0.09 ps/mV against +0.12 settled.
@@ -528,12 +528,12 @@ One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it s
      - serious
      - None yet. A clamp that settles at every corner and code, and a positive term with a controlled coefficient.
      - A probe that ``s`` has settled within a few mV before ``ckb`` falls, and a 30-sample mismatch run of the shift at ss code 3.
-     - Open, as ``open:review:p3_clamp_start``.
+     - The settling check is in ``studies/ramp_probe.py``, and ``ramp7b`` passes it. With the start settled no studied path meets the ss shift (``doc/delay_path.md``). The mismatch run is not made, so the row stays open as ``open:review:p3_clamp_start``.
    * - P4
      - The ranking counted crossing failures instead of weighing them.
      - ``ramp6`` works at ff with wcs resistors, where ``ramp4`` loses phases, and its failures elsewhere are shift misses only (run by the reviewer).
      - moderate
-     - The choice is restated on the settled figures. ``ramp6`` misses the shift at ss (+0.38 ps/mV) at a sign-off corner, and ``ramp4`` does not, so ``ramp4`` stays the best at the sign-off corners. Its phase loss at ff with wcs is written down as a worse failure than a shift miss.
+     - The choice is restated on the settled figures and the settling check. ``ramp6`` misses the shift at ss (+0.38 ps/mV), ``ramp4`` meets it only through its unsettled clamp and loses phases at ff with wcs, and ``ramp7b``, which settles and keeps its phases, is chosen as the best although it misses the shift at ss.
      - ``doc/delay_path.md``, Choosing the path.
      - Fixed in the document.
    * - P5
@@ -549,7 +549,7 @@ One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it s
      - moderate
      - None yet. Hold a disabled bank node at a set level, for example with a PMOS to vdd.
      - The ``glitch`` bench on the placed block, with a probe on the bank nodes.
-     - Open, as ``open:review:p6_bank_nodes``.
+     - ``ramp7b`` drives each bank node from an inverter at all times. No live code change was run on it, so the row stays open as ``open:review:p6_bank_nodes``.
    * - P7
      - The tap path was not given the best starved stage.
      - It used the library's switched starved stage, which the plan found in triode at ss, and units of 55 to 100 ps against the 20 ps that one point needs. The starved-unit chain never ran on the path bench (reasoned).

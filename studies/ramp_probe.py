@@ -29,7 +29,7 @@ from prairie.measure import PATH_START, PATH_STEP, MeasureError, crossings, read
 
 MARGIN = 0.05
 # At 98 % of the supply the clamp's gate has lost about 22 mV of drive, which moves a settled
-# clamp level by well under a millivolt; lower down, the ramp starting is read as unsettled.
+# clamp level by well under a millivolt. Any lower, and the start of the ramp would read as unsettled.
 SETTLE_END = 0.98
 # A node settling with a time constant up to 144 ps (100 ps / ln 2) that moves less than the limit in the
 # window is also within the limit of its final value. 5 mV against the ramp's slope of 2 to 4 mV/ps is at
@@ -175,7 +175,7 @@ def clamp_ends(data, supply):
 
 def settling(data, supply, ramp):
     """Largest excursion of the ramp node from its level at the end of the clamp phase, over the window
-    before it, worst cycle first: (excursion, level, end time)."""
+    before it, in the worst cycle: (excursion, level, end time)."""
     time = data["time"]
     node = vector(ramp)
     if node not in data:

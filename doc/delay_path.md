@@ -144,6 +144,12 @@ The ramps' bias drifts for about 20 ns after the clock starts (review finding P2
 | attempt 6: `ramp4` with its detector skewed low (`ramp6`) | `studies/path_bench.py studies/paths/ramp6.sp` | tt | 236 / 269 / 300 / 330 | -0.19 / -0.18 / -0.18 / -0.18 | 1.49 | 0.18 | 278 |
 | | | ss | 189 / 211 / 233 / 255 | -0.00 / +0.10 / +0.23 / +0.38 | 1.08 | 0.16 | 281 |
 | | | ff | 221 / 253 / 285 / 315 | -0.11 / -0.10 / -0.09 / -0.09 | 1.52 | 0.21 | 295 |
+| `ramp4` resized against review P1, P3 and P6 (`ramp7`) | `studies/path_bench.py studies/paths/ramp7.sp` | tt | 239 / 262 / 286 / 309 | -0.22 / -0.22 / -0.21 / -0.21 | 1.16 | 0.16 | 327 |
+| | | ss | 221 / 239 / 258 / 277 | -0.36 / -0.34 / -0.32 / -0.31 | 0.92 | 0.15 | 329 |
+| | | ff | 221 / 244 / 266 / 289 | -0.13 / -0.12 / -0.12 / -0.11 | 1.14 | 0.19 | 347 |
+| `ramp7` with 1 um banks (`ramp7b`) | `studies/path_bench.py studies/paths/ramp7b.sp` | tt | 246 / 275 / 304 / 334 | -0.23 / -0.22 / -0.21 / -0.20 | 1.46 | 0.16 | 327 |
+| | | ss | 227 / 250 / 274 / 297 | -0.35 / -0.34 / -0.32 / -0.30 | 1.16 | 0.15 | 329 |
+| | | ff | 227 / 255 / 284 / 312 | -0.13 / -0.12 / -0.12 / -0.11 | 1.42 | 0.19 | 348 |
 
 Every row on the new bench ran with the corner's own resistor corner (typ, wcs and bcs for tt, ss and ff). `studies/ramp_probe.py` ran on the folders of `ramp4` and `ramp6`. It checks that the source device's |Vds| stays at least 50 mV above the model's vdss from the clock's edge until the detector's output crosses half supply, and it passed at every code and corner of both, with 65 mV of margin at worst (`ramp4`, ss, code 0). The `delay_path` and tap path rows have no such probe, since their source is switched and not steered.
 
@@ -153,15 +159,16 @@ The attempts in short:
 - `ramp4` keeps its source always on and steers its current into an NMOS clamp on `clkb`. With no switch in series, no charge jumps onto the ramp as it starts, and the source stays saturated at every corner. The code banks are NMOS capacitors switched at their ground side. At ss the clamp has not finished discharging the ramp when it lets go, and the ramp starts 36 to 59 mV lower at the higher supply once settled (review P3). That accounts for much of the positive term at ss.
 - `ramp5` adds a reference current that falls with vdd. It flattened the shift at tt and left ff positive, but its steps shrank to 0.80 points at ss.
 - `ramp6` lowers the detector's trip point. It is faster and has more saturation margin, but its shift at ss rises with the code to +0.38 ps/mV.
+- `ramp7` answers review findings P1, P3 and P6 on `ramp4`. Its source is 36/0.5 um (about 99 uA), so D moves 6.0 to 6.7 ps per fF on the ramp node instead of 9.5. Its clamp is 4 um, so the ramp starts from a settled level (at most 2.8 mV of movement in the last 100 ps before `clkb` falls, by the settling check of `studies/ramp_probe.py`). Its banks are PMOS capacitors whose far plates are driven by inverters at all times, so no bank node floats. Its detector is skewed low. `ramp7b` is the same with 1 um banks, which restores the step at ss. With 10 fF added on the ramp node (`ramp7b_c10.sp`) `pd` still rises once a cycle at every code and corner, D at code 3 reaches 398 ps at tt, and the shift moves by under 0.01 ps/mV.
 
 At the resistor corners that the sign-off corners do not pair (the crossing runs, made on the earlier 6 ns bench), neither `ramp4` nor `ramp6` holds. `ramp4` missed the step at ss with typ resistors (0.95 points), missed shift, step and the saturation margin at ss with bcs (+0.41 ps/mV, 0.68 points), and at ff with wcs its `pd` rose too late at the upper codes, so the phase missed cycles. `ramp6` reached +0.47 and +0.79 ps/mV at ss with typ and bcs resistors but kept its phases at ff with wcs. The bias current follows the rppd corner, and at ss the clamp's starting level follows the current, so the ss gain moves with the resistor.
 
-**Choice.** No path is eligible, because the cap of S2 is below zero on the block as measured. Leaving the current aside, only `ramp4` meets the other four figures at every code of the three sign-off corners: the built path and the tap path miss the shift, `ramp5` misses the step at ss and `ramp6` the shift at ss. We choose `ramp4` as the best. Its current, 282 to 301 uA, is close to that of the built path, and its D at code 3 predicts a duty of 43.3 / 40.2 / 42.9 % at tt / ss / ff, which also meets the 40 % of `duty_reach`. It is not fit to draw as it stands. Its D moves about 9.5 ps per fF on the ramp node (P1), so a few fF of wiring would stop `pd` at code 3, its positive term at ss rests on an unsettled clamp (P3), its phases are lost at ff with wcs resistors, and its disabled bank nodes float below ground in a live code change (P6). The next issue resizes it against those findings before drawing it inside the placed block, and draws the tap path as its own cell.
+**Choice.** No path is eligible. The cap of S2 is below zero on the block as measured, and once the ramp starts from a settled level no path meets the shift at ss. `ramp4` met it only through its unsettled clamp: the settling check fails it at ss by 71 to 127 mV, and at tt and ff it passes. With the start settled (`ramp7`), the ramp from `clkb` to `dlb` gives only +0.03 to +0.06 ps/mV at ss, against about -0.38 ps/mV from the fixed stages: -0.17 in the buffer's first stage, -0.10 to -0.11 in the restoring gate and -0.10 in the pull-down (a breakdown of `ramp7`'s own bench waveforms at ss, made in scratch runs that are not in the repository). We choose `ramp7b` as the best. It meets the step, D at code 3 and the release at every sign-off corner and with 10 fF on its ramp node, meets the shift at tt and ff (-0.20 to -0.23 and -0.11 to -0.13 ps/mV), settles, keeps its source saturated, and misses the shift at ss by 0.05 to 0.10 ps/mV (-0.30 to -0.35). It draws 327 to 348 uA, about 45 uA more than `ramp4`, most of it the larger source. Its D at code 3 predicts 41.7 / 39.9 / 40.6 % at tt / ss / ff against the 40 % of `duty_reach`. `ramp7` and `ramp7b` were run at the resistor crossings only in part (`ramp7` at typ, wcs and bcs, where ss misses the step at 0.72 to 0.92 points and the saturation margin at ss with bcs is 27 mV), and `ramp7b` not at all.
 
 The analysis of what remains:
 
 - The current cannot fit. The block's other lines take about 560 uA at 1.2 V. Any path that drives the two 16 um pull-down gates at 1 GHz also spends part of its current on that load; an estimate of about 150 uA for it was not measured.
-- The ramp's positive term at ss rests on the bias current and the clamp's level. A bias that does not follow the rppd corner, and a clamp that settles at a level set on purpose, are the next steps for the crossing runs.
+- With a settled start the ramp cannot carry the ss shift. A source current with a set vdd coefficient that does not follow the rppd corner, and less shift in the fixed stages (the buffer, the restoring gate and the pull-down), are the next steps. A capacitor from `clkb` to the ramp would give a controlled term, but about 10 fF is needed for +0.1 ps/mV, which adds about 120 ps to D (reasoned, not run).
 - These are schematic figures. The placed block adds capacitance on the ramp node and on `pd`, and S3 and P1 found the path sensitive to a few fF there.
 
 ## The chain alone
@@ -182,8 +189,8 @@ The subcells are drawn by the two-row generator in `prairie.draw` and placed by 
 
 ## Not done
 
-- The reach row asks for 40 % at code 3. The block's path predicts 37.5 % at tt and 35.3 % at ff after extraction on the settled bench, so it is listed; at ss it predicts 40.4 %. `ramp4` predicts 40.2 to 43.3 % at schematic level.
-- `ramp4` is not drawn, so it has no figure after extraction yet.
+- The reach row asks for 40 % at code 3. The block's path predicts 37.5 % at tt and 35.3 % at ff after extraction on the settled bench, so it is listed; at ss it predicts 40.4 %. `ramp7b` predicts 41.7 / 39.9 / 40.6 % at tt / ss / ff at schematic level.
+- `ramp7b` is not drawn, so it has no figure after extraction yet, and no live code change was run on it.
 - The capacitors that stand in for the block on `ck`, `ckb` and `pd` are sums of the extracted block's gate and wiring capacitance, not the block itself.
 - No mismatch run of any path was made.
 - Of the crossing corners, only the resistor corners against tt, ss and ff were run, for `ramp4`, `ramp5`, `ramp6` and the tap path. No temperature or supply crossing was run.
