@@ -495,7 +495,7 @@ The leaf generator stopped drawing transistors with the SG13_dev PCells and draw
 Review of the path choice
 -------------------------
 
-One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it stood after the study, the study circuits, the benches, ``studies/path_bench.py`` and ``studies/ramp_probe.py``. It ran schematic cases on a copy of the tree (``ramp4`` and ``ramp6`` at the sign-off and crossing corners, added capacitance on the ramp node, 40 ns runs, live code changes and a larger stand-in on ``ckb``). Rows that it reasoned and did not run say so. After P2 every row of the choice was rerun on the settled bench, and the choice in ``doc/delay_path.md`` is restated on those figures.
+One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it stood after the study, the study circuits, the benches, ``studies/path_bench.py`` and ``studies/ramp_probe.py``. It ran schematic cases on a copy of the tree (``ramp4`` and ``ramp6`` at the sign-off and crossing corners, added capacitance on the ramp node, 40 ns runs, live code changes and a larger stand-in on ``ckb``). Rows that it reasoned and did not run say so. After P2 every row of the choice was rerun on the settled bench. A helper then resized ``ramp4`` against P1, P3 and P6 (``ramp7`` and ``ramp7b``), and the choice in ``doc/delay_path.md`` is restated on those figures.
 
 .. list-table::
    :header-rows: 1
