@@ -2,7 +2,7 @@ import re
 
 import pya
 
-from .description import Cell, Unit
+from .description import Cell
 from .kit import kit as find_kit
 
 RAILS = ("vss", "vdd")
@@ -425,10 +425,6 @@ class RowCell:
         return {"unit": unit, "device": device, "pcell": pcell, "x": origin, "resistor": True,
                 "pads": sorted(pads, key=lambda box: box.left), "activ_local": local}, origin + local.right + self.UNIT_SPACE
 
-    def _split(self, units):
-        """Each unit is drawn whole, its fingers sharing their diffusion."""
-        return list(units)
-
     def _plan_row(self, units, shift=0, starts=None):
         """x of each unit's gate column and its strips, before anything is placed.
 
@@ -436,7 +432,7 @@ class RowCell:
         """
         plan = []
         x = shift
-        for index, unit in enumerate(self._split(units)):
+        for index, unit in enumerate(units):
             if starts is not None:
                 x = max(x, starts[index])
             device = self.cell_description.device(unit.device)
@@ -508,12 +504,11 @@ class RowCell:
             bar = (edge + sign * self.BAR_LOW, edge + sign * self.BAR_HIGH)
             pad = (edge + sign * self.BAR_LOW, edge + sign * self.PAD_FAR)
             self.drawing.box(cell, "GatPoly", gate_x - 150, bar[0], max(box.right for box in fingers), bar[1])
-            self.drawing.box(cell, "GatPoly", gate_x - 150, pad[0], gate_x + 150, pad[1])
             for box in fingers:
                 self.drawing.box(cell, "GatPoly", box.left, edge, box.right, bar[1])
+            pad = sorted(pad)
             center = (pad[0] + pad[1]) // 2
-            self.drawing.box(cell, "Cont", gate_x - 80, center - 80, gate_x + 80, center + 80)
-            self.drawing.box(cell, "Metal1", gate_x - 150, center - 150, gate_x + 150, center + 150)
+            self.drawing.place(cell, self.drawing.gate_head(pad[1] - pad[0]), gate_x, center)
 
             # the strip pads run past the Activ edge, so that a narrow finger's strip still keeps M1.d
             pad_y = height - 145 if side == "n" else 145
@@ -587,10 +582,10 @@ class RowCell:
                 cursor["n"] = cursor["p"] = max(cursor.values())
             for device in column:
                 side = "p" if device.polarity == "p" else "n"
-                for unit in self._split([Unit(device.name, device.fingers)]):
-                    starts[side].append(cursor[side])
-                    cursor[side] += widths[side][index[side]]
-                    index[side] += 1
+                # each device is one unit, drawn whole
+                starts[side].append(cursor[side])
+                cursor[side] += widths[side][index[side]]
+                index[side] += 1
             if len(sides) == 2:
                 cursor["n"] = cursor["p"] = max(cursor.values())
         return starts

@@ -244,10 +244,9 @@ def _nearest(data, source, target, source_edge, target_edge, level, window):
     return numpy.array(found)
 
 
-def _edge_delays(data, source, target, source_edge, target_edge, level, levels=None):
-    source_level, target_level = levels or (level, level)
-    return delays(data["time"], trace(data, source), trace(data, target), source_level, target_level,
-                  source_edge, target_edge, PATH_START)
+def _edge_delays(data, source, target, source_edge, target_edge, level, target_level=None):
+    return delays(data["time"], trace(data, source), trace(data, target), level,
+                  level if target_level is None else target_level, source_edge, target_edge, PATH_START)
 
 
 def _once_a_cycle(data, source, target, target_edge, source_level, target_level):
@@ -263,13 +262,16 @@ def _once_a_cycle(data, source, target, target_edge, source_level, target_level)
             raise MeasureError("%s %ss %d times in the cycle of %s from %.4g s" % (target, target_edge, count, source, start))
 
 
-def _shift(folder, prefix, vdd, source_level):
-    """Signed shift of the phase's falling edge from clk rising, edge by edge over the supply step;
-    the worst magnitude, in s/mV. source_level gives clk's half level at a supply."""
-    runs = [read(os.path.join(folder, "%s_%g.txt" % (prefix, delta))) for delta in (-PATH_STEP, PATH_STEP)]
+def _step_runs(folder, prefix):
+    return [read(os.path.join(folder, "%s_%g.txt" % (prefix, delta))) for delta in (-PATH_STEP, PATH_STEP)]
+
+
+def _shift(runs, prefix, vdd, source_level):
+    """Signed shift of the phase's falling edge from clk rising, edge by edge over the supply step
+    runs (low, high); the worst magnitude, in s/mV. source_level gives clk's half level at a supply."""
     for run, delta in zip(runs, (-PATH_STEP, PATH_STEP)):
         _once_a_cycle(run, "v(clk)", "v(ph)", "fall", source_level(vdd + delta), (vdd + delta) / 2)
-    times = [_edge_delays(run, "v(clk)", "v(ph)", "rise", "fall", None, (source_level(vdd + delta), (vdd + delta) / 2))
+    times = [_edge_delays(run, "v(clk)", "v(ph)", "rise", "fall", source_level(vdd + delta), (vdd + delta) / 2)
              for run, delta in zip(runs, (-PATH_STEP, PATH_STEP))]
     count = min(len(times[0]), len(times[1]))
     if count < 2:
@@ -306,9 +308,9 @@ def path_figures(folder, vdd):
         release = greatest(_nearest(nominal, "v(ck)", "v(pd)", "fall", "fall", half, 250e-12), "release at code %d" % code)
         gate = least(_edge_delays(nominal, "v(ckb)", "v(ck)", "rise", "fall", half), "gate delay at code %d" % code)
 
-        edge = _shift(folder, "path_c%d" % code, vdd, lambda supply: supply / 2)
-        held = _shift(folder, "path_c%d_held" % code, vdd, lambda supply: vdd / 2)
-        runs = [read(os.path.join(folder, "path_c%d_%g.txt" % (code, delta))) for delta in (-PATH_STEP, PATH_STEP)]
+        runs = _step_runs(folder, "path_c%d" % code)
+        edge = _shift(runs, "path_c%d" % code, vdd, lambda supply: supply / 2)
+        held = _shift(_step_runs(folder, "path_c%d_held" % code), "path_c%d_held" % code, vdd, lambda supply: vdd / 2)
         low, high = (_edge_delays(run, "v(clk)", "v(pd)", "rise", "rise", (vdd + delta) / 2)
                      for run, delta in zip(runs, (-PATH_STEP, PATH_STEP)))
         count = min(len(low), len(high))
@@ -398,7 +400,7 @@ def mean_edges(time, clock, phase, clock_level, phase_level, first, last):
     before = numpy.searchsorted(starts, falls, side="right") - 1
     if numpy.any(before < 0):
         raise MeasureError("a phase fall at %g s comes before any clock rise" % falls[numpy.argmin(before)])
-    return float(numpy.mean(falls - starts[before])), len(falls)
+    return float(numpy.mean(falls - starts[before]))
 
 
 def step_shift(time, clock, phase, low, high, step, edges=16, settle=8e-9, clock_levels=None):
@@ -417,8 +419,8 @@ def step_shift(time, clock, phase, low, high, step, edges=16, settle=8e-9, clock
     if len(before) < edges or len(after) < edges:
         raise MeasureError("%d phase falls before the step and %d after settling, not %d each"
                            % (len(before), len(after), edges))
-    mean_before, _ = mean_edges(time, clock, phase, clock_before, low / 2, before[0], step)
-    mean_after, _ = mean_edges(time, clock, phase, clock_after, high / 2, after[0], after[-1] + 1e-15)
+    mean_before = mean_edges(time, clock, phase, clock_before, low / 2, before[0], step)
+    mean_after = mean_edges(time, clock, phase, clock_after, high / 2, after[0], after[-1] + 1e-15)
     return (mean_after - mean_before) / ((high - low) * 1000)
 
 

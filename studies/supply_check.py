@@ -58,7 +58,7 @@ def main(argv=None):
         data = read(os.path.join(folder, "supply_0.txt"))
         supply = vdd + (SUPPLY_HALF if level == "vhigh" else -SUPPLY_HALF)
         for phase in ("phi1", "phi2"):
-            means[(level, phase)], count = mean_edges(data["time"], trace(data, "v(clk)"), trace(data, "v(%s)" % phase),
+            means[(level, phase)] = mean_edges(data["time"], trace(data, "v(clk)"), trace(data, "v(%s)" % phase),
                                                       supply / 2, supply / 2, SUPPLY_STEP_AT + 8e-9, 65e-9)
     print("stepped in one run: " + ", ".join(stepped))
     for phase in ("phi1", "phi2"):

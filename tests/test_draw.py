@@ -68,10 +68,15 @@ def test_placed_block_of_two_rows(tmp_path):
     assert "ring without floorplan: refused" in lines
 
 
-def test_mos_unit_body_is_the_pcell_body(tmp_path):
-    result = run_klayout("tests/cases/mos_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
+@pytest.fixture(scope="module")
+def mos_case(tmp_path_factory):
+    result = run_klayout("tests/cases/mos_case.py", tmp_path_factory.mktemp("mos_case"), KIT_KLAYOUT, root=ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
-    lines = [line for line in result.stdout.splitlines() if "mos w=" in line]
+    return result.stdout.splitlines()
+
+
+def test_mos_unit_body_is_the_pcell_body(mos_case):
+    lines = [line for line in mos_case if "mos w=" in line]
     assert len(lines) == 16
     assert all("body as pcell True" in line for line in lines), "\n".join(lines)
     assert "pmos w=3500 l=2000 ng=4 side=p body as pcell True strips 5 gate -290,-270" in lines
@@ -79,8 +84,6 @@ def test_mos_unit_body_is_the_pcell_body(tmp_path):
     assert "nmos w=1000 l=135 ng=3 side=p body as pcell True strips 4 gate -290,-270" in lines
 
 
-def test_equal_steps_become_one_array(tmp_path):
-    result = run_klayout("tests/cases/mos_case.py", tmp_path, KIT_KLAYOUT, root=ROOT)
-    assert result.returncode == 0, result.stdout + result.stderr
+def test_equal_steps_become_one_array(mos_case):
     # 0, 1000, 2000 then 3500, 5000 then 9000 alone
-    assert "runs 3 2 1" in result.stdout.splitlines()
+    assert "runs 3 2 1" in mos_case
