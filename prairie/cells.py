@@ -1,5 +1,5 @@
 from .description import Cell, GuardRing, Instance, Pin, Res
-from .gates import NMOS, PMOS, inv, nand2, nmos, nor2, nor3, pmos, transmission_gate
+from .gates import NMOS, PMOS, inv, nand2, nmos, nor2, nor3, pmos
 from .primitives import current_mirror, inverter, matched_pair, tapped_chain
 
 
@@ -15,26 +15,12 @@ def clkbuf():
 # DELAY PATH
 
 def decoder2():
-    """2-bit thermometer decoder: th1, th2 and th3 are high for codes of at least 1, 2 and 3."""
-    devices = nor2("A", "sel0", "sel1", "thb1", "0.3u", "0.6u") + inv("A", "thb1", "th1", "0.3u", "0.6u")
-    devices += inv("B1", "sel1", "thb2", "0.3u", "0.6u") + inv("B2", "thb2", "th2", "0.3u", "0.6u")
-    devices += nand2("C", "sel0", "sel1", "thb3", "0.3u", "0.6u") + inv("C", "thb3", "th3", "0.3u", "0.6u")
-    pins = [Pin("sel0", "in"), Pin("sel1", "in")]
-    pins += [Pin("th%d" % level, "out") for level in (1, 2, 3)] + [Pin("thb%d" % level, "out") for level in (1, 2, 3)]
+    """2-bit thermometer decoder with active-low outputs: thb1, thb2 and thb3 are low for codes of
+    at least 1, 2 and 3."""
+    devices = nor2("A", "sel0", "sel1", "thb1", "0.3u", "0.6u") + inv("B", "sel1", "thb2", "0.3u", "0.6u")
+    devices += nand2("C", "sel0", "sel1", "thb3", "0.3u", "0.6u")
+    pins = [Pin("sel0", "in"), Pin("sel1", "in")] + [Pin("thb%d" % level, "out") for level in (1, 2, 3)]
     return Cell("decoder2", pins + [Pin("vdd", "power"), Pin("vss", "ground")], devices)
-
-
-def cap_select():
-    """Three equal transmission gates, each adding one equal PMOS capacitor bank to the starved
-    node s when its thermometer level is set, so the delay rises by one step a code."""
-    devices = []
-    for level in (1, 2, 3):
-        devices += [pmos("MC%d" % level, "vdd", "c%d" % level, "vdd", ("1u", 3), l="0.5u")]
-    for level in (1, 2, 3):
-        devices += transmission_gate("T%d" % level, "s", "c%d" % level, "th%d" % level, "thb%d" % level, "0.6u", "0.3u")
-    pins = [Pin("s", "inout")] + [Pin("th%d" % level, "in") for level in (1, 2, 3)]
-    pins += [Pin("thb%d" % level, "in") for level in (1, 2, 3)]
-    return Cell("cap_select", pins + [Pin("vdd", "power"), Pin("vss", "ground")], devices)
 
 
 def chain():
@@ -86,20 +72,38 @@ def restore():
     return Cell("restore", pins, devices)
 
 
+def ramp_stage():
+    """The steered ramp on s. The source is always on: while clkb is high the clamp takes its
+    current and holds s low, and when clkb falls s ramps up until the detector, skewed low,
+    switches. Each bank is a PMOS capacitor on s whose far plate an inverter drives, to vdd while
+    the bank is on and to vss while it is off, so no bank node floats."""
+    devices = [pmos("MPDEC", "vdd", "ibias", "vdd", ("2u", 4), l="2u"),  # holds ibias against s through overlap
+               pmos("MPREF", "ibias", "ibias", "vdd", "4u", l="0.5u"),
+               pmos("MPSRC", "s", "ibias", "vdd", ("4u", 10), l="0.5u"),
+               pmos("MPDET", "dlb", "s", "vdd", "1.3u"),
+               nmos("MNCLAMP", "s", "clkb", "vss", ("2u", 2)), nmos("MNDET", "dlb", "s", "vss", ("2u", 2))]
+    for level in (1, 2, 3):
+        bank = "b%d" % level
+        devices += [pmos("MC%d" % level, bank, "s", bank, "1.2u", l="0.5u")]
+        devices += inv("B%d" % level, "thb%d" % level, bank, "0.5u", "1u")
+    pins = [Pin("clkb", "in")] + [Pin("thb%d" % level, "in") for level in (1, 2, 3)]
+    pins += [Pin("ibias", "inout"), Pin("dlb", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
+    return Cell("ramp_stage", pins, devices)
+
+
 def delay_path():
-    enables = tuple("th%d" % level for level in (1, 2, 3)) + tuple("thb%d" % level for level in (1, 2, 3))
-    # blocks that share fast nets sit side by side; the mirror and the bias, joined by slow nodes, go last
+    """The steered ramp (ramp7b of the path study, doc/delay_path.md)."""
+    enables = tuple("thb%d" % level for level in (1, 2, 3))
+    # blocks that share fast nets sit side by side; the bias, joined by a slow node, goes last
     instances = (
         Instance("DEC", decoder2(), ("sel0", "sel1") + enables + ("vdd", "vss")),
-        Instance("SEL", cap_select(), ("s",) + enables + ("vdd", "vss")),
-        Instance("ST", starved_stage(), ("clkb", "sp", "s", "dlb", "vdd", "vss")),
+        Instance("ST", ramp_stage(), ("clkb",) + enables + ("ibias", "dlb", "vdd", "vss")),
         Instance("RES", restore(), ("dlb", "clkb", "pd", "vdd", "vss")),
-        Instance("MIR", source_mirror(), ("sp", "ibias", "vdd", "vdd")),
         Instance("BIAS", bias(), ("ibias", "vdd", "vss")),
     )
     pins = [Pin("clkb", "in"), Pin("sel0", "in"), Pin("sel1", "in"), Pin("pd", "out"),
             Pin("vdd", "power"), Pin("vss", "ground")]
-    floorplan = (("BIAS",), ("MIR",), ("SEL", "ST", "RES"), ("DEC",))
+    floorplan = (("BIAS",), ("DEC", "ST", "RES"))
     return Cell("delay_path", pins, (), instances, floorplan=floorplan)
 
 
@@ -228,7 +232,7 @@ def library():
                  pmos=[("2u", "0.13u", 1), ("2u", "0.13u", 1)]),
         matched_pair("pair_n", NMOS, "1u", "0.5u", 4, "common_centroid"),
         matched_pair("xpair_p", PMOS, "2u", "0.13u", 2, "interdigitated", cross_coupled=True),
-        clkbuf(), decoder2(), cap_select(), chain(), source_mirror(), starved_stage(), bias(), restore(),
+        clkbuf(), decoder2(), chain(), source_mirror(), starved_stage(), bias(), restore(), ramp_stage(),
         delay_path(), clkin(), rsync(), dcvs_ff(), dcvs_ff_out(), clkgen(),
     ]
 

@@ -337,15 +337,24 @@ class PlacedCell:
                     middle = (left + right) // 2
                     left, right = middle - 400, middle + 400
                 plan[key]["track_x"] = (left, right)
-            rows, remaining = [], set(members)
+            # A column from below and one from above that share an x end a pad's reach past their
+            # tracks, so their tracks need one free track between them to keep Metal5 spaced.
+            rows, remaining, placed = [], set(members), {}
             while remaining:
-                ready = sorted(key for key in remaining
-                               if not any((other[0], key[0], channel) in self.below for other in remaining))
-                if not ready:
+                blocked = {key for key in remaining
+                           if any((other[0], key[0], channel) in self.below for other in remaining)}
+                if len(blocked) == len(remaining):
                     raise PlaceError("channel %d: the columns of %s need their tracks in a circle"
                                      % (channel, ", ".join(sorted(key[0] for key in remaining))))
+                ready = sorted(key for key in remaining - blocked
+                               if not any((other[0], key[0], channel) in self.below and placed[other] == len(rows) - 1
+                                          for other in placed))
+                if not ready:
+                    rows.append([])
+                    continue
                 supplies = [key for key in ready if key[0] in self.supply]
                 if supplies:
+                    placed[supplies[0]] = len(rows)
                     rows.append([supplies[0]])
                     remaining.remove(supplies[0])
                     continue
@@ -354,6 +363,7 @@ class PlacedCell:
                     if end is None or end + self.SPACE + 100 <= plan[key]["track_x"][0]:
                         track.append(key)
                         end = plan[key]["track_x"][1]
+                placed.update((key, len(rows)) for key in track)
                 rows.append(track)
                 remaining -= set(track)
             tracks[channel] = rows
@@ -368,7 +378,7 @@ class PlacedCell:
         for channel in range(len(self.rows) + 1):
             edge = y + self.CHANNEL_MARGIN
             for members in tracks[channel]:
-                width = self.SUPPLY_WIDTH if members[0][0] in self.supply else self.SIGNAL_WIDTH
+                width = self.SUPPLY_WIDTH if members and members[0][0] in self.supply else self.SIGNAL_WIDTH
                 for key in members:
                     self.track_y[key] = edge + width // 2
                 edge += width + gap

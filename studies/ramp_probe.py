@@ -25,7 +25,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from ngspice import CORNERS, RunError, header, run  # noqa: E402
 
+from prairie.cells import delay_path  # noqa: E402
 from prairie.measure import PATH_START, PATH_STEP, MeasureError, crossings, read  # noqa: E402
+from prairie.netlist import subckt  # noqa: E402
 
 MARGIN = 0.05
 # At 98 % of the supply the clamp's gate has lost about 22 mV of drive, which moves a settled
@@ -47,9 +49,13 @@ class ProbeError(Exception):
 
 # NETLIST
 def device(path, name):
-    """Terminals, model and geometry of one device line of the path's subcircuit."""
-    with open(path) as handle:
-        text = handle.read()
+    """Terminals, model and geometry of one device line of the path's subcircuit. For the built
+    delay_path, the device is looked up in its flattened description (XST_MPSRC is the source, and its drain xst.s the ramp)."""
+    if path == "delay_path":
+        text = subckt(delay_path().flattened())
+    else:
+        with open(path) as handle:
+            text = handle.read()
     cell = os.path.splitext(os.path.basename(path))[0]
     body = re.search(r"^\.subckt\s+%s\s+(.*?)^\.ends" % re.escape(cell), text, re.M | re.S | re.I)
     if not body:
@@ -58,7 +64,13 @@ def device(path, name):
                      body.group(1), re.M | re.I)
     if not line:
         raise ProbeError("%s: no MOS device %s in %s" % (path, name, cell))
-    return {"terminals": line.group(1, 2, 3, 4), "model": line.group(5), "geometry": line.group(6).strip()}
+    terminals = line.group(1, 2, 3, 4)
+    if path == "delay_path":
+        # a net inside a subcell is INSTANCE_net when flattened, and xinstance.net in the simulation
+        names = [instance.name for instance in delay_path().instances]
+        terminals = tuple(next(("x%s.%s" % (name.lower(), net[len(name) + 1:]) for name in names
+                                if net.startswith(name + "_")), net) for net in terminals)
+    return {"terminals": terminals, "model": line.group(5), "geometry": line.group(6).strip()}
 
 
 def vector(node):

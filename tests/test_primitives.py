@@ -166,7 +166,7 @@ def test_res_netlist_line():
 def test_delay_path_flattened_has_devices_only():
     flat = delay_path().flattened()
     assert flat.instances == ()
-    prefixes = ("DEC_", "SEL_", "ST_", "RES_", "MIR_", "BIAS_")
+    prefixes = ("DEC_", "ST_", "RES_", "BIAS_")
     assert all(device.name.startswith(prefixes) for device in flat.devices)
 
 
@@ -327,8 +327,19 @@ def test_decoder2_thermometer(code):
         if pin.direction == "out":
             assert len(reached[pin.net]) == 1, (code, pin.net, reached[pin.net])
     for level in (1, 2, 3):
-        assert known["th%d" % level] == int(code >= level), (code, level)
-        assert known["thb%d" % level] == 1 - known["th%d" % level], (code, level)
+        assert known["thb%d" % level] == int(code < level), (code, level)
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_path_banks_follow_the_code(code):
+    path = delay_path()
+    instances = [instance for instance in path.instances if instance.name in ("DEC", "ST")]
+    pins = [Pin("sel0", "in"), Pin("sel1", "in"), Pin("clkb", "in"), Pin("ibias", "inout"), Pin("dlb", "out"),
+            Pin("vdd", "power"), Pin("vss", "ground")]
+    cell = Cell("banks", pins, (), instances).flattened()
+    known, _ = levels(cell, {"sel0": code & 1, "sel1": code >> 1, "clkb": 1, "ibias": 1})
+    for level in (1, 2, 3):
+        assert known["ST_b%d" % level] == int(code >= level), (code, level)
 
 
 def test_levels_sees_a_fight():

@@ -71,6 +71,13 @@ def test_detector_that_never_switches_fails(tmp_path, monkeypatch, capsys):
     assert "FAIL" in capsys.readouterr().out
 
 
+def test_built_path_source_from_its_description():
+    source = ramp_probe.device("delay_path", "XST_MPSRC")
+    assert source["terminals"] == ("xst.s", "ibias", "vdd", "vdd")
+    assert source["model"] == "sg13_lv_pmos"
+    assert source["geometry"] == "w=40u l=0.5u ng=10"
+
+
 def test_unknown_device_fails(tmp_path, capsys):
     assert ramp_probe.main([PATH, str(tmp_path), "--device", "XMNONE"]) == 1
     assert "no MOS device XMNONE" in capsys.readouterr().out

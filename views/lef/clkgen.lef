@@ -6,14 +6,14 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 59.350 BY 92.350 ;
+  SIZE 73.670 BY 74.600 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 4.530 76.210 5.330 76.410 ;
+      RECT 4.530 58.460 5.330 58.660 ;
     END
   END clk
   PIN rst
@@ -21,7 +21,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 14.650 76.210 15.450 76.410 ;
+      RECT 14.650 58.460 15.450 58.660 ;
     END
   END rst
   PIN sel0
@@ -37,7 +37,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 9.380 3.080 10.180 3.280 ;
+      RECT 10.030 3.080 10.830 3.280 ;
     END
   END sel1
   PIN phi1
@@ -45,7 +45,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 22.640 59.750 23.440 59.950 ;
+      RECT 22.640 42.000 23.440 42.200 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 43.850 60.250 44.650 60.450 ;
+      RECT 43.850 42.500 44.650 42.700 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 50.720 59.750 51.520 59.950 ;
+      RECT 50.720 42.500 51.520 42.700 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 54.020 59.750 54.820 59.950 ;
+      RECT 54.020 42.500 54.820 42.700 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 56.570 57.000 57.570 90.720 ;
+      RECT 70.890 39.250 71.890 72.970 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,20 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 92.320 ;
+      RECT 0.030 0.030 0.630 74.570 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 59.320 92.320 ;
+      RECT 0.030 0.030 73.640 74.570 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 54.520 88.890 ;
+      RECT 0.230 2.270 66.190 71.140 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 54.820 88.890 ;
+      RECT 0.230 2.270 66.235 71.140 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 57.720 90.570 ;
+      RECT 0.230 1.780 72.040 72.820 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 57.570 90.720 ;
+      RECT 0.230 1.630 71.890 72.970 ;
   END
 END clkgen
 

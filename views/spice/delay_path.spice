@@ -1,42 +1,35 @@
 * delay_path, written by prairie.netlist from its description
 
-.subckt decoder2 sel0 sel1 th1 th2 th3 thb1 thb2 thb3 vdd vss
+.subckt decoder2 sel0 sel1 thb1 thb2 thb3 vdd vss
 XMNAa thb1 sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNAb thb1 sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPAa thb1 sel0 pa vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMPAb pa sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNA th1 thb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPA th1 thb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNB1 thb2 sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPB1 thb2 sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNB2 th2 thb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPB2 th2 thb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNB thb2 sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPB thb2 sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNCa thb3 sel0 nc vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNCb nc sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPCa thb3 sel0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMPCb thb3 sel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNC th3 thb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPC th3 thb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends decoder2
 
-.subckt cap_select s th1 th2 th3 thb1 thb2 thb3 vdd vss
-XMC1 vdd c1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
-XMC2 vdd c2 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
-XMC3 vdd c3 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3
-XMNT1 c1 th1 s vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMPT1 c1 thb1 s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNT2 c2 th2 s vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMPT2 c2 thb2 s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNT3 c3 th3 s vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMPT3 c3 thb3 s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-.ends cap_select
-
-.subckt starved_stage a sp s yb vdd vss
-XMPSW s a sp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMNPRE s a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMNDET yb s vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMPDET yb s vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-.ends starved_stage
+.subckt ramp_stage clkb thb1 thb2 thb3 ibias dlb vdd vss
+XMPDEC vdd ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+XMPREF ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMPSRC s ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10
+XMPDET dlb s vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1
+XMNCLAMP s clkb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNDET dlb s vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMC1 b1 s b1 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+XMNB1 b1 thb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPB1 b1 thb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMC2 b2 s b2 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+XMNB2 b2 thb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPB2 b2 thb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMC3 b3 s b3 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+XMNB3 b3 thb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPB3 b3 thb3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends ramp_stage
 
 .subckt restore dlb clkb pd vdd vss
 XMNCK pd clkb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
@@ -44,13 +37,6 @@ XMNDL pd dlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPCK pm clkb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 XMPDL pd dlb pm vdd sg13_lv_pmos w=16u l=0.13u ng=8
 .ends restore
-
-.subckt source_mirror d g s vdd
-XMREF g g s vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XMOUT d g s vdd sg13_lv_pmos w=16u l=0.5u ng=16
-XMDUML vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-XMDUMR vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-.ends source_mirror
 
 .subckt bias ibias vdd vss
 XM1 vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=2
@@ -68,10 +54,8 @@ XS3 x vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends bias
 
 .subckt delay_path clkb sel0 sel1 pd vdd vss
-XDEC sel0 sel1 th1 th2 th3 thb1 thb2 thb3 vdd vss decoder2
-XSEL s th1 th2 th3 thb1 thb2 thb3 vdd vss cap_select
-XST clkb sp s dlb vdd vss starved_stage
+XDEC sel0 sel1 thb1 thb2 thb3 vdd vss decoder2
+XST clkb thb1 thb2 thb3 ibias dlb vdd vss ramp_stage
 XRES dlb clkb pd vdd vss restore
-XMIR sp ibias vdd vdd source_mirror
 XBIAS ibias vdd vss bias
 .ends delay_path

@@ -41,13 +41,13 @@ The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prair
 | `xpair_p` | cross-coupled PMOS pair, 2 x 2/0.13 um each, interdigitated |
 | `chain` | delay-unit chain of three units of two inverters, a tap after each unit |
 | `clkbuf` | clock buffer of two inverters, with the inverted clock between them as a port |
-| `decoder2` | 2-bit thermometer decoder |
-| `cap_select` | three transmission gates that add equal capacitor banks to the starved node |
-| `source_mirror` | PMOS current mirror, 1 : 16, with dummies |
-| `starved_stage` | current-starved stage and its detector inverter |
+| `decoder2` | 2-bit thermometer decoder with active-low outputs |
+| `source_mirror` | PMOS current mirror, 1 : 16, with dummies, the tap path's source |
+| `starved_stage` | current-starved stage and its detector inverter, for the tap path |
 | `bias` | cascoded beta multiplier on rppd with a start-up |
 | `restore` | restoring gate, `pd = NOR(dlb, clkb)` |
-| `delay_path` | the delay path, placed from its subcells (see `doc/delay_path.md` and `doc/layout.md`) |
+| `ramp_stage` | the steered ramp: its always-on source mirrored 1 : 10 from `ibias`, the clamp, three PMOS capacitor banks whose plates inverters drive from the decoder, and the detector skewed low |
+| `delay_path` | the delay path, a steered ramp placed from its subcells (see `doc/delay_path.md` and `doc/layout.md`) |
 | `clkin` | clock input whose second stage stops the clock in reset, for `dcvs_ff` |
 | `rsync` | retiming of the release of `rst` to a rising edge of the clock |
 | `dcvs_ff` | negative-edge DCVS flip-flop as a divide-by-two, the paper's slave with clocked stacks |
