@@ -37,6 +37,35 @@ def cap_select():
     return Cell("cap_select", pins + [Pin("vdd", "power"), Pin("vss", "ground")], devices)
 
 
+def decoder_onehot():
+    """2-bit one-hot decoder: e0 to e3 are high for codes 0 to 3, with their complements."""
+    devices = inv("I0", "sel0", "s0b", "0.3u", "0.6u") + inv("I1", "sel1", "s1b", "0.3u", "0.6u")
+    inputs = (("s0b", "s1b"), ("sel0", "s1b"), ("s0b", "sel1"), ("sel0", "sel1"))
+    for code, (low, high) in enumerate(inputs):
+        devices += nand2(str(code), low, high, "eb%d" % code, "0.6u", "0.6u")
+        devices += inv("E%d" % code, "eb%d" % code, "e%d" % code, "0.3u", "0.6u")
+    pins = [Pin("sel0", "in"), Pin("sel1", "in")]
+    pins += [Pin("e%d" % code, "out") for code in range(4)] + [Pin("eb%d" % code, "out") for code in range(4)]
+    return Cell("decoder_onehot", pins + [Pin("vdd", "power"), Pin("vss", "ground")], devices)
+
+
+def tap_select():
+    """A tri-state inverter on each tap, enabled by its code, so every tap carries the same gate
+    load whether it is selected or not; y is the selected tap inverted.
+
+    The PMOS stacks are wide because the rise of y resets the starved stage, and at ss a late
+    reset let pd pulse as the clock rose.
+    """
+    devices = []
+    for tap in range(4):
+        enable, disable, inner_p, inner_n = "e%d" % tap, "eb%d" % tap, "p%d" % tap, "n%d" % tap
+        devices += [pmos("MPE%d" % tap, inner_p, disable, "vdd", "4u"), nmos("MNE%d" % tap, inner_n, enable, "vss", "3u"),
+                    pmos("MPT%d" % tap, "y", "t%d" % tap, inner_p, "4u"), nmos("MNT%d" % tap, "y", "t%d" % tap, inner_n, "3u")]
+    pins = [Pin("t%d" % tap, "in") for tap in range(4)]
+    pins += [Pin("e%d" % tap, "in") for tap in range(4)] + [Pin("eb%d" % tap, "in") for tap in range(4)]
+    return Cell("tap_select", pins + [Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")], devices)
+
+
 def chain():
     """The tap path's chain: clkb to t0, then three units of two 2/4 um inverters."""
     return tapped_chain("chain", "2u", "4u", 3)
@@ -101,6 +130,25 @@ def delay_path():
             Pin("vdd", "power"), Pin("vss", "ground")]
     floorplan = (("BIAS",), ("MIR",), ("SEL", "ST", "RES"), ("DEC",))
     return Cell("delay_path", pins, (), instances, floorplan=floorplan)
+
+
+def delay_path_taps():
+    """The specification's tap path (studies/paths/taps_plain.sp) with the ports of delay_path."""
+    enables = tuple("e%d" % code for code in range(4)) + tuple("eb%d" % code for code in range(4))
+    taps = tuple("t%d" % tap for tap in range(4))
+    instances = (
+        Instance("DEC", decoder_onehot(), ("sel0", "sel1") + enables + ("vdd", "vss")),
+        Instance("CHAIN", chain(), ("clkb",) + taps + ("vdd", "vss")),
+        Instance("SEL", tap_select(), taps + enables + ("y", "vdd", "vss")),
+        Instance("ST", starved_stage(), ("y", "sp", "s", "dlb", "vdd", "vss")),
+        Instance("RES", restore(), ("dlb", "clkb", "pd", "vdd", "vss")),
+        Instance("MIR", source_mirror(), ("sp", "ibias", "vdd", "vdd")),
+        Instance("BIAS", bias(), ("ibias", "vdd", "vss")),
+    )
+    pins = [Pin("clkb", "in"), Pin("sel0", "in"), Pin("sel1", "in"), Pin("pd", "out"),
+            Pin("vdd", "power"), Pin("vss", "ground")]
+    floorplan = (("BIAS",), ("MIR",), ("SEL", "DEC"), ("CHAIN", "ST", "RES"))
+    return Cell("delay_path_taps", pins, (), instances, floorplan=floorplan)
 
 
 # CLOCK INPUT, RESET AND FLIP-FLOP
@@ -229,7 +277,7 @@ def library():
         matched_pair("pair_n", NMOS, "1u", "0.5u", 4, "common_centroid"),
         matched_pair("xpair_p", PMOS, "2u", "0.13u", 2, "interdigitated", cross_coupled=True),
         clkbuf(), decoder2(), cap_select(), chain(), source_mirror(), starved_stage(), bias(), restore(),
-        delay_path(), clkin(), rsync(), dcvs_ff(), dcvs_ff_out(), clkgen(),
+        decoder_onehot(), tap_select(), delay_path_taps(), delay_path(), clkin(), rsync(), dcvs_ff(), dcvs_ff_out(), clkgen(),
     ]
 
 

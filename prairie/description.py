@@ -226,10 +226,13 @@ class Cell:
             if pin.net not in uses:
                 raise DescriptionError("pins", "pin %s of %s is on no device or instance" % (pin.name, self.name))
         ported = {pin.net for pin in self.pins}
+        # a subcell's output or inout is driven inside it, so it may end there (the starved node)
+        driven = {"%s.%s" % (instance.name, pin.name) for instance in self.instances
+                  for pin in instance.cell.pins if pin.direction != "in"}
         for net, terminals in uses.items():
             if net in ported:
                 continue
-            if len(terminals) < 2:
+            if len(terminals) < 2 and terminals[0] not in driven:
                 raise DescriptionError("nets", "net %s of %s is floating: only %s touches it" % (net, self.name, terminals[0]))
             if all(terminal.endswith((".g", ".bulk")) for terminal in terminals):
                 raise DescriptionError("nets", "net %s of %s is floating: it reaches gates only (%s)" % (net, self.name, ", ".join(terminals)))

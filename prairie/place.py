@@ -88,6 +88,8 @@ class PlacedCell:
                         for net in self.supply}
         plan = {}
         for net in sorted(nets, key=lambda name: (name not in self.supply, name)):
+            if len(nets[net]) == 1 and net not in directions:
+                continue        # a subcell's node that nothing else reaches takes no wire
             plan.update(self._plan_net(net, nets[net], drawn, directions.get(net)))
 
         # channels and rows in y
@@ -344,6 +346,14 @@ class PlacedCell:
                 if not ready:
                     raise PlaceError("channel %d: the columns of %s need their tracks in a circle"
                                      % (channel, ", ".join(sorted(key[0] for key in remaining))))
+                # two columns that share an x from opposite sides each run END past their own
+                # track, so tracks on neighbouring rows would join them: keep a row between
+                last = rows[-1] if rows else []
+                spaced = [key for key in ready if not any((other[0], key[0], channel) in self.below for other in last)]
+                if not spaced:
+                    rows.append([])
+                    continue
+                ready = spaced
                 supplies = [key for key in ready if key[0] in self.supply]
                 if supplies:
                     rows.append([supplies[0]])
@@ -368,7 +378,7 @@ class PlacedCell:
         for channel in range(len(self.rows) + 1):
             edge = y + self.CHANNEL_MARGIN
             for members in tracks[channel]:
-                width = self.SUPPLY_WIDTH if members[0][0] in self.supply else self.SIGNAL_WIDTH
+                width = self.SUPPLY_WIDTH if members and members[0][0] in self.supply else self.SIGNAL_WIDTH
                 for key in members:
                     self.track_y[key] = edge + width // 2
                 edge += width + gap

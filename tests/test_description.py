@@ -175,6 +175,21 @@ def test_instance_of_missing_subcell():
     assert error.field == "cell"
 
 
+def test_subcell_output_may_end_on_its_own_pin():
+    leaf = inverter("inv_leaf", nmos=[("1u", "0.13u", 1)], pmos=[("2u", "0.13u", 1)])
+    pins = [Pin("a", "in"), Pin("vdd", "power"), Pin("vss", "ground")]
+    cell = Cell("load", pins, instances=[Instance("X0", leaf, ("a", "unused", "vdd", "vss"))])
+    assert "unused" in cell.nets
+
+
+def test_subcell_input_on_its_own_pin_floats():
+    leaf = inverter("inv_leaf", nmos=[("1u", "0.13u", 1)], pmos=[("2u", "0.13u", 1)])
+    pins = [Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
+    error = refusal(lambda: Cell("open", pins, instances=[Instance("X0", leaf, ("open_input", "y", "vdd", "vss"))]))
+    assert error.field == "nets"
+    assert "X0.a" in error.rule
+
+
 # ROWS
 
 def test_rows_draw_too_few_fingers():

@@ -66,6 +66,10 @@ def test_placed_block_of_two_rows(tmp_path):
     assert [line for line in lines if line.startswith("pin ")] == [
         "pin a Metal4 inside True", "pin y Metal4 inside True", "pin vdd Metal5 inside True", "pin vss Metal5 inside True"]
     assert "ring without floorplan: refused" in lines
+    # a track on the next row would meet the other column's end, as the tap path's sp and eb1 once did
+    shared = next(line for line in lines if line.startswith("shared columns"))
+    assert int(shared.split()[2].rstrip(",")) > 0 and int(shared.split()[-1]) >= 1000, shared
+    assert "starved node routed False" in lines
 
 
 @pytest.fixture(scope="module")

@@ -1,3 +1,4 @@
+import os
 import re
 
 import pytest
@@ -118,3 +119,40 @@ def test_two_different_cells_of_one_name_fail():
     with pytest.raises(DescriptionError) as error:
         merged([small, large])
     assert error.value.field == "cell name"
+
+
+# THE TAP PATH AGAINST ITS STUDY
+
+STUDY = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "studies", "paths", "taps_plain.sp")
+RENAMED = {"tap_chain_plain": "chain", "taps_plain": "delay_path_taps"}
+CHAIN_NETS = {"m4": "md"}      # the dummy's output
+
+
+def subckts(text):
+    """Each subcircuit as its ports and its element lines without their names."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = RENAMED.get(words[1], words[1])
+            found[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(tuple(RENAMED.get(word, word) for word in words[1:]))
+    return found
+
+
+def test_tap_path_is_its_study():
+    with open(STUDY) as handle:
+        study = subckts(handle.read())
+    drawn = subckts(spice(by_name("delay_path_taps")))
+    # the starved stage, restore, mirror and bias are the library's own in the study too
+    assert set(drawn) - set(study) == {"starved_stage", "restore", "source_mirror", "bias"}
+    for name, (ports, elements) in study.items():
+        if name == "chain":
+            elements = [tuple(CHAIN_NETS.get(word, word) for word in element) for element in elements]
+        assert drawn[name][0] == ports, name
+        assert sorted(drawn[name][1]) == sorted(elements), name

@@ -1,6 +1,6 @@
 import pytest
 
-from prairie.cells import decoder2, delay_path
+from prairie.cells import decoder2, decoder_onehot, delay_path, tap_select
 from prairie.description import Cell, Instance, Mos, Pin, Res
 from prairie.errors import DescriptionError
 from prairie.gates import nand2, nor2, transmission_gate
@@ -331,7 +331,32 @@ def test_decoder2_thermometer(code):
         assert known["thb%d" % level] == 1 - known["th%d" % level], (code, level)
 
 
-def test_levels_sees_a_fight():
+
+@pytest.mark.parametrize("code", range(4))
+def test_decoder_onehot(code):
+    cell = decoder_onehot()
+    known, reached = levels(cell, {"sel0": code & 1, "sel1": code >> 1})
+    for pin in cell.pins:
+        if pin.direction == "out":
+            assert len(reached[pin.net]) == 1, (code, pin.net, reached[pin.net])
+    for line in range(4):
+        assert known["e%d" % line] == int(code == line), (code, line)
+        assert known["eb%d" % line] == 1 - known["e%d" % line], (code, line)
+
+
+# TAP SELECTOR
+
+@pytest.mark.parametrize("code", range(4))
+@pytest.mark.parametrize("level", (0, 1))
+def test_tap_select_passes_only_its_tap(code, level):
+    cell = tap_select()
+    enables = {"e%d" % tap: int(tap == code) for tap in range(4)}
+    enables.update({"eb%d" % tap: int(tap != code) for tap in range(4)})
+    # every other tap at the opposite level, so a leaking branch would fight
+    taps = {"t%d" % tap: level if tap == code else 1 - level for tap in range(4)}
+    known, reached = levels(cell, {**enables, **taps})
+    assert known["y"] == 1 - level
+    assert len(reached["y"]) == 1
     devices = [Mos("MN", NMOS, "1u", "0.13u", 1, "y", "a", "vss", "vss"),
                Mos("MP", PMOS, "2u", "0.13u", 1, "y", "b", "vdd", "vdd")]
     pins = [Pin("a", "in"), Pin("b", "in"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]

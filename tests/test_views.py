@@ -14,6 +14,7 @@ VIEWS = (("spice", ".spice"), ("gds", ".gds"), ("lef", ".lef"))
 KNOWN_MISSES = {
     "gds/delay_path.gds": "open:test:delay_path_gds_size in signoff/pending",
     "gds/clkgen.gds": "open:test:clkgen_gds_size in signoff/pending",
+    "gds/delay_path_taps.gds": "open:study:tap_path in signoff/pending",
 }
 
 

@@ -19,6 +19,13 @@ print("origin %d %d" % (box.left, box.bottom))
 for name, layer, pin_box in placed.pins:
     print("pin %s %s inside %s" % (name, layer, box.contains(pin_box.center())))
 
+# the tap path: a column pair sharing an x, and the starved node on one subcell pin only
+from prairie.cells import delay_path_taps  # noqa: E402
+taps = Drawing().draw(delay_path_taps())
+gaps = [taps.track_y[(upper, channel)] - taps.track_y[(lower, channel)] for lower, upper, channel in taps.below]
+print("shared columns %d, least track gap %d" % (len(gaps), min(gaps, default=0)))
+print("starved node routed %s" % any(net == "s" for net, channel in taps.plan))
+
 try:
     Drawing().draw(Cell("ringed", pins, (), instances, rings=(GuardRing("substrate", "vss"),)))
     print("ring without floorplan: drawn")

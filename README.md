@@ -47,6 +47,9 @@ The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prair
 | `starved_stage` | current-starved stage and its detector inverter |
 | `bias` | cascoded beta multiplier on rppd with a start-up |
 | `restore` | restoring gate, `pd = NOR(dlb, clkb)` |
+| `decoder_onehot` | 2-bit one-hot decoder, `e0` to `e3` with their complements |
+| `tap_select` | a tri-state inverter on each of four taps, enabled by the one-hot code |
+| `delay_path_taps` | the specification's tap path, placed from its subcells, with the ports of `delay_path` (see `doc/delay_path.md`) |
 | `delay_path` | the delay path, placed from its subcells (see `doc/delay_path.md` and `doc/layout.md`) |
 | `clkin` | clock input whose second stage stops the clock in reset, for `dcvs_ff` |
 | `rsync` | retiming of the release of `rst` to a rising edge of the clock |
@@ -58,6 +61,6 @@ Every row cell has its own substrate tie under the NMOS row and its own N-well t
 
 ## Benches and studies
 
-Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `phases` runs `clkgen` for 64 input cycles after a reset at each code, and `reset` releases `rst` at twelve clock phases and after two short pulses. `python3 -m prairie.measure phases` and `reset` turn their waveforms into figures. `path` measures the delay path on its own, and `bias_start` starts the bias from a supply ramp.
+Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `phases` runs `clkgen` for 64 input cycles after a reset at each code, and `reset` releases `rst` at twelve clock phases and after two short pulses. `python3 -m prairie.measure phases` and `reset` turn their waveforms into figures. `path` measures the delay path on its own, `path_taps` runs the same deck on `delay_path_taps`, and `bias_start` starts the bias from a supply ramp.
 
 Studies in `studies/` are not run by CI; each runs from the command line that its first line gives: `path_attempts.py` (the schematic attempts at the path's supply shift in `doc/delay_path.md`), `flipflop.py` (the two slaves on the `phases` bench, `doc/flipflop.md`), `missing_pd.py` (the phases when one pulse of `pd` is held off, review finding F2) and `step_check.py` (a signoff run's decks at a 1 ps step against the 5 ps step that CI uses). `studies/ngspice.py` holds what the studies share: the corners, the model header and one ngspice run with the kit's init and one thread. `doc/picture.py` draws `doc/clkgen.png` from the built GDS.
