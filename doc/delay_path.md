@@ -183,6 +183,38 @@ The analysis of what remains:
 
 One unit adds 40 ps at ff, twice the 20 ps that a 1 point step needs, and D at the last tap is 352 ps at ss. The chain alone meets equation (1)'s steps, but the rest of the tap path adds about 260 ps at ss before `pd` on the schematic (its D at code 0 was 321 ps, of which the schematic chain's first inverter takes 63 ps in `studies/tap_chain.py`), which is why the whole path misses. The schematic gives 8 to 10 % more D at the last tap than the extracted chain (`signoff sim signoff/clkgen.toml chain --schematic`: 167.8 ps at ff and 378.9 ps at ss), because the schematic's devices carry unshared diffusion.
 
+## The tap path as a cell
+
+The specification's tap path is drawn as its own cell, `delay_path_taps`, with the ports of `delay_path` (`clkb sel0 sel1 pd vdd vss`). Its circuit is the study `studies/paths/taps_plain.sp`, device for device, and `tests/test_netlist.py` holds the written netlist to it.
+
+| cell | what it does |
+|---|---|
+| `decoder_onehot` | input inverters, four NAND2 gates for `eb0` to `eb3` and four inverters for `e0` to `e3`, 0.3 to 0.6 um |
+| `tap_select` | a tri-state inverter on each tap (PMOS 4/4 um, NMOS 3/3 um), so each tap carries the same load whether it is selected or not; `y` is the selected tap inverted |
+| `chain`, `starved_stage`, `restore`, `source_mirror`, `bias` | the library's cells, unchanged; `y` drives the starved stage, and its node `s` carries no bank |
+| `delay_path_taps` | the above, placed in four rows: `BIAS`, then `MIR`, then `SEL DEC`, then `CHAIN ST RES` |
+
+Two changes to the placement came with it. The starved node reaches only the starved stage here, so a net on one output or inout pin of a subcell is accepted and takes no wire. In the first layout `sp` was shorted to `eb1`: their columns met one channel at one x from opposite sides, on neighbouring tracks, and each column runs 250 nm past its own track. Such tracks now keep an empty track row between them. `delay_path` and `clkgen` are drawn as before, by KLayout's `LayoutDiff` against a build of 15772d8.
+
+`signoff run signoff/clkgen.toml --only drc,lvs,pex,lef` on commit 4f5756b passed DRC, LVS, PEX and LEF on all 22 cells. The placed cell is 44.83 x 60.77 um (2724 um2 by signoff's area figure, against 2361 um2 for `delay_path`) and carries 290 fF of wiring capacitance (204 fF in `delay_path`). Its GDS is 67.2 KB, over the 50 KB of `tests/test_views.py`.
+
+The `path_taps` bench is the `path` bench with `delay_path_taps` in place of `delay_path`. The figures below come from `signoff sim signoff/clkgen.toml path_taps --corner tt -j 1` (and `ss`, `ff`, and `--schematic` at tt) on commit 4f5756b. At ss the bench's measurement refuses the corner as a whole, so its per-code figures were read from the same run's waveforms with the functions of `prairie.measure`, in a scratch script that is not in the repository.
+
+| corner | netlist | D per code (ps) | shift at the phase per code (ps/mV) | least step (points) | duty at code 3 (%) | release (gates) | current at 1.2 V (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | 219 / 277 / 330 / 383 | -0.61 / -0.72 / -0.81 / -0.94 | 2.63 | 44.1 | 0.19 | 504 to 537 |
+| ss | extracted | 323 at code 0 only | -0.89 at code 0 | none | none | 0.08 at code 0 | 533 at code 0 |
+| ff | extracted | 152 / 189 / 224 / 258 | -0.37 / -0.42 / -0.46 / -0.51 | 1.70 | 37.9 | 0.22 | 532 to 549 |
+| tt | schematic | 225 / 285 / 343 / 398 | -0.59 / -0.69 / -0.79 / -0.98 | 2.77 | 44.9 | 0.19 | 493 to 537 |
+
+At ss the drawn path fails as the schematic did:
+
+- At code 1 `pd` rises 438 ps after `ck` and falls 49 ps before `ck` falls, which is too short a pulse to pull the phase down, so the phase never falls.
+- At code 2 `pd` never rises.
+- At code 3 `pd` rises 21 ps after `ck` in every cycle, so it follows the clock and carries no delay.
+
+After extraction D at tt is 5 to 15 ps shorter than on the schematic, and the shift moves by at most 0.04 ps/mV. The shift misses 0.25 ps/mV at every code and corner, and grows more negative with the code as before. The predicted duty at code 3 misses 40 % at ff. The row stays open as `open:study:tap_path` in `signoff/pending`.
+
 ## Layout
 
 The subcells are drawn by the two-row generator in `prairie.draw` and placed by `prairie.place` in four rows (`doc/layout.md`). The placed path covers 2361 um2 by signoff's figure, and its GDS is 56.9 KB (doc/layout.md). Both are over the block's budgets and are listed in `signoff/pending`.
