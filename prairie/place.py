@@ -88,6 +88,8 @@ class PlacedCell:
                         for net in self.supply}
         plan = {}
         for net in sorted(nets, key=lambda name: (name not in self.supply, name)):
+            if len(nets[net]) == 1 and net not in directions:
+                continue        # a subcell's node that nothing else reaches takes no wire
             plan.update(self._plan_net(net, nets[net], drawn, directions.get(net)))
 
         # channels and rows in y

@@ -6,7 +6,7 @@ XMPREF ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XMPSRC s ibias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10
 XMPDET dlb s vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1
 XMNCLAMP s clkb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMNDET dlb s vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNDET dlb s vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMC1 b1 s b1 vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
 XMNB1 b1 thb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPB1 b1 thb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -6,32 +6,36 @@ The delay path sets the duty cycle. It turns the output pull-downs on D after th
 
 The path takes `clkb`, the inverted clock between the two stages of `clkbuf`. D is measured from `ck`, the sharpened clock after the second stage, as the second review of the plan asked (case 4). The supply shift is measured from the `clk` port, as the phases' falling edges will be.
 
+The block's path is the steered ramp that the path study chose (`ramp7b`, below), drawn as four subcells:
+
 | cell | what it does |
 |---|---|
-| `decoder2` | thermometer decoder: `th1`, `th2` and `th3` are high for codes of at least 1, 2 and 3, with their complements |
-| `cap_select` | three equal transmission gates, each of which adds one equal PMOS capacitor bank (3 x 1/0.5 um) to the starved node `s` |
-| `starved_stage` | `s` is held low while `clkb` is high; when `clkb` falls, a PMOS switch lets the mirrored source current charge `s`, and a detector inverter gives `dlb` |
-| `source_mirror` | PMOS mirror of one reference finger and 16 output fingers (1/0.5 um each), one dummy at each end, with the reference in the middle of equal one-finger units |
-| `bias` | cascoded beta multiplier on rppd with a three-transistor start-up; `ibias` sinks about 11 uA from the mirror's reference |
-| `restore` | `pd = NOR(dlb, clkb)`, driving the two 14 um output pull-down gates |
-| `delay_path` | the above, placed in four rows, ports `clkb sel0 sel1 pd vdd vss` |
+| `decoder2` | thermometer decoder with active-low outputs: `thb1`, `thb2` and `thb3` are low for codes of at least 1, 2 and 3 |
+| `ramp_stage` | a 40/0.5 um PMOS source in ten fingers, mirrored 1 : 10 from a 4/0.5 um diode on `ibias`, charges the ramp node `s`. It is never off: while `clkb` is high a 4 um NMOS clamp takes its current and holds `s` low, and when `clkb` falls `s` ramps until the detector (NMOS 4 um, PMOS 1.3 um, skewed low) pulls `dlb` down. Three 1.2/0.5 um PMOS capacitors hang from `s`, and an inverter from the decoder drives the far plate of each, to vdd while its bank is on and to vss while it is off. An 8/2 um PMOS decouples `ibias` |
+| `restore` | `pd = NOR(dlb, clkb)`, driving the two 16 um output pull-down gates |
+| `bias` | cascoded beta multiplier on rppd with a three-transistor start-up; `ibias` sinks about 11 to 13 uA from the source's reference |
+| `delay_path` | the above, placed in two rows (`BIAS`, then `DEC ST RES`), ports `clkb sel0 sel1 pd vdd vss` |
 
-The code adds capacitance to the starved node, so each step is one bank charged at a constant current. This gives equal steps, and the thermometer code makes D rise with the code by construction. The release comes from `clkb` through one NMOS of the NOR, so `pd` falls within a few picoseconds of `ck` crossing vdd/2 falling, at every code (R1). Only the edge that turns the pull-downs on is starved.
+The code adds capacitance to the ramp node, so each step is one bank charged at a constant current, and the thermometer code makes D rise with the code by construction. The release comes from `clkb` through one NMOS of the NOR, so `pd` falls within a few picoseconds of `ck` crossing vdd/2 falling, at every code (R1). Only the edge that turns the pull-downs on is delayed.
 
-The bias draws about 28 uA and starts from a 100 ns supply ramp at every corner (bench `bias_start`). Its output current changes by under 0.03 %/mV across the supply step, in the schematic study of the bias.
+The source, clamp, banks and detector share one row cell, so the ramp node is wired inside it. Drawn first as three subcells joined through the routing channels, `s` carried 36.5 fF of wiring and 18 unshared drains, D passed the half period and `pd` never rose after extraction. In one cell it carries 14 fF. D moves about 6 ps per fF on `s`, so the source was raised from nine to ten reference widths and the banks from 1 to 1.2 um to restore D and the step after extraction.
+
+The bias draws about 28 uA and starts from a 100 ns supply ramp at every corner (bench `bias_start`).
+
+The first built path, a switched mirror into a starved stage with the banks behind transmission gates (`cap_select`), is described in the history of this file. Its figures remain below where they explain the choice.
 
 ## Departures from the plan
 
 The plan builds the delay path from an inverter chain with four taps, a one-hot decoder and a four-way tap selector. The recorded attempts below show why the built path departs from that:
 
 - A chain of two-inverter units steps by 90 to 120 ps at ss. D then runs past the half period at the higher codes, and `pd` never rises there.
-- The code is therefore capacitance on the starved node. The one-hot decoder became a thermometer decoder, and the tap selector became `cap_select`, with three transmission gates.
-- The chain stays in the library as the delay-unit chain primitive and the cell `chain`, but the path does not use it.
+- The code is therefore capacitance on the ramp node. The one-hot decoder became a thermometer decoder. The tap selector became `cap_select` in the first built path, and inverters that drive the banks' plates in the steered ramp.
+- The plan's tap path is drawn beside the block's path as `delay_path_taps` and measured on the same bench (The tap path as a cell, below). The block does not use it, because its figures are worse.
 - The path's clock input is `clkb`, the buffer's inverted node, rather than `clk`. The restoring gate is a NOR, so the release comes one gate after `clkb` rises.
 
 The fresh review of these changes is in `doc/design_review.rst` (N1 to N9).
 
-## Results
+## Results of the first built path
 
 Run: the `path` bench of `signoff run signoff/clkgen.toml` on the tree of the commit that adds `doc/flipflop.md`'s results, extracted netlists (1 ps step, 6 ns a code and supply level). The path is driven through `clkbuf` as the block drives it, and capacitors stand in for the rest of `clkgen`: 15 fF on `ck`, 55 fF on `ckb` and 25 fF on `pd`, taken from the extracted netlist of commit af8a900 and not updated for the final flip-flop. `pd` also carries two 16 um NMOS gates, the output pull-downs.
 
@@ -182,6 +186,38 @@ The analysis of what remains:
 | ff | 31.3 / 72.2 / 112.4 / 152.7 | 26.6 / 28.6 / 30.6 / 32.6 | 2.01 |
 
 One unit adds 40 ps at ff, twice the 20 ps that a 1 point step needs, and D at the last tap is 352 ps at ss. The chain alone meets equation (1)'s steps, but the rest of the tap path adds about 260 ps at ss before `pd` on the schematic (its D at code 0 was 321 ps, of which the schematic chain's first inverter takes 63 ps in `studies/tap_chain.py`), which is why the whole path misses. The schematic gives 8 to 10 % more D at the last tap than the extracted chain (`signoff sim signoff/clkgen.toml chain --schematic`: 167.8 ps at ff and 378.9 ps at ss), because the schematic's devices carry unshared diffusion.
+
+## The tap path as a cell
+
+The specification's tap path is drawn as its own cell, `delay_path_taps`, with the ports of `delay_path` (`clkb sel0 sel1 pd vdd vss`). Its circuit is the study `studies/paths/taps_plain.sp`, device for device, and `tests/test_netlist.py` holds the written netlist to it.
+
+| cell | what it does |
+|---|---|
+| `decoder_onehot` | input inverters, four NAND2 gates for `eb0` to `eb3` and four inverters for `e0` to `e3`, 0.3 to 0.6 um |
+| `tap_select` | a tri-state inverter on each tap (PMOS 4/4 um, NMOS 3/3 um), so each tap carries the same load whether it is selected or not; `y` is the selected tap inverted |
+| `chain`, `starved_stage`, `restore`, `source_mirror`, `bias` | the library's cells, unchanged; `y` drives the starved stage, and its node `s` carries no bank |
+| `delay_path_taps` | the above, placed in four rows: `BIAS`, then `MIR`, then `SEL DEC`, then `CHAIN ST RES` |
+
+Two changes to the placement came with it. The starved node reaches only the starved stage here, so a net on one output or inout pin of a subcell is accepted and takes no wire. In the first layout `sp` was shorted to `eb1`: their columns met one channel at one x from opposite sides, on neighbouring tracks, and each column runs 250 nm past its own track. Such tracks now keep an empty track row between them. At the time, `delay_path` and `clkgen` were drawn as before, by KLayout's `LayoutDiff` against a build of 15772d8.
+
+`signoff run signoff/clkgen.toml --only drc,lvs,pex,lef` on commit 4f5756b passed DRC, LVS, PEX and LEF on all 22 cells. The placed cell is 44.83 x 60.77 um (2724 um2 by signoff's area figure, against 2361 um2 for `delay_path`) and carries 290 fF of wiring capacitance (204 fF in `delay_path`). Its GDS is 67.2 KB, over the 50 KB of `tests/test_views.py`.
+
+The `path_taps` bench is the `path` bench with `delay_path_taps` in place of `delay_path`. The figures below come from `signoff sim signoff/clkgen.toml path_taps --corner tt -j 1` (and `ss`, `ff`, and `--schematic` at tt) on commit 4f5756b. At ss the bench's measurement refuses the corner as a whole, so its per-code figures were read from the same run's waveforms with the functions of `prairie.measure`, in a scratch script that is not in the repository.
+
+| corner | netlist | D per code (ps) | shift at the phase per code (ps/mV) | least step (points) | duty at code 3 (%) | release (gates) | current at 1.2 V (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | 219 / 277 / 330 / 383 | -0.61 / -0.72 / -0.81 / -0.94 | 2.63 | 44.1 | 0.19 | 504 to 537 |
+| ss | extracted | 323 at code 0 only | -0.89 at code 0 | none | none | 0.08 at code 0 | 533 at code 0 |
+| ff | extracted | 152 / 189 / 224 / 258 | -0.37 / -0.42 / -0.46 / -0.51 | 1.70 | 37.9 | 0.22 | 532 to 549 |
+| tt | schematic | 225 / 285 / 343 / 398 | -0.59 / -0.69 / -0.79 / -0.98 | 2.77 | 44.9 | 0.19 | 493 to 537 |
+
+At ss the drawn path fails as the schematic did:
+
+- At code 1 `pd` rises 438 ps after `ck` and falls 49 ps before `ck` falls, which is too short a pulse to pull the phase down, so the phase never falls.
+- At code 2 `pd` never rises.
+- At code 3 `pd` rises 21 ps after `ck` in every cycle, so it follows the clock and carries no delay.
+
+After extraction D at tt is 5 to 15 ps shorter than on the schematic, and the shift moves by at most 0.04 ps/mV. The shift misses 0.25 ps/mV at every code and corner, and grows more negative with the code as before. The predicted duty at code 3 misses 40 % at ff. The row stays open as `open:study:tap_path` in `signoff/pending`.
 
 ## Layout
 
