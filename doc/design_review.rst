@@ -83,7 +83,7 @@ Review of the plan
      - serious
      - Contact and via rows are placed as arrays of one small cell, few PCell variants are used, and GDS is written without context information.
      - ``tests/test_views.py::test_every_view_under_50kb``, which holds every built view of every cell under 50 KB.
-     - Every leaf cell is under 50 KB. The placed ``delay_path`` (56.9 KB) and ``clkgen`` (89.2 KB) are known misses in ``tests/test_views.py``, listed as ``open:test:delay_path_gds_size`` and ``open:test:clkgen_gds_size`` with three recorded attempts in ``doc/layout.md``. Transistors are now drawn as whole units with arrays of fingers, strips and contacts, and stubs are arrays of one cell, but the leaf cells and the placement still hold about 1400 records.
+     - Every leaf cell and the placed ``delay_path`` (48.1 KB) are under 50 KB. ``clkgen`` (79.8 KB) and ``delay_path_taps`` (67.2 KB) are known misses in ``tests/test_views.py``, listed as ``open:test:clkgen_gds_size`` and ``open:test:delay_path_taps_gds_size``, with four recorded attempts in ``doc/layout.md``. Transistors are now drawn as whole units with arrays of fingers, strips and contacts, and stubs are arrays of one cell, but the leaf cells and the placement still hold about 1400 records.
    * - R9
      - Lengths held as floats break the grid test.
      - ``0.13e-6 % 5e-9`` is not zero, so the kit minimum L raises for the wrong reason.
@@ -187,7 +187,7 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - serious
      - Track sharing and gate columns in the row generator brought it to about 2100 um2 and 86 KB. A placement with local wiring and fewer PCell variants is still needed.
      - The ``area`` row and ``tests/test_views.py``.
-     - Open. The placed ``delay_path`` covers 2361 um2 and its GDS is 56.9 KB, listed as ``open:layout:delay_path_area`` and ``open:test:delay_path_gds_size``.
+     - Open. The placed ``delay_path`` covers 2274 um2, listed as ``open:layout:delay_path_area``. Its GDS is 48.1 KB since the ramp was drawn in one row cell.
    * - N2
      - A NAND and an inverter after the sharpened clock release ``pd`` late.
      - ``pd`` fell 138, 219 and 92 ps (tt, ss, ff) after the sharpened clock, and the phase rise moved by about 130 ps across corners, 6.5 points of ``duty_error``.
@@ -236,7 +236,7 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - minor
      - Not re-based yet.
      - ``supply_current``.
-     - Open, listed as ``open:review:n8_current_budget``. The block's current is now measured (R6).
+     - Re-based in ``doc/current_budget.md`` on each part of the block's schematic. The current itself stays over the row, under ``clkgen:spec:supply_current``.
    * - N9
      - Splitting the mirror into two-finger units spoils its ratio.
      - A one-finger reference beside two-finger outputs has other diffusion edges (reasoning only).
@@ -469,7 +469,7 @@ The leaf generator stopped drawing transistors with the SG13_dev PCells and draw
      - moderate
      - Listed with their figures and three recorded attempts (``doc/layout.md``).
      - ``tests/test_views.py::test_every_view_under_50kb``, which holds both as known misses.
-     - Open, as ``open:test:clkgen_gds_size`` and ``open:test:delay_path_gds_size``.
+     - Open for ``clkgen``, as ``open:test:clkgen_gds_size``. ``delay_path`` is under 50 KB since the ramp was drawn in one row cell.
    * - G6
      - The plan no longer says how devices are drawn.
      - The plan's table of views names SG13_dev PCells, multi-finger devices were to use the PCell's ng, and the budget counts about ten PCell variants. The PCell's HeatTrans, TEXT and Substrate shapes, its NWell and its Metal1 pin shapes are no longer drawn. The kit's Magic rules ignore HeatTrans and make a tap from Substrate only on P+ outside an NWell, and the KLayout deck has no rule on either (read in the kit's rule files by the reviewer).
@@ -578,3 +578,90 @@ One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it s
      - Corrected when the rows were rerun.
      - ``doc/delay_path.md``.
      - Fixed.
+
+Review of the drawn ramp
+------------------------
+
+One fresh reviewer got the requirements, the plan, the earlier review and the netlists of the drawn ramp (``ramp_stage``, ``delay_path``, ``decoder2``, ``restore``, ``bias``, ``clkgen``) and of the tap path cell, with our figures as claims to test. It ran its own schematic ngspice decks on the cells of ``build/prairie.spice`` as they stood while the ramp was being tuned (a 40 um source and 1.2 um banks, detector NMOS 4 um), some with 14 fF added on ``s`` for the extracted wiring. Its D is taken from ``clk``. Rows that it reasoned or worked out by arithmetic say so. The detector NMOS was doubled to 8 um after these runs, and none of them was repeated on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R13-1
+     - The block took the ramp before every figure that should choose between it and the tap path was measured.
+     - On one lone-path bench at tt, with D from ``clk``, the ramp gave 344 / 374 / 404 / 434 ps and 302 to 307 uA, the tap path 345 / 405 / 463 / 519 ps and 481 to 504 uA. Neither meets the path's budget.
+     - serious
+     - Both paths are drawn and run after extraction on the same ``path`` bench (``path`` and ``path_taps``). Mismatch, the crossing corners, a live code change inside the ramp and the start-up are not run on either. The ramp's source has no dummies, though the specification names a mirror with dummies.
+     - ``signoff run``, benches ``path`` and ``path_taps``.
+     - Open, as ``open:review:r13_1_choice_figures``.
+   * - R13-2
+     - The current is about twice the row.
+     - The source averages 117 to 140 uA and about half of it flows through the clamp while ``clkb`` is high (arithmetic). The bias takes 40 uA. The block drew 685 uA at ss, 772 at tt and 908 to 914 at ff on the schematic (run).
+     - serious
+     - None yet. A smaller source with banks and wiring on ``s`` scaled down with it was proposed.
+     - ``supply_current`` and ``doc/current_budget.md``.
+     - Open, under ``clkgen:spec:supply_current`` and ``open:study:path_current``.
+   * - R13-3
+     - D from ``clk`` at code 3 is past the 400 ps of the gap budget.
+     - With 14 fF on ``s`` D was 429 / 458 / 488 / 517 ps at tt and 447 to 520 ps at ss (run). The gaps are met only because the phases rise late (t_r 167 to 261 ps against t_f 30 to 46 ps); with t_r within 25 ps of t_f the gap at code 3 would be below zero (arithmetic).
+     - serious
+     - None yet.
+     - ``path`` bench (D from ``ck``), ``phases``.
+     - Open, under ``open:case:d_from_sharpened_node`` and ``open:case:rise_fall_budget``.
+   * - R13-4
+     - The block stops at the slow-cold crossing.
+     - At ss, 1.08 V and -40 C with 14 fF on ``s``, ``pd`` peaked at 0.60 V at code 2 and 0.29 V at code 3, ``phi1`` stayed high and ``phi2`` never rose (run). From 125 C to -40 C at ss, D at code 3 grew by 104 ps.
+     - serious
+     - None yet.
+     - The crossing runs, not built.
+     - Open, as ``open:review:r13_4_slow_cold``.
+   * - R13-5
+     - Under mismatch the bias current sets D, and some samples stall.
+     - 30 seeds at tt, code 3, 14 fF on ``s``: D 446 to 582 ps and 2 samples never raised ``pd``. At ss D was 443 to 600 ps. Sixteen operating points of the bias alone gave 9.0 to 14.7 uA (about 11 % sigma), from 1 um2 devices (runs).
+     - serious
+     - None yet. Larger bias and reference devices were proposed.
+     - ``gaps_mc``, not built.
+     - Open, as ``open:review:r13_5_bias_mismatch``.
+   * - R13-6
+     - A live code change moves the bank plates while ``s`` ramps.
+     - At tt with 14 fF, a code stepped 150 to 400 ps after ``clk`` rose gave D of 539 to 577 ps for 3 to 0 and 380 to 430 ps for 0 to 3 (run). Overlap peaked at 2.0 % of vdd only because the phases rise late. A change from 1 to 2 may pass through 0 or 3 (reasoned).
+     - serious
+     - None yet. Latching the decoder's outputs while ``clkb`` is low was proposed.
+     - ``glitch`` bench, which changes the code at set phases of each half period.
+     - Open, as ``open:review:r13_6_live_code``.
+   * - R13-7
+     - The shift misses, and the ramp runs past the detector's trip point with the source near the knee.
+     - ``s`` reached 0.76 to 0.83 V when ``pd`` crossed half supply, against a trip point of 0.47 to 0.52 V (runs), with 0.25 to 0.3 V across the source at ss.
+     - serious
+     - The detector NMOS was doubled to 8 um, which sharpens ``dlb``. The ramp probe checks saturation only up to the detector's output.
+     - ``path`` and ``supply`` benches, ``studies/ramp_probe.py``.
+     - Open, under ``clkgen:spec:fall_shift``, ``open:study:path_shift`` and ``open:review:p5_probe_current``.
+   * - R13-8
+     - The bias starts slowly.
+     - After a 1 ns supply step the ramp current was zero for about 10 ns at tt and 30 ns at slow-cold, and within 1 % only at 54 and 70 ns (run). ``ibias`` carries 36 um2 of gate.
+     - minor
+     - None yet.
+     - ``reset`` bench with a supply ramp, not built.
+     - Open, under ``open:review:p9_start_up`` and ``open:review:f3_reset_at_power_up``.
+   * - R13-9
+     - Switching on ``s`` couples onto ``ibias``.
+     - ``ibias`` ripples 43 to 72 mV peak to peak every cycle at tt, and the source current peaks at 308 to 855 uA just after the clamp fires (run).
+     - minor
+     - None yet.
+     - None.
+     - Open, as ``open:review:r13_9_ibias_ripple``.
+   * - R13-10
+     - The release is later than the plan's rule.
+     - ``pd`` fell 97 ps after ``clk`` crossed half supply at ff, 133 ps at tt and 178 ps at ss (run). The tap path shares the restoring gate.
+     - minor
+     - None yet. The ``path`` bench takes the release from ``ck``, where it is within one gate.
+     - ``path`` bench, ``path_release`` row.
+     - Open, as ``open:review:r13_10_release_from_clk``.

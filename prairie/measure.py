@@ -494,12 +494,14 @@ def fall_times(time, values, vdd, start=PHASES_START):
         if index[position] < len(bottoms) and bottoms[index[position]] < following:
             found.append(bottoms[index[position]] - top)
             continue
-        # Drop a last edge that the end of the run cuts off, but only within FALL_TAIL of the end;
-        # an earlier one is a fall that stalled.
-        if last and time[-1] - top <= FALL_TAIL:
+        # A last edge that the end of the run cuts off is dropped within FALL_TAIL of the end. Further
+        # from the end it has taken at least the rest of the run, which counts as its fall time.
+        if last:
+            if time[-1] - top > FALL_TAIL:
+                found.append(time[-1] - top)
             break
-        raise MeasureError("fall through %.4g V at %.6g s does not reach %.4g V before the %s"
-                           % (0.8 * vdd, top, 0.2 * vdd, "end of the data" if last else "next fall"))
+        raise MeasureError("fall through %.4g V at %.6g s does not reach %.4g V before the next fall"
+                           % (0.8 * vdd, top, 0.2 * vdd))
     return numpy.array(found)
 
 

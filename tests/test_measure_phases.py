@@ -6,7 +6,7 @@ import sys
 import numpy
 import pytest
 
-from prairie.measure import (MeasureError, check_phases, fall_times, figure, gaps, greatest, least,
+from prairie.measure import (MeasureError, check_phases, crossings, fall_times, figure, gaps, greatest, least,
                              mean_current, pulse_widths, read, trace)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -17,11 +17,12 @@ NS = 1e-9
 COLUMNS = ("v(clk)", "v(xdut.ck)", "v(xdut.pd)", "v(phi1)", "v(phi2)", "v(clk2)", "v(clk2_b)", "i(vdd)")
 
 
-def train(time, rises, falls, rise=20 * PS, fall=20 * PS, high=VDD):
-    """Trapezoidal pulses crossing high / 2 at the given times; rise and fall are the whole 0 to 100 % ramps."""
+def train(time, rises, falls, rise=20 * PS, fall=20 * PS, high=VDD, fall_ramps=None):
+    """Trapezoidal pulses crossing high / 2 at the given times; rise and fall are the whole 0 to 100 % ramps,
+    and fall_ramps gives each pulse a fall of its own."""
     corners, levels = [time[0]], [0.0]
-    for up, down in zip(rises, falls):
-        corners += [up - rise / 2, up + rise / 2, down - fall / 2, down + fall / 2]
+    for up, down, ramp in zip(rises, falls, fall_ramps or [fall] * len(falls)):
+        corners += [up - rise / 2, up + rise / 2, down - ramp / 2, down + ramp / 2]
         levels += [0.0, high, high, 0.0]
     return numpy.interp(time, corners, levels)
 
@@ -122,11 +123,26 @@ def test_fall_that_stops_at_030_vdd_fails():
         fall_times(time, stalled, VDD)
 
 
-def test_fall_that_stops_at_030_vdd_at_the_end_fails():
+def test_fall_that_stops_at_030_vdd_at_the_end_counts_the_rest_of_the_run():
     time = grid()
     phi1 = numpy.maximum(train(time, [4 * NS], [4.7 * NS]), numpy.where(time > 4.5 * NS, 0.3 * VDD, 0))
-    with pytest.raises(MeasureError, match="before the end of the data"):
-        fall_times(time, phi1, VDD)
+    found = fall_times(time, phi1, VDD)
+    top = crossings(time, phi1, 0.8 * VDD, "fall")[-1]
+    assert found == pytest.approx([time[-1] - top], rel=1e-6)
+    assert greatest(found, "fall") > 40 * PS
+
+
+@pytest.mark.parametrize("cut, kept", [(99, False), (101, True)])
+def test_slow_fall_cut_by_the_end_counts_past_the_tail(cut, kept):
+    # the second fall passes 80 % at 6 ns and needs 300 ps to reach 20 %; the run ends cut ps later
+    ramp = 500 * PS
+    time = grid(stop=6 * NS + cut * PS + PS / 2)
+    phi1 = train(time, [4 * NS, 5 * NS], [4.7 * NS, 6 * NS + 0.3 * ramp], fall_ramps=(20 * PS, ramp))
+    found = fall_times(time, phi1, VDD)
+    assert found[0] == pytest.approx(12 * PS, rel=1e-3)
+    assert len(found) == (2 if kept else 1)
+    if kept:
+        assert found[1] == pytest.approx(cut * PS, abs=PS)
 
 
 def test_fall_cut_short_by_the_end_is_dropped():

@@ -10,13 +10,14 @@ CI must end within 60 minutes on a 2-core machine. We timed one whole `signoff r
 | `reset`, 3 corners, 5 ps step | 3 | 104 to 110 | 5 |
 | `path`, 24 transients of 26 ns a corner, 5 ps step (after the path study) | 3 | 239 to 251 | 12 |
 | `chain`, 3 corners | 3 | 2 | under 1 |
+| `path_taps`, the `path` deck on the tap path, 3 corners | 3 | about 300 | about 15 |
 | `supply`, 4 codes, 3 corners, two runs of 65 ns each (clock followed and held), 5 ps step | 12 | 89 to 148 | 25 |
 | `glitch`, 3 corners, 64.5 ns, 5 ps step | 3 | 44 to 45 | 2 |
 | `bias_start`, 3 corners | 3 | 1 to 3 | under 1 |
 | faults: `pulldown_shrunk` (views, then `fall_time` at 12 points), `phi1_short_clk2` (views and lvs), `guard_ring_removed` (views and `make checks`) | | 406 in all, wall | about 14 |
-| total | | | about 80 of CPU |
+| total | | | about 95 of CPU |
 
-The `path` and `chain` rows come from the sign-off run on commit 908b5c9 and the `supply` and `glitch` rows from `signoff sim` of those benches on 8e1af79, with other runs beside them. Neither total was timed, and the total adds their difference to the run below. `.ci/run` on a clean clone of 85a9829, pinned to 2 cores with taskset, took 2391 s (40 minutes), with a helper's simulations running on the machine for its first half. Run: `time signoff run signoff/clkgen.toml` on the tree of the commit that adds this table, which took 11 min 41 s of wall time and 46.9 minutes of CPU (user time). The run before it, on the tree of af8a900, took 10 min 14 s and 44.6 minutes. The wall time of `.ci/run` on a clean clone is given in the closing note of the landing; CI prints it.
+The `path_taps` row comes from `signoff sim signoff/clkgen.toml path_taps -j 1` on 4f5756b, one corner at a time. The `path` and `chain` rows come from the sign-off run on commit 908b5c9 and the `supply` and `glitch` rows from `signoff sim` of those benches on 8e1af79, with other runs beside them. Neither total was timed, and the total adds their difference to the run below. `.ci/run` on a clean clone of 85a9829, pinned to 2 cores with taskset, took 2391 s (40 minutes), with a helper's simulations running on the machine for its first half. Run: `time signoff run signoff/clkgen.toml` on the tree of the commit that adds this table, which took 11 min 41 s of wall time and 46.9 minutes of CPU (user time). The run before it, on the tree of af8a900, took 10 min 14 s and 44.6 minutes. The wall time of `.ci/run` on a clean clone is given in the closing note of the landing; CI prints it.
 
 The plan's table gave the `phases` bench 10 core-minutes for 24 runs at a 5 ps step. The placed block after extraction takes about a minute a run, so the bench costs 22. Signoff runs the four codes at 1.2 V for `supply_current` at tt as well, although tt's own supply is 1.2 V, so 4 of the 24 runs repeat others.
 

@@ -101,6 +101,26 @@ The analysis:
 
 Best figure, in the run above: 0.67 ps/mV at ss, 0.41 ps/mV at tt and 0.24 ps/mV at ff (0.75, 0.43 and 0.26 at af8a900, with 14 um pull-downs and a 1/2 um second buffer stage). The first landing's flat layout had given 0.70, 0.42 and 0.24 ps/mV. The row stays open as `open:study:path_shift` in `signoff/pending`. The block's own row, `fall_shift`, is not measured yet.
 
+## The drawn ramp after extraction
+
+The block's path after extraction, on the settled path bench (`signoff run signoff/clkgen.toml` on commit cb11200, with the per-code figures from `signoff sim signoff/clkgen.toml path` on its cells):
+
+| corner | D per code (ps) | predicted duty per code (%) | shift at the phase (ps/mV) | least step (points) | release (gates) | current at 1.2 V (uA) |
+|---|---|---|---|---|---|---|
+| tt | 308 / 333 / 358 / 383 | 40.4 / 41.6 / 42.9 / 44.1 | -0.246 to -0.243 | 1.25 | 0.18 | 351 to 368 |
+| ss | 282 / 304 / 325 / 347 | 39.1 / 40.2 / 41.2 / 42.3 | -0.274 to -0.261 | 1.06 | 0.14 | 359 to 371 |
+| ff | 274 / 298 / 322 / 346 | 38.7 / 39.9 / 41.1 / 42.3 | -0.138 to -0.137 | 1.18 | 0.21 | 388 to 391 |
+
+D at code 3 is under 400 ps at every corner, the step is at least 1 point, the predicted duty at code 3 is over 40 %, and the release is within a quarter of a gate. The shift misses 0.25 ps/mV at ss by 0.01 to 0.02 ps/mV and is met at tt and ff (`open:study:path_shift`). The first built path gave -0.45 / -0.76 / -0.27 ps/mV on the same bench. The current is 351 to 391 uA, about 80 uA more than the first built path (`open:study:path_current`).
+
+The detector's NMOS is 8 um. With 4 um the block's phases fell in 41.7 ps at ss, code 3, against the 40 ps of `fall_time`, because `dlb` followed the slow ramp and `pd` rose slowly. The wider NMOS switches lower on the ramp and pulls `dlb` down faster, which brought the fall to 37.8 ps and the path's worst shift at ss from -0.34 to -0.27 ps/mV. Squaring the detector's output with two more inverters instead made D too long, and `pd` no longer rose at tt.
+
+The ramp probe ran on the drawn path's schematic at every corner (`JOBS=3 python3 studies/path_bench.py delay_path --probe 'v(xdut.xst.s)' --probe 'v(xdut.ibias)' --probe 'v(xdut.dlb)'`, then `python3 studies/ramp_probe.py delay_path build/studies/path_bench/delay_path --device XST_MPSRC --ramp xst.s --check both`, on the cells of cb11200). The source stays saturated until the detector switches, with at least 150 mV over vdss at ss, 321 mV at tt and 452 mV at ff, and the ramp node moves at most 4.2 mV (ss) in the 100 ps before the clamp lets go, against 5 mV. On that schematic bench D is 227 to 310 ps at tt, 203 to 271 at ss and 210 to 289 at ff, so the layout adds 70 to 80 ps, most of it the 14 fF of wiring on `s`.
+
+### Supply step, second method
+
+The block's `supply` bench steps the supply inside one run (`doc/supply_and_glitch.md`). At tt, code 0, two static runs of the same extracted deck at vdd - 25 mV and vdd + 25 mV give -0.240 and -0.242 ps/mV for phi1 and phi2, against -0.331 and -0.347 from the step (`python3 studies/supply_check.py build/signoff/clkgen.sim.supply/spec/supply/tt_code_0 --step 1p` on the cells of cb11200). The methods differ by 0.09 to 0.11 ps/mV, over the 0.02 ps/mV allowed, because the ramp's bias recovers from the step with a time constant of about 8 ns and the bench measures 8 to 24 cycles after it. The miss is listed as `open:case:supply_second_method`.
+
 ## The path bench at the phase edge
 
 Review finding S1 moved the path's shift from `pd` to the phase. The `path` bench (`benches/path.sp`) now drives the two 16 um pull-downs from `pd`, one of them on a 50 fF phase that a PMOS precharges to vdd while the clock is low, and takes the shift at the phase's falling edge from `clk` at half its own amplitude, signed, for each code. The path runs on a supply of its own, and the bench prints its mean current at 1.2 V over three input cycles with the bias and every standing current in it (S2). As a study figure that gates nothing, it also prints the shift with the clock's amplitude held at the corner's supply. The same deck serves the schematic studies, where `studies/path_bench.py` puts another path cell in place of `delay_path`.
@@ -221,14 +241,16 @@ After extraction D at tt is 5 to 15 ps shorter than on the schematic, and the sh
 
 ## Layout
 
-The subcells are drawn by the two-row generator in `prairie.draw` and placed by `prairie.place` in four rows (`doc/layout.md`). The placed path covers 2361 um2 by signoff's figure, and its GDS is 56.9 KB (doc/layout.md). Both are over the block's budgets and are listed in `signoff/pending`.
+The subcells are drawn by the two-row generator in `prairie.draw` and placed by `prairie.place` in two rows (`doc/layout.md`). The placed path covers 2274 um2 by signoff's figure, over the block's budget of 2000 um2 on its own, and its GDS is 48.1 KB.
+
+The picture is `doc/delay_path.png`, made by `doc/picture.py` from `build/gds/delay_path.gds` as `doc/layout.md` gives for the block.
+
+![delay_path](delay_path.png)
 
 ## Not done
 
-- The reach row asks for 40 % at code 3. The block's path predicts 37.5 % at tt and 35.3 % at ff after extraction on the settled bench, so it is listed; at ss it predicts 40.4 %. `ramp7b` predicts 41.7 / 39.9 / 40.6 % at tt / ss / ff at schematic level.
-- `ramp7b` is not drawn, so it has no figure after extraction yet, and no live code change was run on it.
-- The capacitors that stand in for the block on `ck`, `ckb` and `pd` are sums of the extracted block's gate and wiring capacitance, not the block itself.
-- No mismatch run of any path was made.
-- Of the crossing corners, only the resistor corners against tt, ss and ff were run, for `ramp4`, `ramp5`, `ramp6` and the tap path. No temperature or supply crossing was run.
-- The paths were not checked against a 5 ps step, because they keep the 1 ps step that sub-picosecond shifts need.
-- The saturation voltage in `studies/ramp_probe.py` is the PSP model's vdss. It was compared once, in scratch runs that are not in the repository, with a DC sweep of the 24/0.5 um source at ss at the bench's gate voltage: the drain current was 94 % of its saturated value at vdss and 96 % at vdss plus 50 mV, and vdss (0.227 V) was above |Vgs - Vth| (0.193 V).
+- No mismatch run of either drawn path was made. The fresh review of the drawn ramp (R13-5) found D spread by the bias's mismatch, with two of 30 samples at tt stalling when 14 fF stood in for the wiring.
+- Of the crossing corners, only the resistor corners against tt, ss and ff were run, for `ramp4`, `ramp5`, `ramp6`, `ramp7` and the tap path, at schematic level. No temperature or supply crossing was run by us. The review's run at ss, 1.08 V and -40 C stalled the block at codes 2 and 3 (R13-4).
+- The capacitors that stand in for the block on `ck`, `ckb` and `pd` on the path bench are sums of the extracted block's gate and wiring capacitance at af8a900, not the block itself.
+- D on the path bench is taken from `ck`. The plan takes it from `clk`, which adds the buffer's delay (`open:case:d_from_sharpened_node`).
+- The saturation voltage in `studies/ramp_probe.py` is the PSP model's vdss. It was compared once, in scratch runs that are not in the repository, with a DC sweep of the 24/0.5 um source at ss at the bench's gate voltage: the drain current was 94 % of its saturated value at vdss and 96 % at vdss plus 50 mV, and vdss (0.227 V) was above |Vgs - Vth| (0.193 V). The probe checks saturation only until the detector's output crosses half supply (R13-7).

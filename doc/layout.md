@@ -10,7 +10,8 @@ A cell whose description carries a floorplan is drawn by `prairie.place` as its 
 
 | cell | floorplan, bottom row first |
 |---|---|
-| `delay_path` | `BIAS`, then `MIR`, then `SEL ST RES`, then `DEC` |
+| `delay_path` | `BIAS`, then `DEC ST RES` |
+| `delay_path_taps` | `BIAS`, then `MIR`, then `SEL DEC`, then `CHAIN ST RES` |
 | `clkgen` | `PATH`, then `FF`, then `IN SYNC` |
 
 A new block needs only its instances and a floorplan in `prairie/cells.py`. The writers are not touched.
@@ -21,7 +22,7 @@ The cells of a row stand 1 um apart with their bottoms aligned. A routing channe
 
 - Each net between subcells gets a Metal4 track in one channel, the one that needs the least climbing. Nets whose spans leave room share a track.
 - Each pin reaches its track through a Metal5 column. A column starts on the net's own Metal4 stub, on a stack from one of its Metal2 stubs, on a stack from its Metal3 track, or on a short extension of that track past the cell's wiring, whichever is free first. Metal5 is free inside every leaf cell, so a column may cross other cells.
-- Two columns of different nets keep 230 nm apart where their rows or channels overlap. Where two columns meet one channel from opposite sides at one x, the track of the column from below is placed below the other's.
+- Two columns of different nets keep 230 nm apart where their rows or channels overlap. Where two columns meet one channel from opposite sides at one x, the track of the column from below is placed below the other's, with a free track between them, because each column runs 250 nm past its own track. Without the free track the first drawing of the ramp failed M5.b, and the first drawing of the tap path shorted `sp` to `eb1`.
 - The `vss` rails of a row are bridged on Metal1 across the gaps, and so are the `vdd` rails. One wide column a row takes `vss` down to the channel below and `vdd` up to the channel above, so supply columns never cross a row. A 1 um Metal5 spine at the left edge (`vss`) and at the right edge (`vdd`) joins the supply tracks of every channel through via arrays (`Drawing.strap`).
 - The block's signal pins are its Metal4 tracks, and its supply pins are the spines. A placed subcell such as `PATH` is reached the same way, through Via4 on its tracks and from the ends of its spines.
 
@@ -41,6 +42,7 @@ Before placement the block was drawn flat by the two-row generator, and after ex
 | placed, four subcells in three rows and a ring, at af8a900 | 62.8 x 92.4 | 5798 | 178 | every code and corner measured, gaps and fall time met |
 | placed, final flip-flop cells (240 nm between nets, larger clock buffer, reset pull-downs, NOR3 enables) | 69.2 x 92.9 | 6430 | 182 | every code and corner measured; gaps, fall time and reset met |
 | placed, transistors drawn as whole units | 59.4 x 92.4 | 5481 | 89 | every code and corner measured; gaps, fall time and reset met |
+| placed, the steered ramp as the path (cb11200) | 73.7 x 74.6 | 5496 | 79.8 | every code and corner measured; gaps, fall time, reset and overlap met |
 
 On the flat strip `phi2` ran beside the master's node `m` with about 9 fF of coupling, and `ckb`, `pd` and the bias nodes ran beside each other for up to 170 um. Placed, the block's nets between subcells carry 441 fF of wiring capacitance in all, 42 fF of it on `ckb` and 31 fF on `pd`, by `signoff extract` on commit af8a900's layout. We tried two other floorplans of the same rows. Neither lowered the wiring on `ckb` or in all.
 
@@ -75,15 +77,16 @@ Every other cell's GDS is under 17 KB. The GDS sizes are from `make views` on th
 
 ## GDS size
 
-Two cells still miss the plan's 50 KB, which holds each cell's file with its whole hierarchy. These attempts are recorded:
+`clkgen` still misses the plan's 50 KB, which holds each cell's file with its whole hierarchy, and so does the tap path cell `delay_path_taps` (67.2 KB), which the block does not use. These attempts are recorded:
 
 | attempt | commit | `clkgen.gds` (KB) | `delay_path.gds` (KB) |
 |---|---|---|---|
 | ring and tie contacts as arrays, each leaf cell drawn once, one unit cell for each PCell variant and row | af8a900 | 178 | 114 |
-| transistors drawn as whole units with arrays of fingers, strips and contacts, stubs as arrays of one cell | this landing | 97 | 62 |
-| strip stubs level with the gate contact, so one stub cell serves a track, and one gate head cell | this landing | 89 | 57 |
+| transistors drawn as whole units with arrays of fingers, strips and contacts, stubs as arrays of one cell | working tree before b38b3ce | 97 | 62 |
+| strip stubs level with the gate contact, so one stub cell serves a track, and one gate head cell | b38b3ce | 89 | 57 |
+| the steered ramp in place of the first built path, its source, clamp, banks and detector in one row cell | cb11200 | 79.8 | 48.1 |
 
-The second and third rows were measured on `make views` of the working tree, and the third is the committed one. In the third, `clkgen.gds` holds about 1400 records: the nine leaf cells take 44 KB (`dcvs_ff_out` alone 10 KB, each transistor costing a unit, a gate stub and one or two arrays of stubs), the placement of `clkgen` and `delay_path` 16 KB, the 32 unit cells 13 KB, the stub, strip and finger cells 13 KB and the two resistor PCells 7 KB. Under 50 KB would need about half of the records of the leaf cells and of the placement gone, which this generator cannot give. A generator that shares diffusion between neighbouring devices and joins strips of one net in Metal1 before they reach the channel is the next step, and both misses stay listed in `signoff/pending` with these figures.
+The second and third rows were measured on `make views` of the working tree, the third committed at b38b3ce, and the fourth on `make views` of cb11200, where `delay_path` came under 50 KB. In the third, `clkgen.gds` holds about 1400 records: the nine leaf cells take 44 KB (`dcvs_ff_out` alone 10 KB, each transistor costing a unit, a gate stub and one or two arrays of stubs), the placement of `clkgen` and `delay_path` 16 KB, the 32 unit cells 13 KB, the stub, strip and finger cells 13 KB and the two resistor PCells 7 KB. Under 50 KB would need about half of the records of the leaf cells and of the placement gone, which this generator cannot give. A generator that shares diffusion between neighbouring devices and joins strips of one net in Metal1 before they reach the channel is the next step, and the misses stay listed in `signoff/pending` with these figures.
 
 ## Departures from the plan
 

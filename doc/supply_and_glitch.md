@@ -1,31 +1,33 @@
 # Supply step and glitch scan
 
-Two benches judge the placed block against the supply and against live code changes: `supply` for `fall_shift` and `glitch` for `overlap`. Both run on the extracted `clkgen` with the 50 fF phases and the 10 fF `clk2` loads of the `phases` bench. The block still carries its present delay path; the chosen path (`doc/delay_path.md`) is not drawn yet.
+Two benches judge the placed block against the supply and against live code changes: `supply` for `fall_shift` and `glitch` for `overlap`. Both run on the extracted `clkgen` with the 50 fF phases and the 10 fF `clk2` loads of the `phases` bench. The block carries the steered ramp that the path study chose (`doc/delay_path.md`).
 
 ## Supply step
 
 `benches/supply.sp` runs once for each code. The supply sits at vdd - 25 mV until 40.1 ns and steps to vdd + 25 mV by 40.2 ns, between two clock edges, and the clock swings 0 to the stepped supply. For each phase, `prairie.measure supply` takes the mean time from a clock rise to the phase's next fall over the 16 input cycles (8 falls of that phase) before the step, and over the 16 cycles that follow 8 cycles of settling. Both are read at half the clock's own amplitude and half the phase's. Their difference over 50 mV is the phase's shift, and `fall_shift_ps_per_mv` is the larger magnitude of the two phases. The first window starts 22 ns after reset, past the 20 ns that a ramp's bias needs to settle (review P2). A second run of the same deck holds the clock at the corner's vdd and prints `held_shift_ps_per_mv`, which gates nothing.
 
-Results after extraction (`signoff sim signoff/clkgen.toml supply` on the tree of the commit that adds this note):
+Results after extraction (`signoff sim signoff/clkgen.toml supply` on the cells of commit cb11200; `signoff run` on that commit gave the same worst figure, 0.410 ps/mV at ss code 3):
 
 | corner | code | phi1 (ps/mV) | phi2 (ps/mV) | held clock, phi1 / phi2 (ps/mV) |
 |---|---|---|---|---|
-| tt | 0 | -0.449 | -0.453 | -0.261 / -0.264 |
-| tt | 1 | -0.464 | -0.469 | -0.276 / -0.281 |
-| tt | 2 | -0.459 | -0.466 | -0.274 / -0.281 |
-| tt | 3 | -0.444 | -0.453 | -0.262 / -0.271 |
-| ss | 0 | -0.742 | -0.749 | -0.506 / -0.513 |
-| ss | 1 | -0.768 | -0.777 | -0.529 / -0.536 |
-| ss | 2 | -0.771 | -0.786 | -0.529 / -0.541 |
-| ss | 3 | -0.785 | -0.794 | -0.536 / -0.534 |
-| ff | 0 | -0.268 | -0.269 | -0.107 / -0.110 |
-| ff | 1 | -0.267 | -0.272 | -0.109 / -0.112 |
-| ff | 2 | -0.251 | -0.257 | -0.095 / -0.100 |
-| ff | 3 | -0.230 | -0.236 | -0.077 / -0.084 |
+| tt | 0 | -0.331 | -0.347 | -0.130 / -0.145 |
+| tt | 1 | -0.331 | -0.352 | -0.131 / -0.151 |
+| tt | 2 | -0.331 | -0.360 | -0.131 / -0.158 |
+| tt | 3 | -0.386 | -0.373 | -0.179 / -0.165 |
+| ss | 0 | -0.364 | -0.384 | -0.103 / -0.121 |
+| ss | 1 | -0.373 | -0.384 | -0.106 / -0.117 |
+| ss | 2 | -0.399 | -0.387 | -0.127 / -0.113 |
+| ss | 3 | -0.410 | -0.398 | -0.127 / -0.110 |
+| ff | 0 | -0.200 | -0.212 | -0.025 / -0.036 |
+| ff | 1 | -0.204 | -0.216 | -0.029 / -0.041 |
+| ff | 2 | -0.208 | -0.220 | -0.034 / -0.047 |
+| ff | 3 | -0.211 | -0.225 | -0.038 / -0.052 |
 
-`fall_shift` (at most 0.3 ps/mV) is met at ff and missed at tt and ss, and stays listed in `signoff/pending`. The block reads within 0.03 ps/mV of the path bench's shift at the phase edge (`doc/delay_path.md`: -0.45 / -0.76 / -0.27 at worst), which is what review finding S1 asked of that bench.
+`fall_shift` (at most 0.3 ps/mV) is met at ff and missed at tt (0.35 to 0.39 ps/mV) and ss (0.38 to 0.41 ps/mV), and stays listed in `signoff/pending`. The first built path gave 0.44 to 0.47 at tt, 0.74 to 0.79 at ss and 0.23 to 0.27 at ff on the same bench (commit 8e1af79). The block reads 0.07 to 0.14 ps/mV more than the path bench's shift at the phase edge (`doc/delay_path.md`: -0.25 / -0.27 / -0.14 at worst), so the block adds a part that the path bench does not hold. With the clock held at the corner's vdd the shift is a sixth to a half of it, so most of the shift comes in through the clock's own amplitude.
 
-We checked the in-run step once against two static runs of the same extracted deck at tt, code 0, with the supply held at vdd - 25 mV and at vdd + 25 mV (`python3 studies/supply_check.py build/signoff/clkgen.sim.supply/spec/supply/tt_code_0 --step 1p`). The static runs gave -0.443 and -0.446 ps/mV for phi1 and phi2, against -0.449 and -0.453 from the step, within 0.007 ps/mV. The same study reran the stepped deck at a 1 ps step: -0.4489 and -0.4533 ps/mV against -0.4492 and -0.4528 at 5 ps, and the held figures within 0.0005 ps/mV as well.
+We checked the in-run step against two static runs of the same extracted deck at tt, code 0, with the supply held at vdd - 25 mV and at vdd + 25 mV (`python3 studies/supply_check.py build/signoff/clkgen.sim.supply/spec/supply/tt_code_0 --step 1p`, on the cells of cb11200, 7 min 42 s). The static runs give -0.240 and -0.242 ps/mV for phi1 and phi2, against -0.331 and -0.347 from the step, so the two methods differ by 0.09 to 0.11 ps/mV and miss the 0.02 ps/mV that the second method must hold. The stepped deck at a 1 ps step gave -0.3307 and -0.3470 ps/mV, within 0.0003 ps/mV of the 5 ps step.
+
+The difference is the ramp's bias. The delay from a clock rise to phi1's fall drops by about 19 ps within two cycles of the step and then recovers with a time constant of about 8 ns, still moving by 0.6 ps a cycle pair at the end of the run (read from the stepped run's waveform at a fixed half-supply level). The bench averages cycles 8 to 24 after the step, as the row defines, so it takes part of that recovery. On the first built path the two methods agreed within 0.007 ps/mV (commit 8e1af79). The miss is listed as `open:case:supply_second_method`.
 
 ## Glitch scan
 
@@ -33,13 +35,13 @@ We checked the in-run step once against two static runs of the same extracted de
 
 | corner | overlap (% of vdd) |
 |---|---|
-| tt | 3.16 |
-| ss | 3.11 |
-| ff | 3.10 |
+| tt | 3.23 |
+| ss | 3.33 |
+| ff | 2.92 |
 
-Run: `signoff sim signoff/clkgen.toml glitch` on the same tree. The peak is where one phase's fall crosses the other's rise, 31 to 41 mV, and no code change gave a larger one. `overlap` (at most 10 %) is met at every corner. The 5 ps step was checked once against 1 ps at tt with `JOBS=2 python3 studies/step_check.py build/signoff/clkgen.sim.glitch/spec/glitch/tt`: 3.16 against 3.20 % of vdd, within the 0.5 % asked.
+Run: `signoff sim signoff/clkgen.toml glitch` on the cells of cb11200. `overlap` (at most 10 %) is met at every corner. On the first built path the peak was 3.10 to 3.16 %, where one phase's fall crosses the other's rise, and no code change gave a larger one. The 5 ps step was checked once against 1 ps on that path at tt with `JOBS=2 python3 studies/step_check.py build/signoff/clkgen.sim.glitch/spec/glitch/tt` (commit 85a9829): 3.16 against 3.20 % of vdd, within the 0.5 % asked. It was not repeated on the ramp. The fresh review of the ramp found D outside both codes' values when the code changes while the ramp runs (R13-6), which this bench's peak does not show because the phases rise late.
 
 ## Not done
 
-- Both benches measure the block's present path. They are to be rerun when the chosen path is drawn.
-- The issue asks for a 1 ps step on the supply bench. The bench runs at 5 ps, like `phases`, to keep CI within its time on 2 cores. The 1 ps run above agreed within 0.0005 ps/mV at tt, code 0, and no other code or corner was compared.
+- The supply bench runs at a 5 ps step, like `phases`, to keep CI within its time on 2 cores, where a 1 ps step was asked for. The 1 ps runs agreed within 0.0003 ps/mV on the ramp and 0.0005 ps/mV on the first built path, both at tt, code 0, and no other code or corner was compared.
+- The glitch bench's step was compared with 1 ps on the first built path only.

@@ -1,0 +1,102 @@
+# Current budget
+
+The `supply_current` row holds the block's mean vdd current at 1.2 V, over the last 32 input cycles of the `phases` bench, to at most 400 uA. The plan's "Budgets" section split that current into six lines that came to about 350 uA. The block now draws about twice as much, so we measured what each part of it draws and re-based the table on those figures.
+
+## Method
+
+`studies/current_budget.py` runs the `phases` bench on the schematic of `clkgen` from `build/prairie.spice`, with the bench's stimulus and loads (50 fF on each phase, 10 fF on `clk2` and `clk2_b`, 5 ps step, 67.5 ns). vdd is 1.2 V at every corner, as in the row, while the models and temperature are the corner's own. A copy of `clkgen` is written in which each part draws from its own source at the same voltage. The cells themselves are left as built, and a part is moved by renaming `vdd` on its instance or device line in a copy of the cell above it. Each source's mean current is taken over the last 32 ns, the window of `phases.idd_ua`.
+
+The unsplit block is run at the same corner and code, and the study fails unless the parts add up to its current within 1 %. On every run below they agreed within 0.005 %. A run that stops early, a missing trace, an unreadable waveform or phases that do not alternate also fail the study.
+
+| part | devices | line of the plan |
+|---|---|---|
+| buffer, first stage | `XIN` less `XMP2`, drives `ckb` | clock buffer, flip-flop core |
+| buffer, second stage | `XIN.XMP2`, drives `ck` | clock buffer, flip-flop core |
+| retiming | `XSYNC` | clock buffer, flip-flop core |
+| master | `XFF` less the parts below (`XMPMA`, `XMPMB`) | clock buffer, flip-flop core |
+| enables | `XFF.XMPE1a` to `XMPE2c` | clock buffer, flip-flop core |
+| slave | `XFF.XMPS1a` to `XMPS2b`, the NANDs that drive the output PMOS | clock buffer, flip-flop core |
+| output stages | `XFF.XMPO1`, `XMPO2`, with the 50 fF loads | output stages |
+| clk2 stage | `XFF.XMPO2a`, `XMPO2b`, `XMPO2N`, with the 10 fF loads | clk2, clk2_b |
+| restoring gate | `XPATH.XRES`, which drives `pd` into both pull-downs | pull-down gates, restoring gates |
+| decoder | `XPATH.XDEC` | delay chain, selector |
+| bank drivers | `XPATH.XST.XMPB1` to `XMPB3` | delay chain, selector |
+| detector | `XPATH.XST` less source and banks (`XMPDET`, `XMPDEC`) | delay chain, selector |
+| ramp source | `XPATH.XST.XMPREF`, `XMPSRC` | bias, starved stage |
+| bias | `XPATH.XBIAS` | bias, starved stage |
+
+The output pull-downs and every other NMOS return to `vss`, so they draw nothing from vdd. The charge on the pull-down gates is drawn by the restoring gate, and the charge on `ckb` by the buffer's first stage.
+
+## Re-based budget
+
+Schematic, 1.2 V, codes 0 / 3, in uA:
+
+| line | plan | tt | ss | ff |
+|---|---|---|---|---|
+| output stages | 150 | 108.9 / 108.8 | 108.3 / 108.2 | 110.2 / 110.1 |
+| pull-down gates, restoring gates | 45 | 115.6 / 115.2 | 112.5 / 112.3 | 120.1 / 119.7 |
+| clk2, clk2_b | 12 | 20.6 / 20.6 | 20.6 / 20.6 | 20.8 / 20.8 |
+| delay chain, selector | 60 | 32.9 / 34.6 | 30.6 / 31.4 | 34.5 / 36.5 |
+| clock buffer, flip-flop core | 50 | 338.8 / 337.9 | 329.0 / 328.0 | 358.5 / 358.5 |
+| bias, starved stage | 30 | 161.0 / 163.2 | 168.0 / 172.1 | 176.2 / 179.2 |
+| total, against 400 | about 350 | 777.8 / 780.4 | 769.0 / 772.6 | 820.3 / 824.7 |
+
+The parts, in the same run:
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| buffer, first stage | 144.8 / 143.5 | 139.6 / 138.5 | 155.2 / 154.8 |
+| buffer, second stage | 23.7 / 23.7 | 23.2 / 23.2 | 24.8 / 24.8 |
+| retiming | 3.6 / 3.6 | 3.6 / 3.6 | 3.7 / 3.7 |
+| master | 68.5 / 68.5 | 66.9 / 66.9 | 72.8 / 72.9 |
+| enables | 52.4 / 52.7 | 51.1 / 51.1 | 54.5 / 54.8 |
+| slave | 45.8 / 45.8 | 44.7 / 44.8 | 47.5 / 47.5 |
+| output stages | 108.9 / 108.8 | 108.3 / 108.2 | 110.2 / 110.1 |
+| clk2 stage | 20.6 / 20.6 | 20.6 / 20.6 | 20.8 / 20.8 |
+| restoring gate | 115.6 / 115.2 | 112.5 / 112.3 | 120.1 / 119.7 |
+| decoder | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| bank drivers | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| detector | 32.9 / 34.6 | 30.6 / 31.4 | 34.5 / 36.5 |
+| ramp source | 132.8 / 135.0 | 136.2 / 140.2 | 147.0 / 150.0 |
+| bias | 28.2 / 28.2 | 31.9 / 31.9 | 29.2 / 29.2 |
+
+The loads account for a fixed share. Counting the rises of each loaded node in the window, C x V x f gives 60.0 uA for the two 50 fF phases and 12.0 uA for `clk2` and `clk2_b`, at every corner and code. Each node rises at 500 MHz.
+
+## Where the plan is exceeded
+
+- Clock buffer and flip-flop core, 328 to 359 uA against 50. The buffer's first stage alone takes 139 to 155 uA. It drives `ckb` at 1 GHz, which carries the restoring gate's clocked pair (8 um NMOS, 24 um PMOS), the slave's clocked devices (4 um of each type on each side), the ramp's 4 um clamp, the retiming and the second stage. Its input is the 333 ps edge of `clk`, so both of its devices conduct for part of each edge. We have not separated that short-circuit current from the charge into `ckb`. The flip-flop core takes 163 to 175 uA more, as the master (67 to 73), the interlocked enables (51 to 55) and the slave NANDs that drive the 16 um output PMOS gates (45 to 48). The plan's line predates the enables and the slave that drives an output PMOS, and the plan's own estimate of the clocked node was already twice the line.
+- Bias and starved stage, 161 to 179 uA against 30. The ramp's source mirrors `ibias` ten to one (4 um reference, 40 um output) and is never off. While `clkb` is high the clamp takes its current, and the reference and the bias add the rest. This is the path's standing current, and it does not fall with the code. The path in the block draws 306 to 336 uA in all (restoring gate, detector, source and bias). The delay path note gives 327 to 348 uA for `ramp7b`, with its 36 um source, on the path bench.
+- Pull-down gates and restoring gates, 112 to 120 uA against 45. The restoring gate drives `pd` into two 16 um pull-downs (14 um in the plan) once a clock cycle, together with the drains of its own 16 um PMOS and 8 um NMOS on `pd`. We have not separated its short-circuit current from the charge into `pd` either.
+- clk2 and clk2_b, 21 uA against 12. The loads give the 12 uA of the plan, and the stage's own drains the rest.
+
+Two lines are under the plan. The output stages take 108 to 110 uA against 150, of which 60 uA charges the loads, because the 16 um output PMOS is smaller than the 2 x 32 um stack of the review. The delay chain and selector take 31 to 37 uA against 60, because the ramp has no chain and the decoder and bank drivers are static at a fixed code. Only the detector switches.
+
+At 769 to 825 uA the schematic block alone is about twice the row's limit before any wiring. The clock buffer with the flip-flop core and the path's standing current together make up 64 to 66 % of it.
+
+## Schematic against extracted
+
+The extracted figure comes from `signoff run signoff/clkgen.toml` (`phases.idd_ua` at 1.2 V, codes 0 to 3). To see what the wiring adds, we also ran this study on the previous block, the netlist of commit 15772d8 with its previous path (starved stage, mirror and switched banks), whose layout was extracted in the layout note (`doc/layout.md`, Transistors drawn as whole units).
+
+| block | figure | tt | ss | ff |
+|---|---|---|---|---|
+| present path, schematic | codes 0 / 3 | 777.8 / 780.4 | 769.0 / 772.6 | 820.3 / 824.7 |
+| present path, extracted at cb11200 | codes 0 to 3 | 916 to 925 | 918 to 925 | 959 to 963 |
+| previous path, schematic | codes 0 / 3 | 686.7 / 734.8 | 675.9 / 718.6 | 716.6 / 770.6 |
+| previous path, extracted at the previous layout | codes 0 to 3 | 819 to 864 | 817 to 854 | 841 to 893 |
+
+On the previous layout the routed wires add about 120 to 140 uA, comparing the lowest and the highest figure at each corner. The layout note gives 441 fF of wiring on the nets between subcells at an earlier placement, 42 fF of it on `ckb` and 31 fF on `pd`, and both nets toggle at 1 GHz. The previous block's lines are within 9 uA of the present ones except for bias and starved stage, where its mirror and bias took 64 to 68 uA at code 0 and 110 to 123 uA at code 3, in place of the ramp's 161 to 179 uA. On the present layout the wires add 135 to 156 uA, about as much as before.
+
+The extracted figures of the present path come from `signoff run signoff/clkgen.toml` on commit cb11200 (`phases` at 1.2 V, all four codes).
+
+## Runs
+
+- Present path: `python3 studies/current_budget.py` (corners tt, ss and ff, codes 0 and 3) on `build/prairie.spice` as built from the cells of commit cb11200 (the ramp in the one cell `ramp_stage`, a 40 um source, 1.2 um banks and an 8 um detector NMOS). The study printed the netlist's sha256 as c8e691b78e66. An earlier run on the same tree with a 4 um detector NMOS gave every line within 5 uA of these. Twelve ngspice runs, three at a time with one thread each, took 80 s.
+- Previous path: the same study on `views/spice/clkgen.spice` of 15772d8, with the path's parts renamed for that path's instances (`XSEL`, `XST`, `XMIR`), in a scratch run that is not in the repository.
+- The extracted figures of the previous path are those of the layout note.
+
+## Not run
+
+- A split of the extracted block, so each part's share of the wires is not known. The extracted netlist has one `vdd` net, so that split would need the wiring's share assigned to each part by other means.
+- Codes 1 and 2, the corners' own supplies (1.08 V at ss, 1.32 V at ff) and the resistor and capacitor corners crossed with the MOS corners.
+- A 1 ps step against the 5 ps step of these runs.
+- The short-circuit current of the buffer's first stage and of the restoring gate, apart from the charge that they deliver.
