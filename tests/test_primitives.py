@@ -319,13 +319,18 @@ def test_transmission_gate_enables():
 
 # DECODER
 
-@pytest.mark.parametrize("code", range(4))
-def test_decoder2_thermometer(code):
-    cell = decoder2()
+def decode(cell, code):
+    """Levels of a decoder at a code, each output driven by exactly one path."""
     known, reached = levels(cell, {"sel0": code & 1, "sel1": code >> 1})
     for pin in cell.pins:
         if pin.direction == "out":
             assert len(reached[pin.net]) == 1, (code, pin.net, reached[pin.net])
+    return known
+
+
+@pytest.mark.parametrize("code", range(4))
+def test_decoder2_thermometer(code):
+    known = decode(decoder2(), code)
     for level in (1, 2, 3):
         assert known["thb%d" % level] == int(code < level), (code, level)
 
@@ -342,14 +347,9 @@ def test_path_banks_follow_the_code(code):
         assert known["ST_b%d" % level] == int(code >= level), (code, level)
 
 
-
 @pytest.mark.parametrize("code", range(4))
 def test_decoder_onehot(code):
-    cell = decoder_onehot()
-    known, reached = levels(cell, {"sel0": code & 1, "sel1": code >> 1})
-    for pin in cell.pins:
-        if pin.direction == "out":
-            assert len(reached[pin.net]) == 1, (code, pin.net, reached[pin.net])
+    known = decode(decoder_onehot(), code)
     for line in range(4):
         assert known["e%d" % line] == int(code == line), (code, line)
         assert known["eb%d" % line] == 1 - known["e%d" % line], (code, line)
