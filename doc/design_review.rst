@@ -12,7 +12,7 @@ The library core and the delay path are built:
 - the Makefile, CI and the sign-off configuration
 - the delay path and its cells, the ``path`` and ``bias_start`` benches, ``prairie.duty`` and ``prairie.measure``
 
-The flip-flop, the top cell ``clkgen`` placed in its guard ring, the ``phases`` and ``reset`` benches, the placement of subcells and the guard-ring check are built too (``doc/flipflop.md``, ``doc/layout.md``). The supply step and the glitch scan run on the block's present path (``doc/supply_and_glitch.md``). The code sweep, the mismatch gaps and the jitter bench are not built, so the rows that they cover are marked not built yet.
+The flip-flop, the top cell ``clkgen`` placed in its guard ring, the ``phases`` and ``reset`` benches, the placement of subcells and the guard-ring check are built too (``doc/flipflop.md``, ``doc/layout.md``). The chosen steered ramp is drawn as the block's path, the tap path is drawn beside it as ``delay_path_taps``, and the supply step and the glitch scan run on the block (``doc/delay_path.md``, ``doc/supply_and_glitch.md``). The code sweep, the mismatch gaps and the jitter bench are not built, so the rows that they cover are marked not built yet.
 
 Review of the plan
 ------------------
@@ -514,7 +514,7 @@ One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it s
      - serious
      - None yet. The source current and the ramp's own capacitance are to be scaled together so that wiring is a small part of the node, D judged against 400 ps at every corner and crossing, and ``pd`` required to rise a set margin before ``ck`` falls.
      - The path bench with the placed block's wiring on ``s`` at tt, ss, ff and ff with wcs.
-     - Answered at schematic level by ``ramp7b``, whose D moves 6.0 to 6.7 ps per fF and whose ``pd`` still rises with 10 fF added at every code and corner. Open until it is drawn and extracted, as ``open:review:p1_ramp_margin``.
+     - Answered at schematic level by ``ramp7b``. Drawn as three subcells, its ramp node carried 36.5 fF of wiring and ``pd`` never rose after extraction, so the ramp was redrawn as one row cell (14 fF), with a 40 um source and 1.2 um banks. After extraction D at code 3 is 346 to 383 ps on the path bench. The fresh review of the drawn ramp (R13-3, R13-4) found the margin gone from ``clk`` and at slow-cold, so the row stays open as ``open:review:p1_ramp_margin``.
    * - P2
      - The path bench measured before the ramp's bias settled.
      - In 40 ns runs at ss the source's Vsg climbed from 0.555 to 0.573 V over about 20 ns. At the third edge, where the bench measured, D at code 3 was 319 ps against 287 ps settled, and the shift at code 3 read -0.09 ps/mV against +0.12 settled.
@@ -528,7 +528,7 @@ One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it s
      - serious
      - None yet. A clamp that settles at every corner and code, and a positive term with a controlled coefficient.
      - A probe that ``s`` has settled within a few mV before ``ckb`` falls, and a 30-sample mismatch run of the shift at ss code 3.
-     - The settling check is in ``studies/ramp_probe.py``, and ``ramp7b`` passes it. With the start settled no studied path meets the ss shift (``doc/delay_path.md``). The mismatch run is not made, so the row stays open as ``open:review:p3_clamp_start``.
+     - The settling check is in ``studies/ramp_probe.py``, and ``ramp7b`` and the drawn ramp's schematic pass it (4.2 mV at ss against 5 mV). With the start settled no studied path meets the ss shift (``doc/delay_path.md``). The mismatch run is not made, so the row stays open as ``open:review:p3_clamp_start``.
    * - P4
      - The ranking counted crossing failures instead of weighing them.
      - ``ramp6`` works at ff with wcs resistors, where ``ramp4`` loses phases, and its failures elsewhere are shift misses only (run by the reviewer).
@@ -549,7 +549,7 @@ One fresh reviewer got the requirements, the plan, ``doc/delay_path.md`` as it s
      - moderate
      - None yet. Hold a disabled bank node at a set level, for example with a PMOS to vdd.
      - The ``glitch`` bench on the placed block, with a probe on the bank nodes.
-     - ``ramp7b`` drives each bank node from an inverter at all times. No live code change was run on it, so the row stays open as ``open:review:p6_bank_nodes``.
+     - The drawn ramp drives each bank node from an inverter at all times, and the ``glitch`` bench changes its code live with an overlap of 2.9 to 3.3 % of vdd. The bank nodes are not probed, and R13-6 found D outside both codes' values when the code changes while the ramp runs, so the row stays open as ``open:review:p6_bank_nodes``.
    * - P7
      - The tap path was not given the best starved stage.
      - It used the library's switched starved stage, which the plan found in triode at ss, and units of 55 to 100 ps against the 20 ps that one point needs. The starved-unit chain never ran on the path bench (reasoned).
