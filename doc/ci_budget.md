@@ -34,4 +34,4 @@ Run: `JOBS=4 python3 studies/step_check.py /tmp/me/stepsrc/phases/ss_code_3 /tmp
 
 ## Cuts
 
-With the supply and glitch benches the run stands at about 40 minutes on 2 cores. If it passes 45 minutes, the cuts are the plan's, in order: a coarser step where the comparison above allows it, fewer settling cycles, and the jitter bench out of CI. Corners, samples, codes and rows are never cut.
+`.ci/run` on a clean clone of 5407081 (the steered ramp, the tap path cell and its `path_taps` bench), pinned to 2 cores with taskset and with an empty HOME, took 2801 s (46.7 minutes) and 80 minutes of CPU, of which the sign-off's `spec` check took 2178 s and `faults` 557 s. That is past the 45 minutes at which the plan's cuts start, and under the 60 minutes that CI must hold. The cuts are, in order: a coarser step where the comparison above allows it, fewer settling cycles, and the jitter bench out of CI. None is made yet. Corners, samples, codes and rows are never cut.
