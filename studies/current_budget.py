@@ -10,12 +10,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "studies"))
 
+from flipflop import BENCH, SCALES, bench_body, stop_time  # noqa: E402
 from ngspice import CORNERS, RunError, header, run  # noqa: E402
 
 from prairie.measure import (PHASES_IDD_WINDOW, MeasureError, check_phases, crossings,  # noqa: E402
                              mean_current, phases_figures, read, trace)
 
-BENCH = os.path.join(ROOT, "benches", "phases.sp")
 NETLIST = os.path.join(ROOT, "build", "prairie.spice")
 SUPPLY = 1.2
 TOLERANCE = 0.01
@@ -23,7 +23,6 @@ BLOCK = "clkgen"
 SUFFIX = "_budget"
 KINDS = ("split", "whole")
 DUT = "XDUT clk rst sel0 sel1 phi1 phi2 clk2 clk2_b vdd vss clkgen"
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # PARTS
 # Each named instance or device takes its own supply net, vdd_PART. A nested table splits the
@@ -179,18 +178,6 @@ def corner_header(corner):
     return text
 
 
-def bench_body(text, code):
-    lines = text.splitlines()[1:]
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise BudgetError("%s does not end with .end" % BENCH)
-    body, count = re.subn(r"^\.param code=\S+$", ".param code=%d" % code, "\n".join(lines[:-1]), flags=re.M)
-    if count != 1:
-        raise BudgetError("%s sets .param code %d times, expected once" % (BENCH, count))
-    return body
-
-
 def once(pattern, text, what):
     found = re.findall(pattern, text, re.M)
     if len(found) != 1:
@@ -222,13 +209,6 @@ def deck(corner, code, bench, netlist_file, copies=None, supplies=()):
         lines += list(copies.values())
         body = split_body(body, supplies)
     return "\n".join(lines + [body, ".end", ""])
-
-
-def stop_time(body):
-    found = re.search(r"^\.tran\s+\S+\s+([0-9.]+)([fpnum]?)\s", body, re.M | re.I)
-    if not found:
-        raise BudgetError("no .tran stop time in %s" % BENCH)
-    return float(found.group(1)) * SCALES[found.group(2).lower()]
 
 
 def loads(bench):
