@@ -10,7 +10,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views test checks signoff setup clean
+.PHONY: all views test checks signoff crossings study setup clean
 
 all: views
 
@@ -42,6 +42,16 @@ checks: setup views
 
 signoff: views
 	signoff run signoff/clkgen.toml
+
+# OUTSIDE CI
+# The crossings of the plan's operating conditions, on the shortest bench of the block
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs
+
+crossings: views
+	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --at code=0,3 --out build/signoff/crossings
+
+study: views
+	signoff sim signoff/study.toml path_taps --out build/signoff/study
 
 clean:
 	rm -rf build

@@ -144,6 +144,22 @@ def greatest(values, what):
     return float(numpy.max(_finite(values, what)))
 
 
+def monotonic(values, what):
+    """True when the values rise strictly from each to the next, in the order given."""
+    values = _finite(values, what)
+    if len(values) < 2:
+        raise MeasureError("%s: %d value, need at least 2 to tell a rise" % (what, len(values)))
+    return bool(numpy.all(numpy.diff(values) > 0))
+
+
+def least_step(values, what):
+    """Least rise from each value to the next, negative where one falls."""
+    values = _finite(values, what)
+    if len(values) < 2:
+        raise MeasureError("%s: %d value, need at least 2 to take a step" % (what, len(values)))
+    return float(numpy.min(numpy.diff(values)))
+
+
 def shift_per_mv(times_low, times_high, vdd_low, vdd_high):
     """Edge-by-edge shift from the low to the high supply, in seconds per millivolt."""
     times_low = numpy.asarray(times_low, dtype=float)
