@@ -9,6 +9,7 @@ SOURCES := $(wildcard prairie/*.py)
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+BENCHES := build/benches/codes.sp
 
 .PHONY: all views test checks signoff crossings study setup clean
 
@@ -21,10 +22,14 @@ setup:
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
 # VIEWS
-views: setup $(SPICE) $(GDS) $(LEF) build/prairie.spice build/prairie.gds build/prairie.lef
+views: setup $(SPICE) $(GDS) $(LEF) build/prairie.spice build/prairie.gds build/prairie.lef $(BENCHES)
 
 $(SPICE) build/prairie.spice &: $(SOURCES)
 	$(PYTHON) -m prairie.netlist build
+
+# The codes deck copies the block's subcells around its path, so it is written from the description
+$(BENCHES) &: $(SOURCES)
+	$(PYTHON) -m prairie.benches build
 
 # The kit's PCell library writes preprocessed modules under TMPDIR and deletes them after loading,
 # so two builds at once (the sign-off's fault builds) must not share that folder.
@@ -46,12 +51,13 @@ signoff: views
 # OUTSIDE CI
 # The crossings of the plan's operating conditions, on the shortest bench of the block
 CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs
+JOBS ?= 2
 
 crossings: views
-	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --at code=0,3 --out build/signoff/crossings
+	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --at code=0,3 --out build/signoff/crossings -j $(JOBS)
 
 study: views
-	signoff sim signoff/study.toml path_taps --out build/signoff/study
+	signoff sim signoff/study.toml path_taps --out build/signoff/study -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -665,3 +665,55 @@ One fresh reviewer got the requirements, the plan, the earlier review and the ne
      - None yet. The ``path`` bench takes the release from ``ck``, where it is within one gate.
      - ``path`` bench, ``path_release`` row.
      - Open, as ``open:review:r13_10_release_from_clk``.
+
+Review of the plan after the second landing
+-------------------------------------------
+
+After the block was measured at review, one fresh reviewer read the requirements and the whole plan. It found five faults, and each was fixed in the plan and in the work items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - T1
+     - The fail-safe ended a late phase on the same ``ckb`` edge that starts the next one, so the two phases overlap.
+     - ``ckb`` rising starts the next phase after t_r and would end a late phase after one gate and t_f. With t_r and t_f within 25 ps of each other the gap at vdd/2 is about 0 ps, and the lower phase peaks near half supply against 10 % of vdd. Without the fail-safe the same overlap appears for D between about 425 and 500 ps, which the stress case reaches (source halved, D at code 3 from about 340 ps to 480 ps or more). With one pull-down gate node for both phases, firing it at ``ckb`` rising also turns on the new phase's pull-down, which is R1 again.
+     - serious
+     - Each phase has its own pull-down gate node, and the new phase's pull-up enable waits until the other phase is under 10 % of vdd. A ramp that has not tripped when ``ckb`` rises still ends its phase then, and a late ramp shortens the next phase instead of overlapping it.
+     - The stress case on the ``glitch`` bench at codes 2 and 3, with the ramp's source halved in a copy of the deck, which must show alternating phases and an overlap under 10 % of vdd, and the ``overlap`` row.
+     - Open. It waits for the work item "A delay path that trips at every crossing and mismatch sample, a pull-down gate node a phase, and a quarter of the path's current" (issue 18), and nothing of it is built yet. ``pd`` still drives the pull-downs of both phases, and the interlock of F2 enables a phase only while the other is low at its NOR3 input. The ``glitch`` bench runs on the block, but the stress case is not written.
+   * - T2
+     - ``duty_error`` already misses at ss, and every cut in current makes it worse.
+     - With D from ``ckb``, the landed block lies -1.3 to -2.2 points from equation (1) at ss in schematic, with t_r - t_f up to 44 ps. A bare output stage at ss (14 um pull-down, 50 fF) gave t_r - t_f of 19.0, 32.6 and 49.5 ps for pull-up stacks of 2 x 32, 2 x 23 and 2 x 16 um, drawing 158, 137 and 119 uA. Cutting the output stages by a quarter adds about 0.7 points.
+     - serious
+     - t_r - t_f within 25 ps at ss after extraction is an acceptance figure of every current cut, beside the fall time and the gaps. The rise and fall paths get the same number of gates from ``ckb``, and the output stages keep 110 uA.
+     - The t_r and t_f figures of the ``codes`` bench (t_r from ``ckb`` rising, t_f from ``pd`` rising) and the ``duty_error`` row.
+     - STATUS_T2
+   * - T3
+     - The current budget left 2 uA of margin, and its layout target could not bring the wiring down to its share.
+     - The schematic lines added up to 328 uA and the wiring to 70 uA, 2 uA under the row. Halving the wiring on ``ckb`` (42 fF) and ``pd`` (31 fF) alone saves 43.8 uA of the 135 to 156 uA that the wiring draws, which leaves 91 to 112 uA.
+     - serious
+     - Every switched net has a wiring target (``ckb`` at most 15 fF, the pull-down gate nodes at most 10 fF together, the other nets at most 25 uA together), reported per net on every extraction. The schematic lines are re-cut to 323 uA, which leaves about 17 uA of margin after extraction.
+     - The per-net report of ``studies/current_budget.py`` and the ``supply_current`` row.
+     - Open, under ``clkgen:spec:supply_current`` and ``open:study:path_current``. The per-net report waits for the work item "The block in flipped rows" (issue 17), and the re-cut lines for "The clock node and the flip-flop at their current lines" (issue 19). Neither is built yet. ``studies/current_budget.py`` splits the schematic block's current by part and gives C V f of the phase and ``clk2`` loads, but reports no wiring capacitance or current per net, and its lines are still those of the earlier budget of about 350 uA.
+   * - T4
+     - Switching the ramp source at its gate puts the gate's charge on the bias line every cycle.
+     - A PMOS source at L = 0.5 um carries 0.27 to 0.33 fC of gate charge per uA. The ramp needs at least 112 uA (40 fF to a trip point near 0.56 V in 200 ps), so 31 to 37 fC a cycle. Without decoupling the line jumps by about 0.3 V, and 80 mV already stalled the divider. Holding it to 10 mV takes 3.1 to 3.7 pF (550 to 650 um2), and an active buffer needs about 300 uA.
+     - serious
+     - The gate that sets the current stays on the bias line, and a switch between the source and the ramp node, driven from ``ckb``, interrupts the current outside the ramp. Any decoupling counts in the area.
+     - The ramp probe's figures for the source's saturation through the ramp and for the bias line's ripple (at most 10 mV a cycle), at every corner and crossing.
+     - Open, under ``open:review:r13_9_ibias_ripple`` and ``open:review:p5_probe_current``. It waits for the work item "A delay path that trips at every crossing and mismatch sample, a pull-down gate node a phase, and a quarter of the path's current" (issue 18), and nothing of it is built yet. The drawn ramp's source still conducts at all times. ``studies/ramp_probe.py`` checks the source's saturation up to the detector's switching and the clamp's settling, but gives no ripple figure for the bias line.
+   * - T5
+     - Redrawing the leaf cells after the path is reworked would tune the path twice.
+     - Every landing passes LVS, so each change to the circuit lands on the sparse layout, where the ramp node carries 41 to 49 fF of wiring. A source sized for the dense node (about 62 fF) lands on about 84 fF, and D at code 3 rises by about 35 % to about 470 ps at slow-cold. The redraw then moves the duty steps and the shift after they were tuned.
+     - serious
+     - The leaf cells are redrawn and the block is placed in flipped rows before the path is reworked, and the extracted node capacitances are carried into the path's schematic study.
+     - The order of the work items, and the node capacitances in the closing figures of the layout work item.
+     - The order is set in the work items, where "Leaf cells that abut" (issue 16) and "The block in flipped rows" (issue 17) come before the path's rework (issue 18). It waits for those two, and nothing of them is built yet. The rows that are not flipped stand as ``open:review:f15_unflipped_rows``.

@@ -219,6 +219,8 @@ def main(argv=None):
                              ("supply", _supply_bench, "phase edge shift of the supply step bench"),
                              ("glitch", _glitch, "overlap of the phases in the glitch scan"),
                              ("phases", _phases, "figures of the phases bench"),
+                             ("codes", _codes, "duty against equation (1) at every code"),
+                             ("gaps_mc", _gaps_mc, "least gaps at the end of a short run"),
                              ("reset", _reset, "misaligned releases of the reset bench")):
         bench = commands.add_parser(name, help=about)
         bench.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
@@ -553,8 +555,8 @@ def since_latest(events, references):
     return events - references[index]
 
 
-def check_phases(time, first, second, level, start=PHASES_START):
-    """Fail unless both phases rise often enough, in turn, and are never high together after start."""
+def check_phases(time, first, second, level, start=PHASES_START, edges=PHASES_EDGES):
+    """Fail unless both phases rise at least edges times, in turn, and are never high together after start."""
     time, first = _waveform(time, first, level)
     time, second = _waveform(time, second, level)
 
@@ -563,8 +565,8 @@ def check_phases(time, first, second, level, start=PHASES_START):
     for name, values in (("phi1", first), ("phi2", second)):
         found = crossings(time, values, level, "rise")
         found = found[found >= start]
-        if len(found) < PHASES_EDGES:
-            raise MeasureError("%s rises %d times after %g s, need %d" % (name, len(found), start, PHASES_EDGES))
+        if len(found) < edges:
+            raise MeasureError("%s rises %d times after %g s, need %d" % (name, len(found), start, edges))
         rises.append(found)
 
     # Alternation
@@ -621,6 +623,120 @@ def phases_figures(data, vdd):
             figure("idd_ua", idd, 1e6), figure("duty1_pct", duties[0]), figure("duty2_pct", duties[1]),
             figure("tr_ps", rise_lag, 1e12), figure("tf_ps", fall_lag, 1e12),
             figure("skew_ps", rise_lag - fall_lag, 1e12)]
+
+
+# CODES BENCH
+
+CODES_START = 20.5e-9   # rst is released at 2.42 ns and the ramp's bias drifts for about 15 ns more
+CODES_EDGES = 16        # rises of each phase in the 32 measured input cycles
+CODES_SETTLED = 1e-12   # mean D of the first and last four measured cycles must agree this closely
+CODES = 4
+
+
+def once_a_cycle(bounds, edges, what):
+    """Exactly one edge between each bound and the next."""
+    counts = numpy.diff(numpy.searchsorted(edges, bounds, side="right"))
+    wrong = numpy.flatnonzero(counts != 1)
+    if wrong.size:
+        raise MeasureError("%s %d times in the cycle from %.6g s" % (what, counts[wrong[0]], bounds[wrong[0]]))
+
+
+def duty_pct(time, values, level, start, period=PHASES_PERIOD):
+    """Mean high time at level of the pulses that rise at or after start, over the period, in percent."""
+    widths = _finite(pulse_widths(time, values, level, start), "pulse widths")
+    return float(numpy.mean(widths)) / period * 100.0
+
+
+def code_figures(data, vdd, start=CODES_START):
+    """At one code: the duty of each phase, D of the lone path from its clkb falling to its pd
+    rising, D of the block's own path, and the block's t_r (ckb rising to a phase rising) and t_f
+    (pd rising to a phase falling), each a mean over the measured cycles."""
+    time = data["time"]
+    half = vdd / 2
+    phases = [trace(data, "v(phi1)"), trace(data, "v(phi2)")]
+    check_phases(time, phases[0], phases[1], half, start, CODES_EDGES)
+    duties = [duty_pct(time, values, half, start) for values in phases]
+
+    # D of the lone path and of the block's
+    found = {}
+    for name, clock, pd in (("lone", "v(lone_ckb)", "v(lone_pd)"), ("block", "v(xdut.ckb)", "v(xdut.pd)")):
+        clock, pd = trace(data, clock), trace(data, pd)
+        starts = crossings(time, clock, half, "fall")
+        once_a_cycle(starts[starts >= start], crossings(time, pd, half, "rise"), "%s pd rises" % name)
+        found[name] = _finite(delays(time, clock, pd, half, half, "fall", "rise", start), "D of the %s path" % name)
+    lone = found["lone"]
+    if len(lone) < 8:
+        raise MeasureError("D of the lone path over %d cycles, need 8" % len(lone))
+    drift = abs(numpy.mean(lone[-4:]) - numpy.mean(lone[:4]))
+    if drift > CODES_SETTLED:
+        raise MeasureError("D of the lone path moves by %.3g ps over the measured cycles, not settled" % (drift * 1e12))
+
+    # Phase edges from the block's own ckb and pd
+    ckb_rises = crossings(time, trace(data, "v(xdut.ckb)"), half, "rise")
+    pd_rises = crossings(time, trace(data, "v(xdut.pd)"), half, "rise")
+    rises = numpy.concatenate([crossings(time, values, half, "rise") for values in phases])
+    falls = numpy.concatenate([crossings(time, values, half, "fall") for values in phases])
+    rise = _finite(since_latest(rises[rises >= start], ckb_rises), "t_r")
+    fall = _finite(since_latest(falls[falls >= start], pd_rises), "t_f")
+    return {"duty": duties, "d": float(numpy.mean(lone)), "d_block": float(numpy.mean(found["block"])),
+            "tr": float(numpy.mean(rise)), "tf": float(numpy.mean(fall))}
+
+
+def codes_figures(folder, vdd):
+    """Figures of the codes bench: per code and over the four codes."""
+    from .duty import predicted
+
+    lines, duties, errors = [], [], []
+    for code in range(CODES):
+        found = code_figures(read(os.path.join(folder, "codes_c%d.txt" % code)), vdd)
+        expected = predicted(found["d"])
+        duties.append(found["duty"])
+        errors += [duty - expected for duty in found["duty"]]
+        lines += [figure("d%d_ps" % code, found["d"], 1e12), figure("d_block%d_ps" % code, found["d_block"], 1e12),
+                  figure("predicted%d_pct" % code, expected),
+                  figure("duty1_c%d_pct" % code, found["duty"][0]), figure("duty2_c%d_pct" % code, found["duty"][1]),
+                  figure("tr%d_ps" % code, found["tr"], 1e12), figure("tf%d_ps" % code, found["tf"], 1e12),
+                  figure("skew_ps", found["tr"] - found["tf"], 1e12)]
+    by_phase = list(zip(*duties))
+    rising = all(monotonic(values, "duty of phi%d" % (phase + 1)) for phase, values in enumerate(by_phase))
+    lines += [figure("duty_error_pts", greatest(numpy.abs(errors), "duty errors")),
+              figure("monotonic", 1 if rising else 0),
+              figure("duty_step_pts", min(least_step(values, "duty of phi%d" % (phase + 1))
+                                          for phase, values in enumerate(by_phase))),
+              figure("duty_top_pct", least(duties[-1], "duty at the top code"))]
+    return lines
+
+
+def _codes(options):
+    vdd = _supply(options)
+    for line in codes_figures(_folder(options), vdd):
+        print(line)
+
+
+# MISMATCH GAPS
+
+GAPS_MC_WINDOW = 8e-9   # the last 8 input cycles of the run
+GAPS_MC_EDGES = 4       # rises of each phase in them
+
+
+def gaps_mc_figures(data, vdd):
+    """Least gaps over the last input cycles of a run. A sample whose phases do not alternate or
+    overlap, or whose pd misses a cycle, fails here and gives no figure."""
+    time = data["time"]
+    half = vdd / 2
+    start = time[-1] - GAPS_MC_WINDOW
+    phi1, phi2 = trace(data, "v(phi1)"), trace(data, "v(phi2)")
+    check_phases(time, phi1, phi2, half, start, GAPS_MC_EDGES)
+    starts = crossings(time, trace(data, "v(xdut.ckb)"), half, "fall")
+    once_a_cycle(starts[starts >= start], crossings(time, trace(data, "v(xdut.pd)"), half, "rise"), "pd rises")
+    return [figure("gap12_ps", least(gaps(time, phi1, phi2, half, start), "gaps from phi1 to phi2"), 1e12),
+            figure("gap21_ps", least(gaps(time, phi2, phi1, half, start), "gaps from phi2 to phi1"), 1e12)]
+
+
+def _gaps_mc(options):
+    vdd = _supply(options)
+    for line in gaps_mc_figures(read(os.path.join(_folder(options), "gaps_mc.txt")), vdd):
+        print(line)
 
 
 # RESET BENCH

@@ -1,0 +1,28 @@
+* clkgen gaps_mc: least gaps over the last 8 input cycles of a short run, one mismatch sample a run
+.param code=3
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VCLK clk 0 PULSE(0 {vdd} 0.5n 333p 333p 167p 1n)
+VRST rst 0 PWL(0 {vdd} 2.37n {vdd} 2.47n 0)
+VSEL0 sel0 0 {vdd*bit0}
+VSEL1 sel1 0 {vdd*bit1}
+
+XDUT clk rst sel0 sel1 phi1 phi2 clk2 clk2_b vdd vss clkgen
+CPHI1 phi1 0 50f
+CPHI2 phi2 0 50f
+CCLK2 clk2 0 10f
+CCLK2B clk2_b 0 10f
+
+* the bias starts from its operating point; the run ends 8 input cycles after 10 ns of settling
+.tran 5p 20.5n 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata gaps_mc.txt v(clk) v(xdut.ckb) v(xdut.pd) v(phi1) v(phi2)
+echo "gaps_mc_runs = 1"
+.endc
+.end
