@@ -16,7 +16,7 @@ CCLK2 clk2 0 10f
 CCLK2B clk2_b 0 10f
 
 * the bias starts from its operating point; the run ends 8 input cycles after 10 ns of settling
-.tran 5p 20.5n 0 5p
+.tran 10p 20.5n 0 10p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,7 @@ VSEL1 sel1 0 {vdd*bit1}
 """
 
 CODES_CONTROL = """\
-.tran 5p %(stop)s 0 5p
+.tran 10p %(stop)s 0 10p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -19,7 +19,8 @@ WINDOW_START = "20.5n"      # CODES_START of prairie.measure
 EDGES = 18                  # more than the 16 pulses of a phase in the window
 PERIOD_PS = 2000.0
 TOLERANCE_PTS = 0.1
-LOOP = re.compile(r"^foreach step 0 1 2 3$", re.MULTILINE)
+LOOP = re.compile(r"^\s*foreach step 0 1 2 3\s*$", re.MULTILINE)
+RUN = re.compile(r"^\s*run\s*$", re.MULTILINE)
 VDD = re.compile(r"^\.param\s+vdd=(\S+)\s*$", re.MULTILINE)
 MEAS = re.compile(r"^(phi[12])_(rise|fall)(\d+)\s*=\s*(\S+)", re.MULTILINE)
 
@@ -29,11 +30,13 @@ def one_code(deck, code, vdd):
     """The deck run at one code, with a meas of every phase edge after the window starts."""
     if not LOOP.search(deck):
         raise ValueError("no 'foreach step 0 1 2 3' loop to narrow")
+    if not RUN.search(deck):
+        raise ValueError("no run line to put the meas after")
     deck = LOOP.sub("foreach step %d" % code, deck)
-    lines = ["  meas tran %s_%s%d when v(%s)=%g %s=%d td=%s" % (phase, edge, count, phase, vdd / 2, edge, count,
+    lines = ["meas tran %s_%s%d when v(%s)=%g %s=%d td=%s" % (phase, edge, count, phase, vdd / 2, edge, count,
                                                             WINDOW_START)
              for phase in ("phi1", "phi2") for edge in ("rise", "fall") for count in range(1, EDGES + 1)]
-    return deck.replace("  run\n", "  run\n" + "\n".join(lines) + "\n", 1)
+    return RUN.sub(lambda match: "run\n" + "\n".join(lines), deck, count=1)
 
 
 def duty_from_edges(rises, falls):

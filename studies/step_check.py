@@ -18,17 +18,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "studies"))
 from ngspice import RunError, run  # noqa: E402
 
-TRAN = re.compile(r"^\.tran\s+5p\s+(\S+)\s+0\s+5p\s*$", re.MULTILINE)
+TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+0\s+\1\s*$", re.MULTILINE)
 VDD = re.compile(r"^\.param\s+vdd=(\S+)\s*$", re.MULTILINE)
 TOLERANCE_PS = 1.0
 
 
 # DECKS
 def changed(deck, step=None, stop=None):
-    """The deck with its '.tran 5p T 0 5p' line at another step or stop time."""
+    """The deck with its '.tran S T 0 S' line at another step S or stop time T."""
     if not TRAN.search(deck):
-        raise ValueError("no '.tran 5p T 0 5p' line to change")
-    return TRAN.sub(lambda match: ".tran {0} {1} 0 {0}".format(step or "5p", stop or match.group(1)), deck)
+        raise ValueError("no '.tran S T 0 S' line to change")
+    return TRAN.sub(lambda match: ".tran {0} {1} 0 {0}".format(step or match.group(1), stop or match.group(2)), deck)
 
 
 def simulate(job):

@@ -17,9 +17,15 @@ def test_longer_stop_keeps_the_step():
     assert ".tran 5p 67.5n 0 5p" in changed(DECK, stop="67.5n")
 
 
-def test_deck_without_a_5_ps_tran_fails():
+def test_other_steps_are_taken_too():
+    assert ".tran 1p 53n 0 1p" in changed("* bench\n.tran 10p 53n 0 10p\n.end\n", step="1p")
+
+
+def test_deck_without_a_tran_of_one_step_fails():
     with pytest.raises(ValueError):
         changed("* bench\n.tran 1p 20n\n.end\n", stop="67.5n")
+    with pytest.raises(ValueError):
+        changed("* bench\n.tran 5p 20n 0 1p\n.end\n", stop="67.5n")
 
 
 @pytest.mark.parametrize("first, second", [([143.0, 145.0], [143.9, 145.2]), ([143.9, 145.2], [143.0, 145.0])])
