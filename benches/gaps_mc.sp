@@ -15,8 +15,8 @@ CPHI2 phi2 0 50f
 CCLK2 clk2 0 10f
 CCLK2B clk2_b 0 10f
 
-* the bias starts from its operating point; the run ends 8 input cycles after 10 ns of settling
-.tran 10p 20.5n 0 10p
+* the bias starts from its operating point, and the gaps are taken over the last 8 input cycles, 14 ns after rst falls
+.tran 10p 24.5n 0 10p
 .control
 set wr_singlescale
 set wr_vecnames

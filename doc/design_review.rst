@@ -12,7 +12,7 @@ The library core and the delay path are built:
 - the Makefile, CI and the sign-off configuration
 - the delay path and its cells, the ``path`` and ``bias_start`` benches, ``prairie.duty`` and ``prairie.measure``
 
-The flip-flop, the top cell ``clkgen`` placed in its guard ring, the ``phases`` and ``reset`` benches, the placement of subcells and the guard-ring check are built too (``doc/flipflop.md``, ``doc/layout.md``). The chosen steered ramp is drawn as the block's path, the tap path is drawn beside it as ``delay_path_taps``, and the supply step and the glitch scan run on the block (``doc/delay_path.md``, ``doc/supply_and_glitch.md``). The code sweep, the mismatch gaps and the jitter bench are not built, so the rows that they cover are marked not built yet.
+The flip-flop, the top cell ``clkgen`` placed in its guard ring, the ``phases`` and ``reset`` benches, the placement of subcells and the guard-ring check are built too (``doc/flipflop.md``, ``doc/layout.md``). The chosen steered ramp is drawn as the block's path, the tap path is drawn beside it as ``delay_path_taps``, and the supply step and the glitch scan run on the block (``doc/delay_path.md``, ``doc/supply_and_glitch.md``). The ``codes`` bench sweeps the codes on the block and ``gaps_mc`` takes its gaps under mismatch (``doc/clkgen.md``), and the crossings run outside CI (``make crossings``, ``doc/crossings.md``). The jitter bench is not built, so the rows that it covers are marked not built yet.
 
 Review of the plan
 ------------------
@@ -34,14 +34,14 @@ Review of the plan
      - serious
      - A restoring gate ANDs the delayed signal with ``clk``. The release then follows ``clk`` falling within one gate at every code and reaches the pull-down gates before ``clk`` crosses vdd/2 at ff.
      - Release delay per code and corner in the delay path study, and the ``duty_error`` and ``duty_monotonic`` rows.
-     - Built as ``pd = NOR(dlb, clkb)`` from the buffer's inverted node. The ``path`` bench measures the release at 0.15 to 0.22 gate delays, the latest code at each corner (doc/delay_path.md). The ``duty_error`` and ``duty_monotonic`` rows wait for the block.
+     - Built as ``pd = NOR(dlb, clkb)`` from the buffer's inverted node. The ``path`` bench measures the release at 0.15 to 0.22 gate delays, the latest code at each corner (doc/delay_path.md). On the ``codes`` bench after extraction ``duty_monotonic`` is met at every corner. ``duty_error`` is 3.63 points at tt, 6.77 at ss and 1.56 at ff against 2, so it is met at ff only and listed as ``clkgen:spec:duty_error`` (R2). The monotonic test is also run on the Figure 19 table of the Mazraani report (Design of a Clock Generator Chip, section 9), where ``tests/test_figure19.py`` finds the DA column (20.34, 22.75, 15.38 and 17.86 ns) not monotonic and DB and DC monotonic.
    * - R2
      - The flip-flop's rise and fall skew goes straight into ``duty_error``, because the duty moves by (t_f - t_r) / 2 ns and 2 points are 40 ps.
      - At ss with a 333 ps clock edge and a 2 x 8 um pull-up stack, t_r was 155 to 182 ps against t_f of 28 to 40 ps (-5.7 to -7.7 points). A 2 x 32 um stack met 2 points, but a 10 um pull-down then fell in 39 ps before wiring.
      - serious
      - One sharpened clock node drives the master, the slave and the delay path. Rise and fall delays t_r and t_f are budgeted within 25 ps of each other at every corner, and the stack and a pull-down of about 14 um are sized together at ss.
-     - t_r and t_f per corner in the flip-flop study, and the ``duty_error`` and ``fall_time`` rows.
-     - Missed, listed as ``open:case:rise_fall_budget``. ``studies/flipflop.py`` and the ``phases`` bench print t_r and t_f as the plan defines them, t_r from ``clk``. After extraction t_r - t_f is 112 to 274 ps, since t_r holds the input buffer, the slave's NAND and the output PMOS (``doc/flipflop.md``). ``fall_time`` is met at every corner. ``duty_error`` waits for the code sweep.
+     - t_r and t_f per corner in the flip-flop study and on the ``codes`` bench, and the ``duty_error`` and ``fall_time`` rows.
+     - Missed, listed as ``open:case:rise_fall_budget``. The stretch row ``rise_fall_skew`` now reads the ``codes`` bench, which takes t_r from ``ckb`` rising and t_f from ``pd`` rising. After extraction the means of t_r - t_f are 58 to 75 ps at tt, 94 to 134 ps at ss and 40 to 41 ps at ff, against 25 ps. ``studies/flipflop.py`` and the ``phases`` bench take t_r from ``clk``, where t_r - t_f was 112 to 274 ps after extraction, since t_r holds the input buffer, the slave's NAND and the output PMOS (``doc/flipflop.md``). ``fall_time`` is met at every corner. ``duty_error`` is 3.63 points at tt and 6.77 at ss against 2 (1.56 at ff, met) and is listed as ``clkgen:spec:duty_error``.
    * - R3
      - An asynchronous reset release gives a short pulse or the wrong first phase.
      - A release in the ``clk``-low half started a phase at once through the transparent slave, up to 500 ps short. With ``clk2`` held low, ``phi2`` came first after every release.
@@ -111,14 +111,14 @@ Review of the plan
      - minor
      - The figure is the largest absolute difference.
      - Measurement tests with errors of both signs in both orders.
-     - not built yet
+     - Built. The ``codes`` bench takes ``duty_error`` as the largest distance of either phase's duty from equation (1), without sign. After extraction it is 3.63 points at tt, 6.77 at ss and 1.56 at ff, listed as ``clkgen:spec:duty_error``. At tt, code 3, the bench's duty agrees within 0.0001 point with an ngspice ``meas`` on every phase edge of the same deck (``studies/duty_check.py``), and equation (1) evaluated from the printed D of 423.22 ps gives the printed 46.161 % (``doc/clkgen.md``).
    * - R13
      - ``duty_reach`` was described at tt only.
      - The locked row runs at tt, ss and ff, so the plan's text and the limits disagreed.
      - minor
      - The plan now says every corner.
      - The ``duty_reach`` row of the codes bench at every corner.
-     - not built yet
+     - Built. After extraction ``duty_reach`` (stretch, at least 40 %) reads 42.53 % at tt, 38.55 % at ss and 42.11 % at ff, so it misses at ss.
 
 Second review of the plan
 -------------------------
@@ -149,7 +149,7 @@ A second review found four more cases by reading the plan alone. We read each ca
      - serious
      - A project row ``duty_step`` for the least duty step between neighbouring codes, for both phases at every corner, of at least 1 point (20 ps of D). It stands in the sign-off configuration as a stretch row until the codes bench exists, and then turns binding.
      - That project row, from the codes bench.
-     - not built yet, listed in ``signoff/pending``
+     - Missed, listed as ``open:case:duty_step``. The ``codes`` bench gives a least step of 0.50 points at tt, 0.18 at ss and 1.17 at ff after extraction. At tt and ss t_r grows with the code (147 ps at code 0 to 190 ps at code 3 at ss), because the phase that ends late holds the other phase's enable (F2). The row stays a stretch row, since the locked pending list cannot carry ``clkgen:spec:duty_step``.
    * - C3
      - The divider cannot start from two low phases.
      - The master's inputs are the phases. In reset both are low with ``clk2`` low, so at the first rising edge the master holds ``clk2`` low and ``phi2`` comes first. Forcing only the master in reset and letting ``phi2`` pulse passes ``reset_align`` and ``overlap``, while ``phi2`` clocks the front end during reset and no row reads it.
@@ -163,7 +163,7 @@ A second review found four more cases by reading the plan alone. We read each ca
      - serious
      - D and t_r are both measured from the sharpened node, in the studies, ``prairie.duty`` and the codes bench. The lone path is driven through an identically loaded buffer, and ``fall_shift`` stays measured from the ``clk`` port.
      - The ``duty_error`` row of the codes bench and the delay path study.
-     - Partly fixed. The ``phases`` bench measures t_r from ``ck`` and D from ``ck``. The lone ``path`` bench is driven through the same buffer, with capacitors for the rest of the block taken from its extracted netlist. Listed until the code sweep measures D on a path instance beside the block.
+     - Partly fixed. The ``codes`` bench takes D from ``ckb`` falling to ``pd`` rising on a lone copy of the block's path placed beside the block, driven by a copy of the block's clock buffer and loaded by copies of its other subcells, and t_r from ``ckb`` rising. That D lies 1.4 to 1.7 ps under D of the block's own path at every code and corner. At code 3 it is 423.3 ps at tt, 406.4 ps at ss and 372.3 ps at ff. The ``path`` bench still takes D from ``ck`` (F1), so the case stays listed as ``open:case:d_from_sharpened_node``.
 
 Review of the delay path changes
 --------------------------------
@@ -229,7 +229,7 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - serious
      - t_r will be measured from the sharpened clock in the flip-flop study.
      - Flip-flop study.
-     - Not built yet, listed under ``open:case:d_from_sharpened_node``.
+     - Partly built. The ``codes`` bench takes t_r from ``ckb`` rising, the node that its D starts from. The flip-flop study and the ``phases`` bench still take t_r from ``clk`` (F1), and the case stays listed under ``open:case:d_from_sharpened_node``.
    * - N8
      - The current budget is short.
      - The bias and its reference draw about 39 uA against 30 uA, and the buffer at 90 fF drew 136 uA at tt (arithmetic and one run).
@@ -288,14 +288,14 @@ One reviewer read the plan, the landed project and the next four work items, and
      - serious
      - The ``glitch`` bench comes with the chosen path, and ``gaps_mc`` with the code sweep.
      - The ``overlap``, ``gap12_mc`` and ``gap21_mc`` rows.
-     - Partly built. The ``glitch`` bench runs on the block's present path and ``overlap`` is met at 3.1 % of vdd at every corner (``doc/supply_and_glitch.md``). It is to be rerun when the chosen path is drawn. ``gaps_mc`` is not built yet.
+     - Built. The ``glitch`` bench runs on the block's present path and ``overlap`` is met at 3.1 % of vdd at every corner (``doc/supply_and_glitch.md``). It is to be rerun when the chosen path is drawn. ``gaps_mc`` runs 30 fixed-seed mismatch samples at code 3 at tt, ss and ff. 9 samples fail at tt, 6 at ss and 5 at ff, where ``pd`` never rises or gives runts. The least gaps of the other samples are 140.5, 217.9 and 100.7 ps for gap12 and 142.7, 223.6 and 100.5 ps for gap21 (tt, ss, ff), against 50 ps. A failing sample fails the row and is never dropped, so ``gap12_mc`` and ``gap21_mc`` are listed.
    * - S5
      - The code sweep could compare the block against the wrong path's D.
      - If the block takes the tap path while the ``codes`` deck measures D on the capacitance path, a block 2.5 points off equation (1) reads 0.5 points and passes.
      - serious
      - The ``codes`` deck takes its lone path from the path instance inside ``clkgen``'s description, a test fails if they differ, and the decoder fault is planted in the decoder that ``clkgen`` uses.
      - That test and the ``decoder_msb_inverted`` fault.
-     - Partly built. ``tests/test_floorplan.py`` holds the ``PATH`` instance of ``clkgen`` equal to the library's ``delay_path``. The ``codes`` deck and the fault are not built yet.
+     - Built. ``prairie/benches.py`` writes the ``codes`` deck from ``clkgen``'s description, with the instance that drives ``pd`` as its lone path. ``make views`` writes ``build/benches/codes.sp``, and signoff's ``rebuilt`` check holds the committed deck equal to it. ``tests/test_benches.py`` fails if the committed deck differs from the one written from ``clkgen``, and shows that a block with another path (``delay_path_taps``) gets that path in its deck. The ``decoder_msb_inverted`` fault is planted in ``decoder2``, the decoder that ``clkgen`` uses. Its high bit reaches the gates through an added inverter, so codes 0 to 3 select the banks of codes 2, 3, 0 and 1, and the fault is declared to fail ``spec:duty_monotonic``. FAULT_RESULT
 
 Review of the flip-flop and the placed block
 --------------------------------------------
@@ -600,8 +600,8 @@ One fresh reviewer got the requirements, the plan, the earlier review and the ne
      - On one lone-path bench at tt, with D from ``clk``, the ramp gave 344 / 374 / 404 / 434 ps and 302 to 307 uA, the tap path 345 / 405 / 463 / 519 ps and 481 to 504 uA. Neither meets the path's budget.
      - serious
      - Both paths are drawn and run after extraction on the same ``path`` bench (``path`` and ``path_taps``). Mismatch, the crossing corners, a live code change inside the ramp and the start-up are not run on either. The ramp's source has no dummies, though the specification names a mirror with dummies.
-     - ``signoff run``, benches ``path`` and ``path_taps``.
-     - Open, as ``open:review:r13_1_choice_figures``.
+     - ``signoff run``, bench ``path``, and ``make study``, bench ``path_taps``.
+     - Open, as ``open:review:r13_1_choice_figures``. Only the block with the drawn ramp is run under mismatch (``gaps_mc``) and at the crossings (``make crossings``). The ``path_taps`` bench now runs outside CI from ``signoff/study.toml``.
    * - R13-2
      - The current is about twice the row.
      - The source averages 117 to 140 uA and about half of it flows through the clamp while ``clkb`` is high (arithmetic). The bias takes 40 uA. The block drew 685 uA at ss, 772 at tt and 908 to 914 at ff on the schematic (run).
@@ -621,15 +621,15 @@ One fresh reviewer got the requirements, the plan, the earlier review and the ne
      - At ss, 1.08 V and -40 C with 14 fF on ``s``, ``pd`` peaked at 0.60 V at code 2 and 0.29 V at code 3, ``phi1`` stayed high and ``phi2`` never rose (run). From 125 C to -40 C at ss, D at code 3 grew by 104 ps.
      - serious
      - None yet.
-     - The crossing runs, not built.
-     - Open, as ``open:review:r13_4_slow_cold``.
+     - The crossing runs (``make crossings``, ``signoff/crossings.toml``), outside CI.
+     - Open, as ``open:review:r13_4_slow_cold``. At slow_cold (ss, 1.08 V, -40 C) the block never leaves reset at codes 0 and 3, and at code 3 and 1.2 V ``pd`` peaks at 0.41 V (``doc/crossings.md``). Each failure is listed as an ``open:crossings:`` row.
    * - R13-5
      - Under mismatch the bias current sets D, and some samples stall.
      - 30 seeds at tt, code 3, 14 fF on ``s``: D 446 to 582 ps and 2 samples never raised ``pd``. At ss D was 443 to 600 ps. Sixteen operating points of the bias alone gave 9.0 to 14.7 uA (about 11 % sigma), from 1 um2 devices (runs).
      - serious
      - None yet. Larger bias and reference devices were proposed.
-     - ``gaps_mc``, not built.
-     - Open, as ``open:review:r13_5_bias_mismatch``.
+     - ``gaps_mc``.
+     - Open, as ``open:review:r13_5_bias_mismatch``. On ``gaps_mc`` at code 3, 9 of 30 samples fail at tt, 6 at ss and 5 at ff. At tt ``pd`` never rises in 5 of them (peak 0.19 to 0.37 V, with ``phi1`` held high) and gives runts of 0.68 to 0.81 V in 4, and at ss and ff it gives runts of 0.51 to 0.83 V. ``gap12_mc`` and ``gap21_mc`` are listed.
    * - R13-6
      - A live code change moves the bank plates while ``s`` ramps.
      - At tt with 14 fF, a code stepped 150 to 400 ps after ``clk`` rose gave D of 539 to 577 ps for 3 to 0 and 380 to 430 ps for 0 to 3 (run). Overlap peaked at 2.0 % of vdd only because the phases rise late. A change from 1 to 2 may pass through 0 or 3 (reasoned).
@@ -695,7 +695,7 @@ After the block was measured at review, one fresh reviewer read the requirements
      - serious
      - t_r - t_f within 25 ps at ss after extraction is an acceptance figure of every current cut, beside the fall time and the gaps. The rise and fall paths get the same number of gates from ``ckb``, and the output stages keep 110 uA.
      - The t_r and t_f figures of the ``codes`` bench (t_r from ``ckb`` rising, t_f from ``pd`` rising) and the ``duty_error`` row.
-     - STATUS_T2
+     - Open, listed as ``open:case:rise_fall_budget`` and ``clkgen:spec:duty_error``. The ``codes`` bench now measures t_r from ``ckb`` rising and t_f from ``pd`` rising, and the stretch row ``rise_fall_skew`` reads it. After extraction the means of t_r - t_f are 58 to 75 ps at tt, 94 to 134 ps at ss and 40 to 41 ps at ff, against 25 ps, and ``duty_error`` is 3.63 points at tt, 6.77 at ss and 1.56 at ff, against 2. At tt and ss t_r grows with the code (147 ps at code 0 to 190 ps at code 3 at ss), because the phase that ends late holds the other phase's enable (F2). The fix waits for the work item "The clock node and the flip-flop at their current lines" (issue 19).
    * - T3
      - The current budget left 2 uA of margin, and its layout target could not bring the wiring down to its share.
      - The schematic lines added up to 328 uA and the wiring to 70 uA, 2 uA under the row. Halving the wiring on ``ckb`` (42 fF) and ``pd`` (31 fF) alone saves 43.8 uA of the 135 to 156 uA that the wiring draws, which leaves 91 to 112 uA.

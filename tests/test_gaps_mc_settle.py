@@ -1,0 +1,50 @@
+import os
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "studies"))
+from ngspice import kit, run  # noqa: E402
+from step_check import changed  # noqa: E402
+
+from prairie.measure import gaps_mc_figures, read  # noqa: E402
+
+BLOCK = os.path.join(ROOT, "build", "spice", "clkgen.spice")
+SEED = 1
+
+
+def header():
+    """tt with mismatch, one fixed sample, as signoff draws a sample of gaps_mc."""
+    models = os.path.join(kit(), "models")
+    return (".lib %s/cornerMOSlv.lib mos_tt_mismatch\n.lib %s/cornerRES.lib res_typ_mismatch\n"
+            ".lib %s/cornerCAP.lib cap_typ_mismatch\n.option seed=%d\n.temp 25\n.param vdd=1.2\n.include clkgen.spice\n"
+            % (models, models, models, SEED))
+
+
+def simulate(job):
+    folder, stop = job
+    with open(os.path.join(ROOT, "benches", "gaps_mc.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    shutil.copy(BLOCK, folder)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(title + "\n" + header() + changed(body, stop=stop))
+    run(folder, "run.sp")
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in gaps_mc_figures(read(os.path.join(folder, "gaps_mc.txt")), 1.2)}
+
+
+def test_short_run_gaps_agree_with_the_phases_time(tmp_path):
+    # The schematic block, one mismatch sample: the gaps over the last 8 cycles of the bench's own
+    # run and of a run as long as the phases bench's 67.5 ns. At 20.5 ns the schematic was 1.1 ps off.
+    assert os.path.exists(BLOCK), "build/spice/clkgen.spice is missing: make views first"
+    jobs = []
+    for name, stop in (("short", None), ("long", "67.5n")):
+        (tmp_path / name).mkdir()
+        jobs.append((str(tmp_path / name), stop))
+    with ThreadPoolExecutor(2) as pool:
+        short, long = pool.map(simulate, jobs)
+    for name in ("gap12_ps", "gap21_ps"):
+        assert short[name] == pytest.approx(long[name], abs=1.0)
