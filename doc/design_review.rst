@@ -295,7 +295,7 @@ One reviewer read the plan, the landed project and the next four work items, and
      - serious
      - The ``codes`` deck takes its lone path from the path instance inside ``clkgen``'s description, a test fails if they differ, and the decoder fault is planted in the decoder that ``clkgen`` uses.
      - That test and the ``decoder_msb_inverted`` fault.
-     - Built. ``prairie/benches.py`` writes the ``codes`` deck from ``clkgen``'s description, with the instance that drives ``pd`` as its lone path. ``make views`` writes ``build/benches/codes.sp``, and signoff's ``rebuilt`` check holds the committed deck equal to it. ``tests/test_benches.py`` fails if the committed deck differs from the one written from ``clkgen``, and shows that a block with another path (``delay_path_taps``) gets that path in its deck. The ``decoder_msb_inverted`` fault is planted in ``decoder2``, the decoder that ``clkgen`` uses. Its high bit reaches the gates through an added inverter, so codes 0 to 3 select the banks of codes 2, 3, 0 and 1, and the fault is declared to fail ``spec:duty_monotonic``. FAULT_RESULT
+     - Built. ``prairie/benches.py`` writes the ``codes`` deck from ``clkgen``'s description, with the instance that drives ``pd`` as its lone path. ``make views`` writes ``build/benches/codes.sp``, and signoff's ``rebuilt`` check holds the committed deck equal to it. ``tests/test_benches.py`` fails if the committed deck differs from the one written from ``clkgen``, and shows that a block with another path (``delay_path_taps``) gets that path in its deck. The ``decoder_msb_inverted`` fault is planted in ``decoder2``, the decoder that ``clkgen`` uses. Its high bit reaches the gates through an added inverter, so codes 0 to 3 select the banks of codes 2, 3, 0 and 1, and the fault is declared to fail ``spec:duty_monotonic``. ``signoff run signoff/clkgen.toml`` on the tree of e2783f2 catches it (faults 4 of 4).
 
 Review of the flip-flop and the placed block
 --------------------------------------------

@@ -17,7 +17,7 @@ The bench prints, per corner:
 
 A phase pair that overlaps or stops alternating, a missing `pd` pulse, or a D that drifts by more than 1 ps over the measured cycles fails the run.
 
-Figures after extraction, from `signoff run signoff/clkgen.toml` on RUN_COMMIT (10 ps step):
+Figures after extraction, from `signoff run signoff/clkgen.toml` on the tree of e2783f2 (10 ps step):
 
 | corner | code | D (ps) | D in the block (ps) | equation (1) (%) | phi1 (%) | phi2 (%) | error (points) | t_r (ps) | t_f (ps) |
 |---|---|---|---|---|---|---|---|---|---|
