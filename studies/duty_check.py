@@ -13,9 +13,9 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "studies")]
 from ngspice import RunError, run  # noqa: E402
-from prairie.measure import MeasureError, code_figures, read  # noqa: E402
+from prairie.measure import CODES_START, MeasureError, code_figures, read  # noqa: E402
 
-WINDOW_START = "20.5n"      # CODES_START of prairie.measure
+WINDOW_START = "%gn" % (CODES_START * 1e9)
 EDGES = 18                  # more than the 16 pulses of a phase in the window
 PERIOD_PS = 2000.0
 TOLERANCE_PTS = 0.1

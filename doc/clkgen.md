@@ -57,7 +57,7 @@ Both benches use a 10 ps step, the first of the plan's cuts for CI time. `studie
 | run | 10 ps step (s) | 1 ps step (s) | largest difference |
 |---|---|---|---|
 | `gaps_mc`, sample 1 at tt, ss and ff (20.5 ns) | 8 | 59 to 61 | 0.44 ps on gap12 at ff |
-| `codes` at ss | STEP_CODES_TIME | STEP_CODES_FINE | STEP_CODES_DIFF |
+| `codes` at ss, four codes | 158 | 1349 | 0.81 ps on D of the block's path at code 0, 0.04 point on a duty |
 
 The `phases` bench at 10 ps missed by 1.21 ps on `fall_ps` at tt, code 3, so it keeps its 5 ps step.
 

@@ -71,11 +71,11 @@ The interlock stops a full overlap after one missing `pd` pulse. `overlap` is a 
 
 ## Rise and fall against equation (1)
 
-The plan (Timing and equation (1)) takes t_r from `clk` falling at vdd/2 to a phase rising at vdd/2, and t_f from `pd` rising at vdd/2 to the phase falling at vdd/2. It says that the measured duty then differs from equation (1) by (t_f - t_r) / Tphi. The `phases` bench prints t_r, t_f and their difference `skew_ps` with these definitions. The stretch row `rise_fall_skew` holds the difference within 25 ps (design review R2). Our first benches took t_r from the sharpened clock `ck` instead, which left the input buffer out of t_r (finding F1). That reference read -14 to +23 ps and hid the miss below.
+The plan first took t_r from `clk` falling at vdd/2 to a phase rising at vdd/2, and t_f from `pd` rising at vdd/2 to the phase falling at vdd/2, and said that the measured duty then differs from equation (1) by (t_f - t_r) / Tphi. The `phases` bench and this study still print t_r, t_f and their difference `skew_ps` with these definitions. The plan now takes both D and t_r from `ckb` (The block after the second review), and the stretch row `rise_fall_skew` (25 ps, design review R2) reads the `codes` bench, which measures them so (`doc/clkgen.md`). Our first benches took t_r from the sharpened clock `ck` instead, which left the input buffer out of t_r (finding F1). That reference read -14 to +23 ps and hid the miss below.
 
 After extraction, t_r is 193.5 to 193.9 ps at tt, 276.4 to 312.8 at ss and 136.9 to 137.1 at ff. t_f is 36.6 to 37.7, 58.4 to 60.6 and 23.6 to 24.6. So t_r - t_f is 156.0 to 157.1 ps at tt, 218.0 to 252.2 at ss and 112.2 to 113.6 at ff, against 25. t_r runs through three stages: the input buffer on the 333 ps edge of `clk`, the slave's NAND and the output PMOS. t_f is one device on `pd`.
 
-How far the duty then sits from equation (1) depends on where D starts. The `codes` bench will settle that (design review S5). The `path` bench takes D from `ck`, after the buffer. With that D, equation (1) predicts the block's duty within 0.14 to 0.30 points at ff, 0.48 to 0.71 at tt and 1.31 to 3.02 at ss (table below). The buffer's delays on the two edges of `clk` then cancel. In the block, D from `clk` is 273 to 397 ps at tt, 383 to 508 at ss and 199 to 316 at ff, which is 110 to 194 ps more. With that D, equation (1) would overstate the duty by t_r - t_f at 20 ps a point: about 5.6 points at ff, 7.8 at tt and 11 to 13 at ss. D from `clk` at code 3 at ss is also over the plan's 400 ps.
+How far the duty then sits from equation (1) depends on where D starts. The `codes` bench now settles that with D from `ckb` (`doc/clkgen.md`): the duty lies 1.5 to 1.6 points under equation (1) at ff, 2.6 to 3.6 at tt and 4.5 to 6.8 at ss. The paragraph below keeps the figures of the earlier reference. The `path` bench takes D from `ck`, after the buffer. With that D, equation (1) predicts the block's duty within 0.14 to 0.30 points at ff, 0.48 to 0.71 at tt and 1.31 to 3.02 at ss (table below). The buffer's delays on the two edges of `clk` then cancel. In the block, D from `clk` is 273 to 397 ps at tt, 383 to 508 at ss and 199 to 316 at ff, which is 110 to 194 ps more. With that D, equation (1) would overstate the duty by t_r - t_f at 20 ps a point: about 5.6 points at ff, 7.8 at tt and 11 to 13 at ss. D from `clk` at code 3 at ss is also over the plan's 400 ps.
 
 The budget is listed in `signoff/pending` as `open:case:rise_fall_budget`, and the reference of D as `open:case:d_from_sharpened_node`. Two candidates are not built yet. One passes `pd` through a copy of the slave's NAND and output stage, so that t_f carries the same stages as t_r. The other is a faster input buffer, which shortens t_r but not the other two stages.
 
