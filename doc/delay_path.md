@@ -222,7 +222,7 @@ Two changes to the placement came with it. The starved node reaches only the sta
 
 `signoff run signoff/clkgen.toml --only drc,lvs,pex,lef` on commit 4f5756b passed DRC, LVS, PEX and LEF on all 22 cells. The placed cell is 44.83 x 60.77 um (2724 um2 by signoff's area figure, against 2361 um2 for `delay_path`) and carries 290 fF of wiring capacitance (204 fF in `delay_path`). Its GDS is 67.2 KB, over the 50 KB of `tests/test_views.py`.
 
-The `path_taps` bench is the `path` bench with `delay_path_taps` in place of `delay_path`. It gates nothing and the block does not use it, so it runs outside CI from `signoff/study.toml` (`make study`). The figures below come from `signoff sim signoff/clkgen.toml path_taps --corner tt -j 1` (and `ss`, `ff`, and `--schematic` at tt) on commit 4f5756b. At ss the bench's measurement refuses the corner as a whole, so its per-code figures were read from the same run's waveforms with the functions of `prairie.measure`, in a scratch script that is not in the repository.
+The `path_taps` bench is the `path` bench with `delay_path_taps` in place of `delay_path`. It gates nothing and the block does not use it, so it runs outside CI from `signoff/study.toml` (`make study`). `make study JOBS=3` on commit 2010c35 gave the same shift at tt (-0.94 to -0.61 ps/mV) and ff (-0.51 to -0.37 ps/mV) as the run below, and at ss the measurement again refused the corner, so the target ends with an error there. The figures below come from `signoff sim signoff/clkgen.toml path_taps --corner tt -j 1` (and `ss`, `ff`, and `--schematic` at tt) on commit 4f5756b. At ss the bench's measurement refuses the corner as a whole, so its per-code figures were read from the same run's waveforms with the functions of `prairie.measure`, in a scratch script that is not in the repository.
 
 | corner | netlist | D per code (ps) | shift at the phase per code (ps/mV) | least step (points) | duty at code 3 (%) | release (gates) | current at 1.2 V (uA) |
 |---|---|---|---|---|---|---|---|
