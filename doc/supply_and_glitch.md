@@ -39,7 +39,7 @@ The difference is the ramp's bias. The delay from a clock rise to phi1's fall dr
 | ss | 3.33 |
 | ff | 2.92 |
 
-Run: `signoff sim signoff/clkgen.toml glitch` on the cells of cb11200. `overlap` (at most 10 %) is met at every corner. On the first built path the peak was 3.10 to 3.16 %, where one phase's fall crosses the other's rise, and no code change gave a larger one. The 5 ps step was checked once against 1 ps on that path at tt with `JOBS=2 python3 studies/step_check.py build/signoff/clkgen.sim.glitch/spec/glitch/tt` (commit 85a9829): 3.16 against 3.20 % of vdd, within the 0.5 % asked. It was not repeated on the ramp. The fresh review of the ramp found D outside both codes' values when the code changes while the ramp runs (R13-6), which this bench's peak does not show because the phases rise late.
+Run: `signoff sim signoff/clkgen.toml glitch` on the cells of cb11200. `overlap` (at most 10 %) is met at every corner. On the first built path the peak was 3.10 to 3.16 %, where one phase's fall crosses the other's rise, and no code change gave a larger one. The 5 ps step was checked once against 1 ps on that path at tt with `JOBS=2 python3 studies/step_check.py build/signoff/clkgen.sim.glitch/spec/glitch/tt` (commit 85a9829): 3.16 against 3.20 % of vdd, within the 0.5 % asked. On the drawn ramp the bench now runs at a 10 ps step, one of the plan's cuts for CI time: `studies/step_check.py` on the tt run of the sign-off run of e2783f2 gave 3.10 % at 10 ps against 3.26 % at 1 ps. The fresh review of the ramp found D outside both codes' values when the code changes while the ramp runs (R13-6), which this bench's peak does not show because the phases rise late.
 
 ## Not done
 
