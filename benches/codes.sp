@@ -28,7 +28,7 @@ CLONE_PHI2 lone_phi2 0 50f
 CLONE_CLK2 lone_clk2 0 10f
 CLONE_CLK2_B lone_clk2_b 0 10f
 
-.tran 10p 53n 0 10p
+.tran 10p 47n 0 10p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@ from .errors import DescriptionError
 LOADS = {"phi1": "50f", "phi2": "50f", "clk2": "10f", "clk2_b": "10f"}
 LONE = "lone_"
 LONE_SUPPLY = "vddl"
-CODES_STOP = "53n"      # rst released at 2.42 ns, 18 ns of settling, 32 measured input cycles
+CODES_STOP = "47n"      # rst released at 2.42 ns, 12 ns of settling, 32 measured input cycles
 
 CODES_HEAD = """\
 * clkgen codes: duty of both phases at each code against equation (1), with D from a lone copy of the block's delay path

@@ -627,7 +627,7 @@ def phases_figures(data, vdd):
 
 # CODES BENCH
 
-CODES_START = 20.5e-9   # rst is released at 2.42 ns and the ramp's bias drifts for about 15 ns more
+CODES_START = 14.5e-9   # rst is released at 2.42 ns; the mean D is within 0.1 ps of its settled value by then
 CODES_EDGES = 16        # rises of each phase in the 32 measured input cycles
 CODES_SETTLED = 1e-12   # mean D of the first and last four measured cycles must agree this closely
 CODES = 4

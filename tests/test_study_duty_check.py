@@ -13,7 +13,7 @@ def test_one_code_narrows_the_loop_and_measures_every_edge():
     deck = one_code(DECK, 2, 1.2)
     assert "foreach step 2\n" in deck
     assert deck.count("meas tran") == 2 * 2 * 18
-    assert "meas tran phi2_fall18 when v(phi2)=0.6 fall=18 td=20.5n" in deck
+    assert "meas tran phi2_fall18 when v(phi2)=0.6 fall=18 td=14.5n" in deck
     assert deck.index("run\n") < deck.index("meas tran") < deck.index("wrdata")
 
 

@@ -2,7 +2,7 @@
 
 ## Duty against equation (1)
 
-The `codes` bench runs the extracted `clkgen` at each code in turn (alterparam and reset), 53 ns a code, and measures the 32 input cycles after 20.5 ns. Beside the block it places a lone copy of the block's delay path, from which D is taken. The deck is written by `prairie.benches` from `clkgen`'s own description, so the copy is always the cell that `clkgen` places as its path (S5). The copy is driven by a copy of the block's clock buffer and loaded by copies of the block's other subcells, on nets and a supply of their own, so that its `ckb` and `pd` carry the same devices as in the block. Only the top level's wiring is missing from the copy, and the bench prints D of the block's own path beside it (`d_blockN_ps`) to show what that costs: 1.4 to 1.7 ps at every code and corner, under 0.1 point of duty.
+The `codes` bench runs the extracted `clkgen` at each code in turn (alterparam and reset), 47 ns a code, and measures the 32 input cycles after 14.5 ns, 12 ns after `rst` falls. The mean D is then within 0.08 ps of its mean over the last 8 cycles of a 53 ns run, at codes 0 and 3 at every corner, and a duty within 0.002 point (the 53 ns run of e2783f2). Beside the block it places a lone copy of the block's delay path, from which D is taken. The deck is written by `prairie.benches` from `clkgen`'s own description, so the copy is always the cell that `clkgen` places as its path (S5). The copy is driven by a copy of the block's clock buffer and loaded by copies of the block's other subcells, on nets and a supply of their own, so that its `ckb` and `pd` carry the same devices as in the block. Only the top level's wiring is missing from the copy, and the bench prints D of the block's own path beside it (`d_blockN_ps`) to show what that costs: 1.4 to 1.7 ps at every code and corner, under 0.1 point of duty.
 
 The bench prints, per corner:
 
@@ -57,7 +57,7 @@ Both benches use a 10 ps step, the first of the plan's cuts for CI time. `studie
 | run | 10 ps step (s) | 1 ps step (s) | largest difference |
 |---|---|---|---|
 | `gaps_mc`, sample 1 at tt, ss and ff (20.5 ns) | 8 | 59 to 61 | 0.44 ps on gap12 at ff |
-| `codes` at ss, four codes | 158 | 1349 | 0.81 ps on D of the block's path at code 0, 0.04 point on a duty |
+| `codes` at ss, four codes of 53 ns | 158 | 1349 | 0.81 ps on D of the block's path at code 0, 0.04 point on a duty |
 
 The `phases` bench at 10 ps missed by 1.21 ps on `fall_ps` at tt, code 3, so it keeps its 5 ps step.
 
