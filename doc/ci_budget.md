@@ -7,7 +7,7 @@ CI must end within 60 minutes on a 2-core machine. We time `.ci/run` on a clean 
 | views, tests and `make checks` (CI before sign-off) | | | about 3 |
 | drc, lvs, pex and lef of 22 cells | | 25 in all | under 1 |
 | `phases`, 4 codes at the corner's vdd and at 1.2 V, 3 corners, 5 ps step | 24 | 47 to 57 | 20 |
-| `codes`, 4 codes of 53 ns in one run with the lone path, 3 corners, 10 ps step | 3 | 185 to 196 | 10 |
+| `codes`, 4 codes of 53 ns (47 ns since) in one run with the lone path, 3 corners, 10 ps step | 3 | 185 to 196 | 10 |
 | `gaps_mc`, 30 samples at 3 corners, 24.5 ns, 10 ps step | 90 | 9 to 13 | 16 |
 | `reset`, 3 corners, 5 ps step (10 ps since) | 3 | 98 to 103 | 5 |
 | `path`, 24 transients of 26 ns a corner, 5 ps step | 3 | 217 to 225 | 11 |
@@ -19,7 +19,7 @@ CI must end within 60 minutes on a 2-core machine. We time `.ci/run` on a clean 
 
 Run: `time signoff run signoff/clkgen.toml` on the tree of commit e2783f2, which took 18 min 17 s of wall time and 94.3 minutes of CPU (user time), with the `path_taps` bench no longer in it. The run before, on cb11200 with `path_taps`, took 79 minutes of CPU.
 
-TWO_CORE
+`.ci/run` on a clean clone of 2010c35, pinned to 2 cores with taskset and with an empty HOME, took 2960 s (49.3 minutes). Its tests gave 588 passed and 2 xfailed, the sign-off's spec check took 2352 s and its faults check 519 s, and the run ended SIGNOFF OPEN with faults 4 of 4. The landing before, with `path_taps` and without `codes` and `gaps_mc`, took 2801 s.
 
 ## Step
 
@@ -39,4 +39,9 @@ The 5 ps rows come from the sign-off run on the tree of a55a43e (`JOBS=4 python3
 
 ## Cuts
 
-CUTS
+The 2-core run passes the 45 minutes at which the plan's cuts start, so we made the first two, in order:
+
+- A coarser step. `codes`, `gaps_mc`, `reset` and `glitch` run at 10 ps, where the 1 ps comparison above allows it. `phases` misses that comparison at 10 ps and keeps 5 ps, and `supply` and `path` keep 5 ps for their sub-picosecond shifts. `reset` and `glitch` moved to 10 ps after the 2-core run above.
+- Fewer settling cycles. After the 2-core run, the `codes` bench measures from 14.5 ns in runs of 47 ns, in place of 20.5 ns in runs of 53 ns, which moves its figures by under 0.1 ps (`doc/clkgen.md`). `gaps_mc` keeps its 14 ns of settling, because the test of its settling missed by 1.1 ps with 10 ns.
+
+The jitter bench, the third cut, is not built. No corner, sample, code or row is cut. The 2-core time of the landing with all of these cuts is given in its closing note.

@@ -17,22 +17,22 @@ The bench prints, per corner:
 
 A phase pair that overlaps or stops alternating, a missing `pd` pulse, or a D that drifts by more than 1 ps over the measured cycles fails the run.
 
-Figures after extraction, from `signoff run signoff/clkgen.toml` on the tree of e2783f2 (10 ps step):
+Figures after extraction, from `signoff sim signoff/clkgen.toml codes` on the tree of dfe94d8 (10 ps step). The whole `signoff run` on e2783f2, which measured from 20.5 ns in runs of 53 ns, gave the same figures within 0.1 ps and 0.01 point.
 
 | corner | code | D (ps) | D in the block (ps) | equation (1) (%) | phi1 (%) | phi2 (%) | error (points) | t_r (ps) | t_f (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0 | 348.6 | 350.2 | 42.43 | 39.79 | 39.82 | 2.63 | 92.8 | 35.0 |
-| tt | 1 | 373.7 | 375.4 | 43.68 | 41.02 | 41.05 | 2.67 | 93.7 | 35.3 |
+| tt | 1 | 373.7 | 375.4 | 43.69 | 41.02 | 41.05 | 2.67 | 93.7 | 35.3 |
 | tt | 2 | 398.6 | 400.2 | 44.93 | 42.03 | 42.17 | 2.90 | 98.4 | 35.7 |
-| tt | 3 | 423.3 | 425.0 | 46.17 | 42.53 | 42.88 | 3.63 | 111.6 | 36.6 |
-| ss | 0 | 342.3 | 343.8 | 42.12 | 37.64 | 37.80 | 4.48 | 147.2 | 53.7 |
-| ss | 1 | 363.7 | 365.2 | 43.18 | 38.12 | 38.49 | 5.06 | 157.8 | 54.0 |
-| ss | 2 | 384.9 | 386.5 | 44.24 | 38.37 | 38.87 | 5.88 | 172.8 | 54.6 |
-| ss | 3 | 406.4 | 408.0 | 45.32 | 38.55 | 39.08 | 6.77 | 190.1 | 55.7 |
+| tt | 3 | 423.3 | 425.0 | 46.17 | 42.53 | 42.88 | 3.64 | 111.6 | 36.6 |
+| ss | 0 | 342.4 | 343.9 | 42.12 | 37.64 | 37.80 | 4.48 | 147.3 | 53.7 |
+| ss | 1 | 363.7 | 365.2 | 43.19 | 38.12 | 38.49 | 5.07 | 157.9 | 54.0 |
+| ss | 2 | 385.0 | 386.5 | 44.25 | 38.37 | 38.87 | 5.88 | 172.8 | 54.6 |
+| ss | 3 | 406.5 | 408.1 | 45.32 | 38.55 | 39.08 | 6.77 | 190.1 | 55.7 |
 | ff | 0 | 301.6 | 303.1 | 40.08 | 38.52 | 38.57 | 1.56 | 65.1 | 24.0 |
 | ff | 1 | 325.4 | 326.9 | 41.27 | 39.72 | 39.77 | 1.55 | 65.0 | 24.2 |
-| ff | 2 | 348.9 | 350.3 | 42.45 | 40.91 | 40.96 | 1.53 | 65.1 | 24.7 |
-| ff | 3 | 372.3 | 373.8 | 43.61 | 42.11 | 42.13 | 1.51 | 65.2 | 24.8 |
+| ff | 2 | 348.9 | 350.3 | 42.45 | 40.92 | 40.97 | 1.53 | 65.1 | 24.7 |
+| ff | 3 | 372.3 | 373.8 | 43.62 | 42.11 | 42.13 | 1.51 | 65.2 | 24.8 |
 
 `duty_error` (at most 2 points) is met at ff only and is listed. The duty lies under equation (1) at every code, because t_r exceeds t_f by 58 to 75 ps at tt and by 94 to 134 ps at ss (the stretch row `rise_fall_skew`, 25 ps). At tt and ss t_r also grows with the code. The phase that ends late holds the other phase's enable (the interlock of review F2), so the duty rises by only 0.18 to 0.50 points a code there, against the 1 point of `duty_step`. `duty_monotonic` is met at every corner. `duty_reach` (stretch, at least 40 %) misses at ss with 38.5 %.
 
@@ -64,7 +64,7 @@ The `phases` bench at 10 ps missed by 1.21 ps on `fall_ps` at tt, code 3, so it 
 ## Second method
 
 - Duty: `python3 studies/duty_check.py RUN 3` reran the `codes` deck of `signoff sim signoff/clkgen.toml codes` (at b9e525e, 5 ps step) at tt, code 3, with an ngspice `meas` on every phase edge after 20.5 ns, and took each phase's mean high time from those edges. It gave 42.5484 % and 42.8875 % against 42.5484 % and 42.8875 % from `prairie.measure`, within 0.0001 point. `tests/test_measure_codes.py` makes the same comparison on three unequal pulses of a small RC circuit.
-- Equation (1): the same run printed D = 423.22 ps at tt, code 3. By hand, 25 + 423.22 ps / 2000 ps x 100 = 46.161 %, and the bench printed 46.161 %.
+- Equation (1): the same run printed D = 423.22 ps at tt, code 3. The hand calculation from that D is 25 + 423.22 ps / 2000 ps x 100 = 46.161 %, and the bench printed 46.161 %.
 
 ## Not run
 
