@@ -123,6 +123,14 @@ def delays(time, source, target, source_level, target_level, source_edge, target
     return ends[index] - starts
 
 
+def once_a_cycle(bounds, edges, what, cycle="the cycle"):
+    """Exactly one edge after each bound and up to the next."""
+    counts = numpy.diff(numpy.searchsorted(edges, bounds, side="right"))
+    wrong = numpy.flatnonzero(counts != 1)
+    if wrong.size:
+        raise MeasureError("%s %d times in %s from %.4g s" % (what, counts[wrong[0]], cycle, bounds[wrong[0]]))
+
+
 # WORST CASES
 def _finite(values, what):
     try:
@@ -272,12 +280,8 @@ def _once_a_cycle(data, source, target, target_edge, source_level, target_level)
     pd pulse or phase fall in one cycle would pair the wrong edges."""
     time = data["time"]
     starts = crossings(time, trace(data, source), source_level, "rise")
-    starts = starts[starts >= PATH_START]
-    edges = crossings(time, trace(data, target), target_level, target_edge)
-    for start, end in zip(starts, starts[1:]):
-        count = int(numpy.sum((edges > start) & (edges <= end)))
-        if count != 1:
-            raise MeasureError("%s %ss %d times in the cycle of %s from %.4g s" % (target, target_edge, count, source, start))
+    once_a_cycle(starts[starts >= PATH_START], crossings(time, trace(data, target), target_level, target_edge),
+                 "%s %ss" % (target, target_edge), "the cycle of %s" % source)
 
 
 def _step_runs(folder, prefix):
@@ -631,14 +635,6 @@ CODES_START = 14.5e-9   # rst is released at 2.42 ns; the mean D is within 0.1 p
 CODES_EDGES = 16        # rises of each phase in the 32 measured input cycles
 CODES_SETTLED = 1e-12   # mean D of the first and last four measured cycles must agree this closely
 CODES = 4
-
-
-def once_a_cycle(bounds, edges, what):
-    """Exactly one edge between each bound and the next."""
-    counts = numpy.diff(numpy.searchsorted(edges, bounds, side="right"))
-    wrong = numpy.flatnonzero(counts != 1)
-    if wrong.size:
-        raise MeasureError("%s %d times in the cycle from %.6g s" % (what, counts[wrong[0]], bounds[wrong[0]]))
 
 
 def duty_pct(time, values, level, start, period=PHASES_PERIOD):
