@@ -13,6 +13,7 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "studies")]
 from ngspice import RunError, run  # noqa: E402
+from step_check import VDD  # noqa: E402
 from prairie.measure import CODES_START, MeasureError, code_figures, read  # noqa: E402
 
 WINDOW_START = "%gn" % (CODES_START * 1e9)
@@ -21,7 +22,6 @@ PERIOD_PS = 2000.0
 TOLERANCE_PTS = 0.1
 LOOP = re.compile(r"^\s*foreach step 0 1 2 3\s*$", re.MULTILINE)
 RUN = re.compile(r"^\s*run\s*$", re.MULTILINE)
-VDD = re.compile(r"^\.param\s+vdd=(\S+)\s*$", re.MULTILINE)
 MEAS = re.compile(r"^(phi[12])_(rise|fall)(\d+)\s*=\s*(\S+)", re.MULTILINE)
 
 

@@ -15,14 +15,19 @@ def kit():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 
-def header(corner, supply="vdd", passive=None):
+def header(corner, supply="vdd", passive=None, seed=None):
     """Model libraries, temperature and the corner's supply as the parameter named supply. passive
-    (typ, wcs or bcs) overrides the corner's resistor and capacitor corner."""
+    (typ, wcs or bcs) overrides the corner's resistor and capacitor corner. A seed takes the kit's
+    mismatch libraries and draws that one sample, as signoff draws a sample."""
     process, vdd, temp, own = CORNERS[corner]
     passive = passive or own
     models = os.path.join(kit(), "models")
-    return (".lib %s/cornerMOSlv.lib mos_%s\n.lib %s/cornerRES.lib res_%s\n.lib %s/cornerCAP.lib cap_%s\n"
-            ".temp %d\n.param %s=%g\n" % (models, process, models, passive, models, passive, temp, supply, vdd))
+    mismatch = "" if seed is None else "_mismatch"
+    text = (".lib %s/cornerMOSlv.lib mos_%s%s\n.lib %s/cornerRES.lib res_%s%s\n.lib %s/cornerCAP.lib cap_%s%s\n"
+            % (models, process, mismatch, models, passive, mismatch, models, passive, mismatch))
+    if seed is not None:
+        text += ".option seed=%d\n" % seed
+    return text + ".temp %d\n.param %s=%g\n" % (temp, supply, vdd)
 
 
 def run(folder, deck="deck.sp", timeout=3600, measures_may_fail=False):

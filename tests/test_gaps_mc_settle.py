@@ -7,7 +7,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "studies"))
-from ngspice import kit, run  # noqa: E402
+from ngspice import header, run  # noqa: E402
 from step_check import changed  # noqa: E402
 
 from prairie.measure import gaps_mc_figures, read  # noqa: E402
@@ -16,21 +16,13 @@ BLOCK = os.path.join(ROOT, "build", "spice", "clkgen.spice")
 SEED = 1
 
 
-def header():
-    """tt with mismatch, one fixed sample, as signoff draws a sample of gaps_mc."""
-    models = os.path.join(kit(), "models")
-    return (".lib %s/cornerMOSlv.lib mos_tt_mismatch\n.lib %s/cornerRES.lib res_typ_mismatch\n"
-            ".lib %s/cornerCAP.lib cap_typ_mismatch\n.option seed=%d\n.temp 25\n.param vdd=1.2\n.include clkgen.spice\n"
-            % (models, models, models, SEED))
-
-
 def simulate(job):
     folder, stop = job
     with open(os.path.join(ROOT, "benches", "gaps_mc.sp")) as handle:
         title, body = handle.read().split("\n", 1)
     shutil.copy(BLOCK, folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(title + "\n" + header() + changed(body, stop=stop))
+        handle.write(title + "\n" + header("tt", seed=SEED) + ".include clkgen.spice\n" + changed(body, stop=stop))
     run(folder, "run.sp")
     return {line.split(" = ")[0]: float(line.split(" = ")[1])
             for line in gaps_mc_figures(read(os.path.join(folder, "gaps_mc.txt")), 1.2)}
