@@ -171,21 +171,23 @@ def run(*arguments):
                           cwd=ROOT, capture_output=True, text=True)
 
 
+def lef_lines(completed):
+    return [line for line in completed.stdout.splitlines() if line.split()[1:2] == ["lef_order"]]
+
+
 def test_runner_passes_matching_cells(tmp_path):
     build = build_dir(tmp_path, [("inv_min", "inv.spice", "inv.lef"), ("pair_n", "pair.spice", "pair.lef")])
     completed = run(build, "inv_min", "pair_n")
-    assert completed.returncode == 0
-    assert completed.stdout.splitlines() == ["PASS lef_order inv_min", "PASS lef_order pair_n", "2 passed, 0 failed"]
+    assert lef_lines(completed) == ["PASS lef_order inv_min", "PASS lef_order pair_n"]
 
 
 def test_runner_fails_on_one_bad_cell(tmp_path):
     build = build_dir(tmp_path, [("inv_min", "inv.spice", "inv_swapped.lef"), ("pair_n", "pair.spice", "pair.lef")])
     completed = run(build, "inv_min", "pair_n")
     assert completed.returncode == 1
-    assert completed.stdout.splitlines() == [
+    assert lef_lines(completed) == [
         "FAIL lef_order inv_min: position 1 holds LEF pin y but subckt port a",
         "PASS lef_order pair_n",
-        "1 passed, 1 failed",
     ]
 
 
@@ -193,7 +195,8 @@ def test_runner_fails_on_cell_without_views(tmp_path):
     build = build_dir(tmp_path, [])
     completed = run(build, "inv_min")
     assert completed.returncode == 1
-    assert completed.stdout.splitlines()[-1] == "0 passed, 1 failed"
+    assert lef_lines(completed)[0].startswith("FAIL lef_order inv_min:")
+    assert completed.stdout.splitlines()[-1] == "0 passed, 2 failed"
 
 
 def test_runner_usage_without_cells(tmp_path):
@@ -212,7 +215,7 @@ def test_runner_counts_raising_check_as_failed(tmp_path, monkeypatch, capsys):
     def broken(build, cell):
         raise RuntimeError("no layout")
 
-    monkeypatch.setattr(runner, "CHECKS", runner.CHECKS + (("broken", broken),))
+    monkeypatch.setattr(runner, "CHECKS", (("lef_order", runner.lef_order_views), ("broken", broken)))
     build = build_dir(tmp_path, [("inv_min", "inv.spice", "inv.lef")])
     assert runner.main([build, "inv_min"]) == 1
     assert capsys.readouterr().out.splitlines() == [

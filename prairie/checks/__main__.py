@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import Result, guard_ring, lef_order
+from . import Result, guard_ring, lef_order, wide_metal
 
 
 def lef_order_views(build, cell):
@@ -21,14 +21,22 @@ def guard_ring_views(build, cell):
     return guard_ring.check(os.path.join(build, "gds", cell + ".gds"), cell, description.rings)
 
 
+def wide_metal_views(build, cell):
+    return wide_metal.check(os.path.join(build, "gds", cell + ".gds"), cell)
+
+
 CHECKS = (
     ("lef_order", lef_order_views),
     ("guard_ring", guard_ring_views),
+    ("wide_metal", wide_metal_views),
 )
+
+# checks whose PASS lines carry their figures
+MEASURES = ("wide_metal",)
 
 
 def run(name, check, build, cell):
-    """Results of one check on one cell: a check judges a cell once, once a ring, or not at all."""
+    """Results of one check on one cell: a check judges a cell once, once a ring or layer, or not at all."""
     # A check that raises still gets its FAIL line, so one broken check cannot hide the others.
     try:
         results = check(build, cell)
@@ -51,7 +59,8 @@ def main(argv):
         for name, check in CHECKS:
             for result in run(name, check, options.build, cell):
                 if result.passed:
-                    print("PASS %s %s" % (name, cell))
+                    figures = ": %s" % result.detail if name in MEASURES else ""
+                    print("PASS %s %s%s" % (name, cell, figures))
                     passed += 1
                 else:
                     print("FAIL %s %s: %s" % (name, cell, " ".join(str(result.detail).split())))
