@@ -1,4 +1,4 @@
-from .description import Cell, GuardRing, Instance, Pin, Res
+from .description import Cell, GuardRing, Instance, Pin, Res, Rows, Unit
 from .gates import NMOS, PMOS, inv, nand2, nmos, nor2, nor3, pmos
 from .primitives import current_mirror, inverter, matched_pair, tapped_chain
 
@@ -117,7 +117,10 @@ def ramp_stage():
         devices += inv("B%d" % level, "thb%d" % level, bank, "0.5u", "1u")
     pins = [Pin("clkb", "in")] + [Pin("thb%d" % level, "in") for level in (1, 2, 3)]
     pins += [Pin("ibias", "inout"), Pin("dlb", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
-    return Cell("ramp_stage", pins, devices)
+    # the source's reference in the middle of its outputs, in a tier of their own over the rest
+    logic = [device.name for device in devices if device.name not in ("MPREF", "MPSRC")]
+    mirror = Rows((), (Unit("MPSRC", 5), Unit("MPREF", 1), Unit("MPSRC", 5)))
+    return Cell("ramp_stage", pins, devices, tiers=_tiers(devices, logic) + (mirror,))
 
 
 def delay_path():
@@ -225,7 +228,21 @@ def dcvs_ff():
         nmos("MNP1", "phi1", "pd", "vss", ("1.75u", 8)), nmos("MNP2", "phi2", "pd", "vss", ("1.75u", 8)),
         nmos("MNR1", "phi1", "rs", "vss", "1u"), nmos("MNR2", "phi2", "rs", "vss", "1u"),
     ]
-    return Cell("dcvs_ff", _ff_pins(False), devices + _divided_outputs())
+    devices += _divided_outputs()
+    names = [device.name for device in devices]
+    split = names.index("MPD2")
+    return Cell("dcvs_ff", _ff_pins(False), devices, tiers=_tiers(devices, names[:split], names[split:]))
+
+
+def _tiers(devices, *groups):
+    """Rows of each tier from groups of device names, in order; P devices on the P side."""
+    by_name = {device.name: device for device in devices}
+    tiers = []
+    for names in groups:
+        units = [Unit(name, by_name[name].fingers) for name in names]
+        tiers.append(Rows(tuple(unit for unit in units if by_name[unit.device].polarity != "p"),
+                          tuple(unit for unit in units if by_name[unit.device].polarity == "p")))
+    return tuple(tiers)
 
 
 def dcvs_ff_out():
@@ -244,7 +261,11 @@ def dcvs_ff_out():
         devices += [pmos("MPO" + phase, "phi" + phase, "s%sb" % phase, "vdd", ("2u", 8)),
                     nmos("MNP" + phase, "phi" + phase, "pd", "vss", ("2u", 8)),
                     nmos("MNR" + phase, "phi" + phase, "rs", "vss", "1u")]
-    return Cell("dcvs_ff_out", _ff_pins(True), devices + _divided_outputs())
+    devices += _divided_outputs()
+    # the master and phase 1 in the lower tier, phase 2 and the divided outputs in the upper
+    names = [device.name for device in devices]
+    split = names.index("MNE2a")
+    return Cell("dcvs_ff_out", _ff_pins(True), devices, tiers=_tiers(devices, names[:split], names[split:]))
 
 
 def clkgen(flipflop="dcvs_ff_out"):

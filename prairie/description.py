@@ -198,6 +198,8 @@ class Cell:
     kit: str = "ihp-sg13g2"
     floorplan: tuple = None        # rows of instance names, bottom row first, each left to right
     rings: tuple = ()
+    tiers: tuple = None            # Rows of each tier of a taller row cell, bottom first
+    first_flipped: bool = False    # the bottom tier has vdd at its bottom edge
 
     def __post_init__(self):
         find_kit(self.kit)
@@ -242,6 +244,7 @@ class Cell:
                 tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity in "nr"),
                 tuple(Unit(device.name, device.fingers) for device in self.devices if device.polarity == "p")))
         self._check_rows()
+        self._check_tiers()
         self._check_floorplan()
         self._check_rings()
 
@@ -304,6 +307,24 @@ class Cell:
             if drawn.get(device.name, 0) != device.fingers:
                 raise DescriptionError("rows", "cell %s draws %d of the %d fingers of %s"
                                        % (self.name, drawn.get(device.name, 0), device.fingers, device.name))
+
+    def _check_tiers(self):
+        if self.tiers is None:
+            return
+        object.__setattr__(self, "tiers", tuple(self.tiers))
+        drawn = {}
+        for tier in self.tiers:
+            if not isinstance(tier, Rows):
+                raise DescriptionError("tiers", "cell %s: %r is not a Rows" % (self.name, tier))
+            for unit in tier.nmos + tier.pmos:
+                drawn[unit.device] = drawn.get(unit.device, 0) + unit.fingers
+        for device in self.devices:
+            if drawn.get(device.name, 0) != device.fingers:
+                raise DescriptionError("tiers", "cell %s draws %d of the %d fingers of %s in its tiers"
+                                       % (self.name, drawn.get(device.name, 0), device.fingers, device.name))
+        unknown = sorted(set(drawn) - {device.name for device in self.devices})
+        if unknown:
+            raise DescriptionError("tiers", "cell %s draws %s, which it does not hold" % (self.name, unknown[0]))
 
     def net_uses(self):
         """Every net with the terminals on it, as 'device.terminal' or 'instance.pin'."""

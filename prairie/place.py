@@ -204,10 +204,17 @@ class PlacedCell:
         # the net's own Metal4 stubs take a via straight up; its Metal2 stubs take a stack where
         # the metals above them are free
         for tap_net, tap_layer, tap in generator.taps:
-            if tap_net != pin["name"] or tap_layer not in ("Metal2", "Metal4") or tap.width() < width:
+            if tap_net != pin["name"] or tap_layer not in ("Metal2", "Metal4") or min(tap.width(), tap.height()) < width:
                 continue
-            x = tap.center().x
-            for y_tap in range(tap.bottom + 250, tap.top - 250 + 1, self.STEP):
+            # along an upright tap the column keeps its x; along a level one each x is a new column
+            upright = tap.height() >= tap.width()
+            if max(tap.width(), tap.height()) < 500:
+                places, upright = [(tap.center().x, tap.center().y)], False
+            elif upright:
+                places = [(tap.center().x, y_tap) for y_tap in range(tap.bottom + 250, tap.top - 250 + 1, self.STEP)]
+            else:
+                places = [(x_tap, tap.center().y) for x_tap in range(tap.left + 250, tap.right - 250 + 1, self.STEP)]
+            for x, y_tap in places:
                 pads = self._stack_shapes(tap_layer, x, y_tap, cuts)
                 if not all(self._free(local[level], pad) for level, pad in pads):
                     continue
@@ -216,7 +223,8 @@ class PlacedCell:
                 access = self._column(net, pin, channel, drawn, x, y_tap, width, cuts, pads, None, tap_layer)
                 if access:
                     return access
-                break
+                if upright:
+                    break
         own = pya.Region(box)
         for x in inside + outside:
             extension = None
@@ -235,6 +243,36 @@ class PlacedCell:
             access = self._column(net, pin, channel, drawn, x, y, width, cuts, pads, extension, layer)
             if access:
                 return access
+        return self._jog(net, pin, channel, drawn, generator, local, width, cuts)
+
+    JOG = 4000             # longest Metal3 jog from a row cell's pin to its column
+
+    def _jog(self, net, pin, channel, drawn, generator, local, width, cuts):
+        """A column beside a Metal2 pin of a row cell, reached along Metal3, which row cells
+        leave free, where no column fits over the pin itself."""
+        if pin["layer"] != "Metal2" or cuts != 1:
+            return None
+        cell_width = generator.cell.bbox().width()
+        places = [(tap.center().x, tap.center().y) for tap_net, tap_layer, tap in generator.taps
+                  if tap_net == pin["name"] and tap_layer == "Metal2"] or [(pin["box"].center().x, pin["box"].center().y)]
+        offsets = sorted(range(-self.JOG, self.JOG + 1, self.STEP), key=abs)
+        for x_pin, y in places:
+            for offset in offsets:
+                x = x_pin + offset
+                if offset == 0 or not 300 <= x <= cell_width - 300:
+                    continue
+                jog = pya.Box(min(x_pin, x) - 145, y - 100, max(x_pin, x) + 145, y + 100)
+                if jog.width() < 720:      # Metal3 area
+                    jog = jog.enlarged((720 - jog.width() + 1) // 2, 0)
+                pads = [("Metal3", jog)] + self._stack_shapes("Metal3", x, y, cuts)
+                if not all(self._free(local[level], pad) for level, pad in pads):
+                    continue
+                if self._pads_clash(net, pin["instance"], pads):
+                    continue
+                access = self._column(net, pin, channel, drawn, x, y, width, cuts, pads, None, "Metal3")
+                if access:
+                    access["jog"] = (pin["x0"] + x_pin, jog)
+                    return access
         return None
 
     def _pads_clash(self, net, instance, pads):
@@ -418,6 +456,11 @@ class PlacedCell:
             if access["extension"] is not None:
                 extension = access["extension"].moved(pin["x0"], self.row_y[pin["row"]])
                 self.drawing.box(self.cell, pin["layer"], extension.left, extension.bottom, extension.right, extension.top)
+            if access.get("jog"):
+                x_pin, jog = access["jog"]
+                jog = jog.moved(pin["x0"], self.row_y[pin["row"]])
+                self.drawing.cut_row(self.cell, "Via2", x_pin, y, 1)
+                self.drawing.box(self.cell, "Metal3", jog.left, jog.bottom, jog.right, jog.top)
             if access["layer"] == "Metal4":
                 self.drawing.cut_row(self.cell, "Via4", x, y, cuts)
             elif access["layer"] != "Metal5":

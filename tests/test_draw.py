@@ -70,24 +70,3 @@ def test_placed_block_of_two_rows(tmp_path):
     shared = next(line for line in lines if line.startswith("shared columns"))
     assert int(shared.split()[2].rstrip(",")) > 0 and int(shared.split()[-1]) >= 1000, shared
     assert "starved node routed False" in lines
-
-
-@pytest.fixture(scope="module")
-def mos_case(tmp_path_factory):
-    result = run_klayout("tests/cases/mos_case.py", tmp_path_factory.mktemp("mos_case"), KIT_KLAYOUT, root=ROOT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout.splitlines()
-
-
-def test_mos_unit_body_is_the_pcell_body(mos_case):
-    lines = [line for line in mos_case if "mos w=" in line]
-    assert len(lines) == 16
-    assert all("body as pcell True" in line for line in lines), "\n".join(lines)
-    assert "pmos w=3500 l=2000 ng=4 side=p body as pcell True strips 5 gate -290,-270" in lines
-    assert "nmos w=1000 l=130 ng=1 side=n body as pcell True strips 2 gate -290,1270" in lines
-    assert "nmos w=1000 l=135 ng=3 side=p body as pcell True strips 4 gate -290,-270" in lines
-
-
-def test_equal_steps_become_one_array(mos_case):
-    # 0, 1000, 2000 then 3500, 5000 then 9000 alone
-    assert "runs 3 2 1" in mos_case

@@ -6,14 +6,14 @@ MACRO bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bias 0 0 ;
-  SIZE 37.710 BY 14.960 ;
+  SIZE 58.590 BY 6.235 ;
   SYMMETRY X Y ;
   PIN ibias
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 20.830 8.950 21.630 9.150 ;
+      LAYER Metal2 ;
+      RECT 41.180 1.505 41.380 2.295 ;
     END
   END ibias
   PIN vdd
@@ -21,7 +21,7 @@ MACRO bias
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 14.320 37.610 14.720 ;
+      RECT 0.000 5.665 58.590 6.025 ;
     END
   END vdd
   PIN vss
@@ -29,18 +29,14 @@ MACRO bias
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 37.610 0.430 ;
+      RECT 0.000 0.025 58.590 0.385 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 37.610 14.720 ;
+      RECT 0.000 0.000 58.590 6.025 ;
       LAYER Metal2 ;
-      RECT 0.550 0.085 37.160 11.040 ;
-      LAYER Metal3 ;
-      RECT 0.505 7.450 37.205 11.040 ;
-      LAYER Metal4 ;
-      RECT 0.550 7.405 22.860 10.610 ;
+      RECT 1.865 0.255 56.725 5.045 ;
   END
 END bias
 

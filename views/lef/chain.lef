@@ -6,46 +6,46 @@ MACRO chain
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN chain 0 0 ;
-  SIZE 13.800 BY 9.460 ;
+  SIZE 9.120 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 3.450 1.050 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.380 1.980 0.580 2.770 ;
     END
   END a
   PIN t0
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 3.450 2.445 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.890 1.480 1.090 3.520 ;
     END
   END t0
   PIN t1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 4.755 3.450 5.745 3.650 ;
+      LAYER Metal2 ;
+      RECT 3.185 1.480 3.385 2.770 ;
     END
   END t1
   PIN t2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 8.055 3.450 9.045 3.650 ;
+      LAYER Metal2 ;
+      RECT 5.225 1.480 5.425 2.770 ;
     END
   END t2
   PIN t3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 11.355 3.450 12.345 3.650 ;
+      LAYER Metal2 ;
+      RECT 7.265 1.480 7.465 2.770 ;
     END
   END t3
   PIN vdd
@@ -53,7 +53,7 @@ MACRO chain
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 8.820 13.700 9.220 ;
+      RECT 0.000 5.640 9.120 6.000 ;
     END
   END vdd
   PIN vss
@@ -61,18 +61,14 @@ MACRO chain
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 13.700 0.430 ;
+      RECT 0.000 0.000 9.120 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 13.700 9.220 ;
+      RECT 0.000 0.000 9.120 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 2.905 13.250 4.625 ;
-      LAYER Metal3 ;
-      RECT 0.250 3.450 13.550 4.625 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.405 13.250 4.195 ;
+      RECT 0.335 1.480 8.530 3.520 ;
   END
 END chain
 

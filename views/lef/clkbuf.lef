@@ -6,30 +6,30 @@ MACRO clkbuf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkbuf 0 0 ;
-  SIZE 7.470 BY 9.460 ;
+  SIZE 6.060 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 3.450 1.050 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.635 1.980 0.835 2.770 ;
     END
   END a
   PIN yb
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 3.450 6.015 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.845 3.275 4.195 3.475 ;
     END
   END yb
   PIN y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 6.420 3.450 7.220 3.650 ;
+      LAYER Metal2 ;
+      RECT 5.225 1.480 5.425 2.770 ;
     END
   END y
   PIN vdd
@@ -37,7 +37,7 @@ MACRO clkbuf
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 8.820 7.370 9.220 ;
+      RECT 0.000 5.640 6.060 6.000 ;
     END
   END vdd
   PIN vss
@@ -45,18 +45,14 @@ MACRO clkbuf
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 7.370 0.430 ;
+      RECT 0.000 0.000 6.060 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 7.370 9.220 ;
+      RECT 0.000 0.000 6.060 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 2.905 6.920 4.625 ;
-      LAYER Metal3 ;
-      RECT 0.250 3.450 7.220 4.625 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.405 6.920 4.195 ;
+      RECT 0.590 0.730 5.470 3.520 ;
   END
 END clkbuf
 

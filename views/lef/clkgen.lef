@@ -6,14 +6,14 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 73.670 BY 74.600 ;
+  SIZE 72.450 BY 63.730 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 4.530 58.460 5.330 58.660 ;
+      RECT 4.415 51.840 5.215 52.040 ;
     END
   END clk
   PIN rst
@@ -21,7 +21,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 14.650 58.460 15.450 58.660 ;
+      RECT 12.695 53.340 13.495 53.540 ;
     END
   END rst
   PIN sel0
@@ -29,7 +29,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 6.730 3.080 7.530 3.280 ;
+      RECT 6.780 3.080 7.580 3.280 ;
     END
   END sel0
   PIN sel1
@@ -45,7 +45,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 22.640 42.000 23.440 42.200 ;
+      RECT 5.635 35.315 6.435 35.515 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 43.850 42.500 44.650 42.700 ;
+      RECT 8.185 35.315 8.985 35.515 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 50.720 42.500 51.520 42.700 ;
+      RECT 24.505 35.815 25.305 36.015 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 54.020 42.500 54.820 42.700 ;
+      RECT 26.290 35.815 27.090 36.015 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 70.890 39.250 71.890 72.970 ;
+      RECT 69.670 32.565 70.670 62.100 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,20 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 74.570 ;
+      RECT 0.030 0.030 0.630 63.700 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 73.640 74.570 ;
+      RECT 0.030 0.030 72.420 63.700 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 66.190 71.140 ;
+      RECT 0.230 2.270 63.655 60.320 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 66.235 71.140 ;
+      RECT 0.230 2.270 55.090 60.320 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 72.040 72.820 ;
+      RECT 0.230 1.780 70.820 61.950 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 71.890 72.970 ;
+      RECT 0.230 1.630 70.670 62.100 ;
   END
 END clkgen
 

@@ -6,38 +6,38 @@ MACRO clkin
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkin 0 0 ;
-  SIZE 11.790 BY 10.460 ;
+  SIZE 18.810 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 4.450 1.050 4.650 ;
+      LAYER Metal2 ;
+      RECT 1.655 1.980 1.855 2.770 ;
     END
   END a
   PIN rs
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 3.430 4.950 4.230 5.150 ;
+      LAYER Metal2 ;
+      RECT 5.225 1.980 5.425 2.770 ;
     END
   END rs
   PIN yb
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 4.450 5.625 4.650 ;
+      LAYER Metal2 ;
+      RECT 0.845 3.775 5.725 3.975 ;
     END
   END yb
   PIN y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 6.285 4.450 9.755 4.650 ;
+      LAYER Metal2 ;
+      RECT 6.455 3.775 12.865 3.975 ;
     END
   END y
   PIN vdd
@@ -45,7 +45,7 @@ MACRO clkin
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 9.820 11.690 10.220 ;
+      RECT 0.000 5.640 18.810 6.000 ;
     END
   END vdd
   PIN vss
@@ -53,18 +53,14 @@ MACRO clkin
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 11.690 0.430 ;
+      RECT 0.000 0.000 18.810 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 11.690 10.220 ;
+      RECT 0.000 0.000 18.810 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 3.905 10.730 6.625 ;
-      LAYER Metal3 ;
-      RECT 0.250 4.450 10.775 6.625 ;
-      LAYER Metal4 ;
-      RECT 0.550 4.405 9.710 6.195 ;
+      RECT 0.845 0.730 18.475 4.520 ;
   END
 END clkin
 

@@ -6,62 +6,62 @@ MACRO dcvs_ff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff 0 0 ;
-  SIZE 42.690 BY 12.960 ;
+  SIZE 32.070 BY 12.050 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 4.825 5.950 32.715 6.150 ;
+      LAYER Metal2 ;
+      RECT 15.380 2.800 23.830 3.000 ;
     END
   END ck
   PIN pd
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 16.765 6.950 22.275 7.150 ;
+      LAYER Metal2 ;
+      RECT 8.285 9.755 8.485 10.545 ;
     END
   END pd
   PIN rs
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 11.305 4.450 39.585 4.650 ;
+      LAYER Metal2 ;
+      RECT 11.810 5.800 17.710 6.000 ;
     END
   END rs
   PIN phi1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.505 3.950 28.445 4.150 ;
+      LAYER Metal2 ;
+      RECT 7.985 11.300 18.985 11.500 ;
     END
   END phi1
   PIN phi2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 2.665 5.450 36.725 5.650 ;
+      LAYER Metal2 ;
+      RECT 9.005 10.800 18.475 11.000 ;
     END
   END phi2
   PIN clk2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 31.455 3.950 41.235 4.150 ;
+      LAYER Metal2 ;
+      RECT 20.015 9.005 20.215 10.295 ;
     END
   END clk2
   PIN clk2_b
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 41.640 3.450 42.440 3.650 ;
+      LAYER Metal2 ;
+      RECT 20.270 6.755 20.470 7.545 ;
     END
   END clk2_b
   PIN vdd
@@ -69,7 +69,7 @@ MACRO dcvs_ff
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 12.320 42.590 12.720 ;
+      RECT 0.000 5.665 32.070 6.385 ;
     END
   END vdd
   PIN vss
@@ -77,18 +77,14 @@ MACRO dcvs_ff
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 42.590 0.430 ;
+      RECT 0.000 0.025 32.070 0.385 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 42.590 12.720 ;
+      RECT 0.000 0.000 32.070 12.050 ;
       LAYER Metal2 ;
-      RECT 0.550 2.905 42.140 8.125 ;
-      LAYER Metal3 ;
-      RECT 0.505 3.450 42.440 8.125 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.405 42.140 7.695 ;
+      RECT 0.335 0.255 31.735 11.795 ;
   END
 END dcvs_ff
 

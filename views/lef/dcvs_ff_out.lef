@@ -6,70 +6,70 @@ MACRO dcvs_ff_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff_out 0 0 ;
-  SIZE 50.790 BY 11.960 ;
+  SIZE 33.090 BY 12.025 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 4.570 6.450 5.370 6.650 ;
+      LAYER Metal2 ;
+      RECT 5.735 1.980 5.935 2.770 ;
     END
   END ck
   PIN ckb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 13.345 4.450 34.845 4.650 ;
+      LAYER Metal2 ;
+      RECT 8.495 7.275 15.415 7.475 ;
     END
   END ckb
   PIN pd
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 22.735 5.950 39.165 6.150 ;
+      LAYER Metal2 ;
+      RECT 20.735 3.775 26.635 3.975 ;
     END
   END pd
   PIN rs
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 6.985 6.450 47.685 6.650 ;
+      LAYER Metal2 ;
+      RECT 9.005 8.025 17.455 8.225 ;
     END
   END rs
   PIN phi1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.505 3.950 29.895 4.150 ;
+      LAYER Metal2 ;
+      RECT 1.610 11.525 23.065 11.725 ;
     END
   END phi1
   PIN phi2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 2.665 5.450 45.335 5.650 ;
+      LAYER Metal2 ;
+      RECT 4.160 3.775 11.845 3.975 ;
     END
   END phi2
   PIN clk2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 42.915 4.450 49.335 4.650 ;
+      LAYER Metal2 ;
+      RECT 20.480 9.775 22.300 9.975 ;
     END
   END clk2
   PIN clk2_b
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 49.740 3.450 50.540 3.650 ;
+      LAYER Metal2 ;
+      RECT 22.310 10.480 22.510 11.270 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO dcvs_ff_out
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 11.320 50.690 11.720 ;
+      RECT 0.000 5.640 33.090 6.360 ;
     END
   END vdd
   PIN vss
@@ -85,18 +85,14 @@ MACRO dcvs_ff_out
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 50.690 0.430 ;
+      RECT 0.000 0.000 33.090 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 50.690 11.720 ;
+      RECT 0.000 0.000 33.090 12.025 ;
       LAYER Metal2 ;
-      RECT 0.550 2.905 50.240 9.125 ;
-      LAYER Metal3 ;
-      RECT 0.505 3.450 50.540 9.125 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.405 50.240 8.695 ;
+      RECT 0.335 0.230 32.755 11.770 ;
   END
 END dcvs_ff_out
 

@@ -6,46 +6,46 @@ MACRO decoder2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN decoder2 0 0 ;
-  SIZE 8.850 BY 5.860 ;
+  SIZE 4.530 BY 6.210 ;
   SYMMETRY X Y ;
   PIN sel0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.505 1.750 5.745 1.950 ;
+      LAYER Metal2 ;
+      RECT 0.635 1.480 0.835 2.270 ;
     END
   END sel0
   PIN sel1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 2.155 3.250 7.395 3.450 ;
+      LAYER Metal2 ;
+      RECT 2.420 3.230 2.620 4.020 ;
     END
   END sel1
   PIN thb1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 2.750 3.395 2.950 ;
+      LAYER Metal2 ;
+      RECT 0.380 2.480 0.580 4.770 ;
     END
   END thb1
   PIN thb2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 4.500 2.250 5.300 2.450 ;
+      LAYER Metal2 ;
+      RECT 1.655 0.730 1.855 4.770 ;
     END
   END thb2
   PIN thb3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 6.405 1.750 8.345 1.950 ;
+      LAYER Metal2 ;
+      RECT 2.930 2.480 3.130 4.770 ;
     END
   END thb3
   PIN vdd
@@ -53,7 +53,7 @@ MACRO decoder2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 5.220 8.750 5.620 ;
+      RECT 0.000 5.640 4.530 6.000 ;
     END
   END vdd
   PIN vss
@@ -61,18 +61,14 @@ MACRO decoder2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 8.750 0.430 ;
+      RECT 0.000 0.000 4.530 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 8.750 5.620 ;
+      RECT 0.000 0.000 4.530 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 1.205 8.300 4.425 ;
-      LAYER Metal3 ;
-      RECT 0.505 1.750 8.345 4.425 ;
-      LAYER Metal4 ;
-      RECT 0.550 1.705 8.300 3.995 ;
+      RECT 0.335 0.730 3.940 4.770 ;
   END
 END decoder2
 

@@ -6,14 +6,14 @@ MACRO delay_path
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN delay_path 0 0 ;
-  SIZE 65.110 BY 34.920 ;
+  SIZE 63.890 BY 28.235 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 12.450 21.410 50.280 21.610 ;
+      RECT 8.665 12.185 33.565 12.385 ;
     END
   END clkb
   PIN sel0
@@ -21,7 +21,7 @@ MACRO delay_path
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 2.900 19.910 3.700 20.110 ;
+      RECT 2.985 11.185 3.785 11.385 ;
     END
   END sel0
   PIN sel1
@@ -29,7 +29,7 @@ MACRO delay_path
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 6.200 19.910 7.000 20.110 ;
+      RECT 4.770 12.185 5.570 12.385 ;
     END
   END sel1
   PIN pd
@@ -37,7 +37,7 @@ MACRO delay_path
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 57.840 19.910 58.640 20.110 ;
+      RECT 33.425 11.185 34.225 11.385 ;
     END
   END pd
   PIN vdd
@@ -45,7 +45,7 @@ MACRO delay_path
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 63.960 17.160 64.960 34.920 ;
+      RECT 62.740 8.435 63.740 28.235 ;
     END
   END vdd
   PIN vss
@@ -53,20 +53,20 @@ MACRO delay_path
     USE GROUND ;
     PORT
       LAYER Metal5 ;
-      RECT 0.150 0.000 1.150 19.760 ;
+      RECT 0.150 0.000 1.150 11.035 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 2.750 1.780 62.360 32.930 ;
+      RECT 2.650 1.750 61.240 23.760 ;
       LAYER Metal2 ;
-      RECT 3.200 1.620 61.910 33.090 ;
+      RECT 2.985 1.595 59.375 22.005 ;
       LAYER Metal3 ;
-      RECT 3.155 1.620 61.955 33.090 ;
+      RECT 3.285 1.595 50.810 20.845 ;
       LAYER Metal4 ;
-      RECT 0.000 0.150 65.110 34.770 ;
+      RECT 0.000 0.150 63.890 28.085 ;
       LAYER Metal5 ;
-      RECT 0.150 0.000 64.960 34.920 ;
+      RECT 0.150 0.000 63.740 28.235 ;
   END
 END delay_path
 

@@ -6,14 +6,14 @@ MACRO delay_path_taps
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN delay_path_taps 0 0 ;
-  SIZE 44.830 BY 60.770 ;
+  SIZE 63.890 BY 45.565 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 3.050 47.760 23.760 47.960 ;
+      RECT 2.880 34.805 18.775 35.005 ;
     END
   END clkb
   PIN sel0
@@ -21,7 +21,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 17.700 31.800 18.500 32.000 ;
+      RECT 18.715 24.095 19.515 24.295 ;
     END
   END sel0
   PIN sel1
@@ -29,7 +29,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 19.350 28.800 20.150 29.000 ;
+      RECT 19.225 24.595 20.025 24.795 ;
     END
   END sel1
   PIN pd
@@ -37,7 +37,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 31.320 47.760 32.120 47.960 ;
+      RECT 18.635 35.805 19.435 36.005 ;
     END
   END pd
   PIN vdd
@@ -45,7 +45,7 @@ MACRO delay_path_taps
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 43.680 17.160 44.680 60.770 ;
+      RECT 62.740 8.435 63.740 45.565 ;
     END
   END vdd
   PIN vss
@@ -53,20 +53,20 @@ MACRO delay_path_taps
     USE GROUND ;
     PORT
       LAYER Metal5 ;
-      RECT 0.150 0.000 1.150 47.610 ;
+      RECT 0.150 0.000 1.150 34.655 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 2.750 1.780 42.080 58.780 ;
+      RECT 2.650 1.750 61.240 43.605 ;
       LAYER Metal2 ;
-      RECT 3.200 1.620 41.630 58.440 ;
+      RECT 2.985 1.595 59.375 43.785 ;
       LAYER Metal3 ;
-      RECT 2.600 1.620 41.675 58.440 ;
+      RECT 3.030 1.595 50.810 43.785 ;
       LAYER Metal4 ;
-      RECT 0.000 0.150 44.830 60.620 ;
+      RECT 0.000 0.150 63.890 45.415 ;
       LAYER Metal5 ;
-      RECT 0.150 0.000 44.680 60.770 ;
+      RECT 0.150 0.000 63.740 45.565 ;
   END
 END delay_path_taps
 

@@ -6,22 +6,22 @@ MACRO inv_min
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_min 0 0 ;
-  SIZE 2.310 BY 4.560 ;
+  SIZE 2.490 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 1.750 1.050 1.950 ;
+      LAYER Metal2 ;
+      RECT 0.890 1.980 1.090 2.770 ;
     END
   END a
   PIN y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.230 2.250 2.030 2.450 ;
+      LAYER Metal2 ;
+      RECT 1.400 0.730 1.600 1.520 ;
     END
   END y
   PIN vdd
@@ -29,7 +29,7 @@ MACRO inv_min
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 3.920 2.210 4.320 ;
+      RECT 0.000 5.640 2.490 6.000 ;
     END
   END vdd
   PIN vss
@@ -37,18 +37,14 @@ MACRO inv_min
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 2.210 0.430 ;
+      RECT 0.000 0.000 2.490 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 2.210 4.320 ;
+      RECT 0.000 0.000 2.490 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 0.790 1.760 3.425 ;
-      LAYER Metal3 ;
-      RECT 0.250 1.750 2.030 3.425 ;
-      LAYER Metal4 ;
-      RECT 0.550 1.705 1.700 2.995 ;
+      RECT 0.845 0.730 1.645 2.770 ;
   END
 END inv_min
 

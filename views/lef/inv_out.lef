@@ -6,22 +6,22 @@ MACRO inv_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_out 0 0 ;
-  SIZE 5.820 BY 8.710 ;
+  SIZE 9.120 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 3.200 1.050 3.400 ;
+      LAYER Metal2 ;
+      RECT 0.635 1.980 0.835 2.770 ;
     END
   END a
   PIN y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 3.200 4.805 3.400 ;
+      LAYER Metal2 ;
+      RECT 0.845 3.525 8.275 3.725 ;
     END
   END y
   PIN vdd
@@ -29,7 +29,7 @@ MACRO inv_out
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 8.070 5.720 8.470 ;
+      RECT 0.000 5.640 9.120 6.000 ;
     END
   END vdd
   PIN vss
@@ -37,18 +37,14 @@ MACRO inv_out
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 5.720 0.430 ;
+      RECT 0.000 0.000 9.120 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 5.720 8.470 ;
+      RECT 0.000 0.000 9.120 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 2.655 4.760 4.375 ;
-      LAYER Metal3 ;
-      RECT 0.250 3.200 4.805 4.375 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.155 4.760 3.945 ;
+      RECT 0.590 0.730 8.275 3.770 ;
   END
 END inv_out
 

@@ -6,22 +6,22 @@ MACRO inv_stack2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_stack2 0 0 ;
-  SIZE 3.900 BY 7.960 ;
+  SIZE 2.490 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.505 2.450 2.445 2.650 ;
+      LAYER Metal2 ;
+      RECT 0.635 1.980 0.835 2.770 ;
     END
   END a
   PIN y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.200 3.950 2.000 4.150 ;
+      LAYER Metal2 ;
+      RECT 1.145 1.480 1.345 3.270 ;
     END
   END y
   PIN vdd
@@ -29,7 +29,7 @@ MACRO inv_stack2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 7.320 3.800 7.720 ;
+      RECT 0.000 5.640 2.490 6.000 ;
     END
   END vdd
   PIN vss
@@ -37,18 +37,14 @@ MACRO inv_stack2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 3.800 0.430 ;
+      RECT 0.000 0.000 2.490 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 3.800 7.720 ;
+      RECT 0.000 0.000 2.490 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 1.905 3.350 5.125 ;
-      LAYER Metal3 ;
-      RECT 0.505 2.450 3.395 5.125 ;
-      LAYER Metal4 ;
-      RECT 0.550 2.405 3.350 4.695 ;
+      RECT 0.335 1.480 1.390 3.520 ;
   END
 END inv_stack2
 

@@ -6,54 +6,54 @@ MACRO ramp_stage
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ramp_stage 0 0 ;
-  SIZE 35.880 BY 10.460 ;
+  SIZE 23.400 BY 12.000 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 3.450 1.050 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.635 1.980 0.835 2.770 ;
     END
   END clkb
   PIN thb1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 26.540 4.450 27.340 4.650 ;
+      LAYER Metal2 ;
+      RECT 15.935 1.980 16.135 2.770 ;
     END
   END thb1
   PIN thb2
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 30.210 4.450 31.010 4.650 ;
+      LAYER Metal2 ;
+      RECT 18.485 1.980 18.685 2.770 ;
     END
   END thb2
   PIN thb3
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 33.880 3.450 34.680 3.650 ;
+      LAYER Metal2 ;
+      RECT 21.035 1.980 21.235 2.770 ;
     END
   END thb3
   PIN ibias
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.505 3.950 13.475 4.150 ;
+      LAYER Metal2 ;
+      RECT 9.305 2.730 9.505 7.020 ;
     END
   END ibias
   PIN dlb
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 3.615 4.450 24.365 4.650 ;
+      LAYER Metal2 ;
+      RECT 11.600 0.730 11.800 4.270 ;
     END
   END dlb
   PIN vdd
@@ -61,7 +61,7 @@ MACRO ramp_stage
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 9.820 35.780 10.220 ;
+      RECT 0.000 5.640 23.400 6.360 ;
     END
   END vdd
   PIN vss
@@ -69,18 +69,14 @@ MACRO ramp_stage
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 35.780 0.430 ;
+      RECT 0.000 0.000 23.400 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 35.780 10.220 ;
+      RECT 0.000 0.000 23.400 9.275 ;
       LAYER Metal2 ;
-      RECT 0.550 2.905 35.330 5.625 ;
-      LAYER Metal3 ;
-      RECT 0.250 3.450 35.375 5.625 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.405 35.330 5.195 ;
+      RECT 0.590 0.730 22.045 7.520 ;
   END
 END ramp_stage
 

@@ -6,30 +6,30 @@ MACRO restore
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN restore 0 0 ;
-  SIZE 13.080 BY 8.460 ;
+  SIZE 11.160 BY 6.210 ;
   SYMMETRY X Y ;
   PIN dlb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 3.685 4.450 8.055 4.650 ;
+      LAYER Metal2 ;
+      RECT 7.775 1.980 7.975 2.770 ;
     END
   END dlb
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 3.450 1.050 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.635 1.980 0.835 2.770 ;
     END
   END clkb
   PIN pd
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 3.450 12.065 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.845 0.775 7.255 0.975 ;
     END
   END pd
   PIN vdd
@@ -37,7 +37,7 @@ MACRO restore
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 7.820 12.980 8.220 ;
+      RECT 0.000 5.640 11.160 6.000 ;
     END
   END vdd
   PIN vss
@@ -45,18 +45,14 @@ MACRO restore
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 12.980 0.430 ;
+      RECT 0.000 0.000 11.160 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 12.980 8.220 ;
+      RECT 0.000 0.000 11.160 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 2.905 12.530 5.625 ;
-      LAYER Metal3 ;
-      RECT 0.250 3.450 12.575 5.625 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.405 12.530 5.195 ;
+      RECT 0.335 0.730 10.825 4.520 ;
   END
 END restore
 

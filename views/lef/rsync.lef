@@ -6,30 +6,30 @@ MACRO rsync
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rsync 0 0 ;
-  SIZE 17.720 BY 11.460 ;
+  SIZE 12.180 BY 6.210 ;
   SYMMETRY X Y ;
   PIN rst
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 2.155 4.450 9.415 4.650 ;
+      LAYER Metal2 ;
+      RECT 1.610 2.525 5.470 2.725 ;
     END
   END rst
   PIN ckb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.505 3.450 11.575 3.650 ;
+      LAYER Metal2 ;
+      RECT 0.845 0.275 4.705 0.475 ;
     END
   END ckb
   PIN rs
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 14.395 3.450 15.895 3.650 ;
+      LAYER Metal2 ;
+      RECT 9.560 1.480 9.760 3.520 ;
     END
   END rs
   PIN vdd
@@ -37,7 +37,7 @@ MACRO rsync
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 10.820 17.620 11.220 ;
+      RECT 0.000 5.640 12.180 6.000 ;
     END
   END vdd
   PIN vss
@@ -45,18 +45,14 @@ MACRO rsync
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 17.620 0.430 ;
+      RECT 0.000 0.000 12.180 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 17.620 11.220 ;
+      RECT 0.000 0.000 12.180 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 2.905 17.170 6.625 ;
-      LAYER Metal3 ;
-      RECT 0.505 3.450 17.215 6.625 ;
-      LAYER Metal4 ;
-      RECT 0.550 3.405 17.170 6.195 ;
+      RECT 0.335 0.230 11.845 4.770 ;
   END
 END rsync
 

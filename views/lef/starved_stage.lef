@@ -6,38 +6,38 @@ MACRO starved_stage
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN starved_stage 0 0 ;
-  SIZE 4.410 BY 9.960 ;
+  SIZE 4.020 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.250 4.450 1.050 4.650 ;
+      LAYER Metal2 ;
+      RECT 0.380 1.980 0.580 2.770 ;
     END
   END a
   PIN sp
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.945 4.950 2.255 5.150 ;
+      LAYER Metal2 ;
+      RECT 0.335 3.775 1.645 3.975 ;
     END
   END sp
   PIN s
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 4.450 2.955 4.650 ;
+      LAYER Metal2 ;
+      RECT 0.890 1.480 1.090 3.520 ;
     END
   END s
   PIN yb
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 3.360 4.450 4.160 4.650 ;
+      LAYER Metal2 ;
+      RECT 2.675 0.730 2.875 2.770 ;
     END
   END yb
   PIN vdd
@@ -45,7 +45,7 @@ MACRO starved_stage
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 9.320 4.310 9.720 ;
+      RECT 0.000 5.640 4.020 6.000 ;
     END
   END vdd
   PIN vss
@@ -53,18 +53,14 @@ MACRO starved_stage
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 0.030 4.310 0.430 ;
+      RECT 0.000 0.000 4.020 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.030 4.310 9.720 ;
+      RECT 0.000 0.000 4.020 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 3.905 3.860 6.125 ;
-      LAYER Metal3 ;
-      RECT 0.250 4.450 4.160 6.125 ;
-      LAYER Metal4 ;
-      RECT 0.550 4.405 3.860 5.695 ;
+      RECT 0.335 0.730 3.685 4.020 ;
   END
 END starved_stage
 

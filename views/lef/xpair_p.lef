@@ -6,22 +6,22 @@ MACRO xpair_p
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN xpair_p 0 0 ;
-  SIZE 7.200 BY 4.555 ;
+  SIZE 3.510 BY 6.210 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 1.455 0.545 5.745 0.745 ;
+      LAYER Metal2 ;
+      RECT 1.100 2.275 2.920 2.475 ;
     END
   END a
   PIN b
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-      RECT 0.505 0.045 6.695 0.245 ;
+      LAYER Metal2 ;
+      RECT 1.610 3.525 3.175 3.725 ;
     END
   END b
   PIN vdd
@@ -29,18 +29,14 @@ MACRO xpair_p
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.100 3.915 7.100 4.315 ;
+      RECT 0.000 5.640 3.510 6.000 ;
     END
   END vdd
   OBS
       LAYER Metal1 ;
-      RECT 0.100 0.995 7.100 4.315 ;
+      RECT 0.000 1.475 3.510 6.000 ;
       LAYER Metal2 ;
-      RECT 0.550 1.000 6.650 1.720 ;
-      LAYER Metal3 ;
-      RECT 0.505 0.045 6.695 1.720 ;
-      LAYER Metal4 ;
-      RECT 0.550 0.000 6.650 1.290 ;
+      RECT 0.335 2.230 3.175 4.520 ;
   END
 END xpair_p
 
