@@ -207,6 +207,27 @@ def test_rows_nmos_in_pmos_row():
     assert "wrong row" in error.rule
 
 
+def test_tiers_draw_every_finger_once():
+    devices = [nmos(fingers=2), pmos(fingers=2)]
+    tiers = (Rows((Unit("MN", 1),), (Unit("MP", 2),)), Rows((Unit("MN", 1),), ()))
+    assert Cell("inv", inverter_pins(), devices, tiers=tiers).tiers == tiers
+
+
+def test_tiers_draw_too_many_fingers():
+    devices = [nmos(fingers=2), pmos(fingers=2)]
+    tiers = (Rows((Unit("MN", 2),), (Unit("MP", 2),)), Rows((Unit("MN", 1),), ()))
+    error = refusal(lambda: Cell("inv", inverter_pins(), devices, tiers=tiers))
+    assert error.field == "tiers"
+    assert "3 of the 2 fingers of MN" in error.rule
+
+
+def test_tiers_draw_an_unknown_device():
+    tiers = (Rows((Unit("MN", 1), Unit("MX", 1)), (Unit("MP", 1),)),)
+    error = refusal(lambda: Cell("inv", inverter_pins(), [nmos(), pmos()], tiers=tiers))
+    assert error.field == "tiers"
+    assert "MX" in error.rule
+
+
 # PRIMITIVES
 
 def test_inverter_two_high_stack():
