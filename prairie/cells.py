@@ -262,10 +262,13 @@ def dcvs_ff_out():
                     nmos("MNP" + phase, "phi" + phase, "pd", "vss", ("2u", 8)),
                     nmos("MNR" + phase, "phi" + phase, "rs", "vss", "1u")]
     devices += _divided_outputs()
-    # the master and phase 1 in the lower tier, phase 2 and the divided outputs in the upper
+    # the master's pull-downs and phase 1 in the lower tier; the master's loads, phase 2 and the
+    # divided outputs in the upper, which balances the two
     names = [device.name for device in devices]
     split = names.index("MNE2a")
-    return Cell("dcvs_ff_out", _ff_pins(True), devices, tiers=_tiers(devices, names[:split], names[split:]))
+    upper = ["MPMA", "MPMB", "MNKA", "MNKB"]
+    lower = [name for name in names[:split] if name not in upper]
+    return Cell("dcvs_ff_out", _ff_pins(True), devices, tiers=_tiers(devices, lower, upper + names[split:]))
 
 
 def clkgen(flipflop="dcvs_ff_out"):

@@ -17,13 +17,10 @@ PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
 
 # misses listed in signoff/pending; each stays in and must still fail
 KNOWN_MISSES = {
-    "clkbuf": "open:layout:density_clkbuf in signoff/pending",
     "rsync": "open:layout:density_rsync in signoff/pending",
     "decoder2": "open:layout:density_decoder2 in signoff/pending",
     "ramp_stage": "open:layout:density_ramp_stage in signoff/pending",
-    "restore": "open:layout:density_restore in signoff/pending",
     "bias": "open:layout:density_bias in signoff/pending",
-    "dcvs_ff_out": "open:layout:density_dcvs_ff_out in signoff/pending",
 }
 
 PINS = [Pin("a", "in"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]

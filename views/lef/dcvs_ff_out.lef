@@ -6,14 +6,14 @@ MACRO dcvs_ff_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff_out 0 0 ;
-  SIZE 33.090 BY 12.025 ;
+  SIZE 27.990 BY 12.000 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 5.735 1.980 5.935 2.770 ;
+      RECT 4.715 1.980 4.915 2.770 ;
     END
   END ck
   PIN ckb
@@ -21,7 +21,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 8.495 7.275 15.415 7.475 ;
+      RECT 12.830 5.025 15.925 5.225 ;
     END
   END ckb
   PIN pd
@@ -29,7 +29,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.735 3.775 26.635 3.975 ;
+      RECT 21.035 3.730 21.235 8.770 ;
     END
   END pd
   PIN rs
@@ -37,7 +37,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.005 8.025 17.455 8.225 ;
+      RECT 5.690 11.525 12.610 11.725 ;
     END
   END rs
   PIN phi1
@@ -45,7 +45,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.610 11.525 23.065 11.725 ;
+      RECT 19.205 0.775 27.655 0.975 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 4.160 3.775 11.845 3.975 ;
+      RECT 13.340 10.275 22.045 10.475 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.480 9.775 22.300 9.975 ;
+      RECT 22.010 9.775 23.830 9.975 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 22.310 10.480 22.510 11.270 ;
+      RECT 23.840 6.730 24.040 7.520 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO dcvs_ff_out
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 33.090 6.360 ;
+      RECT 0.000 5.640 27.990 6.360 ;
     END
   END vdd
   PIN vss
@@ -85,14 +85,14 @@ MACRO dcvs_ff_out
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 33.090 0.360 ;
+      RECT 0.000 0.000 27.990 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 33.090 12.025 ;
+      RECT 0.000 0.000 27.990 12.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.230 32.755 11.770 ;
+      RECT 0.335 0.230 27.655 11.770 ;
   END
 END dcvs_ff_out
 
