@@ -727,7 +727,11 @@ class RowCell:
         net = pieces[0].device.g
         candidates = {}
         for piece in pieces:
-            for finger in piece.fingers:
+            # contacts on the middle half of a long piece, so that the bar feeds its far fingers
+            # from half the distance
+            count = len(piece.fingers)
+            middle = piece.fingers[count // 4:count - count // 4] if count >= 4 else piece.fingers
+            for finger in middle:
                 rows = PAD_ROWS
                 if finger.center in tier.split:
                     rows = PAD_ROWS[:1] if piece.side == "n" else PAD_ROWS[-1:]

@@ -13,7 +13,7 @@ MACRO bias
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 41.180 1.505 41.380 2.295 ;
+      RECT 41.180 1.755 41.380 2.545 ;
     END
   END ibias
   PIN vdd
@@ -36,7 +36,7 @@ MACRO bias
       LAYER Metal1 ;
       RECT 0.000 0.000 58.590 6.025 ;
       LAYER Metal2 ;
-      RECT 1.865 0.255 56.725 5.045 ;
+      RECT 1.355 0.255 56.725 5.045 ;
   END
 END bias
 

@@ -13,7 +13,7 @@ MACRO clkbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 1.980 0.835 2.770 ;
+      RECT 1.655 1.980 1.855 2.770 ;
     END
   END a
   PIN yb
@@ -21,7 +21,7 @@ MACRO clkbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.845 3.275 4.195 3.475 ;
+      RECT 0.845 0.775 4.195 0.975 ;
     END
   END yb
   PIN y
@@ -29,7 +29,7 @@ MACRO clkbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 5.225 1.480 5.425 2.770 ;
+      RECT 4.970 1.480 5.170 3.520 ;
     END
   END y
   PIN vdd
@@ -52,7 +52,7 @@ MACRO clkbuf
       LAYER Metal1 ;
       RECT 0.000 0.000 6.060 6.000 ;
       LAYER Metal2 ;
-      RECT 0.590 0.730 5.470 3.520 ;
+      RECT 0.845 0.730 5.215 3.520 ;
   END
 END clkbuf
 

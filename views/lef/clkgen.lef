@@ -6,14 +6,14 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 72.450 BY 63.205 ;
+  SIZE 72.450 BY 63.730 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 4.415 51.815 5.215 52.015 ;
+      RECT 5.635 52.340 6.435 52.540 ;
     END
   END clk
   PIN rst
@@ -21,7 +21,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 12.695 51.815 13.495 52.015 ;
+      RECT 12.695 52.840 13.495 53.040 ;
     END
   END rst
   PIN sel0
@@ -53,7 +53,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 8.950 35.315 9.750 35.515 ;
+      RECT 8.440 35.315 9.240 35.515 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 26.035 35.815 26.835 36.015 ;
+      RECT 26.290 35.815 27.090 36.015 ;
     END
   END clk2
   PIN clk2_b
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 69.670 32.565 70.670 61.575 ;
+      RECT 69.670 32.565 70.670 62.100 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,20 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 63.175 ;
+      RECT 0.030 0.030 0.630 63.700 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 72.420 63.175 ;
+      RECT 0.030 0.030 72.420 63.700 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 63.655 59.795 ;
+      RECT 0.230 2.270 63.655 60.320 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 55.090 59.795 ;
+      RECT 0.230 2.270 55.090 60.320 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 70.820 61.425 ;
+      RECT 0.230 1.780 70.820 61.950 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 70.670 61.575 ;
+      RECT 0.230 1.630 70.670 62.100 ;
   END
 END clkgen
 

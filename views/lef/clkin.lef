@@ -37,7 +37,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.455 3.775 12.865 3.975 ;
+      RECT 6.455 1.275 11.845 1.475 ;
     END
   END y
   PIN vdd
@@ -60,7 +60,7 @@ MACRO clkin
       LAYER Metal1 ;
       RECT 0.000 0.000 18.810 6.000 ;
       LAYER Metal2 ;
-      RECT 0.845 0.730 18.475 4.520 ;
+      RECT 0.845 0.730 18.475 4.020 ;
   END
 END clkin
 

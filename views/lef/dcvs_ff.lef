@@ -6,14 +6,14 @@ MACRO dcvs_ff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff 0 0 ;
-  SIZE 32.070 BY 12.050 ;
+  SIZE 32.070 BY 12.000 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 15.380 2.800 23.830 3.000 ;
+      RECT 15.380 2.775 25.870 2.975 ;
     END
   END ck
   PIN pd
@@ -21,7 +21,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 8.285 9.755 8.485 10.545 ;
+      RECT 6.200 9.525 10.060 9.725 ;
     END
   END pd
   PIN rs
@@ -29,7 +29,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 11.810 5.800 17.710 6.000 ;
+      RECT 12.575 6.775 17.710 6.975 ;
     END
   END rs
   PIN phi1
@@ -37,7 +37,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 7.985 11.300 18.985 11.500 ;
+      RECT 7.985 10.275 18.985 10.475 ;
     END
   END phi1
   PIN phi2
@@ -45,7 +45,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.005 10.800 18.475 11.000 ;
+      RECT 10.025 8.525 15.415 8.725 ;
     END
   END phi2
   PIN clk2
@@ -53,7 +53,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.015 9.005 20.215 10.295 ;
+      RECT 20.015 8.980 20.215 10.270 ;
     END
   END clk2
   PIN clk2_b
@@ -61,7 +61,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.270 6.755 20.470 7.545 ;
+      RECT 20.270 6.730 20.470 7.520 ;
     END
   END clk2_b
   PIN vdd
@@ -69,7 +69,7 @@ MACRO dcvs_ff
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.665 32.070 6.385 ;
+      RECT 0.000 5.640 32.070 6.360 ;
     END
   END vdd
   PIN vss
@@ -77,14 +77,14 @@ MACRO dcvs_ff
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.025 32.070 0.385 ;
+      RECT 0.000 0.000 32.070 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 32.070 12.050 ;
+      RECT 0.000 0.000 32.070 12.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.255 31.735 11.795 ;
+      RECT 0.335 0.230 31.735 11.270 ;
   END
 END dcvs_ff
 

@@ -13,7 +13,7 @@ MACRO delay_path
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 8.665 12.185 33.565 12.385 ;
+      RECT 8.920 12.185 34.585 12.385 ;
     END
   END clkb
   PIN sel0
@@ -37,7 +37,7 @@ MACRO delay_path
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 33.425 11.185 34.225 11.385 ;
+      RECT 33.170 11.185 33.970 11.385 ;
     END
   END pd
   PIN vdd

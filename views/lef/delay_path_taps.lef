@@ -13,7 +13,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 2.880 34.805 18.775 35.005 ;
+      RECT 2.880 34.805 19.795 35.005 ;
     END
   END clkb
   PIN sel0
@@ -37,7 +37,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 18.635 35.805 19.435 36.005 ;
+      RECT 18.380 35.805 19.180 36.005 ;
     END
   END pd
   PIN vdd

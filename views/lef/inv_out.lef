@@ -13,7 +13,7 @@ MACRO inv_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 1.980 0.835 2.770 ;
+      RECT 2.675 1.980 2.875 2.770 ;
     END
   END a
   PIN y
@@ -21,7 +21,7 @@ MACRO inv_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.845 3.525 8.275 3.725 ;
+      RECT 1.865 0.775 8.275 0.975 ;
     END
   END y
   PIN vdd
@@ -44,7 +44,7 @@ MACRO inv_out
       LAYER Metal1 ;
       RECT 0.000 0.000 9.120 6.000 ;
       LAYER Metal2 ;
-      RECT 0.590 0.730 8.275 3.770 ;
+      RECT 1.865 0.730 8.275 3.770 ;
   END
 END inv_out
 

@@ -13,7 +13,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 1.980 0.835 2.770 ;
+      RECT 0.890 1.980 1.090 2.770 ;
     END
   END clkb
   PIN thb1
@@ -45,7 +45,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.305 2.730 9.505 7.020 ;
+      RECT 6.755 2.730 6.955 6.520 ;
     END
   END ibias
   PIN dlb
@@ -53,7 +53,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 11.600 0.730 11.800 4.270 ;
+      RECT 11.555 0.775 14.905 0.975 ;
     END
   END dlb
   PIN vdd
@@ -76,7 +76,7 @@ MACRO ramp_stage
       LAYER Metal1 ;
       RECT 0.000 0.000 23.400 9.275 ;
       LAYER Metal2 ;
-      RECT 0.590 0.730 22.045 7.520 ;
+      RECT 0.845 0.730 22.045 7.520 ;
   END
 END ramp_stage
 

@@ -21,7 +21,7 @@ MACRO restore
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 1.980 0.835 2.770 ;
+      RECT 1.655 1.980 1.855 2.770 ;
     END
   END clkb
   PIN pd

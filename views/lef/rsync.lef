@@ -29,7 +29,7 @@ MACRO rsync
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.560 1.480 9.760 3.520 ;
+      RECT 9.560 0.730 9.760 3.520 ;
     END
   END rs
   PIN vdd
@@ -52,7 +52,7 @@ MACRO rsync
       LAYER Metal1 ;
       RECT 0.000 0.000 12.180 6.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.230 11.845 4.770 ;
+      RECT 0.335 0.230 11.335 4.770 ;
   END
 END rsync
 
