@@ -184,9 +184,12 @@ class Drawing:
             # a cell of instances without a floorplan is drawn flat, as one row cell
             generator = RowCell(self, description.flattened())
         generator.draw()
-        box = generator.cell.bbox()
+        # a row cell is placed by its outline, past which only its N-well reaches
+        box = getattr(generator, "outline", None) or generator.cell.bbox()
         shift = pya.Trans(-box.left, -box.bottom)
         generator.cell.transform(shift)
+        generator.outline = shift * box
+        generator.cell_height = box.height()
         generator.pins = [(name, layer, shift * pin_box) for name, layer, pin_box in generator.pins]
         generator.taps = [(net, layer, shift * tap_box) for net, layer, tap_box in generator.taps]
         self.drawn[description.name] = generator

@@ -59,7 +59,7 @@ class PlacedCell:
         for row in description.floorplan:
             x, entries = 0, []
             for name in row:
-                box = drawn[name].cell.bbox()
+                box = drawn[name].outline
                 if box.left != 0 or box.bottom != 0:
                     raise PlaceError("subcell %s is not drawn from the origin" % name)
                 entries.append({"name": name, "x": x, "width": box.width(), "height": box.height()})
@@ -146,14 +146,18 @@ class PlacedCell:
             accesses = [self._required(net, pin, channel, drawn, self.SIGNAL_WIDTH, 1) for pin in pins]
             return {(net, channel): self._entry(accesses, self.SIGNAL_WIDTH, 1)}
 
-        # Metal1 rails of one row are bridged, so one column serves the row, on its widest cell
+        # Metal1 rails at one height of a row are bridged, so one column serves them, on the
+        # widest cell; a rail takes the channel on its own side of the row
         groups = {}
         for pin in sorted(pins, key=lambda item: -item["box"].width()):
-            key = ("rails", pin["row"]) if pin["layer"] == "Metal1" else ("pin", pin["instance"], pin["name"])
+            key = ("rails", pin["row"], pin["box"].bottom) if pin["layer"] == "Metal1" else ("pin", pin["instance"], pin["name"])
             groups.setdefault(key, []).append(pin)
         entries = {}
         for group in groups.values():
-            channel = group[0]["row"] + (1 if direction == "power" else 0)
+            height = drawn[group[0]["instance"]].cell_height
+            middle = group[0]["box"].center().y * 2
+            upper = middle > height or (middle == height and direction == "power")
+            channel = group[0]["row"] + (1 if upper else 0)
             for pin in group:
                 access = (self._access(net, pin, channel, drawn, self.SUPPLY_WIDTH, self.SUPPLY_CUTS)
                           or self._access(net, pin, channel, drawn, self.SIGNAL_WIDTH, 1))
@@ -182,7 +186,7 @@ class PlacedCell:
         generator = drawn[pin["instance"]]
         local = self.local[generator.cell.cell_index()]
         box, layer = pin["box"], pin["layer"]
-        cell_width = generator.cell.bbox().width()
+        cell_width = generator.outline.width()
         y = box.center().y
 
         # a spine of a placed subcell continues as the column from its end nearest the channel
@@ -252,7 +256,7 @@ class PlacedCell:
         leave free, where no column fits over the pin itself."""
         if pin["layer"] != "Metal2" or cuts != 1:
             return None
-        cell_width = generator.cell.bbox().width()
+        cell_width = generator.outline.width()
         places = [(tap.center().x, tap.center().y) for tap_net, tap_layer, tap in generator.taps
                   if tap_net == pin["name"] and tap_layer == "Metal2"] or [(pin["box"].center().x, pin["box"].center().y)]
         offsets = sorted(range(-self.JOG, self.JOG + 1, self.STEP), key=abs)
@@ -436,13 +440,14 @@ class PlacedCell:
             rails = {}
             for pin in nets.get(net, ()):
                 if pin["layer"] == "Metal1":
-                    rails[pin["instance"]] = pin["box"].moved(pin["x0"], self.row_y[pin["row"]])
+                    rails.setdefault(pin["instance"], []).append(pin["box"].moved(pin["x0"], self.row_y[pin["row"]]))
             for row in self.rows:
                 for left, right in zip(row, row[1:]):
-                    if left["name"] in rails and right["name"] in rails:
-                        a, b = rails[left["name"]], rails[right["name"]]
-                        self.drawing.box(self.cell, "Metal1", a.right - 50, min(a.bottom, b.bottom),
-                                         b.left + 50, max(a.top, b.top))
+                    for a in rails.get(left["name"], ()):
+                        for b in rails.get(right["name"], ()):
+                            if a.bottom < b.top and b.bottom < a.top:
+                                self.drawing.box(self.cell, "Metal1", a.right - 50, min(a.bottom, b.bottom),
+                                                 b.left + 50, max(a.top, b.top))
 
 
     def _route(self, key, entry):

@@ -3,6 +3,7 @@ import math
 
 import pya
 
+from .description import Rows, Unit
 from .draw import DrawError
 
 # TIER GEOMETRY
@@ -22,6 +23,8 @@ P_TOP = TIER - 810        # pSD 300 past the P gates, then pSD.d to the N-well t
 P_WIDTH = 2000
 P_SELECT = 300
 PAD_ROWS = (8, 9, 10, 11)  # gate contacts in the band between the N and P regions
+RESISTOR_ROOM = TIER - 2 * (RAIL + 700)
+PAD_RUN = 8                # gate slots fed by one contact
 M2_EDGE = 1                # Metal2 rows kept off the cell's outer edges
 
 MIN_WIDTH = 1000           # a cell holds its supply column
@@ -43,12 +46,26 @@ class RowError(DrawError):
     pass
 
 
+def _fold(width, most):
+    least = max(1, math.ceil(width / most))
+    for count in range(least, least + 4):
+        finger = width // count
+        if width % count == 0 and finger % 5 == 0 and (finger >= 300 or count == 1):
+            return [finger] * count
+    return None
+
+
 def split_width(width, most):
-    """Equal finger widths on the 5 nm grid that add up to width exactly, none over most."""
-    count = max(1, math.ceil(width / most))
-    while width % (5 * count):
-        count += 1
-    return [width // count] * count
+    """Equal finger widths on the 5 nm grid that add up to width exactly, none over most and none
+    under 300 nm unless the device itself is. A width that folds into no such fingers within
+    three more than the least count is refused, with the nearest width that does."""
+    fingers = _fold(width, most)
+    if fingers is None:
+        nearest = next(candidate for step in range(5, width, 5) for candidate in (width - step, width + step)
+                       if _fold(candidate, most))
+        raise RowError("a device of %d nm does not fold into equal fingers of %d nm or less on the 5 nm grid; "
+                       "take a width that does, such as %d nm" % (width, most, nearest))
+    return fingers
 
 
 def _gap(box, x, y, half_x, half_y):
@@ -139,6 +156,7 @@ class Tier:
         self.pieces = []
         self.resistors = []       # (device, first slot, slots)
         self.bays = []            # x spans kept free of the N-well for resistors
+        self.breaks = 0           # diffusion breaks, which a wider plan widens
         self.width = 0            # slots used
 
     def y(self, local):
@@ -152,7 +170,7 @@ class Tier:
         return ROWS - 1 - local if self.flipped else local
 
 
-def plan_tier(description, tier, drawing, spread=0):
+def plan_tier(description, tier, drawing, spread=0, single=True, isolated=False):
     n_pieces = _pieces(description, [u for u in tier.rows.nmos if description.device(u.device).polarity == "n"],
                        "n", tier, N_WIDTH)
     p_pieces = _pieces(description, tier.rows.pmos, "p", tier, P_WIDTH)
@@ -168,7 +186,7 @@ def plan_tier(description, tier, drawing, spread=0):
             choices = []
             for flipped in (False, True):
                 nets = piece.nets(flipped)
-                share = last[side] is not None and last[side][1:] == (nets[0], piece.widths[0])
+                share = not isolated and last[side] is not None and last[side][1:] == (nets[0], piece.widths[0])
                 ahead = following is not None and nets[-1] in (following.device.s, following.device.d)
                 choices.append((not share, not ahead, flipped))
             choices.sort()
@@ -179,6 +197,7 @@ def plan_tier(description, tier, drawing, spread=0):
                 starts[side] = 0
             else:
                 starts[side] = last[side][0] if share else last[side][0] + 2 + 2 * spread
+                tier.breaks += 0 if share else 1
         start = max(starts.values())
         span = max(piece.span for piece in present)
         for piece in present:
@@ -196,11 +215,17 @@ def plan_tier(description, tier, drawing, spread=0):
             tier.pieces.append(piece)
     tier.width = max([f.start + f.span for f in tier.fingers], default=0)
 
-    # a resistor stands in its own bay past the devices, clear of the N-well
+    # a resistor stands in its own bay past the devices, where its tier has no N-well
     slot = tier.width + (4 if tier.fingers else 0)
     for device in resistors:
+        if single is False:
+            raise RowError("cell %s: resistor %s needs a cell of one tier, whose N-well it can leave out"
+                           % (description.name, device.name))
         cell = drawing.pcell(device.model, w="%gu" % (device.w.nm / 1000.0), l="%gu" % (device.l.nm / 1000.0),
                              b=device.bends)
+        if cell.bbox().height() > RESISTOR_ROOM:
+            raise RowError("cell %s: resistor %s is %d nm tall, past the %d nm of a bay; give it more bends"
+                           % (description.name, device.name, cell.bbox().height(), RESISTOR_ROOM))
         slots = math.ceil((cell.bbox().width() + 1000) / SLOT) + 1
         tier.resistors.append((device, cell, slot, slots))
         slot += slots + 1
@@ -506,9 +531,11 @@ class RowCell:
                 self._draw(description, spread)
                 return self.cell
             except RowError as error:
-                if "wiring did not close" not in str(error) or spread == 3:
+                # wider breaks between diffusions leave more room; a cell without breaks
+                # would only be planned the same again
+                breaks = sum(tier.breaks for tier in self.tiers)
+                if "wiring did not close" not in str(error) or spread == 3 or not breaks:
                     raise
-                # a wider plan leaves more room in the band
                 self.cell.clear()
                 self.regions = {}
 
@@ -516,8 +543,13 @@ class RowCell:
         tiers_rows = description.tiers or (description.rows,)
         first_flipped = description.first_flipped
         self.tiers = [Tier(index, (index % 2 == 1) != first_flipped, rows) for index, rows in enumerate(tiers_rows)]
+        # the units of a matched arrangement (a pair or a mirror with its dummies) each keep
+        # diffusion of their own, so that every finger sees the same edges
+        default = Rows(tuple(Unit(d.name, d.fingers) for d in description.devices if d.polarity in "nr"),
+                       tuple(Unit(d.name, d.fingers) for d in description.devices if d.polarity == "p"))
+        isolated = description.tiers is None and description.rows != default
         for tier in self.tiers:
-            plan_tier(description, tier, self.drawing, spread)
+            plan_tier(description, tier, self.drawing, spread, single=len(self.tiers) == 1, isolated=isolated)
         slots = max(tier.width for tier in self.tiers) + 1
         # room for the placer's columns: a supply column and one column a signal pin
         signals = sum(1 for pin in description.pins if pin.direction not in ("power", "ground"))
@@ -528,7 +560,7 @@ class RowCell:
         self.rail_nets = self._rail_nets()
 
         self.grid = Grid(slots, ROWS * len(self.tiers), self.tiers)
-        self.poly = []             # (net, box) for pad placement
+        self.poly = []             # (piece id, box) for pad placement
         self.groups = {}
         self.strip_rows = {}
         self.pad_places = {}
@@ -542,8 +574,12 @@ class RowCell:
         self._draw_routes()
         self._wells()
         self._pins()
+        # the wiring keeps inside the outline, where the rails already cover the edge rows
+        self.outline = pya.Box(0, 0, self.width, self.height)
         for name, region in self.regions.items():
             region.merge()
+            if name in ("Metal1", "Metal2"):
+                region &= pya.Region(self.outline)
             self.cell.shapes(self.drawing.layer(name)).insert(region)
         self.drawing.box(self.cell, "prBoundary", 0, 0, self.width, self.height)
 
@@ -597,6 +633,7 @@ class RowCell:
             self._group(net, "strip", [(0, slot, j) for j in rows])
 
         # finger bodies and gates
+        owner = {id(f): piece for piece in tier.pieces for f in piece.fingers}
         for finger in tier.fingers:
             x0, x1 = grid.x(finger.start), grid.x(finger.start + finger.span)
             bottom, top = (N_BOTTOM, N_BOTTOM + finger.width) if finger.side == "n" else (P_TOP - finger.width, P_TOP)
@@ -605,12 +642,11 @@ class RowCell:
             half = finger.length // 2
             low, high = (N_BOTTOM - 180, N_BOTTOM + finger.width) if finger.side == "n" else (P_TOP - finger.width, P_TOP + 180)
             box = self._box(tier, center - half, low, center + half, high)
-            self.poly.append((finger.gate, box))
+            self.poly.append((id(owner[id(finger)]), box))
         for piece in tier.pieces:
             self._bar(tier, piece)
 
         # one input on both sides of a slot: a poly column joins the two bars
-        owner = {id(f): piece for piece in tier.pieces for f in piece.fingers}
         parent = {id(piece): piece for piece in tier.pieces}
 
         def root(piece):
@@ -633,7 +669,7 @@ class RowCell:
             center, half = grid.x(finger.center), finger.length // 2
             box = self._box(tier, center - half, n_piece.bar[0], center + half, p_piece.bar[1])
             self.add("GatPoly", *box)
-            self.poly.append((finger.gate, box))
+            self.poly.append((id(n_piece), box))
             parent[id(root(n_piece))] = root(p_piece)
         components = {}
         for piece in tier.pieces:
@@ -688,7 +724,7 @@ class RowCell:
         right = grid.x(fingers[-1].center) + fingers[-1].length // 2
         box = self._box(tier, left, low, right, high)
         self.add("GatPoly", *box)
-        self.poly.append((piece.device.g, box))
+        self.poly.append((id(piece), box))
 
         # the fingers from their end cap to the bar, one array a piece
         width, length = fingers[0].width, fingers[0].length
@@ -721,32 +757,42 @@ class RowCell:
         return self._box(tier, *pad), self._box(tier, *link)
 
     def _pad_candidates(self, tier, pieces):
-        """Gate contact places for pieces joined in poly: any finger, any band row whose pad and
-        link keep their space from the poly of other nets. At a slot shared with another input
-        the N pad takes the lowest row and the P pad the highest."""
+        """Gate contact places for pieces joined in poly: any band row whose pad and link keep
+        their space from all other poly, the same net's unjoined poly too. At a slot shared with
+        another input the N pad takes the lowest row and the P pad the highest.
+
+        The gates of a long part are taken in runs of at most PAD_RUN slots, each with its own
+        contact on the middle half of the run, so that no finger is fed through more than a
+        quarter of the run's bar."""
         net = pieces[0].device.g
-        candidates = {}
-        for piece in pieces:
-            # contacts on the middle half of a long piece, so that the bar feeds its far fingers
-            # from half the distance
-            count = len(piece.fingers)
-            middle = piece.fingers[count // 4:count - count // 4] if count >= 4 else piece.fingers
-            for finger in middle:
+        own = {id(piece) for piece in pieces}
+        fingers = sorted(((finger.center, piece, finger) for piece in pieces for finger in piece.fingers),
+                         key=lambda item: (item[0], item[1].side))
+        centers = sorted({center for center, _, _ in fingers})
+        runs = max(1, math.ceil(len(centers) / PAD_RUN))
+        size = math.ceil(len(centers) / runs)
+        for run in range(runs):
+            chosen = centers[run * size:(run + 1) * size]
+            middle = chosen[len(chosen) // 4:len(chosen) - len(chosen) // 4] if len(chosen) >= 4 else chosen
+            candidates = {}
+            for center, piece, finger in fingers:
+                if center not in middle:
+                    continue
                 rows = PAD_ROWS
-                if finger.center in tier.split:
+                if center in tier.split:
                     rows = PAD_ROWS[:1] if piece.side == "n" else PAD_ROWS[-1:]
                 for local_row in rows:
                     pad, link = self._pad_box(tier, piece, finger, local_row)
-                    if any(other != net and (_near(box, pad, POLY_SPACE) or _near(box, link, POLY_SPACE))
+                    if any(other not in own and (_near(box, pad, POLY_SPACE) or _near(box, link, POLY_SPACE))
                            for other, box in self.poly):
                         continue
-                    candidates[(0, finger.center, tier.row(local_row))] = (tier, piece, finger, local_row)
-        if not candidates:
-            raise RowError("cell %s: no place for the gate contact of %s"
-                           % (self.cell_description.name, pieces[0].device.name))
-        for node, place in candidates.items():
-            self.pad_places[(net, node)] = place
-        self._group(net, "gate", candidates)
+                    candidates.setdefault((0, center, tier.row(local_row)), (tier, piece, finger, local_row))
+            if not candidates:
+                raise RowError("cell %s: no place for the gate contact of %s"
+                               % (self.cell_description.name, pieces[0].device.name))
+            for node, place in candidates.items():
+                self.pad_places[(net, node)] = place
+            self._group(net, "gate", candidates)
 
     def _resistors(self, tier):
         grid = self.grid
@@ -914,9 +960,9 @@ class RowCell:
                 boxes = self.rail_boxes.get(pin.name)
                 if not boxes:
                     raise RowError("cell %s: supply %s has no rail" % (self.cell_description.name, pin.name))
-                box = boxes[0]
-                self.drawing.pin(self.cell, pin.name, "Metal1", box)
-                self.pins.append((pin.name, "Metal1", box))
+                for box in boxes:
+                    self.drawing.pin(self.cell, pin.name, "Metal1", box)
+                    self.pins.append((pin.name, "Metal1", box))
                 continue
             nodes = self.router.routes[pin.name][0]
             runs = []

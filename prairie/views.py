@@ -47,13 +47,16 @@ def main(out, names):
     for description in cells:
         generator = drawing.draw(description)
         cell = generator.cell
-        box = cell.bbox()
+        box = getattr(generator, "outline", None) or cell.bbox()
         shift = pya.Trans(-box.left, -box.bottom)
         cell.transform(shift)
         pins = [(name, layer, shift * pin_box) for name, layer, pin_box in generator.pins]
         directions = {pin.name: pin.direction for pin in description.pins}
-        pin_shapes = [(name, directions[name], [(layer, (b.left, b.bottom, b.right, b.top))])
-                      for name, layer, b in pins]
+        # a pin drawn in several places, such as each rail of a supply, is one LEF pin
+        shapes = {}
+        for name, layer, b in pins:
+            shapes.setdefault(name, []).append((layer, (b.left, b.bottom, b.right, b.top)))
+        pin_shapes = [(name, directions[name], shapes[name]) for name in shapes]
         text = lef.macro(description.name, box.width(), box.height(), pin_shapes, obstructions(drawing, cell))
         with open(os.path.join(out, "lef", description.name + ".lef"), "w") as handle:
             handle.write(lef.library([text]))

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from prairie.rowcell import N_WIDTH, P_WIDTH, RAIL, TIER, split_width
+from prairie.rowcell import N_WIDTH, P_WIDTH, PAD_RUN, RAIL, TIER, RowError, split_width
 
 from test_draw import KIT_KLAYOUT, ROOT, run_klayout
 
@@ -19,14 +19,26 @@ def test_split_width(width, most, widths):
     assert split_width(width, most) == widths
 
 
-@pytest.mark.parametrize("width", [150, 300, 1135, 1140, 1145, 3995, 40000])
-def test_split_width_is_exact_and_within_the_row(width):
-    for most in (N_WIDTH, P_WIDTH):
-        widths = split_width(width, most)
+@pytest.mark.parametrize("most", [N_WIDTH, P_WIDTH])
+def test_every_width_folds_exactly_or_is_refused(most):
+    for width in range(150, 20005, 5):
+        try:
+            widths = split_width(width, most)
+        except RowError as error:
+            nearest = int(str(error).split("such as ")[1].split()[0])
+            assert split_width(nearest, most), width
+            continue
         assert sum(widths) == width
         assert len(set(widths)) == 1
-        assert all(value % 5 == 0 and value <= max(most, width if len(widths) == 1 and width <= most else 0)
-                   for value in widths)
+        assert widths[0] % 5 == 0 and widths[0] <= most
+        assert widths[0] >= min(width, 300)
+        assert len(widths) <= -(-width // most) + 3
+
+
+@pytest.mark.parametrize("width", [1145, 1165, 1175, 3995])
+def test_widths_that_fold_only_into_narrow_fingers_are_refused(width):
+    with pytest.raises(RowError, match="such as"):
+        split_width(width, N_WIDTH)
 
 
 @pytest.fixture(scope="module")
@@ -62,3 +74,43 @@ def test_two_tiers_share_the_middle_rail(case):
 
 def test_two_bulks_in_one_row_are_refused(case):
     assert "two bulks: refused" in case
+
+
+def test_one_input_at_two_gate_lengths_keeps_gat_b(case):
+    assert "poly closer than Gat.b 0" in case
+
+
+def test_matched_units_keep_diffusion_of_their_own(case):
+    assert "pair diffusions 8" in case
+
+
+def test_long_devices_get_a_contact_every_run(case):
+    line = next(line for line in case if line.startswith("farthest finger"))
+    assert int(line.split()[-1]) <= PAD_RUN * 3 // 4, line
+
+
+def test_resistors_that_do_not_fit_are_refused(case):
+    assert "tall resistor: refused" in case
+    assert "resistor in two tiers: refused" in case
+
+
+def test_leaf_lef_sizes_are_whole_tiers_with_rails_on_the_edges():
+    from prairie.cells import library
+    for cell in library():
+        if cell.instances:
+            continue
+        with open(os.path.join(ROOT, "build", "lef", cell.name + ".lef")) as handle:
+            text = handle.read()
+        height = float(text.split(" SIZE ")[1].split()[2])
+        assert round(height * 1000) % TIER == 0, cell.name
+        for pin in cell.pins:
+            if pin.direction not in ("power", "ground"):
+                continue
+            block = text.split("PIN %s\n" % pin.name)[1].split("END %s" % pin.name)[0]
+            rails = [line.split() for line in block.splitlines() if line.split()[:1] == ["RECT"]]
+            # every rail lies on a tier edge, within a rail's width of it on either side
+            for rect in rails:
+                bottom, top = round(float(rect[2]) * 1000), round(float(rect[4]) * 1000)
+                edge = round(bottom / TIER) * TIER if bottom % TIER == 0 else -(-bottom // TIER) * TIER
+                assert bottom <= edge <= top and edge - bottom <= RAIL and top - edge <= RAIL, (cell.name, pin.name, rect)
+            assert rails, (cell.name, pin.name)

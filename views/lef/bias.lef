@@ -6,14 +6,14 @@ MACRO bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bias 0 0 ;
-  SIZE 58.590 BY 6.235 ;
+  SIZE 58.590 BY 6.000 ;
   SYMMETRY X Y ;
   PIN ibias
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 41.180 1.755 41.380 2.545 ;
+      RECT 40.925 0.730 41.125 1.520 ;
     END
   END ibias
   PIN vdd
@@ -21,7 +21,7 @@ MACRO bias
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.665 58.590 6.025 ;
+      RECT 0.000 5.640 58.590 6.000 ;
     END
   END vdd
   PIN vss
@@ -29,14 +29,14 @@ MACRO bias
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.025 58.590 0.385 ;
+      RECT 0.000 0.000 58.590 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 58.590 6.025 ;
+      RECT 0.000 0.000 58.590 6.000 ;
       LAYER Metal2 ;
-      RECT 1.355 0.255 56.725 5.045 ;
+      RECT 1.865 0.230 56.725 5.020 ;
   END
 END bias
 

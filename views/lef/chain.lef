@@ -6,7 +6,7 @@ MACRO chain
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN chain 0 0 ;
-  SIZE 9.120 BY 6.210 ;
+  SIZE 9.120 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;

@@ -6,7 +6,7 @@ MACRO clkbuf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkbuf 0 0 ;
-  SIZE 6.060 BY 6.210 ;
+  SIZE 6.060 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;

@@ -6,14 +6,14 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 72.450 BY 63.730 ;
+  SIZE 72.450 BY 63.260 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 5.635 52.340 6.435 52.540 ;
+      RECT 5.635 51.280 6.435 51.480 ;
     END
   END clk
   PIN rst
@@ -21,7 +21,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 12.695 52.840 13.495 53.040 ;
+      RECT 12.695 53.080 13.495 53.280 ;
     END
   END rst
   PIN sel0
@@ -45,7 +45,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 4.870 35.315 5.670 35.515 ;
+      RECT 4.870 35.080 5.670 35.280 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 8.440 35.315 9.240 35.515 ;
+      RECT 8.440 35.080 9.240 35.280 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 26.290 35.815 27.090 36.015 ;
+      RECT 26.800 35.580 27.600 35.780 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 27.820 35.815 28.620 36.015 ;
+      RECT 27.820 36.080 28.620 36.280 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 69.670 32.565 70.670 62.100 ;
+      RECT 69.670 32.330 70.670 61.630 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,20 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 63.700 ;
+      RECT 0.030 0.030 0.630 63.230 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 72.420 63.700 ;
+      RECT 0.030 0.030 72.420 63.230 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 63.655 60.320 ;
+      RECT 0.230 2.270 63.655 60.060 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 55.090 60.320 ;
+      RECT 0.230 2.270 54.840 60.060 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 70.820 61.950 ;
+      RECT 0.230 1.780 70.820 61.480 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 70.670 62.100 ;
+      RECT 0.230 1.630 70.670 61.630 ;
   END
 END clkgen
 

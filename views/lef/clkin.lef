@@ -6,7 +6,7 @@ MACRO clkin
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkin 0 0 ;
-  SIZE 18.810 BY 6.210 ;
+  SIZE 18.810 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 5.225 1.980 5.425 2.770 ;
+      RECT 5.225 2.730 5.425 3.520 ;
     END
   END rs
   PIN yb
@@ -29,7 +29,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.845 3.775 5.725 3.975 ;
+      RECT 6.710 2.775 10.060 2.975 ;
     END
   END yb
   PIN y
@@ -60,7 +60,7 @@ MACRO clkin
       LAYER Metal1 ;
       RECT 0.000 0.000 18.810 6.000 ;
       LAYER Metal2 ;
-      RECT 0.845 0.730 18.475 4.020 ;
+      RECT 0.845 0.730 18.475 4.520 ;
   END
 END clkin
 

@@ -13,7 +13,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 15.380 2.775 25.870 2.975 ;
+      RECT 18.695 2.775 28.930 2.975 ;
     END
   END ck
   PIN pd
@@ -21,7 +21,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.200 9.525 10.060 9.725 ;
+      RECT 5.690 9.775 10.060 9.975 ;
     END
   END pd
   PIN rs
@@ -29,7 +29,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 12.575 6.775 17.710 6.975 ;
+      RECT 14.105 6.525 17.200 6.725 ;
     END
   END rs
   PIN phi1
@@ -45,7 +45,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 10.025 8.525 15.415 8.725 ;
+      RECT 9.005 10.775 18.475 10.975 ;
     END
   END phi2
   PIN clk2
@@ -78,6 +78,7 @@ MACRO dcvs_ff
     PORT
       LAYER Metal1 ;
       RECT 0.000 0.000 32.070 0.360 ;
+      RECT 0.000 11.640 32.070 12.000 ;
     END
   END vss
   OBS

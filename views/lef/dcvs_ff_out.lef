@@ -6,7 +6,7 @@ MACRO dcvs_ff_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff_out 0 0 ;
-  SIZE 27.990 BY 12.025 ;
+  SIZE 27.990 BY 12.000 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 10.025 7.275 12.865 7.475 ;
+      RECT 12.575 5.025 15.925 5.225 ;
     END
   END ckb
   PIN pd
@@ -29,7 +29,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 18.995 4.230 19.195 8.770 ;
+      RECT 20.015 3.730 20.215 8.270 ;
     END
   END pd
   PIN rs
@@ -37,7 +37,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 21.245 2.775 27.400 2.975 ;
+      RECT 23.075 2.730 23.275 9.270 ;
     END
   END rs
   PIN phi1
@@ -45,7 +45,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.225 0.775 27.655 0.975 ;
+      RECT 19.205 0.775 27.655 0.975 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 14.615 10.275 22.045 10.475 ;
+      RECT 13.595 10.275 22.045 10.475 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 23.585 8.480 23.785 10.020 ;
+      RECT 22.010 9.775 23.830 9.975 ;
     END
   END clk2
   PIN clk2_b
@@ -86,13 +86,14 @@ MACRO dcvs_ff_out
     PORT
       LAYER Metal1 ;
       RECT 0.000 0.000 27.990 0.360 ;
+      RECT 0.000 11.640 27.990 12.000 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 27.990 12.025 ;
+      RECT 0.000 0.000 27.990 12.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.230 27.655 11.770 ;
+      RECT 0.335 0.480 27.655 11.770 ;
   END
 END dcvs_ff_out
 

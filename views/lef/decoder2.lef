@@ -6,7 +6,7 @@ MACRO decoder2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN decoder2 0 0 ;
-  SIZE 4.530 BY 6.210 ;
+  SIZE 4.530 BY 6.000 ;
   SYMMETRY X Y ;
   PIN sel0
     DIRECTION INPUT ;

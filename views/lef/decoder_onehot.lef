@@ -6,7 +6,7 @@ MACRO decoder_onehot
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN decoder_onehot 0 0 ;
-  SIZE 12.180 BY 6.210 ;
+  SIZE 12.180 BY 6.000 ;
   SYMMETRY X Y ;
   PIN sel0
     DIRECTION INPUT ;

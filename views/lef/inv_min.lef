@@ -6,7 +6,7 @@ MACRO inv_min
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_min 0 0 ;
-  SIZE 2.490 BY 6.210 ;
+  SIZE 2.490 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;

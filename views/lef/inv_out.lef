@@ -6,14 +6,14 @@ MACRO inv_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_out 0 0 ;
-  SIZE 9.120 BY 6.210 ;
+  SIZE 9.120 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.675 1.980 2.875 2.770 ;
+      RECT 3.140 2.025 5.980 2.225 ;
     END
   END a
   PIN y
@@ -21,7 +21,7 @@ MACRO inv_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.865 0.775 8.275 0.975 ;
+      RECT 0.845 0.775 8.275 0.975 ;
     END
   END y
   PIN vdd
@@ -44,7 +44,7 @@ MACRO inv_out
       LAYER Metal1 ;
       RECT 0.000 0.000 9.120 6.000 ;
       LAYER Metal2 ;
-      RECT 1.865 0.730 8.275 3.770 ;
+      RECT 0.845 0.730 8.275 3.770 ;
   END
 END inv_out
 

@@ -6,7 +6,7 @@ MACRO inv_stack2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_stack2 0 0 ;
-  SIZE 2.490 BY 6.210 ;
+  SIZE 2.490 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;

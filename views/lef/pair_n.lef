@@ -6,14 +6,14 @@ MACRO pair_n
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pair_n 0 0 ;
-  SIZE 9.120 BY 6.000 ;
+  SIZE 12.690 BY 6.000 ;
   SYMMETRY X Y ;
   PIN ga
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.845 2.025 4.195 2.225 ;
+      RECT 0.845 2.025 11.845 2.225 ;
     END
   END ga
   PIN gb
@@ -21,7 +21,7 @@ MACRO pair_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.885 2.525 6.235 2.725 ;
+      RECT 3.905 2.525 8.785 2.725 ;
     END
   END gb
   PIN da
@@ -29,7 +29,7 @@ MACRO pair_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.335 0.275 7.000 0.475 ;
+      RECT 0.335 3.025 9.295 3.225 ;
     END
   END da
   PIN db
@@ -37,7 +37,7 @@ MACRO pair_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.335 3.025 6.745 3.225 ;
+      RECT 3.395 0.275 9.040 0.475 ;
     END
   END db
   PIN s
@@ -45,7 +45,7 @@ MACRO pair_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.355 1.275 7.765 1.475 ;
+      RECT 1.865 1.275 10.825 1.475 ;
     END
   END s
   PIN vss
@@ -53,14 +53,14 @@ MACRO pair_n
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 9.120 0.360 ;
+      RECT 0.000 0.000 12.690 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 9.120 3.525 ;
+      RECT 0.000 0.000 12.690 3.275 ;
       LAYER Metal2 ;
-      RECT 0.335 0.230 8.785 3.270 ;
+      RECT 0.335 0.230 12.355 3.270 ;
   END
 END pair_n
 

@@ -45,7 +45,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.755 2.730 6.955 6.520 ;
+      RECT 14.105 9.025 19.495 9.225 ;
     END
   END ibias
   PIN dlb
@@ -74,9 +74,9 @@ MACRO ramp_stage
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 23.400 9.275 ;
+      RECT 0.000 0.000 23.400 9.775 ;
       LAYER Metal2 ;
-      RECT 0.845 0.730 22.045 7.520 ;
+      RECT 0.845 0.730 22.045 9.770 ;
   END
 END ramp_stage
 

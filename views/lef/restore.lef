@@ -6,7 +6,7 @@ MACRO restore
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN restore 0 0 ;
-  SIZE 11.160 BY 6.210 ;
+  SIZE 11.160 BY 6.000 ;
   SYMMETRY X Y ;
   PIN dlb
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO restore
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.655 1.980 1.855 2.770 ;
+      RECT 2.675 1.980 2.875 2.770 ;
     END
   END clkb
   PIN pd
@@ -52,7 +52,7 @@ MACRO restore
       LAYER Metal1 ;
       RECT 0.000 0.000 11.160 6.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 10.825 4.520 ;
+      RECT 0.335 0.730 10.825 4.020 ;
   END
 END restore
 

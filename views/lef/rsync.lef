@@ -6,7 +6,7 @@ MACRO rsync
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rsync 0 0 ;
-  SIZE 12.180 BY 6.210 ;
+  SIZE 12.180 BY 6.000 ;
   SYMMETRY X Y ;
   PIN rst
     DIRECTION INPUT ;

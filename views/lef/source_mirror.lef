@@ -6,14 +6,14 @@ MACRO source_mirror
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN source_mirror 0 0 ;
-  SIZE 21.870 BY 6.210 ;
+  SIZE 29.520 BY 6.000 ;
   SYMMETRY X Y ;
   PIN d
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.005 4.775 18.985 4.975 ;
+      RECT 12.575 4.275 27.655 4.475 ;
     END
   END d
   PIN g
@@ -21,7 +21,7 @@ MACRO source_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 10.580 2.730 10.780 4.520 ;
+      RECT 2.420 2.730 2.620 3.520 ;
     END
   END g
   PIN s
@@ -29,7 +29,7 @@ MACRO source_mirror
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.910 3.730 2.110 4.520 ;
+      RECT 11.045 4.775 26.635 4.975 ;
     END
   END s
   PIN vdd
@@ -37,14 +37,14 @@ MACRO source_mirror
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 21.870 6.000 ;
+      RECT 0.000 5.640 29.520 6.000 ;
     END
   END vdd
   OBS
       LAYER Metal1 ;
-      RECT 0.000 2.725 21.870 6.000 ;
+      RECT 0.000 2.725 29.520 6.000 ;
       LAYER Metal2 ;
-      RECT 1.865 2.730 18.985 5.020 ;
+      RECT 1.865 2.730 27.655 5.020 ;
   END
 END source_mirror
 

@@ -6,7 +6,7 @@ MACRO starved_stage
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN starved_stage 0 0 ;
-  SIZE 4.020 BY 6.210 ;
+  SIZE 4.020 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;

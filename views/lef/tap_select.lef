@@ -6,7 +6,7 @@ MACRO tap_select
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN tap_select 0 0 ;
-  SIZE 14.730 BY 6.210 ;
+  SIZE 14.730 BY 6.000 ;
   SYMMETRY X Y ;
   PIN t0
     DIRECTION INPUT ;

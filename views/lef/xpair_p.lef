@@ -6,14 +6,14 @@ MACRO xpair_p
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN xpair_p 0 0 ;
-  SIZE 3.510 BY 6.210 ;
+  SIZE 4.530 BY 6.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.100 2.275 2.920 2.475 ;
+      RECT 0.335 2.775 1.900 2.975 ;
     END
   END a
   PIN b
@@ -21,7 +21,7 @@ MACRO xpair_p
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.610 3.525 3.175 3.725 ;
+      RECT 1.355 3.775 4.195 3.975 ;
     END
   END b
   PIN vdd
@@ -29,14 +29,14 @@ MACRO xpair_p
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 3.510 6.000 ;
+      RECT 0.000 5.640 4.530 6.000 ;
     END
   END vdd
   OBS
       LAYER Metal1 ;
-      RECT 0.000 1.475 3.510 6.000 ;
+      RECT 0.000 1.475 4.530 6.000 ;
       LAYER Metal2 ;
-      RECT 0.335 2.230 3.175 4.520 ;
+      RECT 0.335 2.230 4.195 4.020 ;
   END
 END xpair_p
 

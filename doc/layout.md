@@ -1,10 +1,22 @@
 # Layout
 
-Every leaf cell is drawn by the two-row generator in `prairie.draw`: an NMOS row over its own substrate tie and `vss` rail, a PMOS row under its own N-well tie and `vdd` rail, and the cell's nets on Metal3 tracks in the channel between the rows. NMOS stubs run on Metal2 and PMOS stubs on Metal4.
+Every leaf cell is drawn by the row-cell generator in `prairie.rowcell`, in tiers of one row height (6.0 um) with the `vss` rail and its substrate tie on the bottom edge and the `vdd` rail and its N-well tie on the top edge. The rails are 0.36 um of Metal1 inside the outline, so cells abut in a row, and a tier stacked on a flipped one shares its rail. A cell with more than one tier (`dcvs_ff`, `dcvs_ff_out`, and `ramp_stage`, whose ramp source and its reference take the upper tier) names the devices of each tier in its description.
 
-Each transistor is one unit with all its fingers sharing their diffusion, and the generator draws it itself with the geometry of the kit's PCell (160 nm contacts, 110 nm from contact to gate, 70 nm of Activ past a contact, 180 nm poly endcap, pSD 180 nm and 300 nm past the Activ). Its fingers, strips and contacts are arrays of one small cell each. A finger narrower than a contact (300 nm) still takes the SG13_dev PCell, which widens the Activ under each contact, and so do the resistors. The PCell's HeatTrans, TEXT and Substrate shapes are not drawn, and one NWell covers the PMOS row.
+| region of a tier, from the `vss` edge | height (um) |
+|---|---|
+| rail and substrate tie | 0.36 |
+| to the NMOS diffusion (pSD.j, poly end cap) | 0.30 |
+| NMOS fingers, up to | 1.14 |
+| band of gate contacts, four grid rows | 1.39 |
+| PMOS fingers, up to | 2.00 |
+| pSD past the PMOS gates, then pSD.d to the tie | 0.48 |
+| N-well tie and rail | 0.33 |
 
-The units of a row stand with their Activ edge on the channel side in line. Every strip's Metal1 runs over the gate bar to the height of the gate contact, where its stub lands, so a gate's stub and a strip's stub to one track are the same cell. Stubs and rail strips of one net at equal steps are placed as one array.
+The devices stand on a grid of 255 nm slots, source and drain strips on even slots and gates between, so the contacted gate pitch is 510 nm. A device wider than its row is folded into equal fingers on the 5 nm grid, so 2 um NMOS fingers become two of 1 um and 4 um PMOS fingers two of 2 um. Neighbouring fingers share a strip where they share a net and have the same width; otherwise the diffusion breaks, which costs one slot. The NMOS and PMOS devices of one input are paired into one column in the cell's order, and their poly runs straight through the band. The fingers of a device are joined by a poly bar 70 nm clear of the diffusion, and one gate contact on the middle half of the device takes the gate to Metal1 in the band. A finger under 300 nm takes 300 nm of diffusion under its strips and stands two slots from them.
+
+The wiring inside a cell is on Metal1 and Metal2 over the devices, on a grid of 255 nm by 250 nm. Metal1 runs up the strips and along the band, Metal2 anywhere but the cell's outer grid rows. Each node and wire is a square of 300 nm on Metal1 and 290 nm on Metal2, so every shape of another net is kept its space in both directions, which is stricter than the deck's Euclidean corners. A negotiated router joins the terminals of each net: every net is routed alone against the fixed shapes, wires of other nets only cost more each round, and the nets that still clash are routed again, for up to 100 rounds. A cell whose wiring does not close is planned again with wider breaks, up to three times, before the drawing fails. Every signal pin is a straight Metal2 run of three nodes inside the cell, and the net's other Metal2 is offered to the placer too. A cell is at least 1.0 um plus 0.7 um a signal pin wide, so that the placer finds a column for each pin.
+
+The rppd resistors of `bias` stand in bays of their own beside the devices, where the N-well, its tie and the PMOS select are left out.
 
 A cell whose description carries a floorplan is drawn by `prairie.place` as its subcells. Each subcell is drawn once and placed as an instance, so a block's GDS holds every leaf cell once. `delay_path` and `clkgen` are drawn this way:
 
