@@ -6,7 +6,7 @@ We keep here the findings of the review of the plan. Each row gives the failing 
 The library core and the delay path are built:
 
 - units, the description dataclasses and the kit facts
-- the SPICE writer, the drawing (transistors as whole units, narrow fingers and resistors as SG13_dev PCells) and the LEF writer
+- the SPICE writer, the row-cell generator (leaf cells in tiers of one row height with rails on their edges, resistors as SG13_dev PCells) and the LEF writer
 - the inverter and the matched and cross-coupled pair primitives
 - the LEF-order check
 - the Makefile, CI and the sign-off configuration
@@ -62,7 +62,7 @@ Review of the plan
      - serious
      - ``make checks`` runs the own checks on every built cell, ``.ci/run`` runs it, and the guard-ring fault uses the same target.
      - ``make checks`` in CI and the ``guard_ring_removed`` fault.
-     - ``make checks`` runs the LEF-order check on every built cell and the guard-ring check on ``clkgen``, which declares a ring. The ``guard_ring_removed`` fault is caught by it. The LU.b and wide-metal checks are not built yet.
+     - ``make checks`` runs the LEF-order check on every built cell and the guard-ring check on ``clkgen``, which declares a ring. The ``guard_ring_removed`` fault is caught by it. It runs the wide-metal measurement on every built cell too. The LU.b check is not built yet.
    * - R6
      - The current budget counted only the phase loads.
      - At 1.2 V the output stage with a 2 x 32 um stack and 50 fF drew 150 uA, not 60 uA. At ff a release 50 ps late raised it to 182 uA and 100 ps late to 278 uA, and the total came to 414 uA against 400 uA.
@@ -415,9 +415,9 @@ One fresh reviewer got the requirements, the plan, ``doc/flipflop.md``, ``doc/la
      - The rows are not flipped, so neighbouring rows do not share their rails.
      - Each row has its own rails and a channel on both sides, which the issue's placement (alternate rows flipped) would save (reasoning on ``doc/layout.md``).
      - moderate
-     - None yet.
-     - The ``area`` row.
-     - Open, with ``clkgen:spec:area``.
+     - The leaf cells are drawn in tiers of one row height with their rails on the edges (``prairie/rowcell.py``), so cells abut and a flipped tier shares a rail, as ``dcvs_ff``, ``dcvs_ff_out`` and ``ramp_stage`` already do inside. The placement of the block in flipped rows is the next work item (issue 17).
+     - The ``area`` row, and ``tests/test_rowcell.py`` for the rails on the edges.
+     - Open, with ``clkgen:spec:area``. The leaf cells are ready for flipped rows; the placement is not.
 
 Review of the transistors drawn as whole units
 ----------------------------------------------
@@ -446,15 +446,15 @@ The leaf generator stopped drawing transistors with the SG13_dev PCells and draw
      - One gate contact now drives every finger through the poly bar.
      - An 8-finger unit at l = 0.13 um puts about 165 ohm of salicided poly (7 ohm/sq, 180 nm bar) before its far finger, against about 45 ohm with a contact every two fingers. For the 16 um pull-downs that is about 2.5 ps of Elmore delay at the far finger, and Magic gives gate poly no resistance, so pex does not show it (estimate from the kit's sheet resistance; not simulated).
      - moderate
-     - None yet. A second gate contact at the far end of units over four fingers, or a wider bar, with the term added to the flip-flop study.
-     - A study run at ss with the bar as an RC ladder.
-     - Open, as ``open:review:g2_gate_bar_resistance``.
+     - The row-cell generator takes the gates of a part in runs of at most eight slots, each with a contact on the middle half of the run (R16-7). The farthest finger is then at most six fingers of 130 nm bar from a contact, about 165 ohm at 7 ohm/sq, the figure above, where a contact every two fingers would give about 45 ohm.
+     - ``tests/test_rowcell.py::test_long_devices_get_a_contact_every_run``. A study run at ss with the bar as an RC ladder is not made yet.
+     - Open, as ``open:review:g2_gate_bar_resistance``, with the bound above. Magic still gives gate poly no resistance.
    * - G3
      - Matched devices of unequal finger count no longer see the same diffusion edges.
      - A one-finger reference beside a multi-finger output has Activ edges on both sides while the output's inner fingers share diffusion, so stress shifts their thresholds differently and the ratio moves. The models take no SA or SB and Magic extracts none, so no bench shows it (reasoning only). The mirror is still drawn in one-finger units by its own rows, but the beta multiplier in ``bias`` now draws its 2 and 12 finger devices as whole units.
      - moderate
-     - None yet. Matched devices drawn as units of one finger count, or with dummy fingers at both ends.
-     - A drawing test that every matched finger has the same distance to its Activ edges.
+     - None yet in ``bias``. The row-cell generator keeps the units of a cell with its own matched arrangement on diffusion of their own (R16-6), but the beta multiplier has no such arrangement, and its 2 and 12 finger devices share diffusion with their neighbours where the nets allow. The bias sized for matching, with dummies, is part of the path's rework (issue 18).
+     - A drawing test that every matched finger has the same distance to its Activ edges, not written yet.
      - Open, as ``open:review:g3_matched_diffusion``.
    * - G4
      - Shared diffusion lowers the source capacitance of signal nodes.
@@ -716,4 +716,84 @@ After the block was measured at review, one fresh reviewer read the requirements
      - serious
      - The leaf cells are redrawn and the block is placed in flipped rows before the path is reworked, and the extracted node capacitances are carried into the path's schematic study.
      - The order of the work items, and the node capacitances in the closing figures of the layout work item.
-     - The order is set in the work items, where "Leaf cells that abut" (issue 16) and "The block in flipped rows" (issue 17) come before the path's rework (issue 18). It waits for those two, and nothing of them is built yet. The rows that are not flipped stand as ``open:review:f15_unflipped_rows``.
+     - The order is set in the work items, where "Leaf cells that abut" (issue 16) and "The block in flipped rows" (issue 17) come before the path's rework (issue 18). The leaf cells are redrawn in row cells: by ``signoff extract`` at 7809011 the ramp node ``s`` carries 11.1 fF of wiring in ``clkgen`` (14.8 fF at 3113589), ``ckb`` 36.8 fF (45.1) and ``pd`` 14.7 fF (22.4) (``doc/layout.md``). The placement in flipped rows waits for issue 17, and the rows that are not flipped stand as ``open:review:f15_unflipped_rows``.
+
+Review of the row-cell generator
+--------------------------------
+
+The leaf cells are drawn by the row-cell generator (``prairie/rowcell.py``, ``doc/layout.md``). One fresh reviewer got the requirements, the plan and the diff from 3113589 to a8a847c. It built the views, ran signoff's drc, lvs, pex and lef on the project's cells and on nine probe cells that it added in its own copy of the tree (narrow fingers, one input at two gate lengths, 40 fingers, 16 pins, an NMOS-only cell, resistors, a flipped first tier), extracted ``dcvs_ff_out`` once with ``parasitics = "rc"``, and read the GDS and the tier plans with small scripts. Where a row below was reasoned and not run, it says so. Every fix below was made at 7809011.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R16-1
+     - Folding a device added fingers until the width divided on the 5 nm grid, which can take fingers of 5 nm or under 300 nm.
+     - ``split_width(1145, 1140)`` gave 229 fingers of 5 nm, and 1175 nm gave five of 235 nm. An inverter with a 1.165 um NMOS failed drc with 233 Act.a errors and still passed lvs (run by the reviewer).
+     - serious
+     - A device folds into equal fingers of at least 300 nm (or its own width) within three more than the least count, or the drawing stops and names the nearest width that folds.
+     - ``tests/test_rowcell.py::test_every_width_folds_exactly_or_is_refused`` over every width from 150 nm to 20 um.
+     - Fixed. No device of the library changes.
+   * - R16-2
+     - The upper rail of a two-tier cell reached its pin only through the router's wiring.
+     - In ``dcvs_ff_out`` the upper ``vss`` rail, which carries the phi2 pull-down, met the pin through one Metal2 column of about 10 um and one Via1 at each end. Magic's rc netlist gave 30.4 ohm from the port to MNP2's sources against 7.4 ohm to MNP1's (run by the reviewer). About 55 mV of ground bounce on phi2 alone at 2.5 mA was reasoned, not simulated.
+     - serious
+     - Every rail is a shape of its supply pin, one LEF pin with a rectangle a rail, and the placer gives each rail a supply column to the channel on its own side.
+     - ``tests/test_rowcell.py::test_leaf_lef_sizes_are_whole_tiers_with_rails_on_the_edges``, and signoff's lef and lvs on every cell.
+     - Fixed. The rc extraction of ``dcvs_ff_out`` was not rerun after the fix.
+   * - R16-3
+     - The outline was the bounding box, so the N-well overhang and route nodes on the edge rows moved the rails off the edges.
+     - LEF heights of 6.21 um for single tiers, 12.025 and 12.05 um for two, and a ``vss`` pin from 0.025 to 0.385 um (run by the reviewer).
+     - moderate
+     - A row cell is placed and written to LEF by its outline of whole tiers. Wiring is clipped to the outline, and only the N-well reaches past it.
+     - The same LEF test.
+     - Fixed.
+   * - R16-4
+     - A gate contact was kept clear only of other nets' poly.
+     - One input at l = 2 um on the NMOS and 0.5 um on the PMOS put the PMOS pad 115 nm from the NMOS bar, and drc failed Gat.b (run by the reviewer).
+     - moderate
+     - A contact place is kept clear of all poly outside its own joined part.
+     - ``tests/test_rowcell.py::test_one_input_at_two_gate_lengths_keeps_gat_b``, a space check of 180 nm on the drawn poly.
+     - Fixed.
+   * - R16-5
+     - A resistor's height was not checked against its bay, and its bay cut only its own tier's N-well.
+     - An rppd of 4 um made a cell 6.37 um tall, and under a flipped tier it failed pSD.b and EXTB.c (run by the reviewer).
+     - moderate
+     - A resistor taller than the bay (3.88 um) or in a cell of more than one tier stops the drawing with its reason.
+     - ``tests/test_rowcell.py::test_resistors_that_do_not_fit_are_refused``.
+     - Fixed. ``bias`` has one tier and its resistors fit.
+   * - R16-6
+     - Matched devices no longer saw equal diffusion edges.
+     - ``source_mirror`` went from 20 equal islands to five, with the reference on an island end, and ``pair_n`` (ABBA ABBA) to one island with two of A's fingers at its ends and none of B's. The source tier of ``ramp_stage`` has the reference in the middle but no dummies, so 2 of its 20 source fingers stand at island ends. No extraction carries diffusion edges, so no bench shows it (reasoning and a count of islands by the reviewer).
+     - moderate
+     - The units of a cell with its own matched arrangement (``pair_n``, ``xpair_p``, ``source_mirror``) keep diffusion of their own, as before the change. Dummies for the ramp's source come with the bias and source sized for matching (issue 18).
+     - ``tests/test_rowcell.py::test_matched_units_keep_diffusion_of_their_own``.
+     - Fixed for the pair and mirror cells. Open for ``ramp_stage`` as ``open:review:r16_6_ramp_source_dummies``.
+   * - R16-7
+     - One gate contact fed a whole device through a minimum poly bar, often from its end.
+     - In ``dcvs_ff`` MPC1 (``ck``, 16 fingers) was contacted at one end of a 7.65 um bar, about 412 ohm at 7 ohm/sq, and the far finger was reasoned to lag by 12 to 14 ps. Magic gives the bar no resistance, so no run shows it.
+     - moderate
+     - The gates of a part are taken in runs of at most eight slots, each with its own contact on the middle half of the run, so no finger is more than six fingers of bar (about 165 ohm) from a contact.
+     - ``tests/test_rowcell.py::test_long_devices_get_a_contact_every_run``.
+     - Fixed to the bound above. The remaining bar resistance is not extracted, as in G2.
+   * - R16-8
+     - The GDS grew against the 50 KB target.
+     - ``clkgen.gds`` went from 79.8 to 97.6 KB and ``delay_path_taps.gds`` from 67.2 to 82.4 KB, mostly one instance a Via1 and gate contact and route polygons of many corners (run by the reviewer).
+     - moderate
+     - Strips and fingers are arrays of one cell, cell names are short, and the figures are recorded in ``signoff/pending`` and ``doc/layout.md``. The rest goes with the placement in flipped rows (issue 17).
+     - ``tests/test_views.py::test_every_view_under_50kb``.
+     - Open, as ``open:test:clkgen_gds_size`` and ``open:test:delay_path_taps_gds_size``.
+   * - R16-9
+     - Some comments claimed what the code did not do.
+     - The contact places' docstring, "clear of the N-well" for resistors, ``first_flipped`` after the shift by the bounding box, and a retry with wider breaks on cells that have none (read by the reviewer).
+     - minor
+     - The comments are corrected, and a cell without diffusion breaks is not planned again.
+     - This row and the tests of R16-3 to R16-5.
+     - Fixed.

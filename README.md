@@ -57,7 +57,7 @@ The merged files are `build/prairie.spice`, `build/prairie.gds` and `build/prair
 | `dcvs_ff_out` | the same flip-flop with a small slave driving one output PMOS a phase, the block's choice (see `doc/flipflop.md`) |
 | `clkgen` | the block: clock buffer, retiming, delay path and flip-flop, placed inside a P+ guard ring on `vss` |
 
-Every row cell has its own substrate tie under the NMOS row and its own N-well tie over the PMOS row. A cell with a floorplan, such as `delay_path` or `clkgen`, is drawn as its placed subcells with routing channels between the rows (`prairie/place.py`, `doc/layout.md`). `make checks` runs the LEF-order check on every cell and the guard-ring check on every cell that declares a ring.
+Every leaf cell is drawn by the row-cell generator (`prairie/rowcell.py`) in tiers of one row height, 6.0 um, with the `vss` rail and its substrate tie on the bottom edge and the `vdd` rail and its N-well tie on the top edge, so cells abut and a flipped tier shares a rail. Devices share diffusion where their nets allow, the NMOS and PMOS of one input stand in one column, and the wiring runs on Metal1 and Metal2 over the devices, with the pins on Metal2. A cell with a floorplan, such as `delay_path` or `clkgen`, is drawn as its placed subcells with routing channels between the rows (`prairie/place.py`, `doc/layout.md`). `make checks` runs the LEF-order check and the wide-metal measurement on every cell and the guard-ring check on every cell that declares a ring. `python3 studies/density.py` prints each leaf cell's area a um of gate width against the plan's figure, and `python3 studies/wiring.py` the wiring capacitance of nets in an extracted netlist.
 
 ## Benches and studies
 

@@ -33,9 +33,9 @@ A new block needs only its instances and a floorplan in `prairie/cells.py`. The 
 The cells of a row stand 1 um apart with their bottoms aligned. A routing channel runs below, between and above the rows.
 
 - Each net between subcells gets a Metal4 track in one channel, the one that needs the least climbing. Nets whose spans leave room share a track.
-- Each pin reaches its track through a Metal5 column. A column starts on the net's own Metal4 stub, on a stack from one of its Metal2 stubs, on a stack from its Metal3 track, or on a short extension of that track past the cell's wiring, whichever is free first. Metal5 is free inside every leaf cell, so a column may cross other cells.
+- Each pin reaches its track through a Metal5 column. A column starts on a stack from one of the net's Metal2 nodes in the row cell, or, where no column fits over them, on a stack at the end of a Metal3 jog of up to 4 um from one of them. Row cells leave Metal3 to Metal5 free, so a column may cross other cells.
 - Two columns of different nets keep 230 nm apart where their rows or channels overlap. Where two columns meet one channel from opposite sides at one x, the track of the column from below is placed below the other's, with a free track between them, because each column runs 250 nm past its own track. Without the free track the first drawing of the ramp failed M5.b, and the first drawing of the tap path shorted `sp` to `eb1`.
-- The `vss` rails of a row are bridged on Metal1 across the gaps, and so are the `vdd` rails. One wide column a row takes `vss` down to the channel below and `vdd` up to the channel above, so supply columns never cross a row. A 1 um Metal5 spine at the left edge (`vss`) and at the right edge (`vdd`) joins the supply tracks of every channel through via arrays (`Drawing.strap`).
+- The rails of a row at one height are bridged on Metal1 across the gaps. One wide column takes each such rail to the channel on its own side of the row, so a rail on the bottom edge goes down and one on the top edge up, and the shared rail in the middle of a two-tier cell goes down for `vss` and up for `vdd`, across the other tier on Metal5. A 1 um Metal5 spine at the left edge (`vss`) and at the right edge (`vdd`) joins the supply tracks of every channel through via arrays (`Drawing.strap`).
 - The block's signal pins are its Metal4 tracks, and its supply pins are the spines. A placed subcell such as `PATH` is reached the same way, through Via4 on its tracks and from the ends of its spines.
 
 Port labels of the leaf cells stay in their own cells, and `delay_path` and `clkgen` pass signoff's `lvs` check with them.
@@ -62,7 +62,41 @@ The last two rows' areas are signoff's `clkgen.area_um2` in the sign-off runs of
 
 ![clkgen](clkgen.png)
 
-## Transistors drawn as whole units
+## Row cells against the two-row cells
+
+The leaf cells were redrawn by the row-cell generator on the same circuits, and the block is placed as before. Each figure below names where it was taken: the two-row cells at 3113589 and the row cells at 7809011, both by `make views`, `python3 studies/density.py`, `signoff run --only lvs` (areas) and `signoff extract` with `python3 studies/wiring.py` (wiring).
+
+| leaf cell of `clkgen` | um2/um before | um2/um after | limit | area before (um2) | area after (um2) | GDS before (KB) | GDS after (KB) |
+|---|---|---|---|---|---|---|---|
+| `clkbuf` | 2.36 | 1.21 | 1.87 | 70.7 | 36.4 | 6.7 | 4.8 |
+| `decoder2` | 11.52 | 6.04 | 2.90 | 51.9 | 27.2 | 7.9 | 5.4 |
+| `ramp_stage` | 5.11 | 3.83 | 1.94 | 375.3 | 280.8 | 13.9 | 12.8 |
+| `restore` | 2.26 | 1.37 | 1.82 | 110.7 | 67.0 | 7.5 | 6.2 |
+| `bias` | 9.35 | 5.83 | 1.92 | 564.1 | 351.5 | 22.2 | 21.3 |
+| `rsync` | 6.95 | 2.50 | 2.15 | 203.1 | 73.1 | 14.3 | 11.4 |
+| `dcvs_ff_out` | 3.25 | 1.80 | 1.94 | 607.5 | 335.9 | 20.3 | 29.4 |
+
+The limit is 1.5 times the kit's standard cells, 1.8 um2/um for devices of 4 um or more and 2.9 for smaller ones, weighted by gate width over the cell's devices (`studies/density.py`). The kit's own cells measure 1.22 (`sg13g2_inv_8`), 1.16 (`inv_16`), 1.95 (`nand2_1`), 1.60 (`nor3_1`) and 2.48 (`dfrbp_1`) by the same script. Four cells still miss and are listed in `signoff/pending`:
+
+- `decoder2` holds ten devices of 0.3 and 0.6 um and is kept 4.5 um wide, so that the placer finds a column for each of its five pins.
+- `bias` has two rppd resistors in bays of their own and a start-up device of l = 6 um.
+- `ramp_stage` keeps the ramp source and its reference in a tier of their own (22 fingers at l = 0.5 um, no NMOS) over the rest.
+- `rsync` has small devices of unequal width, so its rows break at most neighbours.
+
+| figure | before (3113589) | after (7809011) |
+|---|---|---|
+| `clkgen` with its ring (um2) | 5496 | 4583 |
+| `delay_path` placed (um2) | 2274 | 1789 |
+| leaf cells of `clkgen` (um2) | 1983 | 1172 |
+| largest GDS | `clkgen`, 79.8 KB | `clkgen`, 97.8 KB |
+| wiring on `ckb` (fF) | 45.1 | 36.8 |
+| wiring on `pd` (fF) | 22.4 | 14.7 |
+| wiring on the ramp node `s`, in `clkgen` (fF) | 14.8 | 11.1 |
+| wiring on `s` in `ramp_stage` alone (fF) | 14.5 | 10.7 |
+
+The wiring of a net is the sum of every extracted wiring capacitor on it, coupling included. The GDS grew, because the row cells place a Via1 or a gate contact as one instance each and their routes merge into polygons of many corners, where the two-row cells drew each transistor as arrays of one cell. Drawing the strips and fingers as arrays of one cell, shorter names for the small cells and a dearer via in the router took `dcvs_ff_out` from 55.7 to 29.4 KB while the generator was written, but `clkgen` stays over the 50 KB of the plan.
+
+## Transistors drawn as whole units, before the row cells
 
 Drawing each transistor as one unit shortened the rows and shrank every GDS. The figures below come from `signoff run signoff/clkgen.toml` on the commit that brought it in (8 cores, SIGNOFF OPEN; lock, rebuilt, lef, lvs, pex and drc passed on all 19 cells, and the 3 planted faults were caught), against the run of the final flip-flop cells (doc/flipflop.md). Current is at 1.2 V, the other figures at the corner's own supply, all after extraction.
 
@@ -89,7 +123,7 @@ Every other cell's GDS is under 17 KB. The GDS sizes are from `make views` on th
 
 ## GDS size
 
-`clkgen` still misses the plan's 50 KB, which holds each cell's file with its whole hierarchy, and so does the tap path cell `delay_path_taps` (67.2 KB), which the block does not use. These attempts are recorded:
+`clkgen` still misses the plan's 50 KB, which holds each cell's file with its whole hierarchy, and so does the tap path cell `delay_path_taps` (86.0 KB at 7809011), which the block does not use. These attempts are recorded:
 
 | attempt | commit | `clkgen.gds` (KB) | `delay_path.gds` (KB) |
 |---|---|---|---|
@@ -97,11 +131,13 @@ Every other cell's GDS is under 17 KB. The GDS sizes are from `make views` on th
 | transistors drawn as whole units with arrays of fingers, strips and contacts, stubs as arrays of one cell | working tree before b38b3ce | 97 | 62 |
 | strip stubs level with the gate contact, so one stub cell serves a track, and one gate head cell | b38b3ce | 89 | 57 |
 | the steered ramp in place of the first built path, its source, clamp, banks and detector in one row cell | cb11200 | 79.8 | 48.1 |
+| leaf cells redrawn in row cells, strips and fingers as arrays of one cell, short names for the small cells | 7809011 | 97.8 | 49.0 |
 
-The second and third rows were measured on `make views` of the working tree, the third committed at b38b3ce, and the fourth on `make views` of cb11200, where `delay_path` came under 50 KB. In the third, `clkgen.gds` holds about 1400 records: the nine leaf cells take 44 KB (`dcvs_ff_out` alone 10 KB, each transistor costing a unit, a gate stub and one or two arrays of stubs), the placement of `clkgen` and `delay_path` 16 KB, the 32 unit cells 13 KB, the stub, strip and finger cells 13 KB and the two resistor PCells 7 KB. Under 50 KB would need about half of the records of the leaf cells and of the placement gone, which this generator cannot give. A generator that shares diffusion between neighbouring devices and joins strips of one net in Metal1 before they reach the channel is the next step, and the misses stay listed in `signoff/pending` with these figures.
+The second and third rows were measured on `make views` of the working tree, the third committed at b38b3ce, and the fourth on `make views` of cb11200, where `delay_path` came under 50 KB. In the third, `clkgen.gds` holds about 1400 records: the nine leaf cells take 44 KB (`dcvs_ff_out` alone 10 KB, each transistor costing a unit, a gate stub and one or two arrays of stubs), the placement of `clkgen` and `delay_path` 16 KB, the 32 unit cells 13 KB, the stub, strip and finger cells 13 KB and the two resistor PCells 7 KB. Under 50 KB would need about half of the records of the leaf cells and of the placement gone, which this generator cannot give. The row-cell generator of the fifth row shares diffusion and wires its cells on Metal1 and Metal2, but it places every Via1 and gate contact as an instance of its own and its routes merge into polygons of many corners, so the leaf cells grew: `dcvs_ff_out` from 20.3 to 29.4 KB, while `bias`, `ramp_stage` and the small cells shrank. The misses stay listed in `signoff/pending` with these figures, for the placement in flipped rows, which must also take the channels' records away.
 
 ## Departures from the plan
 
-- The plan places rows that share their rails, with alternate rows flipped. The generator's cells differ in height, so rows are not flipped. The rails of a row are bridged instead, and the supplies run in the channels.
+- The plan places the leaf cells in rows of one width, alternate rows flipped onto shared rails, with the nets over the rows. The leaf cells are ready for that, and a cell of two tiers already shares its middle rail, but the block is still placed as before, each subcell a row of its own width with channels between the rows. The placement in flipped rows is the next work item.
 - The row cells carry their own ties and no N-well ring is declared, so `clkgen` has the substrate ring alone.
-- The plan draws devices as SG13_dev PCells, multi-finger devices with the PCell's ng, and counts on about ten PCell variants. The generator draws transistors itself instead, as whole units with the PCell's geometry, and keeps the PCells for fingers under 300 nm and for resistors. The fresh review of this change is in `doc/design_review.rst` (G1 to G8).
+- The plan draws devices as SG13_dev PCells with the PCell's ng. The generator draws transistors itself, folded into the fingers that its row holds, and keeps the PCells for resistors only. A finger under 300 nm is drawn with 300 nm of diffusion under its strips, as the PCell draws it. LVS compares the folded device with the description's within 1 %, after parallel fingers are merged, so the descriptions keep their own finger counts.
+- The fresh review of the row-cell generator is in `doc/design_review.rst` (R16-1 to R16-9), and the review of the generator before it (G1 to G8).
