@@ -50,6 +50,35 @@ Run: the same `signoff run`. The failures were read from each failing sample's `
 
 The short run is held to the long one by `tests/test_gaps_mc_settle.py`, which runs one mismatch sample of the schematic block at tt for the bench's 24.5 ns and for the 67.5 ns of the `phases` bench and compares the gaps within 1 ps. At 20.5 ns that test was 1.1 ps off (163.16 / 165.79 ps against 163.98 / 166.89 ps), at 24.5 ns 0.37 ps, so the bench runs 24.5 ns. On the extracted block at 20.5 ns, sample 1 agreed within 0.38 ps at tt and ss (`python3 studies/step_check.py --stop 67.5n` on two run folders of `signoff sim signoff/clkgen.toml gaps_mc`).
 
+## After the redraw in row cells
+
+The leaf cells were redrawn by the row-cell generator on the same circuits (`doc/layout.md`). The whole `signoff run` on 7809011 (SIGNOFF OPEN) gave these figures after extraction:
+
+| corner | code | D (ps) | D in the block (ps) | equation (1) (%) | phi1 (%) | phi2 (%) | error (points) | t_r (ps) | t_f (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 319.1 | 320.2 | 40.96 | 38.57 | 38.58 | 2.39 | 90.3 | 33.0 |
+| tt | 1 | 342.8 | 343.9 | 42.14 | 39.77 | 39.77 | 2.37 | 90.7 | 33.2 |
+| tt | 2 | 366.9 | 367.9 | 43.34 | 40.98 | 40.97 | 2.37 | 91.4 | 33.6 |
+| tt | 3 | 390.1 | 391.1 | 44.50 | 42.07 | 42.07 | 2.44 | 93.6 | 33.8 |
+| ss | 0 | 320.9 | 321.8 | 41.04 | 37.22 | 37.15 | 3.90 | 138.3 | 51.3 |
+| ss | 1 | 341.0 | 341.9 | 42.05 | 38.08 | 38.03 | 4.02 | 141.8 | 51.4 |
+| ss | 2 | 361.8 | 362.6 | 43.09 | 38.69 | 38.72 | 4.40 | 150.7 | 51.6 |
+| ss | 3 | 382.0 | 382.8 | 44.10 | 39.01 | 39.10 | 5.09 | 164.1 | 52.0 |
+| ff | 0 | 267.7 | 268.7 | 38.39 | 37.01 | 37.03 | 1.37 | 63.6 | 22.3 |
+| ff | 1 | 289.7 | 290.6 | 39.48 | 38.13 | 38.14 | 1.35 | 63.5 | 22.7 |
+| ff | 2 | 311.7 | 312.7 | 40.58 | 39.24 | 39.26 | 1.35 | 63.5 | 22.8 |
+| ff | 3 | 333.0 | 334.0 | 41.65 | 40.31 | 40.33 | 1.33 | 63.5 | 23.0 |
+
+The ramp node carries 11.1 fF of wiring instead of 14.8 fF, so D at code 3 fell by 24 to 39 ps and is under 400 ps at every corner. `duty_error` improved to 2.44 points at tt and 5.09 at ss and stays listed (1.37 at ff, met). t_r still exceeds t_f by 57 to 60 ps at tt and 87 to 112 ps at ss. The least duty step between codes is now 1.09 points at tt and 1.07 at ff, and 0.32 at ss, where t_r grows with the code. `duty_reach` misses at ss with 39.0 %.
+
+| corner | failing samples of `gaps_mc` | least gap12 of the rest (ps) | least gap21 of the rest (ps) |
+|---|---|---|---|
+| tt | 1 of 30 (28): `pd` peaks at 0.36 V and phi1 stays high | 133.2 | 136.8 |
+| ss | 1 of 30 (28): `pd` gives runts of up to 0.62 V and the phases stop alternating | 208.7 | 214.4 |
+| ff | none | 89.9 | 91.4 |
+
+Seeds 2, 7, 11, 13 and 26, which failed at every corner with the two-row cells, now pass, and seed 28 fails. The failures were read from sample 28's `gaps_mc.txt` after 5 ns. Its ramp trips late or not at all, as before, and the rows stay listed until every sample passes.
+
 ## Step
 
 Both benches use a 10 ps step, the first of the plan's cuts for CI time. `studies/step_check.py` reran signoff's own decks at 1 ps:
