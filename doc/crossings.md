@@ -63,7 +63,7 @@ The bench's waveform holds `pd`, the phases and the clocks but not the retiming'
 | `ff_wcs` | 0 | 199.8 | 203.9 | 17.1 | 978.1 | 880.0 | 39.6 | 39.6 | runs |
 | `ff_wcs` | 3 | 122.1 | 125.5 | 17.8 | 980.5 | 879.4 | 43.5 | 43.5 | runs |
 
-The gaps grew at every running crossing (least 122.1 ps, at `ff_wcs` code 3) and the current fell by 28 to 62 uA at 1.2 V. `slow_cold` still fails as before at 1.08 V, where the retiming never releases, and at code 3 and 1.2 V the block now alternates but misses most cycles. The retiming's nodes were not probed in this run. The outcomes are read from each run's `phases.txt` after 3 ns.
+The gaps grew at every running crossing (least 122.1 ps, at `ff_wcs` code 3) and the current fell by 28 to 58 uA at 1.2 V. `slow_cold` still fails as before at 1.08 V, where the retiming never releases, and at code 3 and 1.2 V the block now alternates but misses most cycles. The retiming's nodes were not probed in this run. The outcomes are read from each run's `phases.txt` after 3 ns.
 
 ## Not run
 
