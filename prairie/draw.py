@@ -25,6 +25,7 @@ class Drawing:
         self.pcells = {}
         self.vias = {}
         self.stacks = {}
+        self.cells = {}            # small cells of the row generator: strips and fingers
         self.drawn = {}
 
     # LAYERS

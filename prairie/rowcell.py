@@ -5,6 +5,7 @@ import pya
 
 from .description import Rows, Unit
 from .draw import DrawError
+from .kit import kit as find_kit
 
 # TIER GEOMETRY
 # All in nm, in a tier's own frame with vss at the bottom; a flipped tier is mirrored about its
@@ -31,15 +32,16 @@ MIN_WIDTH = 1000           # a cell holds its supply column
 PIN_WIDTH = 700            # and one signal column a pin beside it
 
 # LAYOUT RULES USED BELOW
+KIT = find_kit("ihp-sg13g2")
 M1_HALF = 150              # a used Metal1 node is a 300 nm square, M1.d met on its own
 M2_HALF = 145
 WIRE_HALF = 100
-M1_SPACE = 180
-M2_SPACE = 210
-POLY_SPACE = 180
+M1_SPACE = KIT.rule("M1.b")
+M2_SPACE = KIT.rule("Mn.b")
+POLY_SPACE = KIT.rule("Gat.b")
 STRIP_HALF = 105
-CONTACT = 160
-CONTACT_PITCH = 340
+CONTACT = KIT.rule("Cnt.a")
+CONTACT_PITCH = KIT.rule("Cnt.a") + KIT.rule("Cnt.b")
 
 
 class RowError(DrawError):
@@ -685,12 +687,12 @@ class RowCell:
         for (shape, y), xs in sorted(groups.items()):
             count, low, high = shape
             key = ("strip", shape)
-            if key not in self.drawing.stacks:
+            if key not in self.drawing.cells:
                 cell = self.layout.create_cell("p_strip_%d_%d_%d" % (count, -low, high))
                 self.drawing.cut_column(cell, "Cont", 0, 0, count)
                 self.drawing.box(cell, "Metal1", -STRIP_HALF, low, STRIP_HALF, high)
-                self.drawing.stacks[key] = cell
-            cell = self.drawing.stacks[key]
+                self.drawing.cells[key] = cell
+            cell = self.drawing.cells[key]
             xs = sorted(xs)
             start = 0
             while start < len(xs):
@@ -731,11 +733,11 @@ class RowCell:
         reach = (N_BOTTOM - 180, high) if piece.side == "n" else (low, P_TOP + 180)
         box = self._box(tier, -(length // 2), reach[0], length - length // 2, reach[1])
         key = ("finger", box)
-        if key not in self.drawing.stacks:
+        if key not in self.drawing.cells:
             cell = self.layout.create_cell("p_finger_%d_%d" % (length, box[3] - box[1]))
             self.drawing.box(cell, "GatPoly", box[0], 0, box[2], box[3] - box[1])
-            self.drawing.stacks[key] = cell
-        cell = self.drawing.stacks[key]
+            self.drawing.cells[key] = cell
+        cell = self.drawing.cells[key]
         origin = pya.Trans(pya.Point(grid.x(fingers[0].center), box[1]))
         if len(fingers) == 1:
             self.cell.insert(pya.CellInstArray(cell.cell_index(), origin))
