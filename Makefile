@@ -57,7 +57,7 @@ crossings: views
 	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --at code=0,3 --out build/signoff/crossings -j $(JOBS)
 
 study: views
-	signoff sim signoff/study.toml path_taps --out build/signoff/study -j $(JOBS)
+	signoff sim signoff/study.toml path path_taps --out build/signoff/study -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -12,18 +12,18 @@ from .kit import kit as find_kit
 # middle. Grid rows sit at 125 + 250 j, which the mirror maps onto itself.
 SLOT = 255                 # half the contacted gate pitch: strips on even slots, gates between
 ROW = 250
-TIER = 6000
-ROWS = TIER // ROW         # 24 grid rows a tier
+TIER = 7000
+ROWS = TIER // ROW         # 28 grid rows a tier
 FIRST_X = 480              # first slot from the cell's left edge, so the N-well encloses P+ inside it
 RAIL = 360
 TIE = (30, 330)
 TIE_INSET = 240            # tie diffusion kept off the side edges, so abutting ties keep Act.b
 N_BOTTOM = 660
-N_WIDTH = 1140
+N_WIDTH = 2000
 P_TOP = TIER - 810        # pSD 300 past the P gates, then pSD.d to the N-well tie
 P_WIDTH = 2000
 P_SELECT = 300
-PAD_ROWS = (8, 9, 10, 11)  # gate contacts in the band between the N and P regions
+PAD_ROWS = (12, 13, 14, 15)  # gate contacts in the band between the N and P regions
 RESISTOR_ROOM = TIER - 2 * (RAIL + 700)
 PAD_RUN = 8                # gate slots fed by one contact
 M2_EDGE = 1                # Metal2 rows kept off the cell's outer edges

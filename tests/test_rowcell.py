@@ -38,7 +38,7 @@ def test_every_width_folds_exactly_or_is_refused(most):
 @pytest.mark.parametrize("width", [1145, 1165, 1175, 3995])
 def test_widths_that_fold_only_into_narrow_fingers_are_refused(width):
     with pytest.raises(RowError, match="such as"):
-        split_width(width, N_WIDTH)
+        split_width(width, 1140)
 
 
 @pytest.fixture(scope="module")

@@ -6,14 +6,14 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 72.450 BY 63.260 ;
+  SIZE 60.720 BY 68.760 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 5.635 51.280 6.435 51.480 ;
+      RECT 5.635 56.580 6.435 56.780 ;
     END
   END clk
   PIN rst
@@ -21,7 +21,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 12.695 53.080 13.495 53.280 ;
+      RECT 12.695 56.580 13.495 56.780 ;
     END
   END rst
   PIN sel0
@@ -37,7 +37,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 10.030 3.080 10.830 3.280 ;
+      RECT 9.980 3.080 10.780 3.280 ;
     END
   END sel1
   PIN phi1
@@ -45,7 +45,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 4.870 35.080 5.670 35.280 ;
+      RECT 4.870 38.080 5.670 38.280 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 8.440 35.080 9.240 35.280 ;
+      RECT 6.655 38.080 7.455 38.280 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 26.800 35.580 27.600 35.780 ;
+      RECT 20.170 38.580 20.970 38.780 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 27.820 36.080 28.620 36.280 ;
+      RECT 21.700 38.580 22.500 38.780 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 69.670 32.330 70.670 61.630 ;
+      RECT 57.940 35.330 58.940 67.130 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,20 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 63.230 ;
+      RECT 0.030 0.030 0.630 68.730 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 72.420 63.230 ;
+      RECT 0.030 0.030 60.690 68.730 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 63.655 60.060 ;
+      RECT 0.230 2.270 51.925 65.560 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 54.840 60.060 ;
+      RECT 0.230 2.270 44.835 65.560 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 70.820 61.480 ;
+      RECT 0.230 1.780 59.090 66.980 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 70.670 61.630 ;
+      RECT 0.230 1.630 58.940 67.130 ;
   END
 END clkgen
 

@@ -6,14 +6,14 @@ MACRO clkin
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkin 0 0 ;
-  SIZE 18.810 BY 6.000 ;
+  SIZE 15.240 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.655 1.980 1.855 2.770 ;
+      RECT 1.655 2.980 1.855 3.770 ;
     END
   END a
   PIN rs
@@ -21,7 +21,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 5.225 2.730 5.425 3.520 ;
+      RECT 5.225 2.980 5.425 3.770 ;
     END
   END rs
   PIN yb
@@ -29,7 +29,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.710 2.775 10.060 2.975 ;
+      RECT 3.905 4.025 5.980 4.225 ;
     END
   END yb
   PIN y
@@ -37,7 +37,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.455 1.275 11.845 1.475 ;
+      RECT 6.455 0.775 9.805 0.975 ;
     END
   END y
   PIN vdd
@@ -45,7 +45,7 @@ MACRO clkin
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 18.810 6.000 ;
+      RECT 0.000 6.640 15.240 7.000 ;
     END
   END vdd
   PIN vss
@@ -53,14 +53,14 @@ MACRO clkin
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 18.810 0.360 ;
+      RECT 0.000 0.000 15.240 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 18.810 6.000 ;
+      RECT 0.000 0.000 15.240 7.000 ;
       LAYER Metal2 ;
-      RECT 0.845 0.730 18.475 4.520 ;
+      RECT 1.610 0.730 14.905 4.270 ;
   END
 END clkin
 

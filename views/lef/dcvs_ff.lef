@@ -6,14 +6,14 @@ MACRO dcvs_ff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff 0 0 ;
-  SIZE 32.070 BY 12.000 ;
+  SIZE 26.970 BY 14.000 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 18.695 2.775 28.930 2.975 ;
+      RECT 17.165 3.775 23.830 3.975 ;
     END
   END ck
   PIN pd
@@ -21,7 +21,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 5.690 9.775 10.060 9.975 ;
+      RECT 3.185 10.730 3.385 11.520 ;
     END
   END pd
   PIN rs
@@ -29,7 +29,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 14.105 6.525 17.200 6.725 ;
+      RECT 10.535 10.775 18.220 10.975 ;
     END
   END rs
   PIN phi1
@@ -37,7 +37,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 7.985 10.275 18.985 10.475 ;
+      RECT 0.635 3.730 0.835 12.520 ;
     END
   END phi1
   PIN phi2
@@ -45,7 +45,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.005 10.775 18.475 10.975 ;
+      RECT 9.515 9.525 16.435 9.725 ;
     END
   END phi2
   PIN clk2
@@ -53,7 +53,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.015 8.980 20.215 10.270 ;
+      RECT 17.165 9.775 18.220 9.975 ;
     END
   END clk2
   PIN clk2_b
@@ -61,7 +61,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.270 6.730 20.470 7.520 ;
+      RECT 18.740 7.730 18.940 8.520 ;
     END
   END clk2_b
   PIN vdd
@@ -69,7 +69,7 @@ MACRO dcvs_ff
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 32.070 6.360 ;
+      RECT 0.000 6.640 26.970 7.360 ;
     END
   END vdd
   PIN vss
@@ -77,15 +77,15 @@ MACRO dcvs_ff
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 32.070 0.360 ;
-      RECT 0.000 11.640 32.070 12.000 ;
+      RECT 0.000 0.000 26.970 0.360 ;
+      RECT 0.000 13.640 26.970 14.000 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 32.070 12.000 ;
+      RECT 0.000 0.000 26.970 14.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.230 31.735 11.270 ;
+      RECT 0.335 0.730 26.635 13.770 ;
   END
 END dcvs_ff
 

@@ -6,14 +6,14 @@ MACRO dcvs_ff_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff_out 0 0 ;
-  SIZE 27.990 BY 12.000 ;
+  SIZE 18.300 BY 14.000 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.245 3.230 6.445 4.020 ;
+      RECT 3.185 2.980 3.385 3.770 ;
     END
   END ck
   PIN ckb
@@ -21,7 +21,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 12.575 5.025 15.925 5.225 ;
+      RECT 10.025 8.775 11.845 8.975 ;
     END
   END ckb
   PIN pd
@@ -29,7 +29,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 20.015 3.730 20.215 8.270 ;
+      RECT 14.660 4.730 14.860 9.020 ;
     END
   END pd
   PIN rs
@@ -37,7 +37,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 23.075 2.730 23.275 9.270 ;
+      RECT 7.985 12.775 16.435 12.975 ;
     END
   END rs
   PIN phi1
@@ -45,7 +45,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 19.205 0.775 27.655 0.975 ;
+      RECT 1.100 2.025 12.865 2.225 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 13.595 10.275 22.045 10.475 ;
+      RECT 11.555 11.275 14.905 11.475 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 22.010 9.775 23.830 9.975 ;
+      RECT 16.955 10.230 17.155 11.520 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 23.840 6.730 24.040 7.520 ;
+      RECT 17.720 9.480 17.920 12.020 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO dcvs_ff_out
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 27.990 6.360 ;
+      RECT 0.000 6.640 18.300 7.360 ;
     END
   END vdd
   PIN vss
@@ -85,15 +85,15 @@ MACRO dcvs_ff_out
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 27.990 0.360 ;
-      RECT 0.000 11.640 27.990 12.000 ;
+      RECT 0.000 0.000 18.300 0.360 ;
+      RECT 0.000 13.640 18.300 14.000 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 27.990 12.000 ;
+      RECT 0.000 0.000 18.300 14.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.480 27.655 11.770 ;
+      RECT 0.335 0.730 17.965 13.020 ;
   END
 END dcvs_ff_out
 

@@ -6,14 +6,14 @@ MACRO delay_path_taps
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN delay_path_taps 0 0 ;
-  SIZE 63.890 BY 44.700 ;
+  SIZE 52.160 BY 49.200 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 2.880 34.150 20.815 34.350 ;
+      RECT 2.880 38.150 20.815 38.350 ;
     END
   END clkb
   PIN sel0
@@ -21,7 +21,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 18.715 22.650 19.515 22.850 ;
+      RECT 14.635 26.650 15.435 26.850 ;
     END
   END sel0
   PIN sel1
@@ -29,7 +29,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 19.225 24.150 20.025 24.350 ;
+      RECT 15.145 27.150 15.945 27.350 ;
     END
   END sel1
   PIN pd
@@ -37,7 +37,7 @@ MACRO delay_path_taps
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-      RECT 18.380 35.150 19.180 35.350 ;
+      RECT 18.380 39.150 19.180 39.350 ;
     END
   END pd
   PIN vdd
@@ -45,7 +45,7 @@ MACRO delay_path_taps
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 62.740 8.200 63.740 44.700 ;
+      RECT 51.010 9.200 52.010 49.200 ;
     END
   END vdd
   PIN vss
@@ -53,20 +53,20 @@ MACRO delay_path_taps
     USE GROUND ;
     PORT
       LAYER Metal5 ;
-      RECT 0.150 0.000 1.150 34.000 ;
+      RECT 0.150 0.000 1.150 38.000 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 2.650 1.750 61.240 42.950 ;
+      RECT 2.650 1.750 49.510 47.450 ;
       LAYER Metal2 ;
-      RECT 2.985 1.570 59.375 43.130 ;
+      RECT 2.985 1.570 47.645 47.630 ;
       LAYER Metal3 ;
-      RECT 3.030 1.570 50.560 43.130 ;
+      RECT 3.030 1.570 38.810 47.630 ;
       LAYER Metal4 ;
-      RECT 0.000 0.150 63.890 44.550 ;
+      RECT 0.000 0.150 52.160 49.050 ;
       LAYER Metal5 ;
-      RECT 0.150 0.000 63.740 44.700 ;
+      RECT 0.150 0.000 52.010 49.200 ;
   END
 END delay_path_taps
 

@@ -6,14 +6,14 @@ MACRO inv_min
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_min 0 0 ;
-  SIZE 2.490 BY 6.000 ;
+  SIZE 2.490 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.890 1.980 1.090 2.770 ;
+      RECT 0.890 2.980 1.090 3.770 ;
     END
   END a
   PIN y
@@ -29,7 +29,7 @@ MACRO inv_min
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 2.490 6.000 ;
+      RECT 0.000 6.640 2.490 7.000 ;
     END
   END vdd
   PIN vss
@@ -42,9 +42,9 @@ MACRO inv_min
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 2.490 6.000 ;
+      RECT 0.000 0.000 2.490 7.000 ;
       LAYER Metal2 ;
-      RECT 0.845 0.730 1.645 2.770 ;
+      RECT 0.845 0.730 1.645 3.770 ;
   END
 END inv_min
 

@@ -6,14 +6,14 @@ MACRO pair_n
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pair_n 0 0 ;
-  SIZE 12.690 BY 6.000 ;
+  SIZE 12.690 BY 7.000 ;
   SYMMETRY X Y ;
   PIN ga
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.845 2.025 11.845 2.225 ;
+      RECT 6.965 3.025 11.845 3.225 ;
     END
   END ga
   PIN gb
@@ -21,7 +21,7 @@ MACRO pair_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.905 2.525 8.785 2.725 ;
+      RECT 3.905 3.525 8.785 3.725 ;
     END
   END gb
   PIN da
@@ -29,7 +29,7 @@ MACRO pair_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.335 3.025 9.295 3.225 ;
+      RECT 0.335 0.775 12.355 0.975 ;
     END
   END da
   PIN db
@@ -37,7 +37,7 @@ MACRO pair_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.395 0.275 9.040 0.475 ;
+      RECT 3.395 1.775 9.295 1.975 ;
     END
   END db
   PIN s
@@ -58,9 +58,9 @@ MACRO pair_n
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 12.690 3.275 ;
+      RECT 0.000 0.000 12.690 3.775 ;
       LAYER Metal2 ;
-      RECT 0.335 0.230 12.355 3.270 ;
+      RECT 0.335 0.730 12.355 3.770 ;
   END
 END pair_n
 

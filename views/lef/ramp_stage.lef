@@ -6,14 +6,14 @@ MACRO ramp_stage
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ramp_stage 0 0 ;
-  SIZE 23.400 BY 12.000 ;
+  SIZE 23.400 BY 14.000 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.890 1.980 1.090 2.770 ;
+      RECT 0.380 2.980 0.580 3.770 ;
     END
   END clkb
   PIN thb1
@@ -21,7 +21,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 15.935 1.980 16.135 2.770 ;
+      RECT 13.895 2.980 14.095 3.770 ;
     END
   END thb1
   PIN thb2
@@ -29,7 +29,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 18.485 1.980 18.685 2.770 ;
+      RECT 16.445 2.980 16.645 3.770 ;
     END
   END thb2
   PIN thb3
@@ -37,7 +37,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 21.035 1.980 21.235 2.770 ;
+      RECT 18.995 2.980 19.195 3.770 ;
     END
   END thb3
   PIN ibias
@@ -45,7 +45,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 14.105 9.025 19.495 9.225 ;
+      RECT 14.105 10.025 19.495 10.225 ;
     END
   END ibias
   PIN dlb
@@ -53,7 +53,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 11.555 0.775 14.905 0.975 ;
+      RECT 11.345 2.480 11.545 4.770 ;
     END
   END dlb
   PIN vdd
@@ -61,7 +61,7 @@ MACRO ramp_stage
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 23.400 6.360 ;
+      RECT 0.000 6.640 23.400 7.360 ;
     END
   END vdd
   PIN vss
@@ -74,9 +74,9 @@ MACRO ramp_stage
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 23.400 9.775 ;
+      RECT 0.000 0.000 23.400 10.775 ;
       LAYER Metal2 ;
-      RECT 0.845 0.730 22.045 9.770 ;
+      RECT 0.335 0.730 22.045 10.770 ;
   END
 END ramp_stage
 

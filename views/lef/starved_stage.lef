@@ -6,14 +6,14 @@ MACRO starved_stage
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN starved_stage 0 0 ;
-  SIZE 4.020 BY 6.000 ;
+  SIZE 4.020 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.380 1.980 0.580 2.770 ;
+      RECT 0.635 3.480 0.835 4.270 ;
     END
   END a
   PIN sp
@@ -21,7 +21,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.335 3.775 1.645 3.975 ;
+      RECT 0.335 4.775 1.645 4.975 ;
     END
   END sp
   PIN s
@@ -29,7 +29,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.890 1.480 1.090 3.520 ;
+      RECT 1.910 2.980 2.110 5.520 ;
     END
   END s
   PIN yb
@@ -37,7 +37,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.675 0.730 2.875 2.770 ;
+      RECT 2.420 0.730 2.620 1.520 ;
     END
   END yb
   PIN vdd
@@ -45,7 +45,7 @@ MACRO starved_stage
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 4.020 6.000 ;
+      RECT 0.000 6.640 4.020 7.000 ;
     END
   END vdd
   PIN vss
@@ -58,9 +58,9 @@ MACRO starved_stage
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 4.020 6.000 ;
+      RECT 0.000 0.000 4.020 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 3.685 4.020 ;
+      RECT 0.335 0.730 2.665 5.520 ;
   END
 END starved_stage
 

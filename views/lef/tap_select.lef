@@ -6,14 +6,14 @@ MACRO tap_select
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN tap_select 0 0 ;
-  SIZE 14.730 BY 6.000 ;
+  SIZE 10.650 BY 7.000 ;
   SYMMETRY X Y ;
   PIN t0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.185 1.980 3.385 2.770 ;
+      RECT 2.420 2.980 2.620 3.770 ;
     END
   END t0
   PIN t1
@@ -21,7 +21,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.755 1.980 6.955 2.770 ;
+      RECT 4.970 2.980 5.170 3.770 ;
     END
   END t1
   PIN t2
@@ -29,7 +29,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 10.325 1.980 10.525 2.770 ;
+      RECT 6.755 2.980 6.955 3.770 ;
     END
   END t2
   PIN t3
@@ -37,7 +37,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 13.895 1.980 14.095 2.770 ;
+      RECT 9.305 2.980 9.505 3.770 ;
     END
   END t3
   PIN e0
@@ -45,7 +45,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 1.980 0.835 2.770 ;
+      RECT 0.635 2.980 0.835 3.770 ;
     END
   END e0
   PIN e1
@@ -53,7 +53,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 4.205 1.980 4.405 2.770 ;
+      RECT 3.185 2.980 3.385 3.770 ;
     END
   END e1
   PIN e2
@@ -61,7 +61,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 7.775 1.980 7.975 2.770 ;
+      RECT 5.735 2.980 5.935 3.770 ;
     END
   END e2
   PIN e3
@@ -69,7 +69,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 11.345 1.980 11.545 2.770 ;
+      RECT 8.285 2.980 8.485 3.770 ;
     END
   END e3
   PIN eb0
@@ -77,7 +77,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.145 2.730 1.345 3.520 ;
+      RECT 1.145 3.730 1.345 4.520 ;
     END
   END eb0
   PIN eb1
@@ -85,7 +85,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.695 1.980 3.895 2.770 ;
+      RECT 3.695 3.730 3.895 4.520 ;
     END
   END eb1
   PIN eb2
@@ -93,7 +93,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 7.265 1.980 7.465 2.770 ;
+      RECT 6.245 3.730 6.445 4.520 ;
     END
   END eb2
   PIN eb3
@@ -101,7 +101,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 10.835 1.980 11.035 2.770 ;
+      RECT 8.795 3.730 8.995 4.520 ;
     END
   END eb3
   PIN y
@@ -109,7 +109,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.395 0.775 14.395 0.975 ;
+      RECT 1.865 1.775 9.805 1.975 ;
     END
   END y
   PIN vdd
@@ -117,7 +117,7 @@ MACRO tap_select
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 5.640 14.730 6.000 ;
+      RECT 0.000 6.640 10.650 7.000 ;
     END
   END vdd
   PIN vss
@@ -125,14 +125,14 @@ MACRO tap_select
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 14.730 0.360 ;
+      RECT 0.000 0.000 10.650 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 14.730 6.000 ;
+      RECT 0.000 0.000 10.650 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 14.395 4.520 ;
+      RECT 0.335 0.730 10.315 5.020 ;
   END
 END tap_select
 
