@@ -716,7 +716,7 @@ After the block was measured at review, one fresh reviewer read the requirements
      - serious
      - The leaf cells are redrawn and the block is placed in flipped rows before the path is reworked, and the extracted node capacitances are carried into the path's schematic study.
      - The order of the work items, and the node capacitances in the closing figures of the layout work item.
-     - The order is set in the work items, where "Leaf cells that abut" (issue 16) and "The block in flipped rows" (issue 17) come before the path's rework (issue 18). The leaf cells are redrawn in row cells: by ``signoff extract`` at 7809011 the ramp node ``s`` carries 11.1 fF of wiring in ``clkgen`` (14.8 fF at 3113589), ``ckb`` 36.8 fF (45.1) and ``pd`` 14.7 fF (22.4) (``doc/layout.md``). The placement in flipped rows waits for issue 17, and the rows that are not flipped stand as ``open:review:f15_unflipped_rows``.
+     - The order is set in the work items, where "Leaf cells that abut" (issue 16) and "The block in flipped rows" (issue 17) come before the path's rework (issue 18). The leaf cells are redrawn in row cells: by ``signoff extract`` at 8a99c7b the ramp node ``s`` carries 10.8 fF of wiring in ``clkgen`` (14.8 fF at 3113589), ``ckb`` 32.1 fF (45.1) and ``pd`` 13.9 fF (22.4) (``doc/layout.md``). The placement in flipped rows waits for issue 17, and the rows that are not flipped stand as ``open:review:f15_unflipped_rows``.
 
 Review of the row-cell generator
 --------------------------------

@@ -241,7 +241,7 @@ After extraction D at tt is 5 to 15 ps shorter than on the schematic, and the sh
 
 ## Layout
 
-The subcells are drawn by the row-cell generator in `prairie.rowcell` and placed by `prairie.place` in two rows (`doc/layout.md`). `ramp_stage` takes two tiers, the ramp source with its reference in the middle in the upper one. The placed path covers 1789 um2 by signoff's figure at 7809011 (2274 um2 with the two-row cells at cb11200), most of the block's budget of 2000 um2, and its GDS is 49.0 KB.
+The subcells are drawn by the row-cell generator in `prairie.rowcell` and placed by `prairie.place` in two rows (`doc/layout.md`). `ramp_stage` takes two tiers, the ramp source with its reference in the middle in the upper one. The placed path covers 1617 um2 by signoff's figure at 8a99c7b (2274 um2 with the two-row cells at cb11200), most of the block's budget of 2000 um2, and its GDS is 48.0 KB.
 
 The picture is `doc/delay_path.png`, made by `doc/picture.py` from `build/gds/delay_path.gds` as `doc/layout.md` gives for the block.
 

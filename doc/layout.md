@@ -1,22 +1,24 @@
 # Layout
 
-Every leaf cell is drawn by the row-cell generator in `prairie.rowcell`, in tiers of one row height (6.0 um) with the `vss` rail and its substrate tie on the bottom edge and the `vdd` rail and its N-well tie on the top edge. The rails are 0.36 um of Metal1 inside the outline, so cells abut in a row, and a tier stacked on a flipped one shares its rail. A cell with more than one tier (`dcvs_ff`, `dcvs_ff_out`, and `ramp_stage`, whose ramp source and its reference take the upper tier) names the devices of each tier in its description.
+Every leaf cell is drawn by the row-cell generator in `prairie.rowcell`, in tiers of one row height (7.0 um) with the `vss` rail and its substrate tie on the bottom edge and the `vdd` rail and its N-well tie on the top edge. The rails are 0.36 um of Metal1 inside the outline, so cells abut in a row, and a tier stacked on a flipped one shares its rail. A cell with more than one tier (`dcvs_ff`, `dcvs_ff_out`, and `ramp_stage`, whose ramp source and its reference take the upper tier) names the devices of each tier in its description.
 
 | region of a tier, from the `vss` edge | height (um) |
 |---|---|
 | rail and substrate tie | 0.36 |
 | to the NMOS diffusion (pSD.j, poly end cap) | 0.30 |
-| NMOS fingers, up to | 1.14 |
-| band of gate contacts, four grid rows | 1.39 |
+| NMOS fingers, up to | 2.00 |
+| band of gate contacts, four grid rows | 1.53 |
 | PMOS fingers, up to | 2.00 |
 | pSD past the PMOS gates, then pSD.d to the tie | 0.48 |
 | N-well tie and rail | 0.33 |
 
-The devices stand on a grid of 255 nm slots, source and drain strips on even slots and gates between, so the contacted gate pitch is 510 nm. A device wider than its row is folded into equal fingers on the 5 nm grid, so 2 um NMOS fingers become two of 1 um and 4 um PMOS fingers two of 2 um. Neighbouring fingers share a strip where they share a net and have the same width; otherwise the diffusion breaks, which costs one slot. The NMOS and PMOS devices of one input are paired into one column in the cell's order, and their poly runs straight through the band. The fingers of a device are joined by a poly bar 70 nm clear of the diffusion, and one gate contact on the middle half of the device takes the gate to Metal1 in the band. A finger under 300 nm takes 300 nm of diffusion under its strips and stands two slots from them.
+The devices stand on a grid of 255 nm slots, source and drain strips on even slots and gates between, so the contacted gate pitch is 510 nm. A device wider than its row is folded into equal fingers on the 5 nm grid, so 4 um PMOS fingers become two of 2 um. Neighbouring fingers share a strip where they share a net and have the same width; otherwise the diffusion breaks, which costs one slot. The NMOS and PMOS devices of one input are paired into one column in the cell's order, and their poly runs straight through the band. The fingers of a device are joined by a poly bar 70 nm clear of the diffusion, and the gates are taken to Metal1 in the band by one contact for every run of at most eight gates, on the middle half of the run. A finger under 300 nm takes 300 nm of diffusion under its strips and stands two slots from them.
 
 The wiring inside a cell is on Metal1 and Metal2 over the devices, on a grid of 255 nm by 250 nm. Metal1 runs up the strips and along the band, Metal2 anywhere but the cell's outer grid rows. Each node and wire is a square of 300 nm on Metal1 and 290 nm on Metal2, so every shape of another net is kept its space in both directions, which is stricter than the deck's Euclidean corners. A negotiated router joins the terminals of each net: every net is routed alone against the fixed shapes, wires of other nets only cost more each round, and the nets that still clash are routed again, for up to 100 rounds. A cell whose wiring does not close is planned again with wider breaks, up to three times, before the drawing fails. Every signal pin is a straight Metal2 run of three nodes inside the cell, and the net's other Metal2 is offered to the placer too. A cell is at least 1.0 um plus 0.7 um a signal pin wide, so that the placer finds a column for each pin.
 
 The rppd resistors of `bias` stand in bays of their own beside the devices, where the N-well, its tie and the PMOS select are left out.
+
+The rows were first 6.0 um high, with NMOS fingers up to 1.14 um. The 2 um NMOS devices of the block then folded into twice their fingers, and the extracted block had 322 devices against 232 with the two-row cells, which made the sign-off's benches about 43 % slower, 3370 s against 2352 s for the spec check of `.ci/run` on 2 cores (c4e2ad9 against 2010c35). At 7.0 um the block has 258 devices, and the leaf cells of `clkgen` cover 1149 um2 against 1172 um2 at 6.0 um.
 
 A cell whose description carries a floorplan is drawn by `prairie.place` as its subcells. Each subcell is drawn once and placed as an instance, so a block's GDS holds every leaf cell once. `delay_path` and `clkgen` are drawn this way:
 
@@ -64,17 +66,17 @@ The last two rows' areas are signoff's `clkgen.area_um2` in the sign-off runs of
 
 ## Row cells against the two-row cells
 
-The leaf cells were redrawn by the row-cell generator on the same circuits, and the block is placed as before. Each figure below names where it was taken: the two-row cells at 3113589 and the row cells at 7809011, both by `make views`, `python3 studies/density.py`, `signoff run --only lvs` (areas) and `signoff extract` with `python3 studies/wiring.py` (wiring).
+The leaf cells were redrawn by the row-cell generator on the same circuits, and the block is placed as before. Each figure below names where it was taken: the two-row cells at 3113589 and the row cells at 8a99c7b, both by `make views`, `python3 studies/density.py`, `signoff run --only lvs` (areas) and `signoff extract` with `python3 studies/wiring.py` (wiring).
 
 | leaf cell of `clkgen` | um2/um before | um2/um after | limit | area before (um2) | area after (um2) | GDS before (KB) | GDS after (KB) |
 |---|---|---|---|---|---|---|---|
-| `clkbuf` | 2.36 | 1.21 | 1.87 | 70.7 | 36.4 | 6.7 | 4.8 |
-| `decoder2` | 11.52 | 6.04 | 2.90 | 51.9 | 27.2 | 7.9 | 5.4 |
-| `ramp_stage` | 5.11 | 3.83 | 1.94 | 375.3 | 280.8 | 13.9 | 12.8 |
-| `restore` | 2.26 | 1.37 | 1.82 | 110.7 | 67.0 | 7.5 | 6.2 |
-| `bias` | 9.35 | 5.83 | 1.92 | 564.1 | 351.5 | 22.2 | 21.3 |
-| `rsync` | 6.95 | 2.50 | 2.15 | 203.1 | 73.1 | 14.3 | 11.4 |
-| `dcvs_ff_out` | 3.25 | 1.80 | 1.94 | 607.5 | 335.9 | 20.3 | 29.4 |
+| `clkbuf` | 2.36 | 1.41 | 1.87 | 70.7 | 42.4 | 6.7 | 4.4 |
+| `decoder2` | 11.52 | 7.05 | 2.90 | 51.9 | 31.7 | 7.9 | 5.3 |
+| `ramp_stage` | 5.11 | 4.46 | 1.94 | 375.3 | 327.6 | 13.9 | 12.8 |
+| `restore` | 2.26 | 1.59 | 1.82 | 110.7 | 78.1 | 7.5 | 6.2 |
+| `bias` | 9.35 | 5.44 | 1.92 | 564.1 | 328.0 | 22.2 | 20.1 |
+| `rsync` | 6.95 | 2.92 | 2.15 | 203.1 | 85.3 | 14.3 | 11.2 |
+| `dcvs_ff_out` | 3.25 | 1.37 | 1.94 | 607.5 | 256.2 | 20.3 | 28.0 |
 
 The limit is 1.5 times the kit's standard cells, 1.8 um2/um for devices of 4 um or more and 2.9 for smaller ones, weighted by gate width over the cell's devices (`studies/density.py`). The kit's own cells measure 1.22 (`sg13g2_inv_8`), 1.16 (`inv_16`), 1.95 (`nand2_1`), 1.60 (`nor3_1`) and 2.48 (`dfrbp_1`) by the same script. Four cells still miss and are listed in `signoff/pending`:
 
@@ -83,16 +85,17 @@ The limit is 1.5 times the kit's standard cells, 1.8 um2/um for devices of 4 um 
 - `ramp_stage` keeps the ramp source and its reference in a tier of their own (22 fingers at l = 0.5 um, no NMOS) over the rest.
 - `rsync` has small devices of unequal width, so its rows break at most neighbours.
 
-| figure | before (3113589) | after (7809011) |
+| figure | before (3113589) | after (8a99c7b) |
 |---|---|---|
-| `clkgen` with its ring (um2) | 5496 | 4583 |
-| `delay_path` placed (um2) | 2274 | 1789 |
-| leaf cells of `clkgen` (um2) | 1983 | 1172 |
-| largest GDS | `clkgen`, 79.8 KB | `clkgen`, 97.8 KB |
-| wiring on `ckb` (fF) | 45.1 | 36.8 |
-| wiring on `pd` (fF) | 22.4 | 14.7 |
-| wiring on the ramp node `s`, in `clkgen` (fF) | 14.8 | 11.1 |
-| wiring on `s` in `ramp_stage` alone (fF) | 14.5 | 10.7 |
+| `clkgen` with its ring (um2) | 5496 | 4175 |
+| `delay_path` placed (um2) | 2274 | 1617 |
+| leaf cells of `clkgen` (um2) | 1983 | 1149 |
+| devices in the extracted `clkgen` | 232 | 258 |
+| largest GDS | `clkgen`, 79.8 KB | `clkgen`, 94.6 KB |
+| wiring on `ckb` (fF) | 45.1 | 32.1 |
+| wiring on `pd` (fF) | 22.4 | 13.9 |
+| wiring on the ramp node `s`, in `clkgen` (fF) | 14.8 | 10.8 |
+| wiring on `s` in `ramp_stage` alone (fF) | 14.5 | 10.4 |
 
 The wiring of a net is the sum of every extracted wiring capacitor on it, coupling included. The GDS grew, because the row cells place a Via1 or a gate contact as one instance each and their routes merge into polygons of many corners, where the two-row cells drew each transistor as arrays of one cell. Drawing the strips and fingers as arrays of one cell, shorter names for the small cells and a dearer via in the router took `dcvs_ff_out` from 55.7 to 29.4 KB while the generator was written, but `clkgen` stays over the 50 KB of the plan.
 
@@ -123,7 +126,7 @@ Every other cell's GDS is under 17 KB. The GDS sizes are from `make views` on th
 
 ## GDS size
 
-`clkgen` still misses the plan's 50 KB, which holds each cell's file with its whole hierarchy, and so does the tap path cell `delay_path_taps` (86.0 KB at 7809011), which the block does not use. These attempts are recorded:
+`clkgen` still misses the plan's 50 KB, which holds each cell's file with its whole hierarchy, and so does the tap path cell `delay_path_taps` (82.3 KB at 8a99c7b), which the block does not use. These attempts are recorded:
 
 | attempt | commit | `clkgen.gds` (KB) | `delay_path.gds` (KB) |
 |---|---|---|---|
@@ -131,9 +134,9 @@ Every other cell's GDS is under 17 KB. The GDS sizes are from `make views` on th
 | transistors drawn as whole units with arrays of fingers, strips and contacts, stubs as arrays of one cell | working tree before b38b3ce | 97 | 62 |
 | strip stubs level with the gate contact, so one stub cell serves a track, and one gate head cell | b38b3ce | 89 | 57 |
 | the steered ramp in place of the first built path, its source, clamp, banks and detector in one row cell | cb11200 | 79.8 | 48.1 |
-| leaf cells redrawn in row cells, strips and fingers as arrays of one cell, short names for the small cells | 7809011 | 97.8 | 49.0 |
+| leaf cells redrawn in row cells, strips and fingers as arrays of one cell, short names for the small cells | 8a99c7b | 94.6 | 48.0 |
 
-The second and third rows were measured on `make views` of the working tree, the third committed at b38b3ce, and the fourth on `make views` of cb11200, where `delay_path` came under 50 KB. In the third, `clkgen.gds` holds about 1400 records: the nine leaf cells take 44 KB (`dcvs_ff_out` alone 10 KB, each transistor costing a unit, a gate stub and one or two arrays of stubs), the placement of `clkgen` and `delay_path` 16 KB, the 32 unit cells 13 KB, the stub, strip and finger cells 13 KB and the two resistor PCells 7 KB. Under 50 KB would need about half of the records of the leaf cells and of the placement gone, which this generator cannot give. The row-cell generator of the fifth row shares diffusion and wires its cells on Metal1 and Metal2, but it places every Via1 and gate contact as an instance of its own and its routes merge into polygons of many corners, so the leaf cells grew: `dcvs_ff_out` from 20.3 to 29.4 KB, while `bias`, `ramp_stage` and the small cells shrank. The misses stay listed in `signoff/pending` with these figures, for the placement in flipped rows, which must also take the channels' records away.
+The second and third rows were measured on `make views` of the working tree, the third committed at b38b3ce, and the fourth on `make views` of cb11200, where `delay_path` came under 50 KB. In the third, `clkgen.gds` holds about 1400 records: the nine leaf cells take 44 KB (`dcvs_ff_out` alone 10 KB, each transistor costing a unit, a gate stub and one or two arrays of stubs), the placement of `clkgen` and `delay_path` 16 KB, the 32 unit cells 13 KB, the stub, strip and finger cells 13 KB and the two resistor PCells 7 KB. Under 50 KB would need about half of the records of the leaf cells and of the placement gone, which this generator cannot give. The row-cell generator of the fifth row shares diffusion and wires its cells on Metal1 and Metal2, but it places every Via1 and gate contact as an instance of its own and its routes merge into polygons of many corners, so some leaf cells grew: `dcvs_ff_out` from 20.3 to 28.0 KB, while `bias`, `ramp_stage` and the small cells shrank. The misses stay listed in `signoff/pending` with these figures, for the placement in flipped rows, which must also take the channels' records away.
 
 ## Departures from the plan
 
