@@ -52,32 +52,32 @@ The short run is held to the long one by `tests/test_gaps_mc_settle.py`, which r
 
 ## After the redraw in row cells
 
-The leaf cells were redrawn by the row-cell generator on the same circuits (`doc/layout.md`). The whole `signoff run` on 7809011 (SIGNOFF OPEN) gave these figures after extraction:
+The leaf cells were redrawn by the row-cell generator on the same circuits (`doc/layout.md`). The whole `signoff run` on 8a99c7b (SIGNOFF OPEN) gave these figures after extraction:
 
 | corner | code | D (ps) | D in the block (ps) | equation (1) (%) | phi1 (%) | phi2 (%) | error (points) | t_r (ps) | t_f (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 319.1 | 320.2 | 40.96 | 38.57 | 38.58 | 2.39 | 90.3 | 33.0 |
-| tt | 1 | 342.8 | 343.9 | 42.14 | 39.77 | 39.77 | 2.37 | 90.7 | 33.2 |
-| tt | 2 | 366.9 | 367.9 | 43.34 | 40.98 | 40.97 | 2.37 | 91.4 | 33.6 |
-| tt | 3 | 390.1 | 391.1 | 44.50 | 42.07 | 42.07 | 2.44 | 93.6 | 33.8 |
-| ss | 0 | 320.9 | 321.8 | 41.04 | 37.22 | 37.15 | 3.90 | 138.3 | 51.3 |
-| ss | 1 | 341.0 | 341.9 | 42.05 | 38.08 | 38.03 | 4.02 | 141.8 | 51.4 |
-| ss | 2 | 361.8 | 362.6 | 43.09 | 38.69 | 38.72 | 4.40 | 150.7 | 51.6 |
-| ss | 3 | 382.0 | 382.8 | 44.10 | 39.01 | 39.10 | 5.09 | 164.1 | 52.0 |
-| ff | 0 | 267.7 | 268.7 | 38.39 | 37.01 | 37.03 | 1.37 | 63.6 | 22.3 |
-| ff | 1 | 289.7 | 290.6 | 39.48 | 38.13 | 38.14 | 1.35 | 63.5 | 22.7 |
-| ff | 2 | 311.7 | 312.7 | 40.58 | 39.24 | 39.26 | 1.35 | 63.5 | 22.8 |
-| ff | 3 | 333.0 | 334.0 | 41.65 | 40.31 | 40.33 | 1.33 | 63.5 | 23.0 |
+| tt | 0 | 305.1 | 306.4 | 40.26 | 37.71 | 37.71 | 2.55 | 87.4 | 31.6 |
+| tt | 1 | 328.2 | 329.5 | 41.41 | 38.88 | 38.88 | 2.53 | 87.6 | 31.7 |
+| tt | 2 | 351.6 | 352.9 | 42.58 | 40.07 | 40.07 | 2.51 | 88.0 | 31.9 |
+| tt | 3 | 374.4 | 375.7 | 43.72 | 41.22 | 41.22 | 2.50 | 88.7 | 32.3 |
+| ss | 0 | 305.9 | 307.4 | 40.30 | 36.39 | 36.37 | 3.93 | 131.5 | 48.7 |
+| ss | 1 | 325.4 | 326.7 | 41.27 | 37.34 | 37.31 | 3.96 | 132.5 | 48.8 |
+| ss | 2 | 345.5 | 346.8 | 42.27 | 38.29 | 38.22 | 4.06 | 134.7 | 49.0 |
+| ss | 3 | 365.2 | 366.5 | 43.26 | 39.09 | 38.93 | 4.33 | 140.4 | 49.1 |
+| ff | 0 | 258.0 | 259.1 | 37.90 | 36.37 | 36.38 | 1.53 | 61.9 | 21.3 |
+| ff | 1 | 279.3 | 280.4 | 38.96 | 37.46 | 37.46 | 1.50 | 61.8 | 21.5 |
+| ff | 2 | 301.0 | 302.0 | 40.05 | 38.54 | 38.55 | 1.50 | 61.9 | 21.7 |
+| ff | 3 | 321.9 | 323.0 | 41.10 | 39.61 | 39.61 | 1.49 | 61.8 | 22.0 |
 
-The ramp node carries 11.1 fF of wiring instead of 14.8 fF, so D at code 3 fell by 24 to 39 ps and is under 400 ps at every corner. `duty_error` improved to 2.44 points at tt and 5.09 at ss and stays listed (1.37 at ff, met). t_r still exceeds t_f by 57 to 60 ps at tt and 87 to 112 ps at ss. The least duty step between codes is now 1.09 points at tt and 1.07 at ff, and 0.32 at ss, where t_r grows with the code. `duty_reach` misses at ss with 39.0 %.
+The ramp node carries 10.8 fF of wiring instead of 14.8 fF, so D at code 3 fell by 41 to 50 ps and is under 400 ps at every corner. `duty_error` improved to 2.55 points at tt and 4.33 at ss and stays listed (1.53 at ff, met). t_r still exceeds t_f by 56 ps at tt and 83 to 91 ps at ss. The least duty step between codes is 1.15 points at tt and 1.06 at ff, and 0.71 at ss. `duty_reach` (stretch, at least 40 %) now misses at ss with 38.9 % and at ff with 39.6 %, since D is shorter at every code.
 
 | corner | failing samples of `gaps_mc` | least gap12 of the rest (ps) | least gap21 of the rest (ps) |
 |---|---|---|---|
-| tt | 1 of 30 (28): `pd` peaks at 0.36 V and phi1 stays high | 133.2 | 136.8 |
-| ss | 1 of 30 (28): `pd` gives runts of up to 0.62 V and the phases stop alternating | 208.7 | 214.4 |
-| ff | none | 89.9 | 91.4 |
+| tt | 2 of 30: in 17 `pd` peaks at 0.40 V and phi1 stays high, in 24 `pd` gives runts of up to 0.81 V and the phases stop alternating | 131.2 | 130.3 |
+| ss | 1 of 30 (17): `pd` gives runts of up to 0.72 V and the phases stop alternating | 203.5 | 199.7 |
+| ff | none | 87.5 | 86.0 |
 
-Seeds 2, 7, 11, 13 and 26, which failed at every corner with the two-row cells, now pass, and seed 28 fails. The failures were read from sample 28's `gaps_mc.txt` after 5 ns. Its ramp trips late or not at all, as before, and the rows stay listed until every sample passes.
+Seeds 2, 7, 11, 13 and 26, which failed at every corner with the two-row cells, now pass. The failures were read from the failing samples' `gaps_mc.txt` after 5 ns. Their ramp trips late or not at all, as before, and the rows stay listed until every sample passes. An intermediate drawing in rows of 6.0 um (7809011) failed sample 28 at tt and ss instead, so which seeds fail moves with the layout.
 
 ## Step
 

@@ -50,20 +50,20 @@ The bench's waveform holds `pd`, the phases and the clocks but not the retiming'
 
 ## After the redraw in row cells
 
-`make crossings JOBS=8` on 7809011, in a clone of it, gave:
+`make crossings JOBS=4` on 8a99c7b, in a clone of it, gave:
 
 | crossing | code | gap12 (ps) | gap21 (ps) | fall (ps) | idd at vdd (uA) | idd at 1.2 V (uA) | duty phi1 (%) | duty phi2 (%) | outcome |
 |---|---|---|---|---|---|---|---|---|---|
-| `slow_cold` | 0 | – | – | – | – | 828.8 | – | – | held in reset at 1.08 V; `pd` pulses up to 1.02 V |
-| `slow_cold` | 3 | – | – | – | – | – | – | – | held in reset at 1.08 V, where `pd` peaks at 0.43 V; at 1.2 V phi1 rises 10 times in 64 input cycles and `pd` peaks at 0.68 V |
-| `fast_hot_low` | 0 | 300.8 | 305.2 | 25.0 | 865.0 | 971.1 | 34.5 | 34.6 | runs |
-| `fast_hot_low` | 3 | 254.7 | 259.1 | 25.4 | 871.2 | 977.4 | 36.9 | 36.9 | runs |
-| `ss_bcs` | 0 | 299.1 | 303.7 | 35.2 | 813.2 | 898.2 | 34.5 | 34.5 | runs |
-| `ss_bcs` | 3 | 252.1 | 256.5 | 35.2 | 817.4 | 902.7 | 36.9 | 36.8 | runs |
-| `ff_wcs` | 0 | 199.8 | 203.9 | 17.1 | 978.1 | 880.0 | 39.6 | 39.6 | runs |
-| `ff_wcs` | 3 | 122.1 | 125.5 | 17.8 | 980.5 | 879.4 | 43.5 | 43.5 | runs |
+| `slow_cold` | 0 | – | – | – | – | 822.4 | – | – | held in reset at 1.08 V; `pd` pulses up to 1.09 V |
+| `slow_cold` | 3 | – | – | – | – | – | – | – | held in reset at 1.08 V, where `pd` peaks at 0.67 V; at 1.2 V `pd` peaks at 0.90 V, phi1 rises 40 times and phi2 24 times in 64 input cycles |
+| `fast_hot_low` | 0 | 311.2 | 315.9 | 23.8 | 858.0 | 964.9 | 34.0 | 34.0 | runs |
+| `fast_hot_low` | 3 | 266.0 | 270.6 | 24.3 | 864.3 | 971.5 | 36.3 | 36.2 | runs |
+| `ss_bcs` | 0 | 311.0 | 317.3 | 33.1 | 804.3 | 890.0 | 33.8 | 33.8 | runs |
+| `ss_bcs` | 3 | 264.0 | 270.3 | 33.1 | 809.0 | 895.3 | 36.2 | 36.1 | runs |
+| `ff_wcs` | 0 | 213.0 | 217.3 | 16.6 | 970.3 | 871.4 | 38.9 | 38.9 | runs |
+| `ff_wcs` | 3 | 135.5 | 139.8 | 17.3 | 973.9 | 872.4 | 42.8 | 42.8 | runs |
 
-The gaps grew at every running crossing (least 122.1 ps, at `ff_wcs` code 3) and the current fell by 28 to 58 uA at 1.2 V. `slow_cold` still fails as before at 1.08 V, where the retiming never releases, and at code 3 and 1.2 V the block now alternates but misses most cycles. The retiming's nodes were not probed in this run. The outcomes are read from each run's `phases.txt` after 3 ns.
+The gaps grew at every running crossing (least 135.5 ps, at `ff_wcs` code 3), and the current fell by 35 to 66 uA at 1.2 V. `slow_cold` still fails at 1.08 V, where the retiming never releases, and at code 3 and 1.2 V the block runs but misses cycles. The retiming's nodes were not probed in this run. The outcomes were read from each run's `phases.txt` after 3 ns.
 
 ## Not run
 

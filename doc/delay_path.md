@@ -123,6 +123,21 @@ The block's `supply` bench steps the supply inside one run (`doc/supply_and_glit
 
 ## The path bench at the phase edge
 
+Since 8a99c7b the `path` bench runs outside CI with the tap path's, from `signoff/study.toml` (`make study`). Its rows are stretch rows that gate nothing, the `codes` bench measures D on the block's own path, and the bench's 11 core-minutes were needed to keep `.ci/run` under an hour on two cores once the row cells made the extracted block larger.
+
+`make study JOBS=4` on 8a99c7b, with the leaf cells in row cells, gave these figures after extraction:
+
+| bench | corner | D at code 0 / 3 (ps) | shift at the phase edge (ps/mV) | current at 1.2 V (uA) |
+|---|---|---|---|---|
+| `path` | tt | 266.9 / 336.6 | -0.21 to -0.22 | 365 to 367 |
+| `path` | ss | 250.6 / 309.5 | -0.27 to -0.31 | 366 to 367 |
+| `path` | ff | 232.3 / 296.9 | -0.11 to -0.12 | 391 to 396 |
+| `path_taps` | tt | 220.4 / 385.6 | -0.62 to -0.96 | 500 to 537 |
+| `path_taps` | ss | no figure: the phase never falls in the measured cycle | | |
+| `path_taps` | ff | 151.9 / 259.1 | -0.36 to -0.51 | 531 to 552 |
+
+The block's path meets the shift at tt and ff and misses it at ss. `path_duty_step` misses at ss (0.97 points) and `path_duty_top` at ff (39.8 %), both stretch rows, since D is shorter at every code than with the two-row cells.
+
 Review finding S1 moved the path's shift from `pd` to the phase. The `path` bench (`benches/path.sp`) now drives the two 16 um pull-downs from `pd`, one of them on a 50 fF phase that a PMOS precharges to vdd while the clock is low, and takes the shift at the phase's falling edge from `clk` at half its own amplitude, signed, for each code. The path runs on a supply of its own, and the bench prints its mean current at 1.2 V over three input cycles with the bias and every standing current in it (S2). As a study figure that gates nothing, it also prints the shift with the clock's amplitude held at the corner's supply. The same deck serves the schematic studies, where `studies/path_bench.py` puts another path cell in place of `delay_path`.
 
 The measurement refuses a run in which `pd` rises twice or the phase falls twice in one clock cycle, because a glitch as the clock rises would otherwise pair with the clock edge and read as a short D. The tap path's first run showed such a glitch at ss.
