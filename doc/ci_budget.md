@@ -21,6 +21,8 @@ Run: `time signoff run signoff/clkgen.toml` on the tree of commit e2783f2, which
 
 `.ci/run` on a clean clone of 2010c35, pinned to 2 cores with taskset and with an empty HOME, took 2960 s (49.3 minutes). Its tests gave 588 passed and 2 xfailed, the sign-off's spec check took 2352 s and its faults check 519 s, and the run ended SIGNOFF OPEN with faults 4 of 4. The landing before, with `path_taps` and without `codes` and `gaps_mc`, took 2801 s.
 
+The leaf cells were then redrawn in row cells. In rows of 6.0 um the 2 um NMOS devices folded into twice their fingers, the extracted block grew from 232 to 322 devices, and the spec check of `.ci/run` on a clean clone of c4e2ad9 on 2 cores took 3370 s. We stopped that run in its faults check, which would have ended past the hour. In rows of 7.0 um the block has 258 devices, and the `path` bench, whose rows are all stretch rows, runs in `make study` (about 11 core-minutes fewer). `.ci/run` on a clean clone of 8a99c7b, pinned to 2 cores with an empty HOME, then took 2972 s (49.5 minutes). Its tests gave 686 passed and 6 xfailed, the spec check took 2181 s and the faults check 657 s (5 faults, `poly_space_cut` added), and the run ended SIGNOFF OPEN with faults 5 of 5. The faults are the next thing to watch: signoff runs each fault's benches on one core, so `pulldown_shrunk` (12 `phases` runs) and `decoder_msb_inverted` (`codes` at 3 corners) take most of those 11 minutes.
+
 ## Step
 
 Benches whose figures are interpolated edges run at a coarser step, checked once against 1 ps. `studies/step_check.py` reruns signoff's own extracted decks at 1 ps and compares the figures:
