@@ -187,7 +187,7 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - serious
      - Track sharing and gate columns in the row generator brought it to about 2100 um2 and 86 KB. A placement with local wiring and fewer PCell variants is still needed.
      - The ``area`` row and ``tests/test_views.py``.
-     - Open. The placed ``delay_path`` covers 2274 um2, listed as ``open:layout:delay_path_area``. Its GDS is 48.1 KB since the ramp was drawn in one row cell.
+     - Open with ``clkgen:spec:area``. In row cells (8a99c7b) the placed ``delay_path`` covers 1617 um2, under the block's 2000 um2, so ``open:layout:delay_path_area`` left the list, and its GDS is 48.0 KB. The block as a whole still misses its area.
    * - N2
      - A NAND and an inverter after the sharpened clock release ``pd`` late.
      - ``pd`` fell 138, 219 and 92 ps (tt, ss, ff) after the sharpened clock, and the phase rise moved by about 130 ps across corners, 6.5 points of ``duty_error``.
