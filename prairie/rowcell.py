@@ -88,10 +88,10 @@ def _near(a, b, space):
 # PLAN
 
 class Finger:
-    def __init__(self, side, device, width, gate, left, right, start, span, tier):
+    def __init__(self, side, device, width, gate, left, right, start, span):
         self.side, self.device, self.width, self.gate = side, device, width, gate
         self.left, self.right = left, right          # strip nets
-        self.start, self.span, self.tier = start, span, tier
+        self.start, self.span = start, span
         self.length = device.l.nm
 
     @property
@@ -102,8 +102,8 @@ class Finger:
 class Piece:
     """Consecutive fingers of one device in one row: their gates share a poly bar."""
 
-    def __init__(self, side, device, widths, tier):
-        self.side, self.device, self.widths, self.tier = side, device, widths, tier
+    def __init__(self, side, device, widths):
+        self.side, self.device, self.widths = side, device, widths
         self.fingers = []
 
     def nets(self, flipped):
@@ -125,12 +125,12 @@ class Piece:
         self._span = value
 
 
-def _pieces(description, units, side, tier, most):
+def _pieces(description, units, side, most):
     pieces = []
     for unit in units:
         device = description.device(unit.device)
         widths = split_width(device.w.nm, most) * unit.fingers
-        pieces.append(Piece(side, device, widths, tier))
+        pieces.append(Piece(side, device, widths))
     return pieces
 
 
@@ -174,8 +174,8 @@ class Tier:
 
 def plan_tier(description, tier, drawing, spread=0, single=True, isolated=False):
     n_pieces = _pieces(description, [u for u in tier.rows.nmos if description.device(u.device).polarity == "n"],
-                       "n", tier, N_WIDTH)
-    p_pieces = _pieces(description, tier.rows.pmos, "p", tier, P_WIDTH)
+                       "n", N_WIDTH)
+    p_pieces = _pieces(description, tier.rows.pmos, "p", P_WIDTH)
     resistors = [description.device(u.device) for u in tier.rows.nmos if description.device(u.device).polarity == "r"]
     last = {"n": None, "p": None}        # (slot, net) of each side's last strip
     groups = _columns(n_pieces, p_pieces)
@@ -209,7 +209,7 @@ def plan_tier(description, tier, drawing, spread=0, single=True, isolated=False)
             slot = start
             for number, width in enumerate(piece.widths):
                 finger = Finger(side, piece.device, width, piece.device.g, nets[number], nets[number + 1],
-                                slot, piece.span, tier)
+                                slot, piece.span)
                 piece.fingers.append(finger)
                 tier.fingers.append(finger)
                 slot += piece.span
@@ -331,8 +331,8 @@ class Router:
 
     ROUNDS = 100
 
-    def __init__(self, grid, name):
-        self.grid, self.name = grid, name
+    def __init__(self, grid):
+        self.grid = grid
         self.routes = {}           # net: (nodes, edges, vias, chosen)
         self.marks = {}            # net: wired and via entries to take back
         self.pressure = 1.0
@@ -509,7 +509,6 @@ class RowCell:
 
     def __init__(self, drawing, description):
         self.drawing = drawing
-        self.kit = drawing.kit
         self.cell_description = description
         self.layout = drawing.layout
         self.cell = self.layout.create_cell(description.name)
@@ -910,7 +909,7 @@ class RowCell:
         order = sorted(nets, key=lambda net: (net not in self.rail_nets.values(), -span(net), net))
         groups_of = {net: sorted(self.groups[net], key=lambda g: (g["kind"] == "gate", g["kind"] != "rail"))
                      for net in order}
-        router = Router(self.grid, description.name)
+        router = Router(self.grid)
         done, failed = router.route_all(order, groups_of, reserved, pin_nets)
         if not done:
             raise RowError("cell %s: the wiring did not close, last on %s" % (description.name, failed))
@@ -955,6 +954,13 @@ class RowCell:
 
     # PINS
 
+    def _run_box(self, length, across, i, j):
+        """The wire of a straight Metal2 run of length steps from node (i, j), along a row or not."""
+        grid = self.router.grid
+        if across:
+            return pya.Box(grid.x(i) - M2_HALF, grid.y(j) - WIRE_HALF, grid.x(i + length) + M2_HALF, grid.y(j) + WIRE_HALF)
+        return pya.Box(grid.x(i) - WIRE_HALF, grid.y(j) - M2_HALF, grid.x(i) + WIRE_HALF, grid.y(j + length) + M2_HALF)
+
     def _pins(self):
         grid = self.router.grid
         for pin in self.cell_description.pins:
@@ -977,11 +983,7 @@ class RowCell:
                         runs.append((end, di, i, j))
             if not runs or max(runs)[0] < 2:
                 raise RowError("cell %s: pin %s has no Metal2 run" % (self.cell_description.name, pin.name))
-            length, across, i, j = max(runs)
-            if across:
-                box = pya.Box(grid.x(i) - M2_HALF, grid.y(j) - WIRE_HALF, grid.x(i + length) + M2_HALF, grid.y(j) + WIRE_HALF)
-            else:
-                box = pya.Box(grid.x(i) - WIRE_HALF, grid.y(j) - M2_HALF, grid.x(i) + WIRE_HALF, grid.y(j + length) + M2_HALF)
+            box = self._run_box(*max(runs))
             self.drawing.pin(self.cell, pin.name, "Metal2", box)
             self.pins.append((pin.name, "Metal2", box))
             # every straight Metal2 run of three nodes or more, and every other Metal2 node of the
@@ -990,10 +992,5 @@ class RowCell:
                 if layer == 1:
                     self.taps.append((pin.name, "Metal2", pya.Box(*grid.node_box(layer, i, j))))
             for length, across, i, j in sorted(runs, reverse=True):
-                if length < 2:
-                    continue
-                if across:
-                    run = pya.Box(grid.x(i) - M2_HALF, grid.y(j) - WIRE_HALF, grid.x(i + length) + M2_HALF, grid.y(j) + WIRE_HALF)
-                else:
-                    run = pya.Box(grid.x(i) - WIRE_HALF, grid.y(j) - M2_HALF, grid.x(i) + WIRE_HALF, grid.y(j + length) + M2_HALF)
-                self.taps.append((pin.name, "Metal2", run))
+                if length >= 2:
+                    self.taps.append((pin.name, "Metal2", self._run_box(length, across, i, j)))

@@ -6,11 +6,14 @@ A net's wiring capacitance is the sum of every extracted wiring capacitor (the e
 elements) with the net on either terminal, coupling to other signals included. Device
 capacitance is not counted.
 """
-import re
+import os
 import sys
 
-VALUE = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from prairie.errors import DescriptionError  # noqa: E402
+from prairie.units import parse_si  # noqa: E402
 
 
 class WiringError(Exception):
@@ -18,10 +21,10 @@ class WiringError(Exception):
 
 
 def _value(text, line):
-    match = VALUE.match(text)
-    if not match or match.group(2).lower() not in SCALE:
-        raise WiringError("unreadable capacitance %r in: %s" % (text, line))
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return float(parse_si(text, "F"))
+    except DescriptionError:
+        raise WiringError("unreadable capacitance %r in: %s" % (text, line)) from None
 
 
 def wiring(path, nets):
