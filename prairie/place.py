@@ -154,9 +154,12 @@ class PlacedCell:
             groups.setdefault(key, []).append(pin)
         entries = {}
         for group in groups.values():
-            height = drawn[group[0]["instance"]].cell_height
-            middle = group[0]["box"].center().y * 2
-            upper = middle > height or (middle == height and direction == "power")
+            # a rail goes to the channel on its own side; a placed subcell's spine as power or ground
+            upper = direction == "power"
+            if group[0]["layer"] == "Metal1":
+                height = drawn[group[0]["instance"]].cell_height
+                middle = group[0]["box"].center().y * 2
+                upper = middle > height or (middle == height and direction == "power")
             channel = group[0]["row"] + (1 if upper else 0)
             for pin in group:
                 access = (self._access(net, pin, channel, drawn, self.SUPPLY_WIDTH, self.SUPPLY_CUTS)
