@@ -120,7 +120,7 @@ def ramp_stage():
     # the source's reference in the middle of its outputs, in a tier of their own over the rest
     logic = [device.name for device in devices if device.name not in ("MPREF", "MPSRC")]
     mirror = Rows((), (Unit("MPSRC", 5), Unit("MPREF", 1), Unit("MPSRC", 5)))
-    return Cell("ramp_stage", pins, devices, tiers=_tiers(devices, logic) + (mirror,))
+    return Cell("ramp_stage", pins, devices, tiers=_tiers(devices, logic) + (mirror,), quiet=("s",))
 
 
 def delay_path():
@@ -135,7 +135,7 @@ def delay_path():
     )
     pins = [Pin("clkb", "in"), Pin("sel0", "in"), Pin("sel1", "in"), Pin("pd", "out"),
             Pin("vdd", "power"), Pin("vss", "ground")]
-    floorplan = (("BIAS",), ("DEC", "ST", "RES"))
+    floorplan = (("ST", "DEC"), ("ST", "RES"), ("BIAS",))
     return Cell("delay_path", pins, (), instances, floorplan=floorplan)
 
 
@@ -154,7 +154,7 @@ def delay_path_taps():
     )
     pins = [Pin("clkb", "in"), Pin("sel0", "in"), Pin("sel1", "in"), Pin("pd", "out"),
             Pin("vdd", "power"), Pin("vss", "ground")]
-    floorplan = (("BIAS",), ("MIR",), ("SEL", "DEC"), ("CHAIN", "ST", "RES"))
+    floorplan = (("BIAS",), ("MIR", "ST", "SEL"), ("DEC", "RES", "CHAIN"))
     return Cell("delay_path_taps", pins, (), instances, floorplan=floorplan)
 
 
@@ -292,8 +292,9 @@ def clkgen(flipflop="dcvs_ff_out"):
     pins = [Pin("clk", "in"), Pin("rst", "in"), Pin("sel0", "in"), Pin("sel1", "in"),
             Pin("phi1", "out"), Pin("phi2", "out"), Pin("clk2", "out"), Pin("clk2_b", "out"),
             Pin("vdd", "power"), Pin("vss", "ground")]
-    return Cell("clkgen", pins, (), instances, floorplan=(("PATH",), ("FF",), ("IN", "SYNC")),
-                rings=(GuardRing("substrate", "vss", "0.6u"),))
+    # the ramp and the flip-flop take two rows each, the clock buffer between them
+    floorplan = (("PATH/ST", "IN", "PATH/DEC", "FF"), ("PATH/ST", "PATH/RES", "FF"), ("PATH/BIAS", "SYNC"))
+    return Cell("clkgen", pins, (), instances, floorplan=floorplan, rings=(GuardRing("substrate", "vss", "0.6u"),))
 
 def library():
     """Every cell that the views are built for, in build order."""

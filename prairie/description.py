@@ -200,6 +200,7 @@ class Cell:
     rings: tuple = ()
     tiers: tuple = None            # Rows of each tier of a taller row cell, bottom first
     first_flipped: bool = False    # the bottom tier has vdd at its bottom edge
+    quiet: tuple = ()              # nets that no wire of a block placing this cell may pass over
 
     def __post_init__(self):
         find_kit(self.kit)
@@ -247,6 +248,7 @@ class Cell:
         self._check_tiers()
         self._check_floorplan()
         self._check_rings()
+        self._check_quiet()
 
     def _check_floorplan(self):
         if self.floorplan is None:
@@ -258,14 +260,45 @@ class Cell:
         placed = [name for row in rows for name in row]
         if not rows or any(not row for row in rows):
             raise DescriptionError("floorplan", "cell %s has an empty row" % self.name)
-        self._unique("placed instance", placed)
-        names = {instance.name for instance in self.instances}
+        # a cell of several tiers is named in each row that it covers, which must follow each other
+        for row in rows:
+            self._unique("placed instance", row)
+        for name in set(placed):
+            covered = [index for index, row in enumerate(rows) if name in row]
+            if covered != list(range(covered[0], covered[0] + len(covered))):
+                raise DescriptionError("placed instance", "cell %s places %s in rows that do not follow each other"
+                                       % (self.name, name))
+        placed = list(dict.fromkeys(placed))
+        instances = {instance.name: instance for instance in self.instances}
+        # INSTANCE/SUBCELL places a subcell of a placed instance in these rows, which flattens
+        # the instance into them
+        opened = {}
         for name in placed:
-            if name not in names:
+            outer, _, inner = name.partition("/")
+            if outer not in instances:
                 raise DescriptionError("floorplan", "cell %s places %s, which it does not hold" % (self.name, name))
-        unplaced = sorted(names - set(placed))
+            if inner:
+                cell = instances[outer].cell
+                if cell.floorplan is None or inner not in {instance.name for instance in cell.instances}:
+                    raise DescriptionError("floorplan", "cell %s places %s, which %s does not place"
+                                           % (self.name, name, outer))
+                opened.setdefault(outer, set()).add(inner)
+        for outer, inners in opened.items():
+            if outer in placed:
+                raise DescriptionError("floorplan", "cell %s places %s whole and in parts" % (self.name, outer))
+            missing = sorted({instance.name for instance in instances[outer].cell.instances} - inners)
+            if missing:
+                raise DescriptionError("floorplan", "cell %s does not place %s/%s" % (self.name, outer, missing[0]))
+        unplaced = sorted(set(instances) - set(placed) - set(opened))
         if unplaced:
             raise DescriptionError("floorplan", "cell %s does not place instance %s" % (self.name, unplaced[0]))
+
+    def _check_quiet(self):
+        object.__setattr__(self, "quiet", tuple(self.quiet))
+        nets = {net for device in self.devices for _, net in device.terminals()}
+        for net in self.quiet:
+            if net not in nets:
+                raise DescriptionError("quiet", "cell %s: quiet net %s is on none of its devices" % (self.name, net))
 
     def _check_rings(self):
         object.__setattr__(self, "rings", tuple(self.rings))

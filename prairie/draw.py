@@ -193,5 +193,6 @@ class Drawing:
         generator.cell_height = box.height()
         generator.pins = [(name, layer, shift * pin_box) for name, layer, pin_box in generator.pins]
         generator.taps = [(net, layer, shift * tap_box) for net, layer, tap_box in generator.taps]
+        generator.quiet_boxes = [shift * quiet for quiet in getattr(generator, "quiet_boxes", ())]
         self.drawn[description.name] = generator
         return generator

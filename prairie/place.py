@@ -1,37 +1,143 @@
+import heapq
+import math
+
 import pya
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+from .rowcell import ROW, SLOT, TIER, Grid, Router, _gap
+
 SUPPLIES = ("power", "ground")
+HALF = 145                 # a block node: a 290 nm square on Metal3 or Metal4, a via's landing
+QUIET = "(quiet)"          # owner of the nodes over a quiet net
 
 
 class PlaceError(RuntimeError):
     pass
 
 
+# ROUTING OVER THE ROWS
+
+class BlockGrid(Grid):
+    """Metal3 (layer 0) and Metal4 (layer 1) nodes over a block's rows, on the row cells' own
+    grid, so that a Via2 lands on a Metal2 node of a cell."""
+
+    def __init__(self, columns, rows, space):
+        super().__init__(columns, rows, ())
+        self.space = space
+        self.m2_rows = [True] * rows
+        self.no_via = set()        # nodes too near a supply stack's cuts for a Via3
+
+    @staticmethod
+    def x(i):
+        return i * SLOT
+
+    @staticmethod
+    def y(j):
+        return ROW // 2 + j * ROW
+
+    def reach(self, layer, box):
+        reach = HALF + self.space
+        first = max(0, (box[0] - reach) // SLOT)
+        last = min(self.slots - 1, (box[2] + reach) // SLOT + 1)
+        low = max(0, (box[1] - reach - ROW // 2) // ROW)
+        high = min(self.rows - 1, (box[3] + reach - ROW // 2) // ROW + 1)
+        found = []
+        for i in range(first, last + 1):
+            for j in range(low, high + 1):
+                gap_x, gap_y = _gap(box, self.x(i), self.y(j), HALF, HALF)
+                if gap_x < self.space and gap_y < self.space:
+                    found.append((i, j))
+        return found
+
+    def node_box(self, layer, i, j):
+        return (self.x(i) - HALF, self.y(j) - HALF, self.x(i) + HALF, self.y(j) + HALF)
+
+    def quiet_nodes(self, box):
+        """Nodes on both layers whose squares overlap box."""
+        found = []
+        for i in range(max(0, (box.left - HALF) // SLOT), min(self.slots - 1, (box.right + HALF) // SLOT + 1) + 1):
+            for j in range(max(0, (box.bottom - HALF - ROW // 2) // ROW),
+                           min(self.rows - 1, (box.top + HALF - ROW // 2) // ROW + 1) + 1):
+                if abs(self.x(i) - box.center().x) * 2 < box.width() + 2 * HALF and \
+                        abs(self.y(j) - box.center().y) * 2 < box.height() + 2 * HALF:
+                    found += [(0, i, j), (1, i, j)]
+        return found
+
+
+class BlockRouter(Router):
+    """The leaf generator's negotiated router on Metal3, which runs along the rows, and Metal4,
+    which runs across them, searched towards the targets' box."""
+
+    ACROSS = 30            # a step against a layer's direction
+    QUIET_TOLL = 200       # a node over a quiet net, which a wire crosses only where it must
+
+    def _neighbours(self, net, node, reserved):
+        layer, i, j = node
+        grid = self.grid
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            if grid.legal(layer, i + di, j + dj, net):
+                other = (layer, i + di, j + dj)
+                along = (dj == 0) == (layer == 0)
+                yield other, (10 if along else self.ACROSS) + self._toll(net, other, reserved)
+        if grid.legal(1 - layer, i, j, net) and (i, j) not in grid.no_via:
+            other = (1 - layer, i, j)
+            yield other, 40 + self._toll(net, other, reserved) + int(40 * self.pressure * grid.via_crowd(i, j, net))
+
+    def _toll(self, net, node, reserved):
+        grid = self.grid
+        layer, i, j = node
+        toll = 20 * grid.history[layer][i][j] + int(40 * self.pressure * grid.crowd(layer, i, j, net))
+        return toll + (self.QUIET_TOLL if node in reserved else 0)
+
+    def _search(self, net, sources, targets, reserved):
+        grid = self.grid
+        columns = [node[1] for node in targets]
+        rows = [node[2] for node in targets]
+        left, right, low, high = min(columns), max(columns), min(rows), max(rows)
+
+        def estimate(node):
+            return 10 * (max(left - node[1], 0, node[1] - right) + max(low - node[2], 0, node[2] - high))
+
+        best, previous, heap = {}, {}, []
+        for node in sources:
+            if grid.legal(node[0], node[1], node[2], net):
+                best[node] = 0
+                heapq.heappush(heap, (estimate(node), 0, node))
+        while heap:
+            _, cost, node = heapq.heappop(heap)
+            if cost > best.get(node, math.inf):
+                continue
+            if node in targets and node not in sources:
+                path = [node]
+                while path[-1] in previous:
+                    path.append(previous[path[-1]])
+                return path[::-1]
+            for other, step in self._neighbours(net, node, reserved):
+                total = cost + step
+                if total < best.get(other, math.inf):
+                    best[other] = total
+                    previous[other] = node
+                    heapq.heappush(heap, (total + estimate(other), total, other))
+        return None
+
+
+# PLACEMENT
+
 class PlacedCell:
-    """A block drawn as its subcells, each drawn once and placed as an instance.
+    """A block of row cells in rows of one width. Odd rows are mirrored, so neighbouring rows
+    share a rail line; nets between cells run over the rows on Metal3 and Metal4, and the
+    supplies reach the rails from Metal5 straps over each rail line."""
 
-    Rows stack from the bottom with a routing channel below, between and above them. A net
-    between subcells runs on its own Metal4 track in one channel, and every pin of the net
-    reaches that track through a via stack and a Metal5 column. Metal5 is free inside every
-    row cell, so columns may cross other cells.
-    """
-
-    CELL_GAP = 1000        # between neighbouring cells of a row
-    TRACK_PITCH = 500      # Metal4 signal tracks
-    SIGNAL_WIDTH = 200
-    SUPPLY_WIDTH = 1000
-    SUPPLY_CUTS = 2
-    CHANNEL_MARGIN = 600   # row outline to the nearest track edge
-    SPACE = 240            # between shapes of different nets on one metal: Mn.e, the wide-metal space, so that a
-                           # narrow shape next to a supply or a wide pad is spaced right too (fresh review, F14)
-    STEP = 50              # pin access search step along a pin
-    END = 150              # metal past the last cut, past Mn.c1
-    PAD_HALF = 360         # intermediate pads of a stack, as Drawing.via_stack draws them
-    CUT_PITCH = 410
-    SPINE_GAP = 2000       # from the rows to a supply spine's centre
+    SPACE = 210            # Mn.b between block wires of different nets
+    STRAP = 1000           # Metal5 strap over a rail line, and each spine
+    SPINE_INSET = 500      # block edge to a spine
+    STRAP_END = 600        # a strap's end to the other supply's spine
+    STACK_PITCH = 5000     # stacks along a rail, about
+    STACK_PAD = 360        # half the pads of a stack, along y
+    STACK_MARGIN = 300     # a stack's pads kept inside its strap
+    NWELL_SPACE = 620      # NW.b: gaps in a row under this get their N-well filled
+    PSD_SPACE = 310        # pSD.b
     RING_CLEARANCE = 1000  # as prairie.ring draws it
-    TIE_STACKS = 3         # stacks from a ring's Metal1 up to its net's strap
+    TIE_STACKS = 3         # stacks from a ring's Metal1 up to its net's spine
     TIE_PITCH = 1200
 
     def __init__(self, drawing, description):
@@ -42,466 +148,353 @@ class PlacedCell:
         self.cell = self.layout.create_cell(description.name)
         self.pins = []
         self.taps = []
-        self.columns = []          # columns placed so far
-        self.below = set()         # (a, b, channel): a's track must lie below b's there
-        self.pads = []             # (net, instance, layer, local box) placed so far
-        self.obstacles = {}        # layer: Region of every subcell's metal, placed
-
-    # PLACEMENT
+        self.outline = None
 
     def draw(self):
         description = self.cell_description
-        instances = {instance.name: instance for instance in description.instances}
-        drawn = {name: self.drawing.draw(instance.cell) for name, instance in instances.items()}
-
-        # rows left to right, bottom aligned
-        self.rows = []
-        for row in description.floorplan:
-            x, entries = 0, []
-            for name in row:
-                box = drawn[name].outline
-                if box.left != 0 or box.bottom != 0:
-                    raise PlaceError("subcell %s is not drawn from the origin" % name)
-                entries.append({"name": name, "x": x, "width": box.width(), "height": box.height()})
-                x += box.width() + self.CELL_GAP
-            self.rows.append(entries)
-        row_of = {entry["name"]: index for index, row in enumerate(self.rows) for entry in row}
-        x_of = {entry["name"]: entry["x"] for row in self.rows for entry in row}
-
-        # nets and their pins
-        directions = {pin.name: pin.direction for pin in description.pins}
-        nets = {}
-        for name, instance in instances.items():
-            pin_nets = {pin.name: net for pin, net in zip(instance.cell.pins, instance.nets)}
-            for pin_name, layer, box in drawn[name].pins:
-                net = pin_nets[pin_name]
-                nets.setdefault(net, []).append({"instance": name, "name": pin_name, "row": row_of[name], "layer": layer,
-                                                 "box": box, "x0": x_of[name]})
-        for pin in description.pins:
-            if pin.name not in nets:
-                raise PlaceError("cell %s: port %s reaches no subcell pin" % (description.name, pin.name))
-        self.supply = {net for net, direction in directions.items() if direction in SUPPLIES}
-
-        self._obstacles_local(drawn)
-        width = max(entry["x"] + entry["width"] for row in self.rows for entry in row)
-        self.spine_x = {net: (-self.SPINE_GAP if directions[net] == "ground" else width + self.SPINE_GAP)
-                        for net in self.supply}
-        plan = {}
-        for net in sorted(nets, key=lambda name: (name not in self.supply, name)):
-            if len(nets[net]) == 1 and net not in directions:
-                continue        # a subcell's node that nothing else reaches takes no wire
-            plan.update(self._plan_net(net, nets[net], drawn, directions.get(net)))
-
-        # channels and rows in y
-        tracks = self._tracks(plan)
-        self._heights(tracks)
-
-        # draw
-        for row_index, row in enumerate(self.rows):
-            for entry in row:
-                self.drawing.place(self.cell, drawn[entry["name"]].cell, entry["x"], self.row_y[row_index])
-        self._bridges(nets)
-        for key, entry in plan.items():
-            self._route(key, entry)
-        self._spines(plan)
+        self.directions = {pin.name: pin.direction for pin in description.pins}
+        self.supply = {net for net, direction in self.directions.items() if direction in SUPPLIES}
+        self._leaves()
+        self._place()
+        self._fill()
+        self._ties()
+        self._supplies()
+        self._route()
+        self._draw_routes()
         self._rings()
-        self._pins(plan)
-        self.plan = plan
+        self._pins()
+        box = self.cell.bbox()
+        self.drawing.box(self.cell, "prBoundary", box.left, box.bottom, box.right, box.top)
         return self.cell
 
-    # OBSTACLES
+    # LEAVES
 
-    def _obstacles_local(self, drawn):
-        """Metal of each subcell in its own coordinates, for the pin access search."""
-        self.local = {}
-        for name, generator in drawn.items():
-            key = generator.cell.cell_index()
-            if key in self.local:
-                continue
-            self.local[key] = {layer: pya.Region(generator.cell.begin_shapes_rec(self.drawing.layer(layer))).merged()
-                               for layer in METALS}
+    def _leaves(self):
+        """Each placed entry's row cell and the block nets of its pins. PATH/ST names ST inside
+        the placed instance PATH, whose own nets become PATH/NET."""
+        instances = {instance.name: instance for instance in self.cell_description.instances}
+        self.leaves = {}
+        for row in self.cell_description.floorplan:
+            for name in row:
+                outer, _, inner = name.partition("/")
+                instance = instances[outer]
+                binding = {pin.name: net for pin, net in zip(instance.cell.pins, instance.nets)}
+                cell = instance.cell
+                if inner:
+                    sub = next(item for item in cell.instances if item.name == inner)
+                    binding = {pin.name: binding.get(net, "%s/%s" % (outer, net)) for pin, net in zip(sub.cell.pins, sub.nets)}
+                    cell = sub.cell
+                if cell.floorplan is not None:
+                    raise PlaceError("cell %s: %s is a placed block; place its subcells as %s/NAME"
+                                     % (self.cell_description.name, name, name))
+                self.leaves[name] = (cell, binding)
 
-    def _stack_shapes(self, lower, x, y, cuts):
-        """Pads that a stack from lower to Metal5 puts on the metals between, and its top cut."""
-        half = (cuts - 1) * self.CUT_PITCH // 2 + 100
-        levels = METALS[METALS.index(lower) + 1:METALS.index("Metal5")]
-        return [(layer, pya.Box(x - half, y - self.PAD_HALF, x + half, y + self.PAD_HALF)) for layer in levels]
-
-    def _free(self, region, box):
-        return region.interacting(pya.Region(box.enlarged(self.SPACE, self.SPACE))).is_empty()
-
-    # NETS
-
-    def _plan_net(self, net, pins, drawn, direction):
-        """Channel tracks of the net, each with one access column for each pin that it serves.
-
-        A signal net takes the one channel that needs the least climbing. A supply net takes a
-        track in the channel below each row for ground and above it for power, so that its
-        columns stay outside the rows, and a spine at the block's edge joins the tracks.
-        """
-        if net not in self.supply:
-            rows = [pin["row"] for pin in pins]
-            channel = min(range(len(self.rows) + 1),
-                          key=lambda index: (sum(abs(2 * index - (2 * row + 1)) for row in rows), index))
-            accesses = [self._required(net, pin, channel, drawn, self.SIGNAL_WIDTH, 1) for pin in pins]
-            return {(net, channel): self._entry(accesses, self.SIGNAL_WIDTH, 1)}
-
-        # Metal1 rails at one height of a row are bridged, so one column serves them, on the
-        # widest cell; a rail takes the channel on its own side of the row
-        groups = {}
-        for pin in sorted(pins, key=lambda item: -item["box"].width()):
-            key = ("rails", pin["row"], pin["box"].bottom) if pin["layer"] == "Metal1" else ("pin", pin["instance"], pin["name"])
-            groups.setdefault(key, []).append(pin)
-        entries = {}
-        for group in groups.values():
-            # a rail goes to the channel on its own side; a placed subcell's spine as power or ground
-            upper = direction == "power"
-            if group[0]["layer"] == "Metal1":
-                height = drawn[group[0]["instance"]].cell_height
-                middle = group[0]["box"].center().y * 2
-                upper = middle > height or (middle == height and direction == "power")
-            channel = group[0]["row"] + (1 if upper else 0)
-            for pin in group:
-                access = (self._access(net, pin, channel, drawn, self.SUPPLY_WIDTH, self.SUPPLY_CUTS)
-                          or self._access(net, pin, channel, drawn, self.SIGNAL_WIDTH, 1))
-                if access:
-                    entries.setdefault(channel, []).append(access)
-                    break
-            else:
-                raise PlaceError("net %s: no free column on %s of %s" % (net, group[0]["layer"], group[0]["instance"]))
-        return {(net, channel): self._entry(accesses, self.SUPPLY_WIDTH, self.SUPPLY_CUTS, self.spine_x[net])
-                for channel, accesses in entries.items()}
-
-    def _required(self, net, pin, channel, drawn, width, cuts):
-        access = self._access(net, pin, channel, drawn, width, cuts)
-        if access is None:
-            raise PlaceError("net %s: no free column on %s of %s" % (net, pin["layer"], pin["instance"]))
-        return access
-
-    @staticmethod
-    def _entry(accesses, width, cuts, spine=None):
-        xs = [access["x"] for access in accesses] + ([spine] if spine is not None else [])
-        return {"accesses": accesses, "width": width, "cuts": cuts, "span": (min(xs), max(xs)), "spine": spine}
-
-    def _access(self, net, pin, channel, drawn, width, cuts):
-        """A column for one pin: a stack on the pin itself, or past its end on a short extension
-        of the pin's own metal where the stack's pads would hit the subcell's wiring."""
-        generator = drawn[pin["instance"]]
-        local = self.local[generator.cell.cell_index()]
-        box, layer = pin["box"], pin["layer"]
-        cell_width = generator.outline.width()
-        y = box.center().y
-
-        # a spine of a placed subcell continues as the column from its end nearest the channel
-        if layer == "Metal5":
-            if box.width() < width:
-                return None
-            y = box.top - width // 2 if channel > pin["row"] else box.bottom + width // 2
-            return self._column(net, pin, channel, drawn, box.center().x, y, width, cuts, [], None, layer)
-
-        reach = (cuts - 1) * self.CUT_PITCH // 2 + width // 2 + self.END
-        inside = list(range(box.left + reach, box.right - reach + 1, self.STEP))
-        inside.sort(key=lambda x: abs(x - box.center().x))
-        outside = []
-        if layer != "Metal1":
-            outside = sorted(range(self.STEP * (-self.CELL_GAP // 2 // self.STEP), cell_width + self.CELL_GAP // 2 + 1, self.STEP),
-                             key=lambda x: min(abs(x - box.left), abs(x - box.right)))
-            outside = [x for x in outside if not box.left + reach <= x <= box.right - reach]
-            outside = [x for x in outside if 0 < x < cell_width or x in (-self.CELL_GAP // 2, cell_width + self.CELL_GAP // 2)]
-        # the net's own Metal4 stubs take a via straight up; its Metal2 stubs take a stack where
-        # the metals above them are free
-        for tap_net, tap_layer, tap in generator.taps:
-            if tap_net != pin["name"] or tap_layer not in ("Metal2", "Metal4") or min(tap.width(), tap.height()) < width:
-                continue
-            # along an upright tap the column keeps its x; along a level one each x is a new column
-            upright = tap.height() >= tap.width()
-            if max(tap.width(), tap.height()) < 500:
-                places, upright = [(tap.center().x, tap.center().y)], False
-            elif upright:
-                places = [(tap.center().x, y_tap) for y_tap in range(tap.bottom + 250, tap.top - 250 + 1, self.STEP)]
-            else:
-                places = [(x_tap, tap.center().y) for x_tap in range(tap.left + 250, tap.right - 250 + 1, self.STEP)]
-            for x, y_tap in places:
-                pads = self._stack_shapes(tap_layer, x, y_tap, cuts)
-                if not all(self._free(local[level], pad) for level, pad in pads):
-                    continue
-                if self._pads_clash(net, pin["instance"], pads):
-                    continue
-                access = self._column(net, pin, channel, drawn, x, y_tap, width, cuts, pads, None, tap_layer)
-                if access:
-                    return access
-                if upright:
-                    break
-        own = pya.Region(box)
-        for x in inside + outside:
-            extension = None
-            if not box.left + reach <= x <= box.right - reach:
-                left, right = min(box.left, x - reach), max(box.right, x + reach)
-                extension = pya.Box(left, box.bottom, right, box.top)
-                if not self._free(local[layer] - own, extension):
-                    continue
-            pads = self._stack_shapes(layer, x, y, cuts)
-            if not all(self._free(local[level], pad) for level, pad in pads):
-                continue
-            if self._pads_clash(net, pin["instance"], pads):
-                continue
-            if extension is not None and self._pads_clash(None, pin["instance"], [(layer, extension)]):
-                continue
-            access = self._column(net, pin, channel, drawn, x, y, width, cuts, pads, extension, layer)
-            if access:
-                return access
-        return self._jog(net, pin, channel, drawn, generator, local, width, cuts)
-
-    JOG = 4000             # longest Metal3 jog from a row cell's pin to its column
-
-    def _jog(self, net, pin, channel, drawn, generator, local, width, cuts):
-        """A column beside a Metal2 pin of a row cell, reached along Metal3, which row cells
-        leave free, where no column fits over the pin itself."""
-        if pin["layer"] != "Metal2" or cuts != 1:
-            return None
-        cell_width = generator.outline.width()
-        places = [(tap.center().x, tap.center().y) for tap_net, tap_layer, tap in generator.taps
-                  if tap_net == pin["name"] and tap_layer == "Metal2"] or [(pin["box"].center().x, pin["box"].center().y)]
-        offsets = sorted(range(-self.JOG, self.JOG + 1, self.STEP), key=abs)
-        for x_pin, y in places:
-            for offset in offsets:
-                x = x_pin + offset
-                if offset == 0 or not 300 <= x <= cell_width - 300:
-                    continue
-                jog = pya.Box(min(x_pin, x) - 145, y - 100, max(x_pin, x) + 145, y + 100)
-                if jog.width() < 720:      # Metal3 area
-                    jog = jog.enlarged((720 - jog.width() + 1) // 2, 0)
-                pads = [("Metal3", jog)] + self._stack_shapes("Metal3", x, y, cuts)
-                if not all(self._free(local[level], pad) for level, pad in pads):
-                    continue
-                if self._pads_clash(net, pin["instance"], pads):
-                    continue
-                access = self._column(net, pin, channel, drawn, x, y, width, cuts, pads, None, "Metal3")
-                if access:
-                    access["jog"] = (pin["x0"] + x_pin, jog)
-                    return access
-        return None
-
-    def _pads_clash(self, net, instance, pads):
-        """True when one of pads, (layer, box) in the instance's own coordinates, comes within
-        SPACE of a pad already placed on that instance for another net; with net None, for any net."""
-        return any(other_net != net and other_instance == instance and other_layer == layer
-                   and pad.enlarged(self.SPACE, self.SPACE).overlaps(other_pad)
-                   for other_net, other_instance, other_layer, other_pad in self.pads for layer, pad in pads)
-
-    def _column(self, net, pin, channel, drawn, x, y, width, cuts, pads, extension, layer):
-        span = self._column_span(pin["row"], channel)
-        column = {"net": net, "x": pin["x0"] + x, "span": span, "width": width, "channel": channel,
-                  "from_below": pin["row"] < channel, "segments": self._segments(pin["row"], y, channel),
-                  "instance": pin["instance"], "pin_box": pin["box"]}
-        order = self._column_clash(column, drawn)
-        if order is None:
-            return None
-        self.columns.append(column)
-        self.below |= order
-        self.pads += [(net, pin["instance"], level, pad) for level, pad in pads]
-        if extension is not None:
-            self.pads.append((net, pin["instance"], layer, extension))
-        return {"pin": pin, "x": pin["x0"] + x, "local_y": y, "span": span, "width": width, "cuts": cuts,
-                "extension": extension, "layer": layer}
-
-    @staticmethod
-    def _column_span(row, channel):
-        """Rows and channels a column passes, as ordinals: channel c is 2c, row r is 2r + 1."""
-        return (min(2 * row + 1, 2 * channel), max(2 * row + 1, 2 * channel))
-
-    def _segments(self, row, y, channel):
-        """The part of each row that a column covers, in the row's own y; a channel is whole."""
-        height = max(entry["height"] for entry in self.rows[row])
-        margin = self.PAD_HALF + self.SPACE
-        low, high = self._column_span(row, channel)
-        segments = {}
-        for ordinal in range(low, high + 1):
-            if ordinal % 2 == 0:
-                segments[ordinal] = None
-            elif ordinal == 2 * row + 1:
-                segments[ordinal] = (y - margin, height + margin) if channel > row else (-margin, y + margin)
-            else:
-                segments[ordinal] = (-margin, max(entry["height"] for entry in self.rows[ordinal // 2]) + margin)
-        return segments
-
-    def _column_clash(self, column, drawn):
-        """None where the column hits another net's column or a subcell's Metal5, else the track
-        orders that it needs. Two columns that meet one channel from opposite sides may share an x
-        when the track of the one from below lies below the other's."""
-        net, x, span, width = column["net"], column["x"], column["span"], column["width"]
-        order = set()
-        for other in self.columns:
-            if other["net"] == net and other["x"] == x:
-                continue
-            if abs(other["x"] - x) >= (width + other["width"]) // 2 + self.SPACE:
-                continue
-            for ordinal, segment in column["segments"].items():
-                if ordinal not in other["segments"]:
-                    continue
-                other_segment = other["segments"][ordinal]
-                if segment is not None:
-                    if segment[0] < other_segment[1] and other_segment[0] < segment[1]:
-                        return None
-                    continue
-                ends_here = ordinal == 2 * column["channel"] and ordinal == 2 * other["channel"]
-                if ends_here and column["from_below"] != other["from_below"] and other["net"] != net:
-                    pair = (net, other["net"]) if column["from_below"] else (other["net"], net)
-                    if (pair[1], pair[0], column["channel"]) in self.below | order:
-                        return None
-                    order.add(pair + (column["channel"],))
-                    continue
-                return None
-        # Metal5 of the subcells in the rows that the column crosses
-        for row_index in range(len(self.rows)):
-            segment = column["segments"].get(2 * row_index + 1)
-            if segment is None:
-                continue
-            for entry in self.rows[row_index]:
-                if not entry["x"] - width <= x <= entry["x"] + entry["width"] + width:
-                    continue
-                local = self.local[drawn[entry["name"]].cell.cell_index()]["Metal5"]
-                if entry["name"] == column["instance"]:
-                    local = local - pya.Region(column["pin_box"])
-                strip = pya.Box(x - entry["x"] - width // 2, segment[0], x - entry["x"] + width // 2, segment[1])
-                if not self._free(local, strip):
-                    return None
-        return order
-
-    # CHANNELS
-
-    def _tracks(self, plan):
-        """Tracks of each channel from the bottom up. A supply gets a wide track of its own;
-        signal nets share a track where their spans leave room (left edge first), and a net goes
-        in only after every net that must lie below it."""
-        tracks = {}
-        for channel in range(len(self.rows) + 1):
-            members = [key for key in plan if key[1] == channel]
-            for key in members:
-                left, right = plan[key]["span"]
-                left, right = left - plan[key]["width"] // 2 - self.END, right + plan[key]["width"] // 2 + self.END
-                if right - left < 800:
-                    middle = (left + right) // 2
-                    left, right = middle - 400, middle + 400
-                plan[key]["track_x"] = (left, right)
-            # A column from below and one from above that share an x end a pad's reach past their
-            # tracks, so their tracks need one free track between them to keep Metal5 spaced.
-            rows, remaining, placed = [], set(members), {}
-            while remaining:
-                blocked = {key for key in remaining
-                           if any((other[0], key[0], channel) in self.below for other in remaining)}
-                if len(blocked) == len(remaining):
-                    raise PlaceError("channel %d: the columns of %s need their tracks in a circle"
-                                     % (channel, ", ".join(sorted(key[0] for key in remaining))))
-                ready = sorted(key for key in remaining - blocked
-                               if not any((other[0], key[0], channel) in self.below and placed[other] == len(rows) - 1
-                                          for other in placed))
-                if not ready:
-                    rows.append([])
-                    continue
-                supplies = [key for key in ready if key[0] in self.supply]
-                if supplies:
-                    placed[supplies[0]] = len(rows)
-                    rows.append([supplies[0]])
-                    remaining.remove(supplies[0])
-                    continue
-                track, end = [], None
-                for key in sorted(ready, key=lambda item: (plan[item]["track_x"][0], item)):
-                    if end is None or end + self.SPACE + 100 <= plan[key]["track_x"][0]:
-                        track.append(key)
-                        end = plan[key]["track_x"][1]
-                placed.update((key, len(rows)) for key in track)
-                rows.append(track)
-                remaining -= set(track)
-            tracks[channel] = rows
-        return tracks
-
-    def _heights(self, tracks):
-        """y of every row and channel track, from the bottom."""
-        gap = self.TRACK_PITCH - self.SIGNAL_WIDTH
-        self.track_y = {}
-        self.row_y = []
-        y = 0
-        for channel in range(len(self.rows) + 1):
-            edge = y + self.CHANNEL_MARGIN
-            for members in tracks[channel]:
-                width = self.SUPPLY_WIDTH if members and members[0][0] in self.supply else self.SIGNAL_WIDTH
-                for key in members:
-                    self.track_y[key] = edge + width // 2
-                edge += width + gap
-            y = edge - (gap if tracks[channel] else 0) + self.CHANNEL_MARGIN
-            if channel < len(self.rows):
-                self.row_y.append(y)
-                y += max(entry["height"] for entry in self.rows[channel])
-
-    # WIRES
-
-    def _bridges(self, nets):
-        """Metal1 across the gap between neighbouring cells of a row, for each supply rail that
-        both of them have, so that the row's rails form one net."""
-        for net in sorted(self.supply):
-            rails = {}
-            for pin in nets.get(net, ()):
-                if pin["layer"] == "Metal1":
-                    rails.setdefault(pin["instance"], []).append(pin["box"].moved(pin["x0"], self.row_y[pin["row"]]))
-            for row in self.rows:
+    def _place(self):
+        """x of every cell: each row left to right, a cell of several tiers as far right as its
+        furthest left neighbour in any of its rows."""
+        floorplan = self.cell_description.floorplan
+        self.generators = {name: self.drawing.draw(cell) for name, (cell, binding) in self.leaves.items()}
+        first_row, tiers = {}, {}
+        for index, row in enumerate(floorplan):
+            for name in row:
+                first_row.setdefault(name, index)
+                tiers[name] = tiers.get(name, 0) + 1
+        for name, generator in self.generators.items():
+            outline = generator.outline
+            if outline.left != 0 or outline.bottom != 0 or outline.height() != TIER * tiers[name]:
+                raise PlaceError("cell %s: %s is %d nm tall and named in %d rows of %d nm"
+                                 % (self.cell_description.name, name, outline.height(), tiers[name], TIER))
+            if outline.width() % SLOT:
+                raise PlaceError("cell %s: %s is %d nm wide, not a whole number of %d nm slots"
+                                 % (self.cell_description.name, name, outline.width(), SLOT))
+            if tiers[name] % 2 == 0 and first_row[name] % 2:
+                raise PlaceError("cell %s: %s has %d tiers and must start on an upright (even) row, not row %d"
+                                 % (self.cell_description.name, name, tiers[name], first_row[name]))
+        x = {name: 0 for name in self.generators}
+        for _ in range(len(x) + 1):
+            moved = False
+            for row in floorplan:
                 for left, right in zip(row, row[1:]):
-                    for a in rails.get(left["name"], ()):
-                        for b in rails.get(right["name"], ()):
-                            if a.bottom < b.top and b.bottom < a.top:
-                                self.drawing.box(self.cell, "Metal1", a.right - 50, min(a.bottom, b.bottom),
-                                                 b.left + 50, max(a.top, b.top))
+                    end = x[left] + self.generators[left].outline.width()
+                    if x[right] < end:
+                        x[right], moved = end, True
+            if not moved:
+                break
+        self.rows = len(floorplan)
+        self.width = max(x[name] + self.generators[name].outline.width() for name in x)
+        self.height = self.rows * TIER
+        self.placed = []
+        for name, generator in self.generators.items():
+            row = first_row[name]
+            top = (row + tiers[name]) * TIER
+            # a cell that starts on an odd row is mirrored, so that its bottom edge carries vdd
+            trans = (pya.Trans(pya.Trans.M0, pya.Vector(x[name], top)) if row % 2
+                     else pya.Trans(pya.Vector(x[name], row * TIER)))
+            self.cell.insert(pya.CellInstArray(generator.cell.cell_index(), trans))
+            self.placed.append({"name": name, "generator": generator, "trans": trans, "row": row,
+                                "tiers": tiers[name], "x": x[name], "binding": self.leaves[name][1]})
 
+    def _region(self, layer, names=None):
+        region = pya.Region()
+        for entry in self.placed:
+            if names is None or entry["name"] in names:
+                shapes = pya.Region(entry["generator"].cell.begin_shapes_rec(self.drawing.layer(layer)))
+                region += shapes.transformed(entry["trans"])
+        return region.merged()
 
-    def _route(self, key, entry):
-        track = self.track_y[key]
-        left, right = entry["track_x"]
-        entry["track_box"] = box = pya.Box(left, track - entry["width"] // 2, right, track + entry["width"] // 2)
-        self.drawing.box(self.cell, "Metal4", box.left, box.bottom, box.right, box.top)
-        for access in entry["accesses"]:
-            pin, x, width, cuts = access["pin"], access["x"], access["width"], access["cuts"]
-            y = self.row_y[pin["row"]] + access["local_y"]
-            if access["extension"] is not None:
-                extension = access["extension"].moved(pin["x0"], self.row_y[pin["row"]])
-                self.drawing.box(self.cell, pin["layer"], extension.left, extension.bottom, extension.right, extension.top)
-            if access.get("jog"):
-                x_pin, jog = access["jog"]
-                jog = jog.moved(pin["x0"], self.row_y[pin["row"]])
-                self.drawing.cut_row(self.cell, "Via2", x_pin, y, 1)
-                self.drawing.box(self.cell, "Metal3", jog.left, jog.bottom, jog.right, jog.top)
-            if access["layer"] == "Metal4":
-                self.drawing.cut_row(self.cell, "Via4", x, y, cuts)
-            elif access["layer"] != "Metal5":
-                self.drawing.via_stack(self.cell, x, y, access["layer"], "Metal5", count=cuts)
-            self.drawing.cut_row(self.cell, "Via4", x, track, cuts)
-            low, high = min(y, track), max(y, track)
-            half = max(width // 2, (cuts - 1) * self.CUT_PITCH // 2 + 100)
-            self.drawing.box(self.cell, "Metal5", x - half, low - self.END - 100, x + half, high + self.END + 100)
+    def _fill(self):
+        """Across a narrow gap between two cells of a row: the N-well and pSD where both sides
+        have them, so that no space under the rule is left, and the rails always."""
+        for row in range(self.rows):
+            cells = sorted((entry for entry in self.placed if entry["row"] <= row < entry["row"] + entry["tiers"]),
+                           key=lambda entry: entry["x"])
+            bottom = row * TIER
+            for left, right in zip(cells, cells[1:]):
+                start = left["x"] + left["generator"].outline.width()
+                end = right["x"]
+                if end <= start:
+                    continue
+                for layer, space in (("NWell", self.NWELL_SPACE), ("pSD", self.PSD_SPACE), ("Metal1", None)):
+                    if space is not None and end - start >= space:
+                        continue
+                    sides = []
+                    for entry, edge in ((left, start), (right, end)):
+                        region = self._region(layer, {entry["name"]})
+                        touch = region & pya.Region(pya.Box(edge - 5, bottom, edge + 5, bottom + TIER))
+                        sides.append(touch)
+                    for box in sides[0].each():
+                        box = box.bbox()
+                        for other in sides[1].each():
+                            other = other.bbox()
+                            low, high = max(box.bottom, other.bottom), min(box.top, other.top)
+                            if layer == "Metal1" and high - low < 300:
+                                continue
+                            if high > low:
+                                self.drawing.box(self.cell, layer, start - 5, max(low, bottom - 300),
+                                                 end + 5, min(high, bottom + TIER + 300))
 
-    def _spines(self, plan):
-        self.spines = {}
-        for net in sorted(self.supply):
-            tracks = [entry["track_box"] for key, entry in plan.items() if key[0] == net]
-            if not tracks:
-                raise PlaceError("supply %s reaches no channel" % net)
-            x, half = self.spine_x[net], self.SUPPLY_WIDTH // 2
-            box = pya.Box(x - half, min(track.bottom for track in tracks) - self.END,
-                          x + half, max(track.top for track in tracks) + self.END)
-            if self.drawing.strap(self.cell, "Metal5", box, [("Metal4", track) for track in tracks]) != len(tracks):
-                raise PlaceError("the %s spine misses one of its tracks" % net)
-            self.spines[net] = box
+    def _ties(self):
+        """Neighbouring rows draw their ties 60 nm either side of the rail line they share; the
+        gap is filled where both have a tie, so that Act.b holds."""
+        activ = self._region("Activ")
+        for line in range(1, self.rows):
+            y = line * TIER
+            lower = activ & pya.Region(pya.Box(-1, y - 330, self.width + 1, y - 30))
+            upper = activ & pya.Region(pya.Box(-1, y + 30, self.width + 1, y + 330))
+            gap = pya.Region(pya.Box(-1, y - 30, self.width + 1, y + 30))
+            fill = (lower.sized(0, 60, 2) & upper.sized(0, 60, 2) & gap).merged()
+            self.cell.shapes(self.drawing.layer("Activ")).insert(fill)
 
-    # PINS AND OUTLINE
+    # SUPPLIES
+
+    def _supplies(self):
+        """A Metal5 strap over each rail line, a stack down to the rail about every STACK_PITCH
+        where the cells' Metal2 leaves room, and a spine joining the straps of each supply: vss
+        over the left end of the rows, vdd over the right, so the two combs interleave."""
+        rails = {}
+        for entry in self.placed:
+            for name, layer, box in entry["generator"].pins:
+                net = entry["binding"].get(name)
+                if layer == "Metal1" and net in self.supply:
+                    rails.setdefault(net, pya.Region()).insert(entry["trans"] * box)
+        nets = {self.directions[net]: net for net in self.supply}
+        if set(nets) != set(SUPPLIES):
+            raise PlaceError("cell %s needs one power and one ground pin" % self.cell_description.name)
+        metal2 = self._region("Metal2")
+        left = pya.Box(self.SPINE_INSET, 0, self.SPINE_INSET + self.STRAP, self.height)
+        right = pya.Box(self.width - self.SPINE_INSET - self.STRAP, 0, self.width - self.SPINE_INSET, self.height)
+        spans = {nets["ground"]: (left.left, right.left - self.STRAP_END),
+                 nets["power"]: (left.right + self.STRAP_END, right.right)}
+        self.spines = {nets["ground"]: left, nets["power"]: right}
+        self.stacks = []
+        ends = {}
+        for line in range(self.rows + 1):
+            y = line * TIER
+            band = pya.Box(-1, y - 400, self.width + 1, y + 400)
+            owners = [net for net in self.supply if not (rails.get(net, pya.Region()) & pya.Region(band)).is_empty()]
+            if not owners:
+                continue
+            if len(owners) > 1:
+                raise PlaceError("cell %s: rail line %d carries both supplies" % (self.cell_description.name, line))
+            net = owners[0]
+            rail = (rails[net] & pya.Region(band)).merged()
+            low, high = spans[net]
+            strap = pya.Box(low, max(y - self.STRAP // 2, 0), high, min(y + self.STRAP // 2, self.height))
+            self.drawing.box(self.cell, "Metal5", strap.left, strap.bottom, strap.right, strap.top)
+            ends.setdefault(net, []).append(strap)
+            stacks = self._rail_stacks(net, rail, strap, metal2)
+            for piece in rail.each():
+                if not any(piece.inside(pya.Point(x, y_stack)) for x, y_stack in stacks):
+                    box = piece.bbox()
+                    raise PlaceError("cell %s: no room for a supply stack on the %s rail from %d to %d nm at y %d"
+                                     % (self.cell_description.name, net, box.left, box.right, y))
+        for net, straps in ends.items():
+            spine = self.spines[net]
+            spine = pya.Box(spine.left, min(s.bottom for s in straps), spine.right, max(s.top for s in straps))
+            self.spines[net] = spine
+            self.drawing.box(self.cell, "Metal5", spine.left, spine.bottom, spine.right, spine.top)
+
+    def _rail_stacks(self, net, rail, strap, metal2):
+        """Stacks along one rail line, about STACK_PITCH apart, where the rail encloses the
+        Via1 and the cells' Metal2 leaves room for the pads."""
+        low, high = strap.left + self.STACK_MARGIN, strap.right - self.STACK_MARGIN
+        line = round(strap.center().y / TIER) * TIER
+        places = []
+        for x in range(-(-low // SLOT) * SLOT, high + 1, SLOT):
+            for y in (line, line + 180, line - 180):
+                enclosure = pya.Region(pya.Box(x - 145, y - 105, x + 145, y + 105))
+                if not (enclosure - rail).is_empty():
+                    continue
+                pad = pya.Box(x - 100, y - self.STACK_PAD, x + 100, y + self.STACK_PAD)
+                if metal2.interacting(pya.Region(pad.enlarged(self.SPACE, self.SPACE))).is_empty():
+                    places.append((x, y))
+                break
+        chosen = []
+        for x, y in places:
+            if not chosen or x - chosen[-1][0] >= self.STACK_PITCH:
+                chosen.append((x, y))
+        # every piece of the rail gets one at least
+        for piece in rail.each():
+            if not any(piece.inside(pya.Point(x, y)) for x, y in chosen):
+                inside = [(x, y) for x, y in places if piece.inside(pya.Point(x, y))
+                          and all(abs(x - other) >= 2 * SLOT for other, _ in chosen)]
+                if inside:
+                    chosen.append(inside[len(inside) // 2])
+        for x, y in chosen:
+            self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal5")
+            self.stacks.append((net, x, y))
+        return chosen
+
+    # SIGNALS
+
+    def _route(self):
+        columns = self.width // SLOT + 1
+        rows = self.height // ROW
+        self.grid = grid = BlockGrid(columns, rows, self.SPACE)
+        cut_pitch = self.kit.rule("Vn.a") + self.kit.rule("Vn.b")
+        for net, x, y in self.stacks:
+            pad = (x - 100, y - self.STACK_PAD, x + 100, y + self.STACK_PAD)
+            grid.add_shape(0, net, pad)
+            grid.add_shape(1, net, pad)
+            grid.no_via |= {(i, j) for i in range(grid.slots) for j in range(grid.rows)
+                            if abs(grid.x(i) - x) < cut_pitch and abs(grid.y(j) - y) < cut_pitch}
+        quiet = {}
+        for entry in self.placed:
+            for box in entry["generator"].quiet_boxes:
+                quiet.update((node, QUIET) for node in grid.quiet_nodes(entry["trans"] * box))
+        self.quiet = quiet
+
+        # terminals: the Metal2 nodes of each cell pin, one of which takes a Via2, and the
+        # block's side columns for a port
+        groups = {}
+        for entry in self.placed:
+            rails = {pin.name for pin in entry["generator"].cell_description.pins if pin.direction in SUPPLIES}
+            pin_nets = {name: net for name, net in entry["binding"].items() if name not in rails}
+            found = {}
+            for name, layer, box in entry["generator"].taps:
+                if layer != "Metal2" or name not in pin_nets or box.width() != 2 * HALF or box.height() != 2 * HALF:
+                    continue
+                center = (entry["trans"] * box).center()
+                if center.x % SLOT or (center.y - ROW // 2) % ROW:
+                    raise PlaceError("cell %s: pin %s of %s lies off the block grid at (%d, %d)"
+                                     % (self.cell_description.name, name, entry["name"], center.x, center.y))
+                node = (0, center.x // SLOT, (center.y - ROW // 2) // ROW)
+                found.setdefault(name, set()).add(node)
+            for name, net in pin_nets.items():
+                if name not in found:
+                    raise PlaceError("cell %s: pin %s of %s has no Metal2 node" % (self.cell_description.name, name, entry["name"]))
+                groups.setdefault(net, []).append({"kind": "gate", "nodes": found[name]})
+        ports = [pin.name for pin in self.cell_description.pins if pin.name not in self.supply]
+        for net in ports:
+            if net not in groups:
+                raise PlaceError("cell %s: port %s reaches no cell pin" % (self.cell_description.name, net))
+            side = {(0, i, j) for i in (0, columns - 1) for j in range(rows)}
+            groups[net].append({"kind": "gate", "nodes": side, "side": True})
+        # a cell pin on a supply that is no rail, such as a mirror's source, joins the nearest stack
+        for net in self.supply & set(groups):
+            pads = {(0, x // SLOT, j) for stack_net, x, y in self.stacks if stack_net == net
+                    for j in range(grid.rows) if abs(grid.y(j) - y) <= self.STACK_PAD - HALF}
+            groups[net].append({"kind": "rail", "nodes": pads})
+        nets = [net for net in groups if len(groups[net]) > 1]
+
+        def span(net):
+            columns_used = [node[1] for group in groups[net] if not group.get("side") for node in group["nodes"]]
+            return max(columns_used) - min(columns_used)
+
+        order = sorted(nets, key=lambda net: (-span(net), net))
+        # the side columns are the last terminal of a port, so that its path starts in the cells
+        self.groups = groups_of = {net: groups[net] for net in order}
+        router = BlockRouter(grid)
+        done, failed = router.route_all(order, groups_of, quiet, set())
+        if not done:
+            raise PlaceError("cell %s: the wiring over the rows did not close, last on %s"
+                             % (self.cell_description.name, failed))
+        self.router = router
+
+    def _lone_nodes(self):
+        """A Metal3 node that a route only passes up from a Via2 to a Via3 is under M3.d's least
+        area, so it is drawn with a neighbour that no other net comes near."""
+        grid = self.grid
+        added = []
+        for net, (nodes, edges, vias, chosen) in sorted(self.router.routes.items()):
+            for node in sorted(nodes):
+                layer, i, j = node
+                if layer != 0 or any(node in edge for edge in edges):
+                    continue
+                for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    other = (0, i + di, j + dj)
+                    if not grid.legal(0, other[1], other[2], net) or grid.crowd(0, other[1], other[2], net):
+                        continue
+                    if any(other_net != net and abs(a[1] - other[1]) <= 1 and abs(a[2] - other[2]) <= 1
+                           for other_net, a, b in added for a in (a, b)):
+                        continue
+                    added.append((net, node, other))
+                    edges.add((node, other))
+                    nodes.add(other)
+                    break
+                else:
+                    raise PlaceError("cell %s: net %s has a lone Metal3 node at (%d, %d) with no room to grow"
+                                     % (self.cell_description.name, net, grid.x(i), grid.y(j)))
+
+    def _draw_routes(self):
+        grid = self.grid
+        layers = ("Metal3", "Metal4")
+        regions = [pya.Region(), pya.Region()]
+        self.side_pins = {}
+        self._lone_nodes()
+        for net, (nodes, edges, vias, chosen) in sorted(self.router.routes.items()):
+            for layer, i, j in nodes:
+                regions[layer].insert(pya.Box(*grid.node_box(layer, i, j)))
+            for a, b in edges:
+                x0, x1 = sorted((grid.x(a[1]), grid.x(b[1])))
+                y0, y1 = sorted((grid.y(a[2]), grid.y(b[2])))
+                regions[a[0]].insert(pya.Box(x0 - HALF, y0 - HALF, x1 + HALF, y1 + HALF))
+            for i, j in sorted(vias):
+                self.drawing.place(self.cell, self.drawing.via("Via3"), grid.x(i), grid.y(j))
+            for group in self.groups[net]:
+                if group["kind"] != "gate":
+                    continue
+                node = next(node for node in chosen if node in group["nodes"])
+                if group.get("side"):
+                    self.side_pins[net] = node
+                else:
+                    self.drawing.place(self.cell, self.drawing.via("Via2"), grid.x(node[1]), grid.y(node[2]))
+        for layer, region in zip(layers, regions):
+            self.cell.shapes(self.drawing.layer(layer)).insert(region.merged())
+
+    # RING, PINS AND OUTLINE
 
     def _rings(self):
         """Each declared ring around everything drawn so far, tied to its net's spine by a Metal5
-        strap and stacks down to the ring's Metal1 on the spine's side. The ring carries the
-        net's pin."""
+        strap and stacks down to the ring's Metal1, clear of the ports' Metal3 on that side. The
+        ring carries the net's pin."""
         from .ring import draw_ring
         self.ring_pins = {}
+        self.ring_outer = None
         for ring in self.cell_description.rings:
             inner = self.cell.bbox()
             outer = draw_ring(self.drawing, self.cell, inner, ring)
+            self.ring_outer = outer if self.ring_outer is None else self.ring_outer + outer
             spine = self.spines[ring.net]
             width = ring.width.nm
             left_side = spine.center().x < inner.center().x
@@ -511,23 +504,40 @@ class PlacedCell:
                     pya.Box(hole_edge, inner.bottom - self.RING_CLEARANCE - width, hole_edge + width,
                             inner.top + self.RING_CLEARANCE + width))
             x = side.center().x
-            low = spine.bottom + self.SUPPLY_WIDTH
-            ys = [low + index * self.TIE_PITCH for index in range(self.TIE_STACKS)]
+            edge_column = 0 if left_side else self.grid.slots - 1
+            taken = [self.grid.y(node[2]) for net, node in self.side_pins.items() if node[1] == edge_column]
+            keep = HALF + self.SPACE + self.STACK_PAD
+            ys = []
+            for y in range(spine.bottom + self.STACK_PAD + 200, spine.top - self.STACK_PAD - 200, ROW):
+                if all(abs(y - other) >= keep for other in taken) and all(abs(y - other) >= self.TIE_PITCH for other in ys):
+                    ys.append(y)
+                if len(ys) == self.TIE_STACKS:
+                    break
+            if len(ys) < self.TIE_STACKS:
+                raise PlaceError("cell %s: no room for the %s ring's stacks" % (self.cell_description.name, ring.net))
             for y in ys:
                 self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal5")
-            strap = (min(x, spine.center().x) - 100, ys[0] - self.END - 100, max(x, spine.center().x) + 100, ys[-1] + self.END + 100)
-            self.drawing.box(self.cell, "Metal5", *strap)
+                low, high = min(x, spine.center().x) - 100, max(x, spine.center().x) + 100
+                self.drawing.box(self.cell, "Metal5", low, y - 400, high, y + 400)
             self.ring_pins[ring.net] = side
 
-    def _pins(self, plan):
+    def _pins(self):
+        outer = self.ring_outer or self.cell.bbox()
+        grid = self.grid
         for pin in self.cell_description.pins:
             if pin.name in self.ring_pins:
                 layer, box = "Metal1", self.ring_pins[pin.name]
             elif pin.name in self.supply:
                 layer, box = "Metal5", self.spines[pin.name]
             else:
-                layer, box = "Metal4", next(entry["track_box"] for key, entry in plan.items() if key[0] == pin.name)
+                node = self.side_pins.get(pin.name)
+                if node is None:
+                    raise PlaceError("cell %s: port %s reached no side" % (self.cell_description.name, pin.name))
+                x, y = grid.x(node[1]), grid.y(node[2])
+                # the port's Metal3 runs on over the ring to the outline
+                box = (pya.Box(outer.left, y - HALF, x + HALF, y + HALF) if node[1] == 0
+                       else pya.Box(x - HALF, y - HALF, outer.right, y + HALF))
+                layer = "Metal3"
+                self.drawing.box(self.cell, layer, box.left, box.bottom, box.right, box.top)
             self.drawing.pin(self.cell, pin.name, layer, box)
             self.pins.append((pin.name, layer, box))
-        box = self.cell.bbox()
-        self.drawing.box(self.cell, "prBoundary", box.left, box.bottom, box.right, box.top)

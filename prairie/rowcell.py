@@ -14,7 +14,8 @@ SLOT = 255                 # half the contacted gate pitch: strips on even slots
 ROW = 250
 TIER = 7000
 ROWS = TIER // ROW         # 28 grid rows a tier
-FIRST_X = 480              # first slot from the cell's left edge, so the N-well encloses P+ inside it
+FIRST_X = 510              # first slot from the cell's left edge: the N-well encloses P+ inside it, and
+                           # every cell is a whole number of slots wide, so abutting cells share one grid
 RAIL = 360
 TIE = (30, 330)
 TIE_INSET = 240            # tie diffusion kept off the side edges, so abutting ties keep Act.b
@@ -575,6 +576,7 @@ class RowCell:
         self._draw_routes()
         self._wells()
         self._pins()
+        self._quiet()
         # the wiring keeps inside the outline, where the rails already cover the edge rows
         self.outline = pya.Box(0, 0, self.width, self.height)
         for name, region in self.regions.items():
@@ -994,3 +996,25 @@ class RowCell:
             for length, across, i, j in sorted(runs, reverse=True):
                 if length >= 2:
                     self.taps.append((pin.name, "Metal2", self._run_box(length, across, i, j)))
+
+    # QUIET NETS
+
+    def _quiet(self):
+        """Boxes over the metal of each quiet net and over the gates that it drives, which a
+        block's wires keep off."""
+        quiet = set(self.cell_description.quiet)
+        grid = self.grid
+        boxes = []
+        for net in sorted(quiet):
+            for layer, i, j in sorted(self.router.routes.get(net, ((),))[0]):
+                boxes.append(pya.Box(*grid.node_box(layer, i, j)))
+        for tier in self.tiers:
+            for side, slot, net, bottom, top in tier.strips:
+                if net in quiet:
+                    boxes.append(pya.Box(*self._box(tier, grid.x(slot) - STRIP_HALF, bottom, grid.x(slot) + STRIP_HALF, top)))
+            for finger in tier.fingers:
+                if finger.gate in quiet:
+                    half = finger.length // 2
+                    boxes.append(pya.Box(*self._box(tier, grid.x(finger.center) - half, N_BOTTOM,
+                                                    grid.x(finger.center) + half, P_TOP)))
+        self.quiet_boxes = boxes
