@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import Result, guard_ring, lef_order, wide_metal
+from . import Result, guard_ring, lef_order, lu_b, wide_metal
 
 
 def lef_order_views(build, cell):
@@ -25,14 +25,19 @@ def wide_metal_views(build, cell):
     return wide_metal.check(os.path.join(build, "gds", cell + ".gds"), cell)
 
 
+def lu_b_views(build, cell):
+    return lu_b.check(os.path.join(build, "gds", cell + ".gds"), cell)
+
+
 CHECKS = (
     ("lef_order", lef_order_views),
     ("guard_ring", guard_ring_views),
     ("wide_metal", wide_metal_views),
+    ("lu_b", lu_b_views),
 )
 
 # checks whose PASS lines carry their figures
-MEASURES = ("wide_metal",)
+MEASURES = ("wide_metal", "lu_b")
 
 
 def run(name, check, build, cell):

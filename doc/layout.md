@@ -46,6 +46,10 @@ Port labels of the leaf cells stay in their own cells, and `delay_path` and `clk
 
 `clkgen` declares a P+ substrate ring on `vss`, 0.6 um of diffusion 1 um outside everything else (`prairie.ring`). Its contacts are four array instances. The `vss` spine reaches the ring through a Metal5 strap and three stacks down to the ring's Metal1, and the ring carries the `vss` pin. The rows keep their own ties, so the ring is not needed for LU.b. `make checks` runs the `guard_ring` check on every cell that declares a ring, and the `guard_ring_removed` fault leaves the ring out of the drawing.
 
+## Latch-up
+
+`make checks` measures LU.b on every cell with `prairie.checks.lu_b`. It takes the N+ Activ outside NWell of the flattened cell, channels included as in the kit's deck, and finds the largest Euclidean distance from any point of it to the nearest substrate tie, which is pSD Activ outside NWell carrying a Cont under Metal1. The ties are grown by an inscribed 256-gon and the radius is bisected to 1 nm, so a figure is never under the true distance and at most 4 nm over it near the 20 um limit. On the layouts of 28099d2, `clkgen` and `delay_path` both measure 2.33 um (margin 17.67 um), set by the rail ties of the row cells, and no other cell measures more.
+
 ## Size
 
 Before placement the block was drawn flat by the two-row generator, and after extraction it did not work. We ran the `phases` bench on that layout in this landing's work, on a tree that was not committed, with the same cells as af8a900 but the first restoring gate and detector sizes:
