@@ -1,4 +1,5 @@
-"""Run as: python3 studies/current_budget.py [--corners tt,ss,ff] [--codes 0,3]"""
+"""Run as: python3 studies/current_budget.py [--corners tt,ss,ff] [--codes 0,3]
+or, for each switched net's wiring on an extraction, python3 studies/current_budget.py wiring --help"""
 import argparse
 import hashlib
 import os
@@ -313,12 +314,18 @@ def row(corner, code, lines, total, whole, error, loads_ua):
 
 
 def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if arguments[:1] == ["wiring"]:
+        # Imported here because the wiring report imports this module
+        import wiring_current
+        return wiring_current.main(arguments[1:])
+
     parser = argparse.ArgumentParser(prog="python3 studies/current_budget.py")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--codes", default="0,3")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "studies", "current_budget"))
-    options = parser.parse_args(argv)
+    options = parser.parse_args(arguments)
     corners = options.corners.split(",")
     codes = [int(code) for code in options.codes.split(",")]
     unknown = [corner for corner in corners if corner not in CORNERS]

@@ -88,6 +88,64 @@ On the previous layout the routed wires add about 120 to 140 uA, comparing the l
 
 The extracted figures of the present path come from `signoff run signoff/clkgen.toml` on commit cb11200 (`phases` at 1.2 V, all four codes).
 
+## Wiring of the switched nets
+
+The plan gives every switched net of the extracted block a wiring target, and `python3 studies/current_budget.py wiring` reports them on any extraction of `clkgen`. It runs the `phases` bench on `build/extracted/clkgen.spice` at 1.2 V (tt, codes 0 and 3 unless told otherwise) and writes every net of the extraction. A net is switched when it passes below 5 % of vdd (0.06 V) and then above 95 % (1.14 V), and each such rise in the last 32 ns counts once. Supplies, bias nodes and static decoder outputs never do, so they drop out by measurement and not by a list. A net's wiring is the sum of every extracted wiring capacitor (`Cw`) with the net on either terminal, as `studies/wiring.py` sums it, and its share of the supply current is C x 1.2 V x its rises per second.
+
+| target | limit |
+|---|---|
+| `ckb` | 15 fF |
+| pull-down gate nodes, every net whose whole name matches `pd\w*` (`pd` today, `pd1` and `pd2` later) | 10 fF together |
+| the other switched nets | 25 uA together |
+| all switched nets | 60 uA |
+
+- A coupling capacitor between two switched nets counts on both.
+- Ports that the bench drives from its own sources (`clk`, `rst`, `sel0`, `sel1`) are listed but left out of the sums, because vdd does not charge them. Only `clk` switches.
+- Nets that move by more than 0.12 V without a full swing are listed apart with their range and wiring, and are not counted. The levels sit at 5 % and 95 % because the ramp node `xpath_xst_s` peaks at 1.080 V at code 0, 0.3 mV under a 90 % level. Its charge comes from the ramp's source, whose current flows in any case. The report also names any net that comes within 20 mV of counting or not.
+- The report fails on a missing or unreadable netlist or waveform, a netlist line that it cannot read, no `ckb` or no net matching the pattern, a target net that does not swing, a run that stops early and phases that do not alternate. A missed target is printed as "over", and the report still exits 0.
+
+### Before the redraw
+
+We ran the report on the views built at commit 28099d2, whose layout is that of 8a99c7b (leaf cells in 7.0 um rows, placed as before):
+
+```
+make views
+signoff extract signoff/clkgen.toml clkgen
+python3 studies/current_budget.py wiring build/extracted/clkgen.spice --corners tt --codes 0,3
+```
+
+The extraction had 55 nets (sha256 e93330673f58). The two ngspice runs, one thread each, took 50 s. They drew 860.9 uA at code 0 and 861.2 uA at code 3, against the 861 to 862 uA that the `supply_current` row gives at tt. Codes 0 and 3 gave the same rates and currents on every switched net:
+
+| net | wiring (fF) | rises per ns | current (uA) |
+|---|---:|---:|---:|
+| `ckb` | 32.12 | 1.000 | 38.5 |
+| `pd` | 13.92 | 1.000 | 16.7 |
+| `xff_mb` | 16.08 | 0.500 | 9.6 |
+| `phi1` | 15.86 | 0.500 | 9.5 |
+| `xpath_dlb` | 7.68 | 1.000 | 9.2 |
+| `phi2` | 14.29 | 0.500 | 8.6 |
+| `ck` | 5.09 | 1.000 | 6.1 |
+| `xff_m` | 6.84 | 0.500 | 4.1 |
+| `xff_e2` | 6.37 | 0.500 | 3.8 |
+| `xff_e1` | 5.32 | 0.500 | 3.2 |
+| `xff_s1b` | 5.21 | 0.500 | 3.1 |
+| `xff_s2b` | 4.70 | 0.500 | 2.8 |
+| `xsync_ckf` | 1.86 | 1.000 | 2.2 |
+| `clk2` | 3.58 | 0.500 | 2.1 |
+| `clk2_b` | 2.02 | 0.500 | 1.2 |
+| `clk`, driven by the bench | 2.81 | 1.000 | not counted |
+
+| target | limit | code 0 | code 3 | margin |
+|---|---:|---:|---:|---:|
+| `ckb` | 15 fF | 32.12 | 32.12 | 17.12 fF over |
+| pull-down gate nodes (`pd`) | 10 fF | 13.92 | 13.92 | 3.92 fF over |
+| the other switched nets | 25 uA | 65.72 | 65.72 | 40.72 uA over |
+| all switched nets | 60 uA | 120.96 | 120.96 | 60.96 uA over |
+
+Every target is missed. `ckb` and `pd` take 55.2 uA of the 121 uA, and their wiring agrees with the layout note. The rest is spread over thirteen nets, led by the master's node `xff_mb`, the wiring of the two phases beside their 50 fF loads, and the path's `xpath_dlb` at 1 GHz.
+
+The nets left out carry 59.3 fF at code 0 and 62.7 fF at code 3. The largest are the ramp node `xpath_xst_s` (10.8 fF, 0.03 to 1.08 V at code 0 and 0.02 to 0.92 V at code 3), the restoring gate's inner node `xpath_xres_pm` (7.4 fF, from 0.42 or 0.44 V to 1.22 V), the four stack nodes of the enables `xff_pe1a` to `xff_pe2b` (16.6 fF, from about 0.5 V to 1.23 V) and one static decoder output at each code (`xpath_thb1`, 11.8 fF, at code 0 and `xpath_thb3`, 10.1 fF, at code 3), which coupling moves by 0.26 to 0.29 V about its rail.
+
 ## Runs
 
 - Present path: `python3 studies/current_budget.py` (corners tt, ss and ff, codes 0 and 3) on `build/prairie.spice` as built from the cells of commit cb11200 (the ramp in the one cell `ramp_stage`, a 40 um source, 1.2 um banks and an 8 um detector NMOS). The study printed the netlist's sha256 as c8e691b78e66. An earlier run on the same tree with a 4 um detector NMOS gave every line within 5 uA of these. Twelve ngspice runs, three at a time with one thread each, took 80 s.
@@ -100,3 +158,4 @@ The extracted figures of the present path come from `signoff run signoff/clkgen.
 - Codes 1 and 2, the corners' own supplies (1.08 V at ss, 1.32 V at ff) and the resistor and capacitor corners crossed with the MOS corners.
 - A 1 ps step against the 5 ps step of these runs.
 - The short-circuit current of the buffer's first stage and of the restoring gate, apart from the charge that they deliver.
+- The wiring report at ss and ff, and at codes 1 and 2.
