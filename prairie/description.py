@@ -200,7 +200,7 @@ class Cell:
     rings: tuple = ()
     tiers: tuple = None            # Rows of each tier of a taller row cell, bottom first
     first_flipped: bool = False    # the bottom tier has vdd at its bottom edge
-    quiet: tuple = ()              # nets that no wire of a block placing this cell may pass over
+    quiet: tuple = ()              # nets that a placing block routes over only where it must
 
     def __post_init__(self):
         find_kit(self.kit)

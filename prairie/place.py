@@ -138,7 +138,8 @@ class PlacedCell:
     PSD_SPACE = 310        # pSD.b
     RING_CLEARANCE = 1000  # as prairie.ring draws it
     TIE_STACKS = 3         # stacks from a ring's Metal1 up to its net's spine
-    TIE_PITCH = 1200
+    TIE_ROWS = 2           # cuts of each, one above the other
+    TIE_PITCH = 1600
 
     def __init__(self, drawing, description):
         self.drawing = drawing
@@ -225,14 +226,62 @@ class PlacedCell:
         self.height = self.rows * TIER
         self.placed = []
         for name, generator in self.generators.items():
-            row = first_row[name]
-            top = (row + tiers[name]) * TIER
-            # a cell that starts on an odd row is mirrored, so that its bottom edge carries vdd
-            trans = (pya.Trans(pya.Trans.M0, pya.Vector(x[name], top)) if row % 2
-                     else pya.Trans(pya.Vector(x[name], row * TIER)))
-            self.cell.insert(pya.CellInstArray(generator.cell.cell_index(), trans))
-            self.placed.append({"name": name, "generator": generator, "trans": trans, "row": row,
+            self.placed.append({"name": name, "generator": generator, "row": first_row[name],
                                 "tiers": tiers[name], "x": x[name], "binding": self.leaves[name][1]})
+        self._orient()
+        for entry in self.placed:
+            self.cell.insert(pya.CellInstArray(entry["generator"].cell.cell_index(), entry["trans"]))
+
+    @staticmethod
+    def _trans(entry, turned):
+        """A cell that starts on an odd row is mirrored about its middle line, so that its bottom
+        edge carries vdd; a turned cell is mirrored left to right as well."""
+        width = entry["generator"].outline.width()
+        row, top = entry["row"], (entry["row"] + entry["tiers"]) * TIER
+        if row % 2:
+            return (pya.Trans(pya.Trans.R180, pya.Vector(entry["x"] + width, top)) if turned
+                    else pya.Trans(pya.Trans.M0, pya.Vector(entry["x"], top)))
+        return (pya.Trans(pya.Trans.M90, pya.Vector(entry["x"] + width, row * TIER)) if turned
+                else pya.Trans(pya.Vector(entry["x"], row * TIER)))
+
+    def _orient(self):
+        """Each cell turned left to right where that shortens the half perimeter of the nets
+        between cells, one cell at a time, until no turn helps."""
+        centres = {}
+        for entry in self.placed:
+            found = {}
+            for name, layer, box in entry["generator"].taps:
+                if layer == "Metal2" and name in entry["binding"] and entry["binding"][name] not in self.supply:
+                    found.setdefault(name, []).append(box.center())
+            centres[entry["name"]] = {name: pya.Point(sum(p.x for p in points) // len(points),
+                                                      sum(p.y for p in points) // len(points))
+                                      for name, points in found.items()}
+
+        def length(turns):
+            spans = {}
+            for entry in self.placed:
+                trans = self._trans(entry, turns[entry["name"]])
+                for name, centre in centres[entry["name"]].items():
+                    spans.setdefault(entry["binding"][name], []).append(trans * centre)
+            return sum(max(p.x for p in points) - min(p.x for p in points) + max(p.y for p in points)
+                       - min(p.y for p in points) for points in spans.values() if len(points) > 1)
+
+        turns = {entry["name"]: False for entry in self.placed}
+        best = length(turns)
+        for _ in range(4):
+            changed = False
+            for entry in self.placed:
+                turns[entry["name"]] = not turns[entry["name"]]
+                trial = length(turns)
+                if trial < best:
+                    best, changed = trial, True
+                else:
+                    turns[entry["name"]] = not turns[entry["name"]]
+            if not changed:
+                break
+        for entry in self.placed:
+            entry["turned"] = turns[entry["name"]]
+            entry["trans"] = self._trans(entry, turns[entry["name"]])
 
     def _region(self, layer, names=None):
         region = pya.Region()
@@ -305,6 +354,9 @@ class PlacedCell:
         right = pya.Box(self.width - self.SPINE_INSET - self.STRAP, 0, self.width - self.SPINE_INSET, self.height)
         spans = {nets["ground"]: (left.left, right.left - self.STRAP_END),
                  nets["power"]: (left.right + self.STRAP_END, right.right)}
+        if any(high - low < 2 * self.STACK_MARGIN + SLOT for low, high in spans.values()):
+            raise PlaceError("cell %s is %d nm wide, too narrow for its two supply combs"
+                             % (self.cell_description.name, self.width))
         self.spines = {nets["ground"]: left, nets["power"]: right}
         self.stacks = []
         ends = {}
@@ -404,6 +456,9 @@ class PlacedCell:
                 if name not in found:
                     raise PlaceError("cell %s: pin %s of %s has no Metal2 node" % (self.cell_description.name, name, entry["name"]))
                 groups.setdefault(net, []).append({"kind": "gate", "nodes": found[name]})
+                # a route leaves a pin on Metal3, so that no Metal3 island under M3.d's least area
+                # is left between a Via2 and a Via3
+                grid.no_via |= {(i, j) for layer, i, j in found[name]}
         ports = [pin.name for pin in self.cell_description.pins if pin.name not in self.supply]
         for net in ports:
             if net not in groups:
@@ -431,37 +486,11 @@ class PlacedCell:
                              % (self.cell_description.name, failed))
         self.router = router
 
-    def _lone_nodes(self):
-        """A Metal3 node that a route only passes up from a Via2 to a Via3 is under M3.d's least
-        area, so it is drawn with a neighbour that no other net comes near."""
-        grid = self.grid
-        added = []
-        for net, (nodes, edges, vias, chosen) in sorted(self.router.routes.items()):
-            for node in sorted(nodes):
-                layer, i, j = node
-                if layer != 0 or any(node in edge for edge in edges):
-                    continue
-                for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                    other = (0, i + di, j + dj)
-                    if not grid.legal(0, other[1], other[2], net) or grid.crowd(0, other[1], other[2], net):
-                        continue
-                    if any(other_net != net and abs(a[1] - other[1]) <= 1 and abs(a[2] - other[2]) <= 1
-                           for other_net, a, b in added for a in (a, b)):
-                        continue
-                    added.append((net, node, other))
-                    edges.add((node, other))
-                    nodes.add(other)
-                    break
-                else:
-                    raise PlaceError("cell %s: net %s has a lone Metal3 node at (%d, %d) with no room to grow"
-                                     % (self.cell_description.name, net, grid.x(i), grid.y(j)))
-
     def _draw_routes(self):
         grid = self.grid
         layers = ("Metal3", "Metal4")
         regions = [pya.Region(), pya.Region()]
         self.side_pins = {}
-        self._lone_nodes()
         for net, (nodes, edges, vias, chosen) in sorted(self.router.routes.items()):
             for layer, i, j in nodes:
                 regions[layer].insert(pya.Box(*grid.node_box(layer, i, j)))
@@ -487,7 +516,7 @@ class PlacedCell:
     def _rings(self):
         """Each declared ring around everything drawn so far, tied to its net's spine by a Metal5
         strap and stacks down to the ring's Metal1, clear of the ports' Metal3 on that side. The
-        ring carries the net's pin."""
+        ring carries the net's pin beside the spine."""
         from .ring import draw_ring
         self.ring_pins = {}
         self.ring_outer = None
@@ -506,19 +535,20 @@ class PlacedCell:
             x = side.center().x
             edge_column = 0 if left_side else self.grid.slots - 1
             taken = [self.grid.y(node[2]) for net, node in self.side_pins.items() if node[1] == edge_column]
-            keep = HALF + self.SPACE + self.STACK_PAD
+            reach = (self.TIE_ROWS - 1) * (self.kit.rule("V1.a") + self.kit.rule("V1.b"))
             ys = []
-            for y in range(spine.bottom + self.STACK_PAD + 200, spine.top - self.STACK_PAD - 200, ROW):
-                if all(abs(y - other) >= keep for other in taken) and all(abs(y - other) >= self.TIE_PITCH for other in ys):
+            for y in range(spine.bottom + self.STACK_PAD + 200, spine.top - reach - self.STACK_PAD - 200, ROW):
+                low, high = y - self.STACK_PAD - self.SPACE - HALF, y + reach + self.STACK_PAD + self.SPACE + HALF
+                if all(not low < other < high for other in taken) and all(abs(y - other) >= self.TIE_PITCH for other in ys):
                     ys.append(y)
                 if len(ys) == self.TIE_STACKS:
                     break
             if len(ys) < self.TIE_STACKS:
                 raise PlaceError("cell %s: no room for the %s ring's stacks" % (self.cell_description.name, ring.net))
             for y in ys:
-                self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal5")
+                self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal5", rows=self.TIE_ROWS)
                 low, high = min(x, spine.center().x) - 100, max(x, spine.center().x) + 100
-                self.drawing.box(self.cell, "Metal5", low, y - 400, high, y + 400)
+                self.drawing.box(self.cell, "Metal5", low, y - 400, high, y + reach + 400)
             self.ring_pins[ring.net] = side
 
     def _pins(self):
@@ -526,7 +556,10 @@ class PlacedCell:
         grid = self.grid
         for pin in self.cell_description.pins:
             if pin.name in self.ring_pins:
-                layer, box = "Metal1", self.ring_pins[pin.name]
+                # the supply comes in on the spine; the ring carries the pin too
+                self.drawing.pin(self.cell, pin.name, "Metal1", self.ring_pins[pin.name])
+                self.pins.append((pin.name, "Metal1", self.ring_pins[pin.name]))
+                layer, box = "Metal5", self.spines[pin.name]
             elif pin.name in self.supply:
                 layer, box = "Metal5", self.spines[pin.name]
             else:

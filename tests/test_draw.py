@@ -63,10 +63,13 @@ def test_placed_block_of_two_rows(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert "origin 0 0" in lines
+    width, height = (int(word) for word in next(line for line in lines if line.startswith("size ")).split()[1:])
+    assert height == 2 * 7000, height
     assert [line for line in lines if line.startswith("pin ")] == [
-        "pin a Metal4 inside True", "pin y Metal4 inside True", "pin vdd Metal5 inside True", "pin vss Metal5 inside True"]
+        "pin a Metal3 inside True", "pin y Metal3 inside True", "pin vdd Metal5 inside True", "pin vss Metal5 inside True"]
+    # the upper row is mirrored onto the rail that it shares with the lower one
+    rows = [line for line in lines if line.startswith("row ")]
+    assert len(rows) == 6 and all(line.endswith("upside down %s" % (line.split()[1] == "1")) for line in rows), rows
+    assert sorted(line for line in lines if line.startswith("ringed pin")) == ["ringed pin vss Metal1", "ringed pin vss Metal5"]
     assert "ring without floorplan: refused" in lines
-    # a track on the next row would meet the other column's end, as the tap path's sp and eb1 once did
-    shared = next(line for line in lines if line.startswith("shared columns"))
-    assert int(shared.split()[2].rstrip(",")) > 0 and int(shared.split()[-1]) >= 1000, shared
-    assert "starved node routed False" in lines
+    assert "narrow block: refused, True" in lines

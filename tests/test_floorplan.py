@@ -37,8 +37,66 @@ def test_floorplan_places_an_unknown_instance():
     assert "places I2" in str(refusal(lambda: block([["I0", "I1", "I2"]])))
 
 
-def test_floorplan_places_an_instance_twice():
-    assert refusal(lambda: block([["I0", "I1"], ["I1"]])).field == "placed instance"
+def test_floorplan_places_an_instance_twice_in_a_row():
+    assert refusal(lambda: block([["I0", "I1", "I1"]])).field == "placed instance"
+
+
+def test_floorplan_places_a_cell_over_two_rows():
+    cell = block([["I0", "I1"], ["I1"]])
+    assert cell.floorplan == (("I0", "I1"), ("I1",))
+
+
+def test_floorplan_places_a_cell_in_rows_apart():
+    error = refusal(lambda: block([["I0", "I1"], ["I0"], ["I1"]]))
+    assert error.field == "placed instance" and "do not follow each other" in str(error)
+
+
+# OPENED INSTANCES
+
+def opened(floorplan):
+    inner = block([["I0"], ["I1"]])
+    pins = [Pin("a", "in"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
+    instances = [Instance("B", inner, ("a", "mid", "vdd", "vss")), Instance("I2", leaf(), ("mid", "y", "vdd", "vss"))]
+    return Cell("outer", pins, (), instances, floorplan=floorplan)
+
+
+def test_floorplan_opens_an_instance_into_its_rows():
+    assert opened([["B/I0", "I2"], ["B/I1"]]).floorplan == (("B/I0", "I2"), ("B/I1",))
+
+
+def test_floorplan_opens_an_instance_but_leaves_a_subcell_out():
+    assert "does not place B/I1" in str(refusal(lambda: opened([["B/I0", "I2"]])))
+
+
+def test_floorplan_opens_an_instance_at_an_unknown_subcell():
+    assert "which B does not place" in str(refusal(lambda: opened([["B/I0", "I2"], ["B/I1", "B/I9"]])))
+
+
+def test_floorplan_places_an_instance_whole_and_in_parts():
+    assert "whole and in parts" in str(refusal(lambda: opened([["B/I0", "I2"], ["B/I1", "B"]])))
+
+
+def test_floorplan_opens_an_instance_without_a_floorplan():
+    pins = [Pin("a", "in"), Pin("y", "out"), Pin("vdd", "power"), Pin("vss", "ground")]
+    instances = [Instance("I0", leaf(), ("a", "mid", "vdd", "vss")), Instance("I1", leaf(), ("mid", "y", "vdd", "vss"))]
+    error = refusal(lambda: Cell("outer", pins, (), instances, floorplan=(("I0/MN", "I1"),)))
+    assert "which I0 does not place" in str(error)
+
+
+# QUIET NETS
+
+def test_quiet_net_on_a_device():
+    from prairie.gates import nmos
+    pins = [Pin("a", "in"), Pin("y", "out"), Pin("vss", "ground")]
+    cell = Cell("quiet", pins, [nmos("MN", "y", "a", "vss", "1u")], (), quiet=("y",))
+    assert cell.quiet == ("y",)
+
+
+def test_quiet_net_on_no_device():
+    from prairie.gates import nmos
+    pins = [Pin("a", "in"), Pin("y", "out"), Pin("vss", "ground")]
+    error = refusal(lambda: Cell("quiet", pins, [nmos("MN", "y", "a", "vss", "1u")], (), quiet=("s",)))
+    assert error.field == "quiet" and "quiet net s" in str(error)
 
 
 def test_floorplan_with_an_empty_row():

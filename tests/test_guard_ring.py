@@ -187,7 +187,7 @@ def test_runner_fails_on_missing_ring_gds(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "FAIL guard_ring inv_ringed: guard_ring: ring on vss cannot be checked: %s: no such file" % (
         tmp_path / "gds" / "inv_ringed.gds") in lines
-    assert lines[-1] == "0 passed, 3 failed"
+    assert lines[-1] == "0 passed, 4 failed"
 
 
 def test_runner_judges_ring_gds(tmp_path, monkeypatch, capsys):

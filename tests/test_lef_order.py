@@ -196,7 +196,7 @@ def test_runner_fails_on_cell_without_views(tmp_path):
     completed = run(build, "inv_min")
     assert completed.returncode == 1
     assert lef_lines(completed)[0].startswith("FAIL lef_order inv_min:")
-    assert completed.stdout.splitlines()[-1] == "0 passed, 2 failed"
+    assert completed.stdout.splitlines()[-1] == "0 passed, 3 failed"
 
 
 def test_runner_usage_without_cells(tmp_path):

@@ -6,14 +6,14 @@ MACRO bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bias 0 0 ;
-  SIZE 46.860 BY 7.000 ;
+  SIZE 46.920 BY 7.000 ;
   SYMMETRY X Y ;
   PIN ibias
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 29.450 1.980 29.650 2.770 ;
+      RECT 29.480 1.980 29.680 2.770 ;
     END
   END ibias
   PIN vdd
@@ -21,7 +21,7 @@ MACRO bias
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 46.860 7.000 ;
+      RECT 0.000 6.640 46.920 7.000 ;
     END
   END vdd
   PIN vss
@@ -29,14 +29,14 @@ MACRO bias
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 46.860 0.360 ;
+      RECT 0.000 0.000 46.920 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 46.860 7.000 ;
+      RECT 0.000 0.000 46.920 7.000 ;
       LAYER Metal2 ;
-      RECT 1.865 0.230 44.995 4.770 ;
+      RECT 1.895 0.230 45.025 4.770 ;
   END
 END bias
 

@@ -6,14 +6,14 @@ MACRO chain
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN chain 0 0 ;
-  SIZE 9.120 BY 7.000 ;
+  SIZE 9.180 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.380 3.480 0.580 4.270 ;
+      RECT 0.410 3.480 0.610 4.270 ;
     END
   END a
   PIN t0
@@ -21,7 +21,7 @@ MACRO chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.890 2.980 1.090 4.520 ;
+      RECT 0.920 2.980 1.120 4.520 ;
     END
   END t0
   PIN t1
@@ -29,7 +29,7 @@ MACRO chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.420 2.480 2.620 4.520 ;
+      RECT 2.450 2.480 2.650 4.520 ;
     END
   END t1
   PIN t2
@@ -37,7 +37,7 @@ MACRO chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 4.460 2.480 4.660 4.520 ;
+      RECT 4.490 2.480 4.690 4.520 ;
     END
   END t2
   PIN t3
@@ -45,7 +45,7 @@ MACRO chain
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.500 2.480 6.700 4.520 ;
+      RECT 6.530 2.480 6.730 4.520 ;
     END
   END t3
   PIN vdd
@@ -53,7 +53,7 @@ MACRO chain
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 9.120 7.000 ;
+      RECT 0.000 6.640 9.180 7.000 ;
     END
   END vdd
   PIN vss
@@ -61,14 +61,14 @@ MACRO chain
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 9.120 0.360 ;
+      RECT 0.000 0.000 9.180 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 9.120 7.000 ;
+      RECT 0.000 0.000 9.180 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 1.480 8.785 5.020 ;
+      RECT 0.365 1.480 8.815 5.020 ;
   END
 END chain
 

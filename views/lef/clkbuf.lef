@@ -6,14 +6,14 @@ MACRO clkbuf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkbuf 0 0 ;
-  SIZE 6.060 BY 7.000 ;
+  SIZE 6.120 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.655 2.980 1.855 3.770 ;
+      RECT 1.685 2.980 1.885 3.770 ;
     END
   END a
   PIN yb
@@ -21,7 +21,7 @@ MACRO clkbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.845 4.275 4.195 4.475 ;
+      RECT 0.875 4.275 4.225 4.475 ;
     END
   END yb
   PIN y
@@ -29,7 +29,7 @@ MACRO clkbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 4.970 2.480 5.170 4.520 ;
+      RECT 5.000 2.480 5.200 4.520 ;
     END
   END y
   PIN vdd
@@ -37,7 +37,7 @@ MACRO clkbuf
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 6.060 7.000 ;
+      RECT 0.000 6.640 6.120 7.000 ;
     END
   END vdd
   PIN vss
@@ -45,14 +45,14 @@ MACRO clkbuf
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 6.060 0.360 ;
+      RECT 0.000 0.000 6.120 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 6.060 7.000 ;
+      RECT 0.000 0.000 6.120 7.000 ;
       LAYER Metal2 ;
-      RECT 0.845 0.730 5.215 4.520 ;
+      RECT 0.875 0.730 5.245 4.520 ;
   END
 END clkbuf
 

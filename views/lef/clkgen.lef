@@ -6,70 +6,70 @@ MACRO clkgen
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkgen 0 0 ;
-  SIZE 60.720 BY 68.760 ;
+  SIZE 62.710 BY 24.650 ;
   SYMMETRY X Y ;
   PIN clk
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 5.635 56.580 6.435 56.780 ;
+      LAYER Metal3 ;
+      RECT 0.000 13.290 1.920 13.580 ;
     END
   END clk
   PIN rst
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 12.695 56.580 13.495 56.780 ;
+      LAYER Metal3 ;
+      RECT 60.790 19.040 62.710 19.330 ;
     END
   END rst
   PIN sel0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 6.780 3.080 7.580 3.280 ;
+      LAYER Metal3 ;
+      RECT 60.790 4.290 62.710 4.580 ;
     END
   END sel0
   PIN sel1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 9.980 3.080 10.780 3.280 ;
+      LAYER Metal3 ;
+      RECT 60.790 6.040 62.710 6.330 ;
     END
   END sel1
   PIN phi1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 4.870 38.080 5.670 38.280 ;
+      LAYER Metal3 ;
+      RECT 60.790 2.790 62.710 3.080 ;
     END
   END phi1
   PIN phi2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 6.655 38.080 7.455 38.280 ;
+      LAYER Metal3 ;
+      RECT 60.790 14.040 62.710 14.330 ;
     END
   END phi2
   PIN clk2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 20.170 38.580 20.970 38.780 ;
+      LAYER Metal3 ;
+      RECT 60.790 12.040 62.710 12.330 ;
     END
   END clk2
   PIN clk2_b
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 21.700 38.580 22.500 38.780 ;
+      LAYER Metal3 ;
+      RECT 60.790 11.290 62.710 11.580 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO clkgen
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 57.940 35.330 58.940 67.130 ;
+      RECT 59.435 8.310 60.435 22.810 ;
     END
   END vdd
   PIN vss
@@ -85,20 +85,22 @@ MACRO clkgen
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 68.730 ;
+      RECT 0.030 0.030 0.630 24.620 ;
+      LAYER Metal5 ;
+      RECT 2.275 1.810 3.275 16.310 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.030 0.030 60.690 68.730 ;
+      RECT 0.030 0.030 62.680 24.620 ;
       LAYER Metal2 ;
-      RECT 0.230 2.270 51.925 65.560 ;
+      RECT 0.230 1.630 60.315 22.990 ;
       LAYER Metal3 ;
-      RECT 0.230 2.270 44.835 65.560 ;
+      RECT 0.000 1.630 62.710 22.990 ;
       LAYER Metal4 ;
-      RECT 0.230 1.780 59.090 66.980 ;
+      RECT 0.230 1.630 55.425 22.990 ;
       LAYER Metal5 ;
-      RECT 0.230 1.630 58.940 67.130 ;
+      RECT 0.230 1.810 60.435 22.810 ;
   END
 END clkgen
 

@@ -6,14 +6,14 @@ MACRO clkin
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN clkin 0 0 ;
-  SIZE 15.240 BY 7.000 ;
+  SIZE 15.300 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.655 2.980 1.855 3.770 ;
+      RECT 1.685 2.980 1.885 3.770 ;
     END
   END a
   PIN rs
@@ -21,7 +21,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 5.225 2.980 5.425 3.770 ;
+      RECT 5.255 2.980 5.455 3.770 ;
     END
   END rs
   PIN yb
@@ -29,7 +29,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.905 4.025 5.980 4.225 ;
+      RECT 3.935 4.025 6.010 4.225 ;
     END
   END yb
   PIN y
@@ -37,7 +37,7 @@ MACRO clkin
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.455 0.775 9.805 0.975 ;
+      RECT 6.485 0.775 9.835 0.975 ;
     END
   END y
   PIN vdd
@@ -45,7 +45,7 @@ MACRO clkin
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 15.240 7.000 ;
+      RECT 0.000 6.640 15.300 7.000 ;
     END
   END vdd
   PIN vss
@@ -53,14 +53,14 @@ MACRO clkin
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 15.240 0.360 ;
+      RECT 0.000 0.000 15.300 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 15.240 7.000 ;
+      RECT 0.000 0.000 15.300 7.000 ;
       LAYER Metal2 ;
-      RECT 1.610 0.730 14.905 4.270 ;
+      RECT 1.640 0.730 14.935 4.270 ;
   END
 END clkin
 

@@ -6,14 +6,14 @@ MACRO dcvs_ff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff 0 0 ;
-  SIZE 26.970 BY 14.000 ;
+  SIZE 27.030 BY 14.000 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 17.165 3.775 23.830 3.975 ;
+      RECT 17.195 3.775 23.860 3.975 ;
     END
   END ck
   PIN pd
@@ -21,7 +21,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.185 10.730 3.385 11.520 ;
+      RECT 3.215 10.730 3.415 11.520 ;
     END
   END pd
   PIN rs
@@ -29,7 +29,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 10.535 10.775 18.220 10.975 ;
+      RECT 10.565 10.775 18.250 10.975 ;
     END
   END rs
   PIN phi1
@@ -37,7 +37,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 3.730 0.835 12.520 ;
+      RECT 0.665 3.730 0.865 12.520 ;
     END
   END phi1
   PIN phi2
@@ -45,7 +45,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.515 9.525 16.435 9.725 ;
+      RECT 9.545 9.525 16.465 9.725 ;
     END
   END phi2
   PIN clk2
@@ -53,7 +53,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 17.165 9.775 18.220 9.975 ;
+      RECT 17.195 9.775 18.250 9.975 ;
     END
   END clk2
   PIN clk2_b
@@ -61,7 +61,7 @@ MACRO dcvs_ff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 18.740 7.730 18.940 8.520 ;
+      RECT 18.770 7.730 18.970 8.520 ;
     END
   END clk2_b
   PIN vdd
@@ -69,7 +69,7 @@ MACRO dcvs_ff
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 26.970 7.360 ;
+      RECT 0.000 6.640 27.030 7.360 ;
     END
   END vdd
   PIN vss
@@ -77,15 +77,15 @@ MACRO dcvs_ff
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 26.970 0.360 ;
-      RECT 0.000 13.640 26.970 14.000 ;
+      RECT 0.000 0.000 27.030 0.360 ;
+      RECT 0.000 13.640 27.030 14.000 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 26.970 14.000 ;
+      RECT 0.000 0.000 27.030 14.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 26.635 13.770 ;
+      RECT 0.365 0.730 26.665 13.770 ;
   END
 END dcvs_ff
 

@@ -6,14 +6,14 @@ MACRO decoder2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN decoder2 0 0 ;
-  SIZE 4.530 BY 7.000 ;
+  SIZE 4.590 BY 7.000 ;
   SYMMETRY X Y ;
   PIN sel0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 2.480 0.835 3.270 ;
+      RECT 0.665 2.480 0.865 3.270 ;
     END
   END sel0
   PIN sel1
@@ -21,7 +21,7 @@ MACRO decoder2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.420 4.230 2.620 5.020 ;
+      RECT 2.450 4.230 2.650 5.020 ;
     END
   END sel1
   PIN thb1
@@ -29,7 +29,7 @@ MACRO decoder2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.380 3.480 0.580 5.770 ;
+      RECT 0.410 3.480 0.610 5.770 ;
     END
   END thb1
   PIN thb2
@@ -37,7 +37,7 @@ MACRO decoder2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.655 0.730 1.855 5.770 ;
+      RECT 1.685 0.730 1.885 5.770 ;
     END
   END thb2
   PIN thb3
@@ -45,7 +45,7 @@ MACRO decoder2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.420 0.730 2.620 1.520 ;
+      RECT 2.450 0.730 2.650 1.520 ;
     END
   END thb3
   PIN vdd
@@ -53,7 +53,7 @@ MACRO decoder2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 4.530 7.000 ;
+      RECT 0.000 6.640 4.590 7.000 ;
     END
   END vdd
   PIN vss
@@ -61,14 +61,14 @@ MACRO decoder2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 4.530 0.360 ;
+      RECT 0.000 0.000 4.590 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 4.530 7.000 ;
+      RECT 0.000 0.000 4.590 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 2.665 5.770 ;
+      RECT 0.365 0.730 2.695 5.770 ;
   END
 END decoder2
 

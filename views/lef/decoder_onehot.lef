@@ -6,14 +6,14 @@ MACRO decoder_onehot
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN decoder_onehot 0 0 ;
-  SIZE 12.180 BY 7.000 ;
+  SIZE 12.240 BY 7.000 ;
   SYMMETRY X Y ;
   PIN sel0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.140 4.525 8.020 4.725 ;
+      RECT 3.170 4.525 8.050 4.725 ;
     END
   END sel0
   PIN sel1
@@ -21,7 +21,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.100 3.525 10.570 3.725 ;
+      RECT 1.130 3.525 10.600 3.725 ;
     END
   END sel1
   PIN e0
@@ -29,7 +29,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 4.205 1.980 4.405 3.270 ;
+      RECT 4.235 1.980 4.435 3.270 ;
     END
   END e0
   PIN e1
@@ -37,7 +37,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.500 0.730 6.700 1.520 ;
+      RECT 6.530 0.730 6.730 1.520 ;
     END
   END e1
   PIN e2
@@ -45,7 +45,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.050 0.730 9.250 1.520 ;
+      RECT 9.080 0.730 9.280 1.520 ;
     END
   END e2
   PIN e3
@@ -53,7 +53,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 11.600 2.480 11.800 5.770 ;
+      RECT 11.630 2.480 11.830 5.770 ;
     END
   END e3
   PIN eb0
@@ -61,7 +61,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.865 3.025 3.940 3.225 ;
+      RECT 1.895 3.025 3.970 3.225 ;
     END
   END eb0
   PIN eb1
@@ -69,7 +69,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 4.460 0.730 4.660 1.520 ;
+      RECT 4.490 0.730 4.690 1.520 ;
     END
   END eb1
   PIN eb2
@@ -77,7 +77,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 7.010 0.730 7.210 1.520 ;
+      RECT 7.040 0.730 7.240 1.520 ;
     END
   END eb2
   PIN eb3
@@ -85,7 +85,7 @@ MACRO decoder_onehot
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.560 0.730 9.760 1.520 ;
+      RECT 9.590 0.730 9.790 1.520 ;
     END
   END eb3
   PIN vdd
@@ -93,7 +93,7 @@ MACRO decoder_onehot
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 12.180 7.000 ;
+      RECT 0.000 6.640 12.240 7.000 ;
     END
   END vdd
   PIN vss
@@ -101,14 +101,14 @@ MACRO decoder_onehot
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 12.180 0.360 ;
+      RECT 0.000 0.000 12.240 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 12.180 7.000 ;
+      RECT 0.000 0.000 12.240 7.000 ;
       LAYER Metal2 ;
-      RECT 0.590 0.730 11.845 6.270 ;
+      RECT 0.620 0.730 11.875 6.270 ;
   END
 END decoder_onehot
 

@@ -6,38 +6,38 @@ MACRO delay_path
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN delay_path 0 0 ;
-  SIZE 52.160 BY 31.000 ;
+  SIZE 47.210 BY 21.390 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 8.410 12.950 35.605 13.150 ;
+      LAYER Metal3 ;
+      RECT 0.000 3.160 0.290 3.450 ;
     END
   END clkb
   PIN sel0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 2.985 11.950 3.785 12.150 ;
+      LAYER Metal3 ;
+      RECT 46.920 2.660 47.210 2.950 ;
     END
   END sel0
   PIN sel1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 4.770 12.950 5.570 13.150 ;
+      LAYER Metal3 ;
+      RECT 46.920 4.410 47.210 4.700 ;
     END
   END sel1
   PIN pd
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 33.170 11.950 33.970 12.150 ;
+      LAYER Metal3 ;
+      RECT 46.920 9.160 47.210 9.450 ;
     END
   END pd
   PIN vdd
@@ -45,7 +45,7 @@ MACRO delay_path
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 51.010 9.200 52.010 31.000 ;
+      RECT 45.565 6.680 46.565 21.180 ;
     END
   END vdd
   PIN vss
@@ -53,20 +53,20 @@ MACRO delay_path
     USE GROUND ;
     PORT
       LAYER Metal5 ;
-      RECT 0.150 0.000 1.150 11.800 ;
+      RECT 0.645 0.180 1.645 14.680 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 2.650 1.750 49.510 26.025 ;
+      RECT 0.145 0.180 47.065 21.180 ;
       LAYER Metal2 ;
-      RECT 2.985 1.570 47.645 26.020 ;
+      RECT 0.510 0.000 45.170 21.360 ;
       LAYER Metal3 ;
-      RECT 3.285 1.570 40.555 25.735 ;
+      RECT 0.000 0.000 47.210 21.360 ;
       LAYER Metal4 ;
-      RECT 0.000 0.150 52.160 30.850 ;
+      RECT 0.255 0.000 44.615 21.360 ;
       LAYER Metal5 ;
-      RECT 0.150 0.000 52.010 31.000 ;
+      RECT 0.645 0.180 46.565 21.180 ;
   END
 END delay_path
 

@@ -6,38 +6,38 @@ MACRO delay_path_taps
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN delay_path_taps 0 0 ;
-  SIZE 52.160 BY 49.200 ;
+  SIZE 47.065 BY 21.390 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 2.880 38.150 20.815 38.350 ;
+      LAYER Metal3 ;
+      RECT 0.000 17.160 0.290 17.450 ;
     END
   END clkb
   PIN sel0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 14.635 26.650 15.435 26.850 ;
+      LAYER Metal3 ;
+      RECT 0.000 19.410 0.290 19.700 ;
     END
   END sel0
   PIN sel1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 15.145 27.150 15.945 27.350 ;
+      LAYER Metal3 ;
+      RECT 0.000 17.660 0.290 17.950 ;
     END
   END sel1
   PIN pd
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal4 ;
-      RECT 18.380 39.150 19.180 39.350 ;
+      LAYER Metal3 ;
+      RECT 0.000 18.910 0.290 19.200 ;
     END
   END pd
   PIN vdd
@@ -45,7 +45,7 @@ MACRO delay_path_taps
     USE POWER ;
     PORT
       LAYER Metal5 ;
-      RECT 51.010 9.200 52.010 49.200 ;
+      RECT 45.565 6.680 46.565 21.180 ;
     END
   END vdd
   PIN vss
@@ -53,20 +53,20 @@ MACRO delay_path_taps
     USE GROUND ;
     PORT
       LAYER Metal5 ;
-      RECT 0.150 0.000 1.150 38.000 ;
+      RECT 0.645 0.180 1.645 14.680 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 2.650 1.750 49.510 47.450 ;
+      RECT 0.145 0.180 47.065 21.180 ;
       LAYER Metal2 ;
-      RECT 2.985 1.570 47.645 47.630 ;
+      RECT 0.765 0.000 45.170 21.360 ;
       LAYER Metal3 ;
-      RECT 3.030 1.570 38.810 47.630 ;
+      RECT 0.000 0.000 44.615 21.360 ;
       LAYER Metal4 ;
-      RECT 0.000 0.150 52.160 49.050 ;
+      RECT 1.065 0.000 44.615 21.360 ;
       LAYER Metal5 ;
-      RECT 0.150 0.000 52.010 49.200 ;
+      RECT 0.645 0.180 46.565 21.180 ;
   END
 END delay_path_taps
 

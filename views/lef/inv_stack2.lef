@@ -6,14 +6,14 @@ MACRO inv_stack2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN inv_stack2 0 0 ;
-  SIZE 2.490 BY 7.000 ;
+  SIZE 2.550 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 2.980 0.835 3.770 ;
+      RECT 0.665 2.980 0.865 3.770 ;
     END
   END a
   PIN y
@@ -21,7 +21,7 @@ MACRO inv_stack2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.145 2.480 1.345 4.270 ;
+      RECT 1.175 2.480 1.375 4.270 ;
     END
   END y
   PIN vdd
@@ -29,7 +29,7 @@ MACRO inv_stack2
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 2.490 7.000 ;
+      RECT 0.000 6.640 2.550 7.000 ;
     END
   END vdd
   PIN vss
@@ -37,14 +37,14 @@ MACRO inv_stack2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 2.490 0.360 ;
+      RECT 0.000 0.000 2.550 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 2.490 7.000 ;
+      RECT 0.000 0.000 2.550 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 2.480 1.390 4.520 ;
+      RECT 0.365 2.480 1.420 4.520 ;
   END
 END inv_stack2
 

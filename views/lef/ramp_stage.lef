@@ -6,14 +6,14 @@ MACRO ramp_stage
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ramp_stage 0 0 ;
-  SIZE 23.400 BY 14.000 ;
+  SIZE 23.460 BY 14.000 ;
   SYMMETRY X Y ;
   PIN clkb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.380 2.980 0.580 3.770 ;
+      RECT 0.410 2.980 0.610 3.770 ;
     END
   END clkb
   PIN thb1
@@ -21,7 +21,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 13.895 2.980 14.095 3.770 ;
+      RECT 13.925 2.980 14.125 3.770 ;
     END
   END thb1
   PIN thb2
@@ -29,7 +29,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 16.445 2.980 16.645 3.770 ;
+      RECT 16.475 2.980 16.675 3.770 ;
     END
   END thb2
   PIN thb3
@@ -37,7 +37,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 18.995 2.980 19.195 3.770 ;
+      RECT 19.025 2.980 19.225 3.770 ;
     END
   END thb3
   PIN ibias
@@ -45,7 +45,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 14.105 10.025 19.495 10.225 ;
+      RECT 14.135 10.025 19.525 10.225 ;
     END
   END ibias
   PIN dlb
@@ -53,7 +53,7 @@ MACRO ramp_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 11.345 2.480 11.545 4.770 ;
+      RECT 11.375 2.480 11.575 4.770 ;
     END
   END dlb
   PIN vdd
@@ -61,7 +61,7 @@ MACRO ramp_stage
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 23.400 7.360 ;
+      RECT 0.000 6.640 23.460 7.360 ;
     END
   END vdd
   PIN vss
@@ -69,14 +69,14 @@ MACRO ramp_stage
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 23.400 0.360 ;
+      RECT 0.000 0.000 23.460 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 23.400 10.775 ;
+      RECT 0.000 0.000 23.460 10.775 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 22.045 10.770 ;
+      RECT 0.365 0.730 22.075 10.770 ;
   END
 END ramp_stage
 

@@ -6,14 +6,14 @@ MACRO restore
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN restore 0 0 ;
-  SIZE 11.160 BY 7.000 ;
+  SIZE 11.220 BY 7.000 ;
   SYMMETRY X Y ;
   PIN dlb
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 7.775 2.980 7.975 3.770 ;
+      RECT 7.805 2.980 8.005 3.770 ;
     END
   END dlb
   PIN clkb
@@ -21,7 +21,7 @@ MACRO restore
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.675 2.980 2.875 3.770 ;
+      RECT 2.705 2.980 2.905 3.770 ;
     END
   END clkb
   PIN pd
@@ -29,7 +29,7 @@ MACRO restore
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.845 0.775 7.255 0.975 ;
+      RECT 0.875 0.775 7.285 0.975 ;
     END
   END pd
   PIN vdd
@@ -37,7 +37,7 @@ MACRO restore
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 11.160 7.000 ;
+      RECT 0.000 6.640 11.220 7.000 ;
     END
   END vdd
   PIN vss
@@ -45,14 +45,14 @@ MACRO restore
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 11.160 0.360 ;
+      RECT 0.000 0.000 11.220 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 11.160 7.000 ;
+      RECT 0.000 0.000 11.220 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 10.825 5.020 ;
+      RECT 0.365 0.730 10.855 5.020 ;
   END
 END restore
 

@@ -6,14 +6,14 @@ MACRO starved_stage
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN starved_stage 0 0 ;
-  SIZE 4.020 BY 7.000 ;
+  SIZE 3.825 BY 7.000 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 3.480 0.835 4.270 ;
+      RECT 0.665 3.480 0.865 4.270 ;
     END
   END a
   PIN sp
@@ -21,7 +21,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.335 4.775 1.645 4.975 ;
+      RECT 0.365 4.775 1.675 4.975 ;
     END
   END sp
   PIN s
@@ -29,7 +29,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.910 2.980 2.110 5.520 ;
+      RECT 1.940 2.980 2.140 5.520 ;
     END
   END s
   PIN yb
@@ -37,7 +37,7 @@ MACRO starved_stage
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.420 0.730 2.620 1.520 ;
+      RECT 2.450 0.730 2.650 1.520 ;
     END
   END yb
   PIN vdd
@@ -45,7 +45,7 @@ MACRO starved_stage
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 4.020 7.000 ;
+      RECT 0.000 6.640 3.825 7.000 ;
     END
   END vdd
   PIN vss
@@ -53,14 +53,14 @@ MACRO starved_stage
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 4.020 0.360 ;
+      RECT 0.000 0.000 3.825 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 4.020 7.000 ;
+      RECT 0.000 0.000 3.825 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 2.665 5.520 ;
+      RECT 0.365 0.730 2.695 5.520 ;
   END
 END starved_stage
 

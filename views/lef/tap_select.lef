@@ -6,14 +6,14 @@ MACRO tap_select
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN tap_select 0 0 ;
-  SIZE 10.650 BY 7.000 ;
+  SIZE 10.710 BY 7.000 ;
   SYMMETRY X Y ;
   PIN t0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 2.420 2.980 2.620 3.770 ;
+      RECT 2.450 2.980 2.650 3.770 ;
     END
   END t0
   PIN t1
@@ -21,7 +21,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 4.970 2.980 5.170 3.770 ;
+      RECT 5.000 2.980 5.200 3.770 ;
     END
   END t1
   PIN t2
@@ -29,7 +29,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.755 2.980 6.955 3.770 ;
+      RECT 6.785 2.980 6.985 3.770 ;
     END
   END t2
   PIN t3
@@ -37,7 +37,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 9.305 2.980 9.505 3.770 ;
+      RECT 9.335 2.980 9.535 3.770 ;
     END
   END t3
   PIN e0
@@ -45,7 +45,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 0.635 2.980 0.835 3.770 ;
+      RECT 0.665 2.980 0.865 3.770 ;
     END
   END e0
   PIN e1
@@ -53,7 +53,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.185 2.980 3.385 3.770 ;
+      RECT 3.215 2.980 3.415 3.770 ;
     END
   END e1
   PIN e2
@@ -61,7 +61,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 5.735 2.980 5.935 3.770 ;
+      RECT 5.765 2.980 5.965 3.770 ;
     END
   END e2
   PIN e3
@@ -69,7 +69,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 8.285 2.980 8.485 3.770 ;
+      RECT 8.315 2.980 8.515 3.770 ;
     END
   END e3
   PIN eb0
@@ -77,7 +77,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.145 3.730 1.345 4.520 ;
+      RECT 1.175 3.730 1.375 4.520 ;
     END
   END eb0
   PIN eb1
@@ -85,7 +85,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 3.695 3.730 3.895 4.520 ;
+      RECT 3.725 3.730 3.925 4.520 ;
     END
   END eb1
   PIN eb2
@@ -93,7 +93,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 6.245 3.730 6.445 4.520 ;
+      RECT 6.275 3.730 6.475 4.520 ;
     END
   END eb2
   PIN eb3
@@ -101,7 +101,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 8.795 3.730 8.995 4.520 ;
+      RECT 8.825 3.730 9.025 4.520 ;
     END
   END eb3
   PIN y
@@ -109,7 +109,7 @@ MACRO tap_select
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.865 1.775 9.805 1.975 ;
+      RECT 1.895 1.775 9.835 1.975 ;
     END
   END y
   PIN vdd
@@ -117,7 +117,7 @@ MACRO tap_select
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 10.650 7.000 ;
+      RECT 0.000 6.640 10.710 7.000 ;
     END
   END vdd
   PIN vss
@@ -125,14 +125,14 @@ MACRO tap_select
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 10.650 0.360 ;
+      RECT 0.000 0.000 10.710 0.360 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 10.650 7.000 ;
+      RECT 0.000 0.000 10.710 7.000 ;
       LAYER Metal2 ;
-      RECT 0.335 0.730 10.315 5.020 ;
+      RECT 0.365 0.730 10.345 5.020 ;
   END
 END tap_select
 
