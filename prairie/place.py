@@ -516,9 +516,9 @@ class PlacedCell:
     def _rings(self):
         """Each declared ring around everything drawn so far, tied to its net's spine by a Metal5
         strap and stacks down to the ring's Metal1, clear of the ports' Metal3 on that side. The
-        ring carries the net's pin beside the spine."""
+        pin stays on the spine alone, so that a router outside never returns the block's current
+        through the ring."""
         from .ring import draw_ring
-        self.ring_pins = {}
         self.ring_outer = None
         for ring in self.cell_description.rings:
             inner = self.cell.bbox()
@@ -545,22 +545,20 @@ class PlacedCell:
                     break
             if len(ys) < self.TIE_STACKS:
                 raise PlaceError("cell %s: no room for the %s ring's stacks" % (self.cell_description.name, ring.net))
+            # a label without a pin names the ring's net for the guard-ring check and LVS
+            number = self.kit.layer("Metal1").number
+            self.cell.shapes(self.drawing.layout.layer(number, self.kit.text_datatype)).insert(
+                pya.Text(ring.net, pya.Trans(side.center().x, side.center().y)))
             for y in ys:
                 self.drawing.via_stack(self.cell, x, y, "Metal1", "Metal5", rows=self.TIE_ROWS)
                 low, high = min(x, spine.center().x) - 100, max(x, spine.center().x) + 100
                 self.drawing.box(self.cell, "Metal5", low, y - 400, high, y + reach + 400)
-            self.ring_pins[ring.net] = side
 
     def _pins(self):
         outer = self.ring_outer or self.cell.bbox()
         grid = self.grid
         for pin in self.cell_description.pins:
-            if pin.name in self.ring_pins:
-                # the supply comes in on the spine; the ring carries the pin too
-                self.drawing.pin(self.cell, pin.name, "Metal1", self.ring_pins[pin.name])
-                self.pins.append((pin.name, "Metal1", self.ring_pins[pin.name]))
-                layer, box = "Metal5", self.spines[pin.name]
-            elif pin.name in self.supply:
+            if pin.name in self.supply:
                 layer, box = "Metal5", self.spines[pin.name]
             else:
                 node = self.side_pins.get(pin.name)

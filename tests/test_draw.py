@@ -70,6 +70,7 @@ def test_placed_block_of_two_rows(tmp_path):
     # the upper row is mirrored onto the rail that it shares with the lower one
     rows = [line for line in lines if line.startswith("row ")]
     assert len(rows) == 6 and all(line.endswith("upside down %s" % (line.split()[1] == "1")) for line in rows), rows
-    assert sorted(line for line in lines if line.startswith("ringed pin")) == ["ringed pin vss Metal1", "ringed pin vss Metal5"]
+    # the ring is tied to its spine, and the pin stays on the spine alone
+    assert [line for line in lines if line.startswith("ringed pin")] == ["ringed pin vss Metal5"]
     assert "ring without floorplan: refused" in lines
     assert "narrow block: refused, True" in lines

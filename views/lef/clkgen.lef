@@ -84,8 +84,6 @@ MACRO clkgen
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER Metal1 ;
-      RECT 0.030 0.030 0.630 24.620 ;
       LAYER Metal5 ;
       RECT 2.275 1.810 3.275 16.310 ;
     END
