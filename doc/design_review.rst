@@ -394,16 +394,16 @@ One fresh reviewer got the requirements, the plan, ``doc/flipflop.md``, ``doc/la
      - Metal5 columns run over sensitive nodes of the subcells.
      - A column of a clock net crosses the delay path's starved node and the detector inside ``PATH``, and adds coupling that the path's tuning did not see (reasoning on the layout).
      - moderate
-     - None yet. Keep-out regions for columns over named nodes.
-     - The extracted ``path`` and ``phases`` figures.
-     - Open.
+     - The Metal5 columns are gone: the nets between cells run over the rows on Metal3 and Metal4, and ``ramp_stage`` declares ``s`` quiet, so the router charges a toll on every node over its metal and the gates that it drives (``doc/layout.md``).
+     - ``python3 studies/coupling.py`` on the extracted ``clkgen`` against ``ramp_stage`` alone, and the extracted ``codes`` and ``phases`` figures.
+     - Open, under ``open:review:f12_coupling_onto_the_path``. At 3d7a7f2 the block adds 0.30 fF of clock coupling onto ``s`` (0.13 fF from ``ckb``), a worst step of 7.9 mV at code 0, and 3.6 fF from ``ckb`` onto the detector output ``dlb``, which runs beside it to the restoring gate. No keep-out is drawn (R17-1).
    * - F13
      - One supply column a rail, and the block's ``vss`` pin is on the ring.
      - All the ground current of the rows reaches the pin through one spine and the ring's Metal1 (reasoning; no IR-drop run).
      - minor
-     - None yet.
-     - No run yet.
-     - Open.
+     - The supplies reach every rail line from a Metal5 strap through stacks about every 5 um, the ``vss`` pin is on its spine, and the ring is tied to the spine by three stacks of two cuts.
+     - ``python3 studies/ir_drop.py`` on ``clkgen`` extracted with wire resistance (``signoff/ir.toml``).
+     - Open, under ``open:review:f13_supply_resistance``. On the ``phases`` bench at ff, 1.2 V and code 3, on the layout of 3d7a7f2, ``vdd`` drops at most 29.9 mV (2.5 %) at a peak of 4.06 mA and ``vss`` rises at most 23.4 mV at a peak of 3.59 mA. The sign-off benches read an extraction without supply resistance, so no row sees the drop (R17-4).
    * - F14
      - Wide-metal spacing.
      - The placement spaced different nets 230 nm apart, which Mn.e of the kit (240 nm where one line is wider than 0.39 um over more than 1 um) refuses next to a supply or a wide pad. DRC passed only because no such pair was drawn.
@@ -415,9 +415,9 @@ One fresh reviewer got the requirements, the plan, ``doc/flipflop.md``, ``doc/la
      - The rows are not flipped, so neighbouring rows do not share their rails.
      - Each row has its own rails and a channel on both sides, which the issue's placement (alternate rows flipped) would save (reasoning on ``doc/layout.md``).
      - moderate
-     - The leaf cells are drawn in tiers of one row height with their rails on the edges (``prairie/rowcell.py``), so cells abut and a flipped tier shares a rail, as ``dcvs_ff``, ``dcvs_ff_out`` and ``ramp_stage`` already do inside. The placement of the block in flipped rows is the next work item (issue 17).
-     - The ``area`` row, and ``tests/test_rowcell.py`` for the rails on the edges.
-     - Open, with ``clkgen:spec:area``. The leaf cells are ready for flipped rows; the placement is not.
+     - The leaf cells are drawn in tiers of one row height with their rails on the edges (``prairie/rowcell.py``), so cells abut and a flipped tier shares a rail, as ``dcvs_ff``, ``dcvs_ff_out`` and ``ramp_stage`` already do inside. ``prairie/place.py`` places the block's leaf cells in flipped rows (issue 17).
+     - The ``area`` row, ``tests/test_rowcell.py`` for the rails on the edges, and ``tests/test_draw.py`` for the mirrored rows.
+     - Fixed at 3d7a7f2. The placer puts the leaf cells in rows of one width, odd rows mirrored onto shared rails, and ``clkgen`` measures 1545.8 um2 against 2000 (``doc/layout.md``).
 
 Review of the transistors drawn as whole units
 ----------------------------------------------
@@ -716,7 +716,7 @@ After the block was measured at review, one fresh reviewer read the requirements
      - serious
      - The leaf cells are redrawn and the block is placed in flipped rows before the path is reworked, and the extracted node capacitances are carried into the path's schematic study.
      - The order of the work items, and the node capacitances in the closing figures of the layout work item.
-     - The order is set in the work items, where "Leaf cells that abut" (issue 16) and "The block in flipped rows" (issue 17) come before the path's rework (issue 18). The leaf cells are redrawn in row cells: by ``signoff extract`` at 8a99c7b the ramp node ``s`` carries 10.8 fF of wiring in ``clkgen`` (14.8 fF at 3113589), ``ckb`` 32.1 fF (45.1) and ``pd`` 13.9 fF (22.4) (``doc/layout.md``). The placement in flipped rows waits for issue 17, and the rows that are not flipped stand as ``open:review:f15_unflipped_rows``.
+     - The order is set in the work items, where "Leaf cells that abut" (issue 16) and "The block in flipped rows" (issue 17) come before the path's rework (issue 18). The leaf cells are redrawn in row cells: by ``signoff extract`` at 8a99c7b the ramp node ``s`` carries 10.8 fF of wiring in ``clkgen`` (14.8 fF at 3113589), ``ckb`` 32.1 fF (45.1) and ``pd`` 13.9 fF (22.4) (``doc/layout.md``). In the flipped rows of 3d7a7f2 the wiring report gives 11.2 fF on ``s``, 29.8 fF on ``ckb`` and 13.2 fF on ``pd`` (``doc/current_budget.md``), the node capacitances for the path's rework.
 
 Review of the row-cell generator
 --------------------------------
@@ -797,3 +797,118 @@ The leaf cells are drawn by the row-cell generator (``prairie/rowcell.py``, ``do
      - The comments are corrected, and a cell without diffusion breaks is not planned again.
      - This row and the tests of R16-3 to R16-5.
      - Fixed.
+
+Review of the block in flipped rows
+-----------------------------------
+
+The block is placed by the new placer (``prairie/place.py``, ``doc/layout.md``). A first fresh review was made on the issue, the plan and a summary of the intended design before the placer was written, and its report was lost when the machine that held it was shut down. One fresh reviewer then got the same brief again after the work: the requirements (issue 17 and the locked specification), the plan, the earlier reviews and a summary of the design as built, with no code. It read the kit's rule tables and reasoned every case by hand; it ran nothing. The rows below are its findings in its order, and the status column gives what we ran against each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 6 20 16 16
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R17-1
+     - The ramp node is kept clear by a toll, not by a rule.
+     - A clock route beside the ramp node on the next track pays no toll and couples about 0.085 fF/um. ``clk2`` and ``clk2_b`` toggle as the ramp starts, so a 10 um run beside ``clk2`` would move D by about 9 ps in alternate cycles, about 0.9 points between the phases (reasoning).
+     - high
+     - A keep-out around the ramp node and the detector input on the routing layers, with the router failing where no route exists, and the quiet set open to more nets.
+     - ``studies/coupling.py`` on the extracted ``clkgen`` against ``ramp_stage`` alone.
+     - Open, under ``open:review:f12_coupling_onto_the_path``. At 3d7a7f2 the block adds 0.30 fF of clock coupling onto ``s`` (0.13 fF from ``ckb``, 0.12 fF from the stage's own output ``dlb``, 0.04 fF from ``clk``), a worst step of 7.9 mV at code 0 over the least 44.9 fF of ``s`` by an AC run, and 3.6 fF from ``ckb`` onto ``dlb`` (``doc/layout.md``, Coupling onto the ramp node). The toll stays; no keep-out is drawn, and no router test of a net forced over a quiet node exists. The study fails on a netlist without the victim, not on one without any coupling capacitor.
+   * - R17-2
+     - The block's GDS is 91 KB against 50 KB.
+     - Every cell's file with its hierarchy must be under 50 KB (reasoning on the size given).
+     - high
+     - A census by layer and kind, one shape a straight run, one cell a stack kind, arrays along the rails.
+     - ``tests/test_views.py``.
+     - Open, under ``open:test:clkgen_gds_size``. A census of ``build/gds/clkgen.gds`` at 3d7a7f2 gives 58 cells, 655 instances and about 900 shapes; the leaf cells take most of the file (``dcvs_ff_out``, ``bias``, ``ramp_stage`` and ``rsync`` about 48 KB by the same count), and the placement of the block itself about 9 KB. The routes are merged per layer and the stacks are one cell placed by reference already. ``clkgen.gds`` is 90.9 KB and ``delay_path_taps.gds`` 80.1 KB.
+   * - R17-3
+     - The lone delay path no longer has the block's layout.
+     - The ``codes`` deck's lone path and the block's path carry different wiring on the ramp node, ``ckb`` and ``pd``; each fF on the ramp node moves D by about 1.6 %, about 0.2 points of duty (reasoning).
+     - high
+     - D also measured inside the extracted block, and the lone path held to it within 5 ps.
+     - The ``codes`` bench.
+     - Open, under ``open:review:r17_3_lone_path``. The lone copy places the block's own extracted leaf cells (``XLONE_PATH_DEC``, ``_ST``, ``_RES``, ``_BIAS``), so the wiring inside the cells is the block's, but the routes between them are not in it. The ``codes`` bench also measures D of the block's own path (``d_blockN_ps``). In the sign-off run of 3d7a7f2 the block's D is longer than the lone copy's by 13.4 / 13.5 / 10.6 ps at code 0 and 14.9 / 15.0 / 11.7 ps at code 3 (tt/ss/ff), against 1.4 to 1.7 ps in the placement before, and the 5 ps that the reviewer asks for is missed.
+   * - R17-4
+     - One single-cut stack may feed a rail piece that carries an output stage.
+     - A single-cut stack of four cuts is about 36 ohm; an output stage's 1.5 to 2 mA peak through one would drop 54 to 72 mV on the edge being timed. The benches read an extraction without supply resistance (reasoning).
+     - high
+     - Stacks sized for each rail piece's peak current, both spines near the output stages, and the benches rerun with the extracted supply resistance.
+     - The IR-drop run (``studies/ir_drop.py``), which fails on a netlist whose supplies are not split into pieces.
+     - Open, under ``open:review:f13_supply_resistance``. The IR-drop run on the layout of 3d7a7f2 (``phases`` at ff, 1.2 V, code 3, ``signoff/ir.toml``) gives at most 29.9 mV on ``vdd`` at a peak of 4.06 mA and 23.4 mV on ``vss`` at 3.59 mA, over 95 and 190 pieces of the two nets, each piece's worst instant. The study fails when the supplies are not split into pieces. The stacks were not resized, and ``phases`` and ``codes`` were not rerun with the supply resistance.
+   * - R17-5
+     - Clocked cells abut the starved stage and the bias, and the bias line is not quiet.
+     - ``IN`` (the clock buffer) abuts ``PATH/ST`` and ``SYNC`` abuts ``PATH/BIAS``, sharing rail pieces and leaving cross-boundary coupling that the toll does not see; the bias line allows about 0.9 fF from a full-swing net for 10 mV of ripple (reasoning).
+     - high
+     - A tie column with shields between the clocked cells and the path, the bias line and the detector output in the quiet set.
+     - The coupling report extended to the bias line, and the bias ripple on the extracted block.
+     - Open, under ``open:review:r17_5_path_neighbours``. The floorplan is unchanged and no shield column is drawn. The coupling study gives ``ckb`` 0.35 fF and ``clk`` 0.04 fF onto ``s``; no coupling figure or ripple run was made for the bias line on the extracted block.
+   * - R17-6
+     - The wiring of ``ckb`` and the pull-down gate nodes is left to the routing order.
+     - T3's targets (``ckb`` at most 15 fF, the pull-down gate nodes at most 10 fF) are missed if ``ckb`` is routed late across the block (reasoning).
+     - medium
+     - Route ``ckb`` and ``pd`` first at double space, with ``IN`` in the middle of its sinks, and try a four-row floorplan.
+     - ``python3 studies/current_budget.py wiring``.
+     - Open, under ``open:review:t3_wiring``. At 3d7a7f2 ``ckb`` carries 29.81 fF (32.12 at 28099d2), ``pd`` 13.21 fF (13.92), the other switched nets 68.0 uA (65.7) and all of them 119.7 uA (121.0) against 15 fF, 10 fF, 25 uA and 60 uA (``doc/current_budget.md``). Most of ``ckb``'s wiring is inside the leaf cells that it drives, so the routing order alone cannot reach 15 fF.
+   * - R17-7
+     - Paired nets are not routed as pairs.
+     - ``phi1`` and ``phi2``, and ``clk2`` and ``clk2_b``, are routed one at a time; 3 fF more on one phase costs about 2 ps of fall time on it alone (reasoning).
+     - medium
+     - Route each pair together with equal layers, lengths and neighbours.
+     - The wiring table of each pair.
+     - Open, under ``open:review:r17_7_paired_nets``. At 3d7a7f2 ``phi1`` carries 16.40 fF and ``phi2`` 14.90 fF (1.50 fF, 10 % apart), ``clk2`` 3.80 fF and ``clk2_b`` 2.17 fF. Pairs are not routed together.
+   * - R17-8
+     - The mirror is split across two cells, two wells and free turns.
+     - The reference in ``PATH/BIAS`` and the source in ``PATH/ST`` stand 14 um apart in different wells, and a turn may reverse one half (reasoning).
+     - medium
+     - The reference, the source and their dummies in one matched cell of fixed orientation.
+     - ``gaps_mc`` at code 3, and the extracted ramp-to-bias current ratio.
+     - Not taken as stated. The 1 : 10 mirror of the ramp has its reference and its source in the upper tier of ``ramp_stage``, one cell, one well, which turns as a whole; ``bias`` only makes ``ibias``. Its lack of dummies stands under ``open:review:r16_6_ramp_source_dummies``.
+   * - R17-9
+     - The area row leaves the list with 454 um2 left for the path rework.
+     - Once ``clkgen:spec:area`` leaves the list, any later miss fails CI, and the path rework adds devices and possibly decoupling of the bias line (550 to 650 um2, T4) (reasoning).
+     - medium
+     - The closing note gives the leaf cell area, each row's fill and the ring, and the floorplan keeps a reserve.
+     - The ``area`` row.
+     - Figures given in ``doc/layout.md`` (Area): 1545.8 um2, of which leaf cells 1170.1, empty row ends 84.7 and the ring, spines and stubs 291.0. The row leaves the list, so the path rework must stay within 2000 um2 or fail CI; the empty row ends are the reserve.
+   * - R17-10
+     - The LU.b measurement can pass on the ring and on fill.
+     - On a block 24.7 um tall every point is within 12.4 um of the ring, so the rows' own ties are never tested; uncontacted Activ fill could count as a tie (reasoning).
+     - medium
+     - Count only contacted ties, measure every point, and report the block with its ring removed.
+     - ``tests/test_lu_b.py`` and ``make checks``.
+     - Fixed. ``prairie.checks.lu_b`` counts pSD Activ outside NWell with a Cont under Metal1 only (cases ``floating_tie`` and ``bare_tie`` fail), measures the Euclidean distance from every point (case ``hand``, 15 um, and the just-past case at 20.1 um), and runs on every cell. On the ``guard_ring_removed`` copy of 3d7a7f2 ``clkgen`` measures 2.330 um, as with the ring, so the rows' ties set the figure.
+   * - R17-11
+     - The layout faults are written against fixed geometry.
+     - A strap at fixed coordinates may short other nets or none once the routes move (reasoning).
+     - medium
+     - Each layout fault names its nets and acts on the routed shapes.
+     - signoff's ``faults`` check.
+     - Fixed. ``phi1_short_clk2`` joins the drawn pin stubs of ``phi1`` and ``clk2`` past the outline, and lvs reports ``the ports phi1 and clk2 are shorted``; ``guard_ring_removed`` leaves the declared rings out of the drawing and the guard-ring check reports the open ring. Both were run on patched copies of 3d7a7f2. The mirror drain open is not planted yet (``open:fault:mirror_drain_open``).
+   * - R17-12
+     - The router and the placer need determinism, count limits and a new time estimate.
+     - Iteration over strings in a set would change the routes with the hash seed, and a met row could flip between CI runs (reasoning).
+     - medium
+     - Nets ordered by name, ties broken by insertion count, count limits, and CI timed again.
+     - A build with two hash seeds compared.
+     - Checked by a run: ``make views`` with ``PYTHONHASHSEED=0`` and ``1`` on copies of 3d7a7f2 gave every one of the 22 GDS files geometrically equal (KLayout's ``LayoutDiff``), and equal to the main build. The fixed point and the router are limited by count. No committed test repeats the comparison. CI's time is in ``doc/ci_budget.md``.
+   * - R17-13
+     - The router's rule model on a half-pitch grid.
+     - Lone via landings under Mn.d, wide merged lines under Mn.e, cells off the grid, and antennas on long routes to small gates (reasoning).
+     - low
+     - Model each rule in the router and snap cells to the 255 nm grid.
+     - drc on the block.
+     - Fixed but for antennas. No Via3 is placed on a pin's own node, cells are whole slots wide from a first strip at 510 nm, and signoff's drc passes on every cell at 3d7a7f2. signoff does not run the antenna rules, and no own antenna check exists; listed as ``open:review:r17_13_antenna``.
+   * - R17-14
+     - The LEF supply pins and pin access.
+     - A ``vss`` pin on the ring's Metal1 lets a top-level router return the block's current through the ring (reasoning).
+     - low
+     - Supply pins on Metal5 only, and the LEF obstructs Metal1 to Metal5 over the rows.
+     - signoff's ``lef`` check.
+     - Fixed. The ``vss`` pin is on the Metal5 spine alone, and the ring carries a label without a pin for the guard-ring check and LVS. The LEF's obstructions cover Metal1 to Metal5 over the block and leave the pin stubs open. Checked by signoff's ``lef``, ``lvs`` and ``drc`` and by ``make checks`` on the change.

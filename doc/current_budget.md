@@ -146,6 +146,38 @@ Every target is missed. `ckb` and `pd` take 55.2 uA of the 121 uA, and their wir
 
 The nets left out carry 59.3 fF at code 0 and 62.7 fF at code 3. The largest are the ramp node `xpath_xst_s` (10.8 fF, 0.03 to 1.08 V at code 0 and 0.02 to 0.92 V at code 3), the restoring gate's inner node `xpath_xres_pm` (7.4 fF, from 0.42 or 0.44 V to 1.22 V), the four stack nodes of the enables `xff_pe1a` to `xff_pe2b` (16.6 fF, from about 0.5 V to 1.23 V) and one static decoder output at each code (`xpath_thb1`, 11.8 fF, at code 0 and `xpath_thb3`, 10.1 fF, at code 3), which coupling moves by 0.26 to 0.29 V about its rail.
 
+### After the placement in flipped rows
+
+The same commands on the views of 3d7a7f2 (leaf cells in flipped rows, nets over the rows, cells turned by the placer). The extraction had 55 nets (sha256 6c99400733e3), and the two runs drew 861.1 uA at code 0 and 861.5 uA at code 3. Codes 0 and 3 again gave the same rates and currents:
+
+| net | wiring before (fF) | wiring after (fF) | rises per ns | current after (uA) |
+|---|---:|---:|---:|---:|
+| `ckb` | 32.12 | 29.81 | 1.000 | 35.8 |
+| `pd` | 13.92 | 13.21 | 1.000 | 15.9 |
+| `xpath_dlb` | 7.68 | 8.81 | 1.000 | 10.6 |
+| `xff_mb` | 16.08 | 16.43 | 0.500 | 9.9 |
+| `phi1` | 15.86 | 16.40 | 0.500 | 9.8 |
+| `phi2` | 14.29 | 14.90 | 0.500 | 8.9 |
+| `ck` | 5.09 | 4.33 | 1.000 | 5.2 |
+| `xff_m` | 6.84 | 7.23 | 0.500 | 4.3 |
+| `xff_e2` | 6.37 | 6.55 | 0.500 | 3.9 |
+| `xff_e1` | 5.32 | 5.60 | 0.500 | 3.4 |
+| `xff_s1b` | 5.21 | 5.37 | 0.500 | 3.2 |
+| `xff_s2b` | 4.70 | 4.85 | 0.500 | 2.9 |
+| `clk2` | 3.58 | 3.80 | 0.500 | 2.3 |
+| `xsync_ckf` | 1.86 | 1.90 | 1.000 | 2.3 |
+| `clk2_b` | 2.02 | 2.17 | 0.500 | 1.3 |
+| `clk`, driven by the bench | 2.81 | 9.92 | 1.000 | not counted |
+
+| target | limit | before | after | margin after |
+|---|---:|---:|---:|---:|
+| `ckb` | 15 fF | 32.12 | 29.81 | 14.81 fF over |
+| pull-down gate nodes (`pd`) | 10 fF | 13.92 | 13.21 | 3.21 fF over |
+| the other switched nets | 25 uA | 65.72 | 68.04 | 43.04 uA over |
+| all switched nets | 60 uA | 120.96 | 119.66 | 59.66 uA over |
+
+The placement took 2.3 fF off `ckb` and 0.7 fF off `pd`, and every target is still missed. Most of the wiring of these nets lies inside the leaf cells that they drive and not between them: `ckb` reaches the clamp and the restoring gate in the path and the flip-flop's clocked devices, and the routes over the rows add only a part of its 29.8 fF. `clk` grew from 2.8 to 9.9 fF because its pin now sits on the left edge and its route crosses the block to the clock buffer; the bench drives it, so it is not counted. The targets wait for the path's rework (issue 18) and the clock node's (issue 19), and stand as `open:review:t3_wiring` in `signoff/pending`.
+
 ## Runs
 
 - Present path: `python3 studies/current_budget.py` (corners tt, ss and ff, codes 0 and 3) on `build/prairie.spice` as built from the cells of commit cb11200 (the ramp in the one cell `ramp_stage`, a 40 um source, 1.2 um banks and an 8 um detector NMOS). The study printed the netlist's sha256 as c8e691b78e66. An earlier run on the same tree with a 4 um detector NMOS gave every line within 5 uA of these. Twelve ngspice runs, three at a time with one thread each, took 80 s.

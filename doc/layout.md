@@ -20,35 +20,92 @@ The rppd resistors of `bias` stand in bays of their own beside the devices, wher
 
 The rows were first 6.0 um high, with NMOS fingers up to 1.14 um. The 2 um NMOS devices of the block then folded into twice their fingers, and the extracted block had 322 devices against 232 with the two-row cells, which made the sign-off's benches about 43 % slower, 3370 s against 2352 s for the spec check of `.ci/run` on 2 cores (c4e2ad9 against 2010c35). At 7.0 um the block has 258 devices, and the leaf cells of `clkgen` cover 1149 um2 against 1172 um2 at 6.0 um.
 
-A cell whose description carries a floorplan is drawn by `prairie.place` as its subcells. Each subcell is drawn once and placed as an instance, so a block's GDS holds every leaf cell once. `delay_path` and `clkgen` are drawn this way:
+A cell whose description carries a floorplan is drawn by `prairie.place` from its leaf cells. Each leaf cell is drawn once and placed as an instance, so a block's GDS holds every leaf cell once. A floorplan entry `INST/SUB` opens the placed instance `INST` and puts its subcell `SUB` in that row, and a cell of two tiers is named in both of its rows. These blocks are drawn this way:
 
 | cell | floorplan, bottom row first |
 |---|---|
-| `delay_path` | `BIAS`, then `DEC ST RES` |
-| `delay_path_taps` | `BIAS`, then `MIR`, then `SEL DEC`, then `CHAIN ST RES` |
-| `clkgen` | `PATH`, then `FF`, then `IN SYNC` |
+| `delay_path` | `ST DEC`, then `ST RES`, then `BIAS` |
+| `delay_path_taps` | `BIAS`, then `MIR ST SEL`, then `DEC RES CHAIN` |
+| `clkgen` | `PATH/ST IN PATH/DEC FF`, then `PATH/ST PATH/RES FF`, then `PATH/BIAS SYNC` |
 
-A new block needs only its instances and a floorplan in `prairie/cells.py`. The writers are not touched.
+`clkgen` opens `PATH`, so the delay path's four cells stand in the block's own rows and `delay_path` is not placed inside it. A new block needs only its instances and a floorplan in `prairie/cells.py`. The writers are not touched.
 
 ## Placement and routing
 
-The cells of a row stand 1 um apart with their bottoms aligned. A routing channel runs below, between and above the rows.
+The leaf cells stand in rows of one tier (7.0 um) and one width. Every odd row is mirrored, so two neighbouring rows share the rail on their common edge and the rails alternate `vss`, `vdd`, `vss` up the block. A cell of two tiers starts on an even row. The cells of a row abut, left to right in the floorplan's order, and a cell of two tiers stands as far right as its furthest left neighbour in either of its rows. The block is as wide as its widest row, and shorter rows end short of it.
 
-- Each net between subcells gets a Metal4 track in one channel, the one that needs the least climbing. Nets whose spans leave room share a track.
-- Each pin reaches its track through a Metal5 column. A column starts on a stack from one of the net's Metal2 nodes in the row cell, or, where no column fits over them, on a stack at the end of a Metal3 jog of up to 4 um from one of them. Row cells leave Metal3 to Metal5 free, so a column may cross other cells.
-- Two columns of different nets keep 230 nm apart where their rows or channels overlap. Where two columns meet one channel from opposite sides at one x, the track of the column from below is placed below the other's, with a free track between them, because each column runs 250 nm past its own track. Without the free track the first drawing of the ramp failed M5.b, and the first drawing of the tap path shorted `sp` to `eb1`.
-- The rails of a row at one height are bridged on Metal1 across the gaps. One wide column takes each such rail to the channel on its own side of the row, so a rail on the bottom edge goes down and one on the top edge up, and the shared rail in the middle of a two-tier cell goes down for `vss` and up for `vdd`, across the other tier on Metal5. A 1 um Metal5 spine at the left edge (`vss`) and at the right edge (`vdd`) joins the supply tracks of every channel through via arrays (`Drawing.strap`).
-- The block's signal pins are its Metal4 tracks, and its supply pins are the spines. A placed subcell such as `PATH` is reached the same way, through Via4 on its tracks and from the ends of its spines.
+- Where two cells of a row leave a gap, the rails are bridged on Metal1, and the N-well and pSD are bridged too where the gap is under NW.b (0.62 um) or pSD.b (0.31 um). Facing ties of two rows stand 60 nm either side of the shared rail line, and the gap between them is filled with Activ where both rows have a tie, so that Act.b holds.
+- Each cell may be turned left to right. The placer turns one cell at a time where that shortens the half perimeter of the nets between cells, until no turn helps.
+- Nets between cells are routed over the rows on Metal3, which runs along the rows, and Metal4, which runs across them, on the row cells' own grid of 255 nm by 250 nm. A node is a 290 nm square and nodes of different nets keep 210 nm apart. Each net starts at its Metal2 nodes in the leaf cells through Via2, and a negotiated A* router joins them as in the row cells. No Via3 is placed on a pin's own node, so that no Metal3 island under M3.d's least area is left between a Via2 and a Via3.
+- A cell may name quiet nets (`ramp_stage` names its ramp node `s`). Every node over the quiet net's wiring, strips and the gates that it drives costs 200 against 10 for a plain step, so other nets cross it only where a detour would be more than about 20 nodes long.
+- A 1 um Metal5 strap runs over every rail line, and single-cut stacks from Metal1 to Metal5 reach the rail about every 5 um where the cells' Metal2 leaves room, at least one on every piece of rail. The `vss` straps end on a 1 um spine over the left end of the rows and the `vdd` straps on one over the right end, so the two combs interleave and each strap stops 0.6 um short of the other supply's spine. A block too narrow for both combs is refused.
+- The block's signal pins are Metal3 stubs from the router's side columns to the outline, over the ring. Its supply pins are the Metal5 spines.
 
 Port labels of the leaf cells stay in their own cells, and `delay_path` and `clkgen` pass signoff's `lvs` check with them.
 
+### Area
+
+`clkgen` measures 62.71 x 24.65 um, 1545.8 um2 by signoff's `area` figure at 3d7a7f2, against the 2000 um2 of the `area` row and the plan's aim of 1200 um2. The seven leaf cells take 1170.1 um2 of it, the empty ends of the two lower rows right of the flip-flop 84.7 um2, and the ring with its clearance, the spines and the pin stubs the other 291.0 um2. These parts were measured on the placed instances of `build/gds/clkgen.gds` from `make views` at 3d7a7f2. The top row (`bias` and `rsync`, 59.2 um) sets the width, and `bias` alone is 338.3 um2, so the aim needs smaller leaf cells rather than another placement. In the placement before this one (8a99c7b), each subcell was a row of its own width with routing channels between rows, and the block measured 4175 um2. `delay_path` now measures 1009.8 um2 and `delay_path_taps` 1006.7 um2, in the same run.
+
+![clkgen](clkgen.png)
+
+The picture is `doc/clkgen.png`, made by `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/picture.py -rd gds=build/gds/clkgen.gds -rd png=doc/clkgen.png` after `make views` at 3d7a7f2. The ramp stage's two tiers are at the lower left, the flip-flop's at the lower right, and `bias` with its two resistors at the upper left.
+
+## Coupling onto the ramp node
+
+The path was tuned on `ramp_stage` alone, so the block's wires must add little coupling from the clock's nets onto the ramp node `s` and the detector output `dlb` (design review, F12). `ramp_stage` declares `s` quiet, and the block's router keeps its Metal3 and Metal4 off the node's metal and the gates that it drives wherever it can. `dlb` is a pin and is routed to the restoring gate like any other net.
+
+`python3 studies/coupling.py` sums the extracted wiring capacitors (`Cw`) between each of the two nets and every other net, in the extracted `clkgen` and in the extraction of `ramp_stage` alone, and names the cell's nets as the block does through the ports of `PATH` and `ST` in `prairie.cells` (`clkb` is `ckb`, `dlb` is `xpath_dlb`, `s` is `xpath_xst_s`). The clock nets are those that move on every cycle of `clk` in the `phases` runs of the wiring report: `clk`, `ckb`, `ck`, `pd`, `xsync_ckf`, `xpath_dlb` and `xpath_xres_pm`. The capacitance of `s` itself, banks and devices included, is measured by an AC run of the extracted block at tt and 1.2 V, with `clk` high so that the clamp is off, `s` held at 0 V and at 0.4 V, just under the detector's threshold, and at 1 and 10 GHz. Below 1 GHz the source's gate follows `s` through the mirror and adds about 160 fF at 1 MHz, which the edge of a clock net does not see. The step on `s` takes every clock net as switching the same way at once, dV = 1.2 V x C added / C(s), with the least C(s) of each code. The study fails on a missing or unreadable netlist, a netlist without its subcircuit, a line or value that it cannot read, a cell whose ports differ from its description, and a victim or clock net that is absent.
+
+We ran it on the views of 3d7a7f2 with the study of e607ff1, after `make views`, `signoff extract signoff/clkgen.toml clkgen` and `signoff extract signoff/clkgen.toml ramp_stage --to build/extracted` (sha256 6c99400733e3 and 71a48b802967), as `python3 studies/coupling.py build/extracted/clkgen.spice --cell build/extracted/ramp_stage.spice`, in 5 s on one core. On `s`:
+
+| aggressor | `clkgen` (fF) | `ramp_stage` (fF) | added (fF) |
+|---|---:|---:|---:|
+| `xpath_ibias` | 2.356 | 2.371 | -0.015 |
+| `xpath_dlb` (clock) | 0.546 | 0.425 | +0.121 |
+| `ckb` (clock) | 0.354 | 0.225 | +0.129 |
+| `xpath_thb1` | 0.172 | 0.140 | +0.032 |
+| `xpath_thb2` | 0.145 | 0.126 | +0.019 |
+| `xpath_xbias_vbn` | 0.043 | 0 | +0.043 |
+| `clk` (clock) | 0.041 | 0 | +0.041 |
+| `xpath_xbias_ns` | 0.035 | 0 | +0.035 |
+| `pd` (clock) | 0.002 | 0 | +0.002 |
+| clock nets together | 0.945 | 0.650 | +0.295 |
+| every aggressor together | 4.331 | 3.919 | +0.413 |
+| every net, `vdd` and `vss` included | 11.218 | 10.401 | +0.817 |
+
+The bank nodes (`xpath_xst_b1` to `b3`, 0.28, 0.22 and 0.11 fF) and `xpath_thb3` (0.03 fF) are the same in both and are left out of the table.
+
+| code | least C(s) (fF), at 0 V and 10 GHz | step from the added clock coupling (mV) | step from all clock coupling in `clkgen` (mV) |
+|---|---:|---:|---:|
+| 0 | 44.89 | +7.89 | +25.27 |
+| 1 | 47.59 | +7.44 | +23.83 |
+| 2 | 50.28 | +7.05 | +22.56 |
+| 3 | 53.02 | +6.68 | +21.39 |
+
+The block adds 0.30 fF of clock coupling to the 0.65 fF that the cell has of its own, 0.13 fF of it from `ckb` and 0.12 fF from the stage's own output `dlb`, so the worst step that the tuning did not see is 7.9 mV at code 0. On `dlb` the block adds 6.72 fF of wiring to the 2.09 fF of the cell, because the net leaves the cell for the restoring gate beside `ckb`, which goes to the same gate:
+
+| aggressor | `clkgen` (fF) | `ramp_stage` (fF) | added (fF) |
+|---|---:|---:|---:|
+| `ckb` (clock) | 3.625 | 0 | +3.625 |
+| `xpath_xst_s` | 0.546 | 0.425 | +0.121 |
+| `xpath_ibias` | 0.420 | 0.021 | +0.398 |
+| `pd` (clock) | 0.257 | 0 | +0.257 |
+| `xpath_xres_pm` (clock) | 0.209 | 0 | +0.209 |
+| `clk` (clock) | 0.077 | 0 | +0.077 |
+| clock nets together | 4.168 | 0 | +4.168 |
+| every aggressor together | 5.406 | 0.618 | +4.789 |
+| every net, `vdd` and `vss` included | 8.806 | 2.091 | +6.715 |
+
+On the views of 52a3871, before cells were turned, the same study gave 0.18 fF of added clock coupling on `s` and 0.19 fF from `ckb` on `dlb`, where `thb2` (2.68 fF) ran beside it instead. Turning the cells brought the route of `ckb` beside `dlb` from `ST` to `RES`. The capacitance of `dlb` was not measured, so no step is given for it. Not run: the other corners, the corners' own supplies, and a transient of the path with and without the block's wiring, so the shift of the delay that these steps cause is not known beyond the extracted benches of the sign-off run.
+
 ## Guard ring
 
-`clkgen` declares a P+ substrate ring on `vss`, 0.6 um of diffusion 1 um outside everything else (`prairie.ring`). Its contacts are four array instances. The `vss` spine reaches the ring through a Metal5 strap and three stacks down to the ring's Metal1, and the ring carries the `vss` pin. The rows keep their own ties, so the ring is not needed for LU.b. `make checks` runs the `guard_ring` check on every cell that declares a ring, and the `guard_ring_removed` fault leaves the ring out of the drawing.
+`clkgen` declares a P+ substrate ring on `vss`, 0.6 um of diffusion 1 um outside everything else (`prairie.ring`). Its contacts are four array instances. The `vss` spine reaches the ring through three Metal5 straps, each with a stack of two cuts a level down to the ring's Metal1, placed clear of the pin stubs on that side. The `vss` pin is on the spine alone, so that a router outside the block never returns its current through the ring, and the ring's Metal1 carries a label without a pin, which the guard-ring check and LVS read. The rows keep their own ties, so the ring is not needed for LU.b. `make checks` runs the `guard_ring` check on every cell that declares a ring, and the `guard_ring_removed` fault leaves the ring out of the drawing.
 
 ## Latch-up
 
-`make checks` measures LU.b on every cell with `prairie.checks.lu_b`. It takes the N+ Activ outside NWell of the flattened cell, channels included as in the kit's deck, and finds the largest Euclidean distance from any point of it to the nearest substrate tie, which is pSD Activ outside NWell carrying a Cont under Metal1. The ties are grown by an inscribed 256-gon and the radius is bisected to 1 nm, so a figure is never under the true distance and at most 4 nm over it near the 20 um limit. On the layouts of 28099d2, `clkgen` and `delay_path` both measure 2.33 um (margin 17.67 um), set by the rail ties of the row cells, and no other cell measures more.
+`make checks` measures LU.b on every cell with `prairie.checks.lu_b`. It takes the N+ Activ outside NWell of the flattened cell, channels included as in the kit's deck, and finds the largest Euclidean distance from any point of it to the nearest substrate tie, which is pSD Activ outside NWell carrying a Cont under Metal1. The ties are grown by an inscribed 256-gon and the radius is bisected to 1 nm, so a figure is never under the true distance and at most 4 nm over it near the 20 um limit. On the layouts of 28099d2, `clkgen` and `delay_path` both measure 2.33 um (margin 17.67 um), set by the rail ties of the row cells, and no other cell measures more. On the flipped rows of 3d7a7f2, `make checks` gives `clkgen` 2.330 um again (margin 17.670 um).
 
 ## Size
 
@@ -64,9 +121,7 @@ Before placement the block was drawn flat by the two-row generator, and after ex
 
 On the flat strip `phi2` ran beside the master's node `m` with about 9 fF of coupling, and `ckb`, `pd` and the bias nodes ran beside each other for up to 170 um. Placed, the block's nets between subcells carry 441 fF of wiring capacitance in all, 42 fF of it on `ckb` and 31 fF on `pd`, by `signoff extract` on commit af8a900's layout. We tried two other floorplans of the same rows. Neither lowered the wiring on `ckb` or in all.
 
-The last two rows' areas are signoff's `clkgen.area_um2` in the sign-off runs of the final flip-flop cells (doc/flipflop.md) and of the whole units (below), and each GDS is `build/gds/clkgen.gds` from `make views`. The picture is `doc/clkgen.png`, made by `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/picture.py -rd gds=build/gds/clkgen.gds -rd png=doc/clkgen.png` after `make`.
-
-![clkgen](clkgen.png)
+The last two rows' areas are signoff's `clkgen.area_um2` in the sign-off runs of the final flip-flop cells (doc/flipflop.md) and of the whole units (below), and each GDS is `build/gds/clkgen.gds` from `make views`.
 
 ## Row cells against the two-row cells
 
@@ -144,7 +199,8 @@ The second and third rows were measured on `make views` of the working tree, the
 
 ## Departures from the plan
 
-- The plan places the leaf cells in rows of one width, alternate rows flipped onto shared rails, with the nets over the rows. The leaf cells are ready for that, and a cell of two tiers already shares its middle rail, but the block is still placed as before, each subcell a row of its own width with channels between the rows. The placement in flipped rows is the next work item.
+- The plan routes the nets between cells over the rows and adds a channel only where a row needs a track more. The router closes every net over the rows of the three placed blocks, so no channel is drawn, and a block whose nets do not close over the rows fails to draw.
+- The plan keeps the clock nets clear of the ramp node and the detector. The router charges a toll over the ramp node's own metal and gates instead of a keep-out, and the detector output `dlb` is not protected (Coupling onto the ramp node).
 - The row cells carry their own ties and no N-well ring is declared, so `clkgen` has the substrate ring alone.
 - The plan draws devices as SG13_dev PCells with the PCell's ng. The generator draws transistors itself, folded into the fingers that its row holds, and keeps the PCells for resistors only. A finger under 300 nm is drawn with 300 nm of diffusion under its strips, as the PCell draws it. LVS compares the folded device with the description's within 1 %, after parallel fingers are merged, so the descriptions keep their own finger counts.
-- The fresh review of the row-cell generator is in `doc/design_review.rst` (R16-1 to R16-9), and the review of the generator before it (G1 to G8).
+- The fresh review of the placement in flipped rows is in `doc/design_review.rst` (R17-1 to R17-14), that of the row-cell generator (R16-1 to R16-9), and the review of the generator before it (G1 to G8).
