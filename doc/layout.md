@@ -99,6 +99,19 @@ The block adds 0.30 fF of clock coupling to the 0.65 fF that the cell has of its
 
 On the views of 52a3871, before cells were turned, the same study gave 0.18 fF of added clock coupling on `s` and 0.19 fF from `ckb` on `dlb`, where `thb2` (2.68 fF) ran beside it instead. Turning the cells brought the route of `ckb` beside `dlb` from `ST` to `RES`. The capacitance of `dlb` was not measured, so no step is given for it. Not run: the other corners, the corners' own supplies, and a transient of the path with and without the block's wiring, so the shift of the delay that these steps cause is not known beyond the extracted benches of the sign-off run.
 
+## Supply drop
+
+`python3 studies/ir_drop.py` runs the `phases` bench on `clkgen` extracted with wire resistance (`signoff extract signoff/ir.toml clkgen --to build/extracted_rc`, `parasitics = "rc"`) and writes every piece of `vdd` and `vss` that the extraction splits the nets into. For each supply it gives the largest difference between the pin and any piece over the run, signed so that a drop narrows the devices' supply, and the peak current through the pin. The study fails when the supplies are not split into pieces, when a piece hangs on no resistor to the pin, and on a netlist older than the layout. Its hand case is two rails of known resistance carrying a known pulse (`tests/cases/ir_drop/`).
+
+On the layout of 3d7a7f2 (the extraction's sha256 6ec7d67e85f8), at ff, 1.2 V and code 3, run at 611b124 in 7 minutes on one core:
+
+| supply | largest drop (mV) | at (ns) | pieces | peak current (mA) | at (ns) |
+|---|---:|---:|---:|---:|---:|
+| `vdd` | 29.94 (2.5 % of 1.2 V) | 67.31 | 95 | 4.06 | 67.31 |
+| `vss` | 23.42 | 7.12 | 190 | 3.59 | 4.13 |
+
+The worst pieces of `vdd` are each shared by two devices, and their drop comes at the peak current of the run. Not run: the other corners and codes, and the sign-off benches on the extraction with wire resistance, so no row of the specification sees the drop yet (design review R17-4).
+
 ## Guard ring
 
 `clkgen` declares a P+ substrate ring on `vss`, 0.6 um of diffusion 1 um outside everything else (`prairie.ring`). Its contacts are four array instances. The `vss` spine reaches the ring through three Metal5 straps, each with a stack of two cuts a level down to the ring's Metal1, placed clear of the pin stubs on that side. The `vss` pin is on the spine alone, so that a router outside the block never returns its current through the ring, and the ring's Metal1 carries a label without a pin, which the guard-ring check and LVS read. The rows keep their own ties, so the ring is not needed for LU.b. `make checks` runs the `guard_ring` check on every cell that declares a ring, and the `guard_ring_removed` fault leaves the ring out of the drawing.
