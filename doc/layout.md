@@ -103,7 +103,7 @@ On the views of 52a3871, before cells were turned, the same study gave 0.18 fF o
 
 `python3 studies/ir_drop.py` runs the `phases` bench on `clkgen` extracted with wire resistance (`signoff extract signoff/ir.toml clkgen --to build/extracted_rc`, `parasitics = "rc"`) and writes every piece of `vdd` and `vss` that the extraction splits the nets into. For each supply it gives the largest difference between the pin and any piece over the run, signed so that a drop narrows the devices' supply, and the peak current through the pin. The study fails when the supplies are not split into pieces, when a piece hangs on no resistor to the pin, and on a netlist older than the layout. Its hand case is two rails of known resistance carrying a known pulse (`tests/cases/ir_drop/`).
 
-On the layout of 3d7a7f2 (the extraction's sha256 6ec7d67e85f8), at ff, 1.2 V and code 3, run at 611b124 in 7 minutes on one core:
+On the layout of 3d7a7f2 (the extraction's sha256 6ec7d67e85f8), at ff, 1.2 V and code 3, run at 611b124 in about 7 minutes on one core:
 
 | supply | largest drop (mV) | at (ns) | pieces | peak current (mA) | at (ns) |
 |---|---:|---:|---:|---:|---:|
