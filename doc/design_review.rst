@@ -827,7 +827,7 @@ The block is placed by the new placer (``prairie/place.py``, ``doc/layout.md``).
      - high
      - A census by layer and kind, one shape a straight run, one cell a stack kind, arrays along the rails.
      - ``tests/test_views.py``.
-     - Open, under ``open:test:clkgen_gds_size``. A census of ``build/gds/clkgen.gds`` at 3d7a7f2 gives 58 cells, 655 instances and about 900 shapes; the leaf cells take most of the file (``dcvs_ff_out``, ``bias``, ``ramp_stage`` and ``rsync`` about 48 KB by the same count), and the placement of the block itself about 9 KB. The routes are merged per layer and the stacks are one cell placed by reference already. ``clkgen.gds`` is 90.9 KB and ``delay_path_taps.gds`` 80.1 KB.
+     - Open, under ``open:test:clkgen_gds_size``. A census of ``build/gds/clkgen.gds`` at 3d7a7f2, writing each cell's own shapes alone, gives 58 cells, 655 instances and 56.4 KB of shapes, so the instances take most of the other 34 KB. ``dcvs_ff_out`` has 17.4 KB of shapes and 207 instances, ``bias`` 7.0 KB and 83, ``ramp_stage`` 6.9 KB and 79, the block's own placement 6.4 KB and 105, ``rsync`` 5.4 KB and 68, and the two resistor PCells 7.2 KB. The routes are merged per layer and the stacks are one cell placed by reference already. ``clkgen.gds`` is 90.9 KB and ``delay_path_taps.gds`` 80.1 KB.
    * - R17-3
      - The lone delay path no longer has the block's layout.
      - The ``codes`` deck's lone path and the block's path carry different wiring on the ramp node, ``ckb`` and ``pd``; each fF on the ramp node moves D by about 1.6 %, about 0.2 points of duty (reasoning).

@@ -65,6 +65,23 @@ The bench's waveform holds `pd`, the phases and the clocks but not the retiming'
 
 The gaps grew at every running crossing (least 135.5 ps, at `ff_wcs` code 3), and the current fell by 35 to 66 uA at 1.2 V. `slow_cold` still fails at 1.08 V, where the retiming never releases, and at code 3 and 1.2 V the block runs but misses cycles. The retiming's nodes were not probed in this run. The outcomes were read from each run's `phases.txt` after 3 ns.
 
+## After the placement in flipped rows
+
+`make crossings JOBS=4` on the tree of 545b353 (the layout of f995e9a, leaf cells in flipped rows) gave:
+
+| crossing | code | gap12 (ps) | gap21 (ps) | fall (ps) | idd at vdd (uA) | idd at 1.2 V (uA) | duty phi1 (%) | duty phi2 (%) | outcome |
+|---|---|---|---|---|---|---|---|---|---|
+| `slow_cold` | 0 | – | – | – | – | 823.4 | – | – | held in reset at 1.08 V, where `pd` pulses up to 1.10 V; runs at 1.2 V (gaps 169.4 and 173.4 ps, fall 23.8 ps) |
+| `slow_cold` | 3 | – | – | – | – | – | – | – | held in reset at 1.08 V, where `pd` peaks at 0.69 V; at 1.2 V `pd` peaks at 0.89 V, and phi1 rises 32 times and phi2 30 times in 64 input cycles |
+| `fast_hot_low` | 0 | 310.8 | 315.7 | 23.8 | 858.4 | 965.3 | 33.9 | 33.9 | runs |
+| `fast_hot_low` | 3 | 264.4 | 269.3 | 24.4 | 864.8 | 971.8 | 36.2 | 36.3 | runs |
+| `ss_bcs` | 0 | 310.7 | 317.5 | 33.1 | 805.6 | 890.6 | 33.7 | 33.7 | runs |
+| `ss_bcs` | 3 | 262.4 | 269.3 | 33.1 | 810.4 | 896.0 | 36.1 | 36.1 | runs |
+| `ff_wcs` | 0 | 211.0 | 216.1 | 16.6 | 970.3 | 871.6 | 38.8 | 38.9 | runs |
+| `ff_wcs` | 3 | 131.7 | 136.9 | 17.3 | 974.0 | 872.8 | 42.8 | 42.8 | runs |
+
+The running crossings moved by at most 4 ps on a gap and 1.4 uA on a current from the row cells' figures at 8a99c7b. `slow_cold` fails as before at 1.08 V at both codes, and at code 3 and 1.2 V, where two of the 32 phi2 pulses are missing and the measurement stops at 9.46 ns, as phi1 rises again with no phi2 since 8.43 ns. The outcomes were read from each run's `phases.txt` after 3 ns, with phases counted as rises through half of the run's supply. The retiming's nodes were not probed.
+
 ## Not run
 
 - Codes 1 and 2, and every bench other than `phases` (`reset`, `supply`, `glitch`, `path`).
