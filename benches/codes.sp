@@ -17,14 +17,11 @@ CCLK2 clk2 0 10f
 CCLK2_B clk2_b 0 10f
 
 * LONE PATH
-* PATH (delay_path) as its cells stand in the block, with a copy of each other subcell around it on its own supply
+* PATH (delay_path) as drawn alone, with a copy of each other subcell around it on its own supply
 VDDL vddl 0 {vdd}
 XLONE_IN clk lone_ckb lone_ck vddl vss clkbuf
 XLONE_SYNC rst lone_ckb lone_rs vddl vss rsync
-XLONE_PATH_DEC sel0 sel1 lone_PATH_thb1 lone_PATH_thb2 lone_PATH_thb3 vddl vss decoder2
-XLONE_PATH_ST lone_ckb lone_PATH_thb1 lone_PATH_thb2 lone_PATH_thb3 lone_PATH_ibias lone_PATH_dlb vddl vss ramp_stage
-XLONE_PATH_RES lone_PATH_dlb lone_ckb lone_pd vddl vss restore
-XLONE_PATH_BIAS lone_PATH_ibias vddl vss bias
+XLONE_PATH lone_ckb sel0 sel1 lone_pd vddl vss delay_path
 XLONE_FF lone_ck lone_ckb lone_pd lone_rs lone_phi1 lone_phi2 lone_clk2 lone_clk2_b vddl vss dcvs_ff_out
 CLONE_PHI1 lone_phi1 0 50f
 CLONE_PHI2 lone_phi2 0 50f

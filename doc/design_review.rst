@@ -834,7 +834,7 @@ The block is placed by the new placer (``prairie/place.py``, ``doc/layout.md``).
      - high
      - D also measured inside the extracted block, and the lone path held to it within 5 ps.
      - The ``codes`` bench.
-     - Open, under ``open:review:r17_3_lone_path``. The lone copy places the block's own extracted leaf cells (``XLONE_PATH_DEC``, ``_ST``, ``_RES``, ``_BIAS``), so the wiring inside the cells is the block's, but the routes between them are not in it. The ``codes`` bench also measures D of the block's own path (``d_blockN_ps``). In the sign-off run of 3d7a7f2 the block's D is longer than the lone copy's by 13.4 / 13.5 / 10.6 ps at code 0 and 14.9 / 15.0 / 11.7 ps at code 3 (tt/ss/ff), against 1.4 to 1.7 ps in the placement before, and the 5 ps that the reviewer asks for is missed.
+     - Open, under ``open:review:r17_3_lone_path``. The ``codes`` bench also measures D of the block's own path (``d_blockN_ps``). A lone copy made of the block's extracted leaf cells of the path, without the routes between them, gave a block D longer by 10.6 to 15.0 ps in the sign-off run of 3d7a7f2 (1.4 to 1.7 ps in the placement before), and it made ``duty_error`` read 1.97 points at tt, which flattered the block. The copy is again ``delay_path`` drawn alone, and on the flipped rows the block's D is longer by 3.2 to 4.9 ps at every code and corner (``signoff sim`` of ``codes`` on db01c96 with that copy), within the 5 ps asked for but not measured against the reviewer's 0.5 fF comparison of the nodes.
    * - R17-4
      - One single-cut stack may feed a rail piece that carries an output stage.
      - A single-cut stack of four cuts is about 36 ohm; an output stage's 1.5 to 2 mA peak through one would drop 54 to 72 mV on the edge being timed. The benches read an extraction without supply resistance (reasoning).

@@ -66,21 +66,10 @@ def lone_nets(block):
     return {net: shared.get(net, LONE + net) for net in block.nets}
 
 
-def lone_lines(block, rename):
-    """The lone copy's instances. A subcell whose own cells stand in the block's rows (PATH/ST in
-    the floorplan) is copied as those cells, so that each copy is a cell that the block places."""
-    opened = {name.partition("/")[0] for row in (block.floorplan or ()) for name in row if "/" in name}
-    lines = []
-    for instance in block.instances:
-        nets = [rename.get(net, net) for net in instance.nets]
-        if instance.name not in opened:
-            lines.append("X%s%s %s %s" % (LONE.upper(), instance.name, " ".join(nets), instance.cell.name))
-            continue
-        outer = {pin.name: net for pin, net in zip(instance.cell.pins, nets)}
-        for sub in instance.cell.instances:
-            inner = [outer.get(net, "%s%s_%s" % (LONE, instance.name, net)) for net in sub.nets]
-            lines.append("X%s%s_%s %s %s" % (LONE.upper(), instance.name, sub.name, " ".join(inner), sub.cell.name))
-    return lines
+def instance_lines(block, prefix, rename=None):
+    rename = rename or {}
+    return ["X%s%s %s %s" % (prefix, instance.name, " ".join(rename.get(net, net) for net in instance.nets),
+                             instance.cell.name) for instance in block.instances]
 
 
 def load_lines(block, prefix="", rename=None):
@@ -93,19 +82,20 @@ def load_lines(block, prefix="", rename=None):
 
 
 def codes_deck(block):
-    """The codes bench for the block: the block itself, and beside it a copy of every cell that
+    """The codes bench for the block: the block itself, and beside it a copy of every subcell that
     the block places, on nets of its own, so that the copy's delay path is driven by the block's
-    own clock buffer and loaded by the block's own subcells. Only the block's wiring between its
-    cells is missing from the copy."""
+    own clock buffer and loaded by the block's own subcells. The copy's path is the path cell as
+    drawn alone, whose routes between its cells stand in for the block's where the block opens the
+    path into its own rows; the block's own D is measured beside it."""
     path = path_instance(block)
     rename = lone_nets(block)
     dut = "XDUT %s %s" % (" ".join(pin.name for pin in block.pins), block.name)
     lines = [CODES_HEAD, dut] + load_lines(block) + [""]
     lines += ["* LONE PATH",
-              "* %s (%s) as its cells stand in the block, with a copy of each other subcell around it on its own supply"
+              "* %s (%s) as drawn alone, with a copy of each other subcell around it on its own supply"
               % (path.name, path.cell.name),
               "VDDL %s 0 {vdd}" % LONE_SUPPLY]
-    lines += lone_lines(block, rename) + load_lines(block, LONE.upper(), rename) + [""]
+    lines += instance_lines(block, LONE.upper(), rename) + load_lines(block, LONE.upper(), rename) + [""]
     clock, pd = _net_of(path, "clkb"), _net_of(path, "pd")
     control = CODES_CONTROL % {"stop": CODES_STOP, "ckb": clock, "pd": pd, "lone_ckb": rename[clock],
                                "lone_pd": rename[pd]}

@@ -28,20 +28,14 @@ def test_committed_codes_deck_is_written_from_clkgen():
         assert handle.read() == codes_deck(clkgen())
 
 
-def test_lone_copy_places_the_block_own_cells():
+def test_lone_copy_places_the_block_own_subcells():
     block = clkgen()
     lines = lone_lines(codes_deck(block))
-    path = path_instance(block)
-    expected = {"XLONE_" + instance.name: instance.cell.name for instance in block.instances if instance is not path}
-    expected.update({"XLONE_%s_%s" % (path.name, sub.name): sub.cell.name for sub in path.cell.instances})
-    assert {name: line[-1] for name, line in lines.items()} == expected
-    # the path's inner nets are the copy's own, and its clock and pd those of the copy's buffer and flip-flop
-    assert lines["XLONE_PATH_RES"][1:4] == ["lone_PATH_dlb", "lone_ckb", "lone_pd"]
-
-
-def test_lone_copy_of_an_unplaced_block_keeps_its_subcells_whole():
-    deck = codes_deck(with_path(clkgen(), clkgen().instances[2].cell))
-    assert lone_lines(deck)["XLONE_PATH"][-1] == "delay_path"
+    assert sorted(lines) == sorted("XLONE_" + instance.name for instance in block.instances)
+    for instance in block.instances:
+        assert lines["XLONE_" + instance.name][-1] == instance.cell.name
+    # the path is copied whole even though the block opens it into its own rows
+    assert lines["XLONE_" + path_instance(block).name][-1] == "delay_path"
 
 
 def test_another_path_in_the_block_reaches_the_deck():

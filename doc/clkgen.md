@@ -2,7 +2,7 @@
 
 ## Duty against equation (1)
 
-The `codes` bench runs the extracted `clkgen` at each code in turn (alterparam and reset), 47 ns a code, and measures the 32 input cycles after 14.5 ns, 12 ns after `rst` falls. The mean D is then within 0.08 ps of its mean over the last 8 cycles of a 53 ns run, at codes 0 and 3 at every corner, and a duty within 0.002 point (the 53 ns run of e2783f2). Beside the block it places a lone copy of the block's delay path, from which D is taken. The deck is written by `prairie.benches` from `clkgen`'s own description, so the copy is always the cell that `clkgen` places as its path (S5). The copy is driven by a copy of the block's clock buffer and loaded by copies of the block's other subcells, on nets and a supply of their own, so that its `ckb` and `pd` carry the same devices as in the block. Only the top level's wiring is missing from the copy, and the bench prints D of the block's own path beside it (`d_blockN_ps`) to show what that costs. In the placement before the flipped rows it cost 1.4 to 1.7 ps at every code and corner, under 0.1 point of duty. Since `clkgen` opens `PATH` into its own rows, the routes between the path's cells are top-level wiring too, and the copy is made of the path's extracted leaf cells, so the block's D is longer by 10.6 to 15.0 ps (13.4 / 13.5 / 10.6 ps at code 0 and 14.9 / 15.0 / 11.7 ps at code 3, tt/ss/ff, sign-off run of 3d7a7f2), up to 0.8 point of duty, since the duty moves 3.6 points for 69 ps of D across the codes at tt (design review R17-3).
+The `codes` bench runs the extracted `clkgen` at each code in turn (alterparam and reset), 47 ns a code, and measures the 32 input cycles after 14.5 ns, 12 ns after `rst` falls. The mean D is then within 0.08 ps of its mean over the last 8 cycles of a 53 ns run, at codes 0 and 3 at every corner, and a duty within 0.002 point (the 53 ns run of e2783f2). Beside the block it places a lone copy of the block's delay path, from which D is taken. The deck is written by `prairie.benches` from `clkgen`'s own description, so the copy is always the cell that `clkgen` places as its path (S5). The copy is driven by a copy of the block's clock buffer and loaded by copies of the block's other subcells, on nets and a supply of their own, so that its `ckb` and `pd` carry the same devices as in the block. Only the top level's wiring is missing from the copy, and the bench prints D of the block's own path beside it (`d_blockN_ps`) to show what that costs. In the placement before the flipped rows it cost 1.4 to 1.7 ps at every code and corner, under 0.1 point of duty. Since `clkgen` opens `PATH` into its own rows, the routes between the path's cells in the block differ from those of `delay_path` drawn alone, and in the `signoff sim signoff/clkgen.toml codes` run on the flipped rows (the tree of db01c96 with the copy made of `delay_path`) the block's D is longer by 3.9 to 4.9 ps at tt, 3.2 to 4.0 ps at ss and 3.5 to 4.2 ps at ff. A copy made of the path's leaf cells alone, with no routes between them, was tried on the same layout and gave 10.6 to 15.0 ps (sign-off run of 3d7a7f2), so the copy stays the path cell (design review R17-3).
 
 The bench prints, per corner:
 
@@ -78,6 +78,37 @@ The ramp node carries 10.8 fF of wiring instead of 14.8 fF, so D at code 3 fell 
 | ff | none | 87.5 | 86.0 |
 
 Seeds 2, 7, 11, 13 and 26, which failed at every corner with the two-row cells, now pass. The failures were read from the failing samples' `gaps_mc.txt` after 5 ns. Their ramp trips late or not at all, as before, and the rows stay listed until every sample passes. An intermediate drawing in rows of 6.0 um (7809011) failed sample 28 at tt and ss instead, so which seeds fail moves with the layout.
+
+## After the placement in flipped rows
+
+The block was then placed in flipped rows with its path opened into the block's own rows (`doc/layout.md`). The `codes` figures below come from `signoff sim signoff/clkgen.toml codes --corner tt,ss,ff` on the tree of db01c96 with the lone copy made of `delay_path` again, as committed after it:
+
+| corner | code | D (ps) | D in the block (ps) | equation (1) (%) | phi1 (%) | phi2 (%) | error (points) | t_r (ps) | t_f (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 301.3 | 305.2 | 40.07 | 37.62 | 37.65 | 2.45 | 87.7 | 31.7 |
+| tt | 1 | 324.7 | 328.9 | 41.23 | 38.82 | 38.85 | 2.42 | 87.9 | 31.8 |
+| tt | 2 | 347.9 | 352.4 | 42.39 | 40.01 | 40.04 | 2.38 | 88.3 | 32.0 |
+| tt | 3 | 371.0 | 375.9 | 43.55 | 41.20 | 41.23 | 2.35 | 89.0 | 32.4 |
+| ss | 0 | 302.1 | 305.3 | 40.10 | 36.28 | 36.29 | 3.83 | 131.7 | 48.7 |
+| ss | 1 | 321.7 | 325.2 | 41.09 | 37.26 | 37.27 | 3.83 | 132.8 | 48.8 |
+| ss | 2 | 341.6 | 345.3 | 42.08 | 38.20 | 38.18 | 3.90 | 134.8 | 48.9 |
+| ss | 3 | 361.7 | 365.6 | 43.08 | 39.02 | 38.92 | 4.17 | 140.7 | 49.1 |
+| ff | 0 | 255.1 | 258.6 | 37.76 | 36.32 | 36.34 | 1.44 | 62.2 | 21.3 |
+| ff | 1 | 276.5 | 280.3 | 38.83 | 37.43 | 37.46 | 1.39 | 62.1 | 21.6 |
+| ff | 2 | 298.0 | 301.9 | 39.90 | 38.52 | 38.55 | 1.38 | 62.1 | 21.8 |
+| ff | 3 | 319.3 | 323.5 | 40.97 | 39.62 | 39.64 | 1.34 | 62.0 | 22.2 |
+
+The block's own D and duties moved by at most 2.1 ps and 0.11 point from 8a99c7b, so the placement left the path about where it was. `duty_error` is 2.45 points at tt, 4.17 at ss and 1.44 at ff, and the least duty step 1.18, 0.74 and 1.09 points. The whole `signoff run` of 3d7a7f2, whose copy was made of the path's leaf cells without the routes between them, read a D 7 to 10 ps shorter than this copy's, equation (1) 0.36 to 0.55 point lower, and so `duty_error` 1.97 at tt and 3.61 at ss. Those two figures are not the block's.
+
+The same sign-off run gave these `gaps_mc` figures, whose bench has no lone copy:
+
+| corner | failing samples of `gaps_mc` | least gap12 of the rest (ps) | least gap21 of the rest (ps) |
+|---|---|---|---|
+| tt | 1 of 30 (14): phi1 rises only twice after 16.5 ns and the measurement stops | 143.5 | 144.3 |
+| ss | none | 203.5 | 198.2 |
+| ff | none | 109.0 | 109.4 |
+
+Samples 17 and 24, which failed at 8a99c7b, pass, and sample 14 fails at tt instead, so which seeds fail still moves with the layout. The failing sample's waveform was not probed further.
 
 ## Step
 
