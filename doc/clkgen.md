@@ -2,7 +2,7 @@
 
 ## Duty against equation (1)
 
-The `codes` bench runs the extracted `clkgen` at each code in turn (alterparam and reset), 47 ns a code, and measures the 32 input cycles after 14.5 ns, 12 ns after `rst` falls. The mean D is then within 0.08 ps of its mean over the last 8 cycles of a 53 ns run, at codes 0 and 3 at every corner, and a duty within 0.002 point (the 53 ns run of e2783f2). Beside the block it places a lone copy of the block's delay path, from which D is taken. The deck is written by `prairie.benches` from `clkgen`'s own description, so the copy is always the cell that `clkgen` places as its path (S5). The copy is driven by a copy of the block's clock buffer and loaded by copies of the block's other subcells, on nets and a supply of their own, so that its `ckb` and `pd` carry the same devices as in the block. Only the top level's wiring is missing from the copy, and the bench prints D of the block's own path beside it (`d_blockN_ps`) to show what that costs. In the placement before the flipped rows it cost 1.4 to 1.7 ps at every code and corner, under 0.1 point of duty. Since `clkgen` opens `PATH` into its own rows, the routes between the path's cells in the block differ from those of `delay_path` drawn alone, and in the `signoff sim signoff/clkgen.toml codes` run on the flipped rows (the tree of db01c96 with the copy made of `delay_path`) the block's D is longer by 3.9 to 4.9 ps at tt, 3.2 to 4.0 ps at ss and 3.5 to 4.2 ps at ff. A copy made of the path's leaf cells alone, with no routes between them, was tried on the same layout and gave 10.6 to 15.0 ps (sign-off run of 3d7a7f2), so the copy stays the path cell (design review R17-3).
+The `codes` bench runs the extracted `clkgen` at each code in turn (alterparam and reset), 47 ns a code, and measures the 32 input cycles after 14.5 ns, 12 ns after `rst` falls. The mean D is then within 0.08 ps of its mean over the last 8 cycles of a 53 ns run, at codes 0 and 3 at every corner, and a duty within 0.002 point (the 53 ns run of e2783f2). Beside the block it places a lone copy of the block's delay path, from which D is taken. The deck is written by `prairie.benches` from `clkgen`'s own description, so the copy is always the cell of `clkgen`'s path instance (S5). The copy is driven by a copy of the block's clock buffer and loaded by copies of the block's other subcells, on nets and a supply of their own, so that its `ckb` and `pd` carry the same devices as in the block. The top level's wiring is missing from the copy, and the bench prints D of the block's own path beside it (`d_blockN_ps`) to show what that costs. In the placement before the flipped rows it cost 1.4 to 1.7 ps at every code and corner, under 0.1 point of duty. Since `clkgen` opens `PATH` into its own rows, the routes between the path's cells in the block differ from those of `delay_path` drawn alone, and in the `signoff sim signoff/clkgen.toml codes` run on the flipped rows (the tree of db01c96 with the copy made of `delay_path`) the block's D is longer by 3.9 to 4.9 ps at tt, 3.2 to 4.0 ps at ss and 3.5 to 4.2 ps at ff. A copy made of the path's leaf cells alone, with no routes between them, was tried on the same layout and gave 10.6 to 15.0 ps (sign-off run of 3d7a7f2), so the copy stays the path cell (design review R17-3).
 
 The bench prints, per corner:
 
