@@ -1,6 +1,3 @@
-import heapq
-import math
-
 import pya
 
 from .rowcell import ROW, SLOT, TIER, Grid, Router, _gap
@@ -88,36 +85,13 @@ class BlockRouter(Router):
         toll = 20 * grid.history[layer][i][j] + int(40 * self.pressure * grid.crowd(layer, i, j, net))
         return toll + (self.QUIET_TOLL if node in reserved else 0)
 
-    def _search(self, net, sources, targets, reserved):
-        grid = self.grid
+    @staticmethod
+    def _estimate(targets):
+        """Steps along the layers' directions to the targets' box, each at the least step cost."""
         columns = [node[1] for node in targets]
         rows = [node[2] for node in targets]
         left, right, low, high = min(columns), max(columns), min(rows), max(rows)
-
-        def estimate(node):
-            return 10 * (max(left - node[1], 0, node[1] - right) + max(low - node[2], 0, node[2] - high))
-
-        best, previous, heap = {}, {}, []
-        for node in sources:
-            if grid.legal(node[0], node[1], node[2], net):
-                best[node] = 0
-                heapq.heappush(heap, (estimate(node), 0, node))
-        while heap:
-            _, cost, node = heapq.heappop(heap)
-            if cost > best.get(node, math.inf):
-                continue
-            if node in targets and node not in sources:
-                path = [node]
-                while path[-1] in previous:
-                    path.append(previous[path[-1]])
-                return path[::-1]
-            for other, step in self._neighbours(net, node, reserved):
-                total = cost + step
-                if total < best.get(other, math.inf):
-                    best[other] = total
-                    previous[other] = node
-                    heapq.heappush(heap, (total + estimate(other), total, other))
-        return None
+        return lambda node: 10 * (max(left - node[1], 0, node[1] - right) + max(low - node[2], 0, node[2] - high))
 
 
 # PLACEMENT

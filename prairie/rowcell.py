@@ -432,17 +432,21 @@ class Router:
             toll += 100
         return toll
 
+    @staticmethod
+    def _estimate(targets):
+        """A lower bound of the cost from a node to the targets; none in a cell."""
+        return lambda node: 0
+
     def _search(self, net, sources, targets, reserved):
         grid = self.grid
-        best = {}
-        heap = []
+        estimate = self._estimate(targets)
+        best, previous, heap = {}, {}, []
         for node in sources:
             if grid.legal(node[0], node[1], node[2], net):
                 best[node] = 0
-                heapq.heappush(heap, (0, node))
-        previous = {}
+                heapq.heappush(heap, (estimate(node), 0, node))
         while heap:
-            cost, node = heapq.heappop(heap)
+            _, cost, node = heapq.heappop(heap)
             if cost > best.get(node, math.inf):
                 continue
             if node in targets and node not in sources:
@@ -455,7 +459,7 @@ class Router:
                 if total < best.get(other, math.inf):
                     best[other] = total
                     previous[other] = node
-                    heapq.heappush(heap, (total, other))
+                    heapq.heappush(heap, (total + estimate(other), total, other))
         return None
 
     @staticmethod
