@@ -97,7 +97,7 @@ Review of the plan
      - minor
      - The budget is a 41.8 um square. Its middle lies about 19 um from the ring, so NMOS rows keep their own ties.
      - The ``area`` row and the LU.b measurement.
-     - The placed ``clkgen`` covers 5481 um2 with its ring, against 2000 um2, listed as ``clkgen:spec:area``. The LU.b measurement is not built yet.
+     - Fixed at 3d7a7f2. The placed ``clkgen`` covers 1545.8 um2 with its ring (62.71 x 24.65 um), against 2000 um2, and ``clkgen:spec:area`` left the list. ``make checks`` measures LU.b on every cell, 2.330 um on ``clkgen``, set by the rows' own ties.
    * - R11
      - A missing SG13_dev library gives a near-empty GDS without an error.
      - With KLAYOUT_PATH unset and an empty HOME, KLayout wrote a 104-byte GDS.
@@ -187,7 +187,7 @@ The delay path departs from the plan in its chain, its restoring gate, its bias 
      - serious
      - Track sharing and gate columns in the row generator brought it to about 2100 um2 and 86 KB. A placement with local wiring and fewer PCell variants is still needed.
      - The ``area`` row and ``tests/test_views.py``.
-     - Open with ``clkgen:spec:area``. In row cells (8a99c7b) the placed ``delay_path`` covers 1617 um2, under the block's 2000 um2, so ``open:layout:delay_path_area`` left the list, and its GDS is 48.0 KB. The block as a whole still misses its area.
+     - Area fixed, GDS open. In row cells (8a99c7b) the placed ``delay_path`` covered 1617 um2 and ``open:layout:delay_path_area`` left the list. In flipped rows (3d7a7f2) ``delay_path`` covers 1009.8 um2 with a 47.2 KB GDS and ``clkgen`` 1545.8 um2 with a 90.9 KB GDS, which stays under ``open:test:clkgen_gds_size``.
    * - N2
      - A NAND and an inverter after the sharpened clock release ``pd`` late.
      - ``pd`` fell 138, 219 and 92 ps (tt, ss, ff) after the sharpened clock, and the phase rise moved by about 130 ps across corners, 6.5 points of ``duty_error``.
