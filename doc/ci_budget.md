@@ -23,6 +23,9 @@ Run: `time signoff run signoff/clkgen.toml` on the tree of commit e2783f2, which
 
 The leaf cells were then redrawn in row cells. In rows of 6.0 um the 2 um NMOS devices folded into twice their fingers, the extracted block grew from 232 to 322 devices, and the spec check of `.ci/run` on a clean clone of c4e2ad9 on 2 cores took 3370 s. We stopped that run in its faults check, which would have ended past the hour. In rows of 7.0 um the block has 258 devices, and the `path` bench, whose rows are all stretch rows, runs in `make study` (about 11 core-minutes fewer). `.ci/run` on a clean clone of 8a99c7b, pinned to 2 cores with an empty HOME, then took 2972 s (49.5 minutes). Its tests gave 686 passed and 6 xfailed, the spec check took 2181 s and the faults check 657 s (5 faults, `poly_space_cut` added), and the run ended SIGNOFF OPEN with faults 5 of 5. The faults are the next thing to watch: signoff runs each fault's benches on one core, so `pulldown_shrunk` (12 `phases` runs) and `decoder_msb_inverted` (`codes` at 3 corners) take most of those 11 minutes.
 
+
+The block was then placed in flipped rows. `.ci/run` on a clean clone of 545b353, pinned to 2 cores with an empty HOME, took 3699 s (61.6 minutes): tests 831 passed and 6 xfailed, the spec check 2553 s, the faults check 953 s (5 of 5), SIGNOFF OPEN. That run shared the machine with our own runs on the other six cores for most of its time (`make crossings` with 4 jobs, a `signoff sim` of `codes` with 3, the test suite and view builds). The extracted block is not slower: `signoff sim signoff/clkgen.toml phases --corner tt --at code=0 -j 1`, run side by side on one core each, took 134 s on the flipped rows and 159 s on the layout of 28099d2, whose extraction has 395 wiring capacitors against 459. The 2-core time of the landing, run with the machine otherwise idle, is given in its closing note.
+
 ## Step
 
 Benches whose figures are interpolated edges run at a coarser step, checked once against 1 ps. `studies/step_check.py` reruns signoff's own extracted decks at 1 ps and compares the figures:
