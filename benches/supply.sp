@@ -21,7 +21,7 @@ CPHI2 phi2 0 50f
 CCLK2 clk2 0 10f
 CCLK2B clk2_b 0 10f
 
-.tran 5p 65n 0 5p
+.tran 10p 65n 0 10p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,5 +43,5 @@ Run: `signoff sim signoff/clkgen.toml glitch` on the cells of cb11200. `overlap`
 
 ## Not done
 
-- The supply bench runs at a 5 ps step, like `phases`, to keep CI within its time on 2 cores, where a 1 ps step was asked for. The 1 ps runs agreed within 0.0003 ps/mV on the ramp and 0.0005 ps/mV on the first built path, both at tt, code 0, and no other code or corner was compared.
+- The supply bench runs at a 10 ps step to keep CI within its time on 2 cores, where a 1 ps step was asked for. At 5 ps the 1 ps runs agreed within 0.0003 ps/mV on the ramp and 0.0005 ps/mV on the first built path, both at tt, code 0. At 10 ps, on the flipped rows, they agreed within 0.0020 ps/mV on `fall_shift_ps_per_mv` and 0.0019 ps/mV on `held_shift_ps_per_mv` at tt codes 0 and 3 and ss code 0 (`doc/ci_budget.md`, Step), under 0.1 ps of edge over the 50 mV step. No other code or corner was compared.
 - The glitch bench's step was compared with 1 ps on the first built path only.
