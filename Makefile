@@ -53,8 +53,11 @@ signoff: views
 CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs
 JOBS ?= 2
 
+CROSSINGS_LATE := slow_cold_1v26,slow_cold_1v14
+
 crossings: views
 	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --at code=0,3 --out build/signoff/crossings -j $(JOBS)
+	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS_LATE) --at code=2,3 --out build/signoff/crossings_late -j $(JOBS)
 
 study: views
 	signoff sim signoff/study.toml path path_taps --out build/signoff/study -j $(JOBS)

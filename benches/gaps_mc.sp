@@ -1,4 +1,4 @@
-* clkgen gaps_mc: least gaps over the last 8 input cycles of a short run, one mismatch sample a run
+* clkgen gaps_mc: least gaps and the lower phase over every input cycle after the release, one mismatch sample a run
 .param code=3
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)}
 
@@ -15,7 +15,7 @@ CPHI2 phi2 0 50f
 CCLK2 clk2 0 10f
 CCLK2B clk2_b 0 10f
 
-* the bias starts from its operating point, and the gaps are taken over the last 8 input cycles, 14 ns after rst falls
+* the bias starts from its operating point, and the figures are taken from 3 ns, after rst falls at 2.42 ns
 .tran 10p 24.5n 0 10p
 .control
 set wr_singlescale

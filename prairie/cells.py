@@ -249,18 +249,24 @@ def dcvs_ff_out():
     """The same flip-flop with a small slave that drives one output PMOS a phase.
 
     The slave is a NAND of ckb and an enable, so only small devices are clocked and the phase's
-    rise needs one device instead of a stack. The falling edge still comes from pd through the
-    output pull-down alone. A phase is enabled only while the other is low, so a missing pd
-    stalls the divider instead of overlapping the phases, and rs pulls both phases low.
+    rise needs one device instead of a stack. The falling edge comes from pd through the output
+    pull-down. A phase is enabled only while the other is low, and a clamp of two NMOS in series,
+    on ckb and on the master's node that enables the other phase, pulls a phase to vss whenever
+    the other phase's slave is open. A pd that comes late, as a runt or not at all, then ends the
+    phase at the clock's fall instead of overlapping the phases. rs pulls both phases low.
     """
     devices = _master()
     for phase, node, other in (("1", "mb", "phi2"), ("2", "m", "phi1")):
-        enable = "e" + phase
+        enable, clamped = "e" + phase, "c" + phase
         devices += nor3("E" + phase, other, "rs", node, enable, "1u", ("2u", 4))
         devices += nand2("S" + phase, "ckb", enable, "s%sb" % phase, ("2u", 2), ("2u", 2))
         devices += [pmos("MPO" + phase, "phi" + phase, "s%sb" % phase, "vdd", ("2u", 8)),
                     nmos("MNP" + phase, "phi" + phase, "pd", "vss", ("2u", 8)),
-                    nmos("MNR" + phase, "phi" + phase, "rs", "vss", "1u")]
+                    nmos("MNR" + phase, "phi" + phase, "rs", "vss", "1u"),
+                    # the clamp: once the master has turned, the phase is pulled to vss while the
+                    # other phase's slave is open, so a late or runt pd cannot leave it between the rails
+                    nmos("MNC%sa" % phase, "phi" + phase, "ckb", clamped, ("2u", 2)),
+                    nmos("MNC%sb" % phase, clamped, node, "vss", ("2u", 2))]
     devices += _divided_outputs()
     # the master's pull-downs and phase 1 in the lower tier; the master's loads, phase 2 and the
     # divided outputs in the upper, which balances the two

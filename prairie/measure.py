@@ -590,8 +590,15 @@ def check_phases(time, first, second, level, start=PHASES_START, edges=PHASES_ED
         raise MeasureError("phi1 and phi2 are both above %.4g V at %.6g s" % (level, time[both[0]]))
 
 
+def phases_overlap(data, vdd, start=PHASES_START):
+    """The peak of the lower phase over every cycle after the release, in percent of vdd. The bench
+    prints it before its other figures, so that the log of a run whose phases stop alternating
+    still shows it (signoff takes no figure from a post that fails)."""
+    return figure("overlap_pct", overlap_pct(data["time"], trace(data, "v(phi1)"), trace(data, "v(phi2)"), vdd, start))
+
+
 def phases_figures(data, vdd):
-    """Figures of the phases bench from its waveform."""
+    """Figures of the phases bench from its waveform, after its overlap."""
     time = data["time"]
     phases = {"phi1": trace(data, "v(phi1)"), "phi2": trace(data, "v(phi2)")}
     clk, pd, current = trace(data, "v(clk)"), trace(data, "v(xdut.pd)"), trace(data, "i(vdd)")
@@ -711,16 +718,15 @@ def _codes(options):
 
 # MISMATCH GAPS
 
-GAPS_MC_WINDOW = 8e-9   # the last 8 input cycles of the run
-GAPS_MC_EDGES = 4       # rises of each phase in them
+GAPS_MC_EDGES = 10      # rises of each phase in the 21 input cycles after the release
 
 
-def gaps_mc_figures(data, vdd):
-    """Least gaps over the last input cycles of a run. A sample whose phases do not alternate or
-    overlap, or whose pd misses a cycle, fails here and gives no figure."""
+def gaps_mc_figures(data, vdd, start=PHASES_START):
+    """Least gaps over every input cycle after the release. A sample whose phases do not alternate
+    or overlap at vdd/2, or whose pd misses a cycle, fails here and gives no gap; its overlap, which
+    the bench prints first (phases_overlap), still shows."""
     time = data["time"]
     half = vdd / 2
-    start = time[-1] - GAPS_MC_WINDOW
     phi1, phi2 = trace(data, "v(phi1)"), trace(data, "v(phi2)")
     check_phases(time, phi1, phi2, half, start, GAPS_MC_EDGES)
     starts = crossings(time, trace(data, "v(xdut.ckb)"), half, "fall")
@@ -731,7 +737,9 @@ def gaps_mc_figures(data, vdd):
 
 def _gaps_mc(options):
     vdd = _supply(options)
-    for line in gaps_mc_figures(read(os.path.join(_folder(options), "gaps_mc.txt")), vdd):
+    data = read(os.path.join(_folder(options), "gaps_mc.txt"))
+    print(phases_overlap(data, vdd), flush=True)
+    for line in gaps_mc_figures(data, vdd):
         print(line)
 
 
@@ -845,7 +853,9 @@ def _folder(options):
 
 def _phases(options):
     vdd = _supply(options)
-    for line in phases_figures(read(os.path.join(_folder(options), "phases.txt")), vdd):
+    data = read(os.path.join(_folder(options), "phases.txt"))
+    print(phases_overlap(data, vdd), flush=True)
+    for line in phases_figures(data, vdd):
         print(line)
 
 

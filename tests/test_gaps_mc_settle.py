@@ -29,8 +29,9 @@ def simulate(job):
 
 
 def test_short_run_gaps_agree_with_the_phases_time(tmp_path):
-    # The schematic block, one mismatch sample: the gaps over the last 8 cycles of the bench's own
-    # run and of a run as long as the phases bench's 67.5 ns. At 20.5 ns the schematic was 1.1 ps off.
+    # The schematic block, one mismatch sample: the least gaps over every cycle after the release, of
+    # the bench's own run and of a run as long as the phases bench's 67.5 ns, so that the cycles past
+    # the bench's end give no smaller gap.
     assert os.path.exists(BLOCK), "build/spice/clkgen.spice is missing: make views first"
     jobs = []
     for name, stop in (("short", None), ("long", "67.5n")):

@@ -16,9 +16,9 @@ COLUMNS = ("v(clk)", "v(xdut.ckb)", "v(xdut.pd)", "v(phi1)", "v(phi2)")
 STOP = 24.5 * NS
 
 
-def traces(early=None, skip_pd=None, width=800 * PS):
+def traces(early=None, skip_pd=None, width=800 * PS, stop=STOP):
     early = early or {}
-    time = numpy.arange(0.0, STOP, 5 * PS)
+    time = numpy.arange(0.0, stop, 5 * PS)
     cycles = numpy.arange(26) * NS
     ckb_falls, ckb_rises = cycles + 0.7 * NS, cycles + 1.2 * NS
     pd_rises = ckb_falls + 300 * PS
@@ -61,9 +61,35 @@ def test_least_gap_in_either_phase(tmp_path, cycle, name):
     assert found[other] == pytest.approx(200, abs=0.01)
 
 
-def test_gaps_before_the_window_do_not_count(tmp_path):
-    found = figures(write(tmp_path, *traces(early={8: 60 * PS})))
+def test_gaps_before_the_release_do_not_count(tmp_path):
+    # the phi2 pulse of cycle 1 (2.35 ns) comes 60 ps early, after a phi1 fall at 2.15 ns, before 3 ns
+    found = figures(write(tmp_path, *traces(early={1: 60 * PS})))
     assert found["gap12_ps"] == pytest.approx(200, abs=0.01)
+
+
+def test_gaps_of_the_first_cycles_after_the_release_count(tmp_path):
+    # the phi1 pulse of cycle 4 (5.35 ns) comes 60 ps early, 16 ns before the last 8 input cycles
+    found = figures(write(tmp_path, *traces(early={4: 60 * PS})))
+    assert found["gap21_ps"] == pytest.approx(140, abs=0.01)
+
+
+@pytest.mark.parametrize("stop, fails", [(21.2 * NS, True), (22.5 * NS, False)])
+def test_ten_rises_of_each_phase_after_the_release(tmp_path, stop, fails):
+    # phi1 rises at 3.35 ns and every 2 ns after, phi2 1 ns later: 9 rises each by 21.2 ns, 10 by 22.5 ns
+    path = write(tmp_path, *traces(stop=stop))
+    if fails:
+        with pytest.raises(MeasureError, match="phi1 rises 9 times after 3e-09 s, need 10"):
+            figures(path)
+    else:
+        assert figures(path)["gap12_ps"] == pytest.approx(200, abs=0.01)
+
+
+def test_command_prints_the_overlap_first(tmp_path):
+    write(tmp_path, *traces())
+    done = subprocess.run([sys.executable, "-m", "prairie.measure", "gaps_mc", str(tmp_path), "--vdd", str(VDD)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == ["overlap_pct", "gap12_ps", "gap21_ps"]
 
 
 def test_overlapping_phases_fail(tmp_path):

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from prairie.measure import (MeasureError, check_phases, crossings, fall_times, figure, gaps, greatest, least,
-                             mean_current, pulse_widths, read, trace)
+                             mean_current, phases_overlap, pulse_widths, read, trace)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "measure", "phases")
@@ -218,6 +218,41 @@ def test_too_few_edges_fail():
         check_phases(time, phi1 + early, phi2, VDD / 2)
 
 
+# OVERLAP AFTER THE RELEASE
+def lifted(time, values, at, level):
+    """values with a plateau at level from at for 300 ps, as a phase left between the rails."""
+    return numpy.maximum(values, numpy.where((time >= at) & (time < at + 300 * PS), level, 0.0))
+
+
+@pytest.mark.parametrize("level, lifted_phase", [(0.119, "v(phi1)"), (0.121, "v(phi1)"), (0.121, "v(phi2)")])
+def test_overlap_is_the_lower_phase_while_the_other_is_high(level, lifted_phase):
+    # a phase left at level while the other is high reads level / vdd, just under and just over 10 %,
+    # whichever phase is the lower one
+    time, traces = bench()
+    other = "v(phi2)" if lifted_phase == "v(phi1)" else "v(phi1)"
+    high = crossings(time, traces[other], VDD / 2, "rise")[12] + 100 * PS
+    traces[lifted_phase] = lifted(time, traces[lifted_phase], high, level)
+    data = dict(traces, time=time)
+    assert phases_overlap(data, VDD) == figure("overlap_pct", level / VDD * 100)
+
+
+def test_overlap_before_the_release_does_not_count():
+    # the bench's own reset blips overlap by the whole vdd before 3 ns
+    time, traces = bench()
+    assert numpy.max(numpy.minimum(traces["v(phi1)"], traces["v(phi2)"])[time < 3 * NS]) == pytest.approx(VDD)
+    assert phases_overlap(dict(traces, time=time), VDD) == figure("overlap_pct", 0)
+
+
+def test_overlap_shows_before_a_failure_of_alternation(tmp_path):
+    time, traces = bench()
+    second = crossings(time, traces["v(phi2)"], VDD / 2, "rise")[12]
+    traces["v(phi2)"] = numpy.where((time > second - 0.5 * NS) & (time < second + 1.5 * NS), 0.0, traces["v(phi2)"])
+    write(tmp_path, time, traces)
+    done = run(str(tmp_path), "--vdd", "1.2")
+    assert done.returncode == 1 and "rises again" in done.stderr
+    assert done.stdout == figure("overlap_pct", 0) + "\n"
+
+
 # AGAINST NGSPICE
 def test_gap_and_fall_agree_with_ngspice_meas(tmp_path, ngspice_meas):
     printed = ngspice_meas(os.path.join(CASES, "gap_fall.cir"), tmp_path, ("gap12", "fall1"))
@@ -239,10 +274,10 @@ def test_command_prints_the_bench_figures(tmp_path):
     done = run(str(tmp_path), "--vdd", "1.2")
     assert (done.returncode, done.stderr) == (0, "")
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["gap12_ps", "gap21_ps", "fall_ps", "idd_ua", "duty1_pct", "duty2_pct", "tr_ps", "tf_ps",
+    assert names == ["overlap_pct", "gap12_ps", "gap21_ps", "fall_ps", "idd_ua", "duty1_pct", "duty2_pct", "tr_ps", "tf_ps",
                      "skew_ps"]
     found = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-    expected = {"gap12_ps": 300, "gap21_ps": 190, "fall_ps": 36, "idd_ua": 40, "duty1_pct": 35,
+    expected = {"overlap_pct": 0, "gap12_ps": 300, "gap21_ps": 190, "fall_ps": 36, "idd_ua": 40, "duty1_pct": 35,
                 "duty2_pct": 38, "tr_ps": 120, "tf_ps": 160, "skew_ps": -40}
     assert found == pytest.approx(expected, abs=0.05)
 
@@ -252,7 +287,7 @@ def test_command_takes_folder_and_supply_from_the_environment(tmp_path):
     environment = dict(without_supply(), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
     done = run(environment=environment)
     assert (done.returncode, done.stderr) == (0, "")
-    assert done.stdout.splitlines()[0] == figure("gap12_ps", 300e-12, 1e12)
+    assert done.stdout.splitlines()[:2] == [figure("overlap_pct", 0), figure("gap12_ps", 300e-12, 1e12)]
 
 
 def test_command_fails_on_a_garbled_supply(tmp_path):

@@ -61,7 +61,7 @@ MACRO clkgen
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-      RECT 60.790 12.040 62.710 12.330 ;
+      RECT 60.790 9.540 62.710 9.830 ;
     END
   END clk2
   PIN clk2_b
@@ -96,7 +96,7 @@ MACRO clkgen
       LAYER Metal3 ;
       RECT 0.000 1.630 62.710 22.990 ;
       LAYER Metal4 ;
-      RECT 0.230 1.630 55.425 22.990 ;
+      RECT 0.230 1.630 56.955 22.990 ;
       LAYER Metal5 ;
       RECT 0.230 1.810 60.435 22.810 ;
   END

@@ -6,7 +6,7 @@ MACRO dcvs_ff_out
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcvs_ff_out 0 0 ;
-  SIZE 18.360 BY 14.000 ;
+  SIZE 21.420 BY 14.000 ;
   SYMMETRY X Y ;
   PIN ck
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 10.055 8.775 11.875 8.975 ;
+      RECT 17.495 3.480 17.695 10.270 ;
     END
   END ckb
   PIN pd
@@ -29,7 +29,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 14.690 4.730 14.890 9.020 ;
+      RECT 14.690 4.730 14.890 7.520 ;
     END
   END pd
   PIN rs
@@ -37,7 +37,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 8.015 12.775 16.465 12.975 ;
+      RECT 5.210 12.775 14.425 12.975 ;
     END
   END rs
   PIN phi1
@@ -45,7 +45,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 1.130 2.025 12.895 2.225 ;
+      RECT 12.605 0.775 18.505 0.975 ;
     END
   END phi1
   PIN phi2
@@ -53,7 +53,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 11.585 11.275 14.935 11.475 ;
+      RECT 14.645 12.275 17.485 12.475 ;
     END
   END phi2
   PIN clk2
@@ -61,7 +61,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 16.985 10.230 17.185 11.520 ;
+      RECT 19.280 7.730 19.480 8.520 ;
     END
   END clk2
   PIN clk2_b
@@ -69,7 +69,7 @@ MACRO dcvs_ff_out
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 17.750 9.480 17.950 12.020 ;
+      RECT 20.810 9.480 21.010 12.020 ;
     END
   END clk2_b
   PIN vdd
@@ -77,7 +77,7 @@ MACRO dcvs_ff_out
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 6.640 18.360 7.360 ;
+      RECT 0.000 6.640 21.420 7.360 ;
     END
   END vdd
   PIN vss
@@ -85,15 +85,15 @@ MACRO dcvs_ff_out
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 0.000 18.360 0.360 ;
-      RECT 0.000 13.640 18.360 14.000 ;
+      RECT 0.000 0.000 21.420 0.360 ;
+      RECT 0.000 13.640 21.420 14.000 ;
     END
   END vss
   OBS
       LAYER Metal1 ;
-      RECT 0.000 0.000 18.360 14.000 ;
+      RECT 0.000 0.000 21.420 14.000 ;
       LAYER Metal2 ;
-      RECT 0.365 0.730 17.995 13.020 ;
+      RECT 0.365 0.730 21.055 13.020 ;
   END
 END dcvs_ff_out
 

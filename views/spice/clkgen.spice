@@ -108,6 +108,8 @@ XMPS1b s1b e1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMPO1 phi1 s1b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XMNP1 phi1 pd vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMNR1 phi1 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNC1a phi1 ckb c1 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNC1b c1 mb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMNE2a e2 phi1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMNE2b e2 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMNE2c e2 m vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -121,6 +123,8 @@ XMPS2b s2b e2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMPO2 phi2 s2b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XMNP2 phi2 pd vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMNR2 phi2 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNC2a phi2 ckb c2 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNC2b c2 m vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMNO2a clk2 mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMNO2b clk2 rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPO2a clk2 mb po2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
