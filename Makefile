@@ -55,9 +55,12 @@ JOBS ?= 2
 
 CROSSINGS_LATE := slow_cold_1v26,slow_cold_1v14
 
+# Both runs go on when rows miss, and the target fails if either run did
 crossings: views
-	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --at code=0,3 --out build/signoff/crossings -j $(JOBS)
-	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS_LATE) --at code=2,3 --out build/signoff/crossings_late -j $(JOBS)
+	status=0; \
+	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS) --at code=0,3 --out build/signoff/crossings -j $(JOBS) || status=1; \
+	signoff sim signoff/crossings.toml phases --corner $(CROSSINGS_LATE) --at code=2,3 --out build/signoff/crossings_late -j $(JOBS) || status=1; \
+	exit $$status
 
 study: views
 	signoff sim signoff/study.toml path path_taps --out build/signoff/study -j $(JOBS)

@@ -324,7 +324,7 @@ One fresh reviewer got the requirements, the plan, ``doc/flipflop.md``, ``doc/la
      - The slave's enables did not look at the other phase.
      - With ``e1 = NOR(mb, rs)``, a ``pd`` pulse that comes late or not at all leaves ``phi2`` high while the slave raises ``phi1``, so the phases overlap. ``studies/missing_pd.py`` holds one ``pd`` pulse off in the schematic block at code 3: the lower phase then peaks at 105.6 to 105.7 % of vdd at tt, ss and ff.
      - serious
-     - ``e1 = NOR3(phi2, rs, mb)`` and ``e2 = NOR3(phi1, rs, m)``: a phase is enabled only while the other is low, so a missing ``pd`` stalls the divider instead of overlapping the phases.
+     - ``e1 = NOR3(phi2, rs, mb)`` and ``e2 = NOR3(phi1, rs, m)``: a phase is enabled only while the other is low, so a missing ``pd`` no longer overlaps the phases.
      - ``studies/missing_pd.py`` (0.5 to 0.6 % with the interlock), the ``phases`` and ``reset`` benches after extraction, and the ``glitch`` bench when it is built.
      - Fixed in ``dcvs_ff_out``. It costs 47 ps of t_r at ss, code 3, where ``phi2`` falls late (``doc/flipflop.md``).
    * - F3
@@ -688,7 +688,7 @@ After the block was measured at review, one fresh reviewer read the requirements
      - serious
      - Each phase has its own pull-down gate node, and the new phase's pull-up enable waits until the other phase is under 10 % of vdd. A ramp that has not tripped when ``ckb`` rises still ends its phase then, and a late ramp shortens the next phase instead of overlapping it.
      - The stress case on the ``glitch`` bench at codes 2 and 3, with the ramp's source halved in a copy of the deck, which must show alternating phases and an overlap under 10 % of vdd, and the ``overlap`` row.
-     - Open. It waits for the work item "A delay path that trips at every crossing and mismatch sample, a pull-down gate node a phase, and a quarter of the path's current" (issue 18), and nothing of it is built yet. ``pd`` still drives the pull-downs of both phases, and the interlock of F2 enables a phase only while the other is low at its NOR3 input. The ``glitch`` bench runs on the block, but the stress case is not written.
+     - Partly fixed (issue 26): a clamp on ``ckb`` and the other phase's master node ends a late phase at the clock's fall; lower phase at most 5.3 % at slow-cold (``make crossings``, b68bd4a). The stress case is not written.
    * - T2
      - ``duty_error`` already misses at ss, and every cut in current makes it worse.
      - With D from ``ckb``, the landed block lies -1.3 to -2.2 points from equation (1) at ss in schematic, with t_r - t_f up to 44 ps. A bare output stage at ss (14 um pull-down, 50 fF) gave t_r - t_f of 19.0, 32.6 and 49.5 ps for pull-up stacks of 2 x 32, 2 x 23 and 2 x 16 um, drawing 158, 137 and 119 uA. Cutting the output stages by a quarter adds about 0.7 points.

@@ -68,7 +68,7 @@ def test_gaps_before_the_release_do_not_count(tmp_path):
 
 
 def test_gaps_of_the_first_cycles_after_the_release_count(tmp_path):
-    # the phi1 pulse of cycle 4 (5.35 ns) comes 60 ps early, 16 ns before the last 8 input cycles
+    # the phi1 pulse of cycle 4 (5.35 ns) comes 60 ps early: the second phi1 pulse after the release
     found = figures(write(tmp_path, *traces(early={4: 60 * PS})))
     assert found["gap21_ps"] == pytest.approx(140, abs=0.01)
 

@@ -11,7 +11,7 @@ make          # every view of every cell, under build/
 make test     # the tests
 ```
 
-`make checks` runs the project's own checks on every built cell, and `make signoff` runs the sign-off. Two more targets run outside CI: `make crossings` runs the `phases` bench at codes 0 and 3 at the crossings of the operating conditions (`signoff/crossings.toml`, `doc/crossings.md`), and `make study` runs the delay path's bench and the tap path's (`signoff/study.toml`). Both take `JOBS=N` for the cores to use.
+`make checks` runs the project's own checks on every built cell, and `make signoff` runs the sign-off. Two more targets run outside CI: `make crossings` runs the `phases` bench at codes 0 and 3 at the crossings of the operating conditions, and at codes 2 and 3 at slow-cold 1.14 V and 1.26 V (`signoff/crossings.toml`, `doc/crossings.md`), and `make study` runs the delay path's bench and the tap path's (`signoff/study.toml`). Both take `JOBS=N` for the cores to use.
 
 | view | file | written by |
 |---|---|---|
@@ -61,6 +61,6 @@ Every leaf cell is drawn by the row-cell generator (`prairie/rowcell.py`) in tie
 
 ## Benches and studies
 
-Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `phases` runs `clkgen` for 64 input cycles after a reset at each code, and `reset` releases `rst` at twelve clock phases and after two short pulses. `python3 -m prairie.measure phases` and `reset` turn their waveforms into figures. `supply` steps the supply by 50 mV inside a run at each code, and `glitch` changes the code live at several clock phases. `codes` runs the four codes one after the other and sets the duty of both phases against equation (1), with D taken from a lone copy of the block's delay path. `prairie.benches` writes that deck from `clkgen`'s description, so the copy is always the path that the block places, driven by a copy of its clock buffer and loaded by copies of its other subcells (`make views` writes `build/benches/codes.sp`, and sign-off holds the committed `benches/codes.sp` equal to it). `gaps_mc` takes the gaps over the last 8 input cycles of a 24.5 ns run, one mismatch sample a run, 30 samples a corner. `path` measures the delay path on its own and `path_taps` runs the same deck on `delay_path_taps`, both outside CI (`make study`), since neither gates a row, `chain` measures the tap path's chain, and `bias_start` starts the bias from a supply ramp.
+Benches are ngspice decks in `benches/`, run by sign-off on the extracted netlists at tt, ss and ff. `phases` runs `clkgen` for 64 input cycles after a reset at each code, and `reset` releases `rst` at twelve clock phases and after two short pulses. `python3 -m prairie.measure phases` and `reset` turn their waveforms into figures. `supply` steps the supply by 50 mV inside a run at each code, and `glitch` changes the code live at several clock phases. `codes` runs the four codes one after the other and sets the duty of both phases against equation (1), with D taken from a lone copy of the block's delay path. `prairie.benches` writes that deck from `clkgen`'s description, so the copy is always the path that the block places, driven by a copy of its clock buffer and loaded by copies of its other subcells (`make views` writes `build/benches/codes.sp`, and sign-off holds the committed `benches/codes.sp` equal to it). `gaps_mc` takes the gaps and the peak of the lower phase over every input cycle after the release in a 24.5 ns run, one mismatch sample a run, 30 samples a corner, and `phases` prints the same peak at each code. `path` measures the delay path on its own and `path_taps` runs the same deck on `delay_path_taps`, both outside CI (`make study`), since neither gates a row, `chain` measures the tap path's chain, and `bias_start` starts the bias from a supply ramp.
 
-Studies in `studies/` are not run by CI; each runs from the command line that its first line gives: `path_attempts.py` (the schematic attempts at the path's supply shift in `doc/delay_path.md`), `flipflop.py` (the two slaves on the `phases` bench, `doc/flipflop.md`), `missing_pd.py` (the phases when one pulse of `pd` is held off, review finding F2), `step_check.py` (a signoff run's decks at a 1 ps step against the step that CI uses, or with a longer settling time), `duty_check.py` (the duty of the `codes` bench against ngspice `meas` on the same waveform), `path_bench.py` and `ramp_probe.py` (a path on the settled path bench, and the saturation and settling of a ramp's source), `supply_check.py` (the supply step against two static runs) `current_budget.py` (each part of the block on a supply of its own, and with `wiring` each switched net's wiring and its share of the current on an extraction, `doc/current_budget.md`), `coupling.py` (the extracted coupling onto the ramp node and the detector output, `doc/layout.md`) and `ir_drop.py` (the supply drop on an extraction with wire resistance from `signoff/ir.toml`, design review F13). `studies/ngspice.py` holds what the studies share: the corners, the model header and one ngspice run with the kit's init and one thread. `doc/picture.py` draws `doc/clkgen.png` from the built GDS.
+Studies in `studies/` are not run by CI; each runs from the command line that its first line gives: `path_attempts.py` (the schematic attempts at the path's supply shift in `doc/delay_path.md`), `flipflop.py` (the two slaves on the `phases` bench, `doc/flipflop.md`), `missing_pd.py` (the phases when one pulse of `pd` is held off, review finding F2), `late_pd.py` (the clamps against a late or missing `pd`, `doc/flipflop.md`), `step_check.py` (a signoff run's decks at a 1 ps step against the step that CI uses, or with a longer settling time), `duty_check.py` (the duty of the `codes` bench against ngspice `meas` on the same waveform), `path_bench.py` and `ramp_probe.py` (a path on the settled path bench, and the saturation and settling of a ramp's source), `supply_check.py` (the supply step against two static runs) `current_budget.py` (each part of the block on a supply of its own, and with `wiring` each switched net's wiring and its share of the current on an extraction, `doc/current_budget.md`), `coupling.py` (the extracted coupling onto the ramp node and the detector output, `doc/layout.md`) and `ir_drop.py` (the supply drop on an extraction with wire resistance from `signoff/ir.toml`, design review F13). `studies/ngspice.py` holds what the studies share: the corners, the model header and one ngspice run with the kit's init and one thread. `doc/picture.py` draws `doc/clkgen.png` from the built GDS.

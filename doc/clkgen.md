@@ -38,17 +38,19 @@ Figures after extraction, from `signoff sim signoff/clkgen.toml codes` on the tr
 
 ## Gaps under mismatch
 
-The `gaps_mc` bench runs the block at code 3 for 24.5 ns, one fixed-seed mismatch sample a run, 30 samples at each corner, and takes the least gaps over the last 8 input cycles. A sample whose phases overlap or stop alternating, or whose `pd` misses a cycle, gives no figure and fails the row. It is never dropped.
+The `gaps_mc` bench runs the block at code 3 for 24.5 ns, one fixed-seed mismatch sample a run, 30 samples at each corner. From 3 ns, after the release of `rst` at 2.42 ns, it takes the least gaps over every input cycle and the peak of the lower phase (`overlap_pct`, the stretch row `overlap_mc`). A sample whose phases overlap at vdd/2 or stop alternating, that has fewer than 10 rises of each phase, or whose `pd` misses a cycle, gives no figure and fails every row of the bench. It is never dropped. The bench prints the overlap first, so the log of a failing sample still holds it.
 
-| corner | failing samples | how they fail | least gap12 of the rest (ps) | least gap21 of the rest (ps) |
+Figures from the whole `signoff run signoff/clkgen.toml` on the tree of b68bd4a:
+
+| corner | failing samples | least gap12 of the rest (ps) | least gap21 of the rest (ps) | lower phase of the rest (% of vdd) |
 |---|---|---|---|---|
-| tt | 9 of 30 (2, 7, 8, 11, 12, 13, 14, 18, 26) | in 5 `pd` never rises (peak 0.19 to 0.37 V) and phi1 stays high, in 4 `pd` gives runts (0.68 to 0.81 V) and the lower phase peaks at 0.56 to 0.64 V | 140.5 | 142.7 |
-| ss | 6 of 30 (2, 7, 11, 13, 18, 26) | `pd` gives runts (0.51 to 0.81 V) and the lower phase peaks at 0.43 to 0.67 V | 217.9 | 223.6 |
-| ff | 5 of 30 (2, 7, 11, 13, 26) | `pd` gives runts (0.62 to 0.83 V) and the lower phase peaks at 0.59 to 0.74 V | 100.7 | 100.5 |
+| tt | 1 of 30 (19): `pd` never reaches vdd/2 (it peaks at 0.575 V), so its ramp does not trip within the half period; its phases alternate, the clamps end each phase at the clock's fall, its least gap is 148.8 ps and its lower phase 4.32 % | 130.9 | 131.5 | 3.12 to 3.94 |
+| ss | none | 205.2 | 204.9 | 3.20 to 4.37 |
+| ff | none | 89.6 | 90.6 | 2.67 to 3.33 |
 
-Run: the same `signoff run`. The failures were read from each failing sample's `gaps_mc.txt` over its last 8 input cycles. `gap12_mc` and `gap21_mc` (at least 50 ps over all 30 samples) are listed. Seeds 2, 7, 11, 13 and 26 fail at every corner. In every failing sample the ramp of the delay path trips late or not at all, which the path's rework after the dense layout is to mend.
+The failing sample's gap and D were read from its `gaps_mc.txt` with the figures of `studies/late_pd.py`. `gap12_mc` and `gap21_mc` (at least 50 ps over all 30 samples) and `overlap_mc` stay listed while sample 19 fails. The mismatch draws follow the devices of the netlist, so a sample's number names a different draw whenever a cell gains or loses devices, and the failing numbers of earlier layouts are not comparable.
 
-The short run is held to the long one by `tests/test_gaps_mc_settle.py`, which runs one mismatch sample of the schematic block at tt for the bench's 24.5 ns and for the 67.5 ns of the `phases` bench and compares the gaps within 1 ps. At 20.5 ns that test was 1.1 ps off (163.16 / 165.79 ps against 163.98 / 166.89 ps), at 24.5 ns 0.37 ps, so the bench runs 24.5 ns. On the extracted block at 20.5 ns, sample 1 agreed within 0.38 ps at tt and ss (`python3 studies/step_check.py --stop 67.5n` on two run folders of `signoff sim signoff/clkgen.toml gaps_mc`).
+The short run is held to the long one by `tests/test_gaps_mc_settle.py`, which runs one mismatch sample of the schematic block at tt for the bench's 24.5 ns and for the 67.5 ns of the `phases` bench and compares the least gaps within 1 ps. On the extracted block at 20.5 ns, sample 1 agreed within 0.38 ps at tt and ss (`python3 studies/step_check.py --stop 67.5n` on two run folders of `signoff sim signoff/clkgen.toml gaps_mc`, when the bench read the last 8 input cycles).
 
 ## After the redraw in row cells
 
@@ -71,14 +73,6 @@ The leaf cells were redrawn by the row-cell generator on the same circuits (`doc
 
 The ramp node carries 10.8 fF of wiring instead of 14.8 fF, so D at code 3 fell by 41 to 50 ps and is under 400 ps at every corner. `duty_error` improved to 2.55 points at tt and 4.33 at ss and stays listed (1.53 at ff, met). t_r still exceeds t_f by 56 ps at tt and 83 to 91 ps at ss. The least duty step between codes is 1.15 points at tt and 1.06 at ff, and 0.71 at ss. `duty_reach` (stretch, at least 40 %) now misses at ss with 38.9 % and at ff with 39.6 %, since D is shorter at every code.
 
-| corner | failing samples of `gaps_mc` | least gap12 of the rest (ps) | least gap21 of the rest (ps) |
-|---|---|---|---|
-| tt | 2 of 30: in 17 `pd` peaks at 0.40 V and phi1 stays high, in 24 `pd` gives runts of up to 0.81 V and the phases stop alternating | 131.2 | 130.3 |
-| ss | 1 of 30 (17): `pd` gives runts of up to 0.72 V and the phases stop alternating | 203.5 | 199.7 |
-| ff | none | 87.5 | 86.0 |
-
-Seeds 2, 7, 11, 13 and 26, which failed at every corner with the two-row cells, now pass. The failures were read from the failing samples' `gaps_mc.txt` after 5 ns. Their ramp trips late or not at all, as before, and the rows stay listed until every sample passes. An intermediate drawing in rows of 6.0 um (7809011) failed sample 28 at tt and ss instead, so which seeds fail moves with the layout.
-
 ## After the placement in flipped rows
 
 The block was then placed in flipped rows with its path opened into the block's own rows (`doc/layout.md`). The `codes` figures below come from `signoff sim signoff/clkgen.toml codes --corner tt,ss,ff` on the tree of db01c96 with the lone copy made of `delay_path` again, as committed after it:
@@ -100,15 +94,26 @@ The block was then placed in flipped rows with its path opened into the block's 
 
 The block's own D and duties moved by at most 2.1 ps and 0.11 point from 8a99c7b, so the placement left the path about where it was. `duty_error` is 2.45 points at tt, 4.17 at ss and 1.44 at ff, and the least duty step 1.18, 0.74 and 1.09 points. The whole `signoff run` of 3d7a7f2, whose copy was made of the path's leaf cells without the routes between them, read a D 7 to 10 ps shorter than this copy's, equation (1) 0.36 to 0.55 point lower, and so `duty_error` 1.97 at tt and 3.61 at ss. Those two figures are not the block's.
 
-The same sign-off run gave these `gaps_mc` figures, whose bench has no lone copy:
+## With the clamps
 
-| corner | failing samples of `gaps_mc` | least gap12 of the rest (ps) | least gap21 of the rest (ps) |
-|---|---|---|---|
-| tt | 1 of 30 (14): phi1 rises only twice after 16.5 ns and the measurement stops | 143.5 | 144.3 |
-| ss | none | 203.5 | 198.2 |
-| ff | none | 109.0 | 109.4 |
+The clamps of `dcvs_ff_out` (`doc/flipflop.md`) load `ckb`, `m` and `mb`. The whole `signoff run signoff/clkgen.toml` on the tree of b68bd4a gave these `codes` figures after extraction:
 
-Samples 17 and 24, which failed at 8a99c7b, pass, and sample 14 fails at tt instead, so which seeds fail still moves with the layout. The failing sample's waveform was not probed further.
+| corner | code | D (ps) | D in the block (ps) | equation (1) (%) | phi1 (%) | phi2 (%) | error (points) | t_r (ps) | t_f (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 300.8 | 304.7 | 40.04 | 37.50 | 37.47 | 2.57 | 90.5 | 31.8 |
+| tt | 1 | 324.1 | 328.3 | 41.20 | 38.69 | 38.67 | 2.54 | 90.6 | 32.1 |
+| tt | 2 | 347.3 | 351.9 | 42.37 | 39.86 | 39.85 | 2.52 | 90.9 | 32.3 |
+| tt | 3 | 370.5 | 375.3 | 43.52 | 41.02 | 41.01 | 2.52 | 91.6 | 32.5 |
+| ss | 0 | 301.1 | 304.3 | 40.06 | 36.04 | 35.97 | 4.08 | 136.3 | 49.0 |
+| ss | 1 | 320.6 | 324.1 | 41.03 | 37.00 | 36.93 | 4.10 | 137.3 | 49.1 |
+| ss | 2 | 340.3 | 344.1 | 42.01 | 37.92 | 37.84 | 4.18 | 139.3 | 49.2 |
+| ss | 3 | 360.2 | 364.2 | 43.01 | 38.71 | 38.62 | 4.39 | 144.5 | 49.4 |
+| ff | 0 | 255.1 | 258.5 | 37.75 | 36.26 | 36.24 | 1.52 | 63.9 | 21.4 |
+| ff | 1 | 276.4 | 280.2 | 38.82 | 37.37 | 37.34 | 1.48 | 63.9 | 21.8 |
+| ff | 2 | 297.9 | 301.9 | 39.90 | 38.46 | 38.44 | 1.46 | 64.0 | 22.1 |
+| ff | 3 | 319.2 | 323.4 | 40.96 | 39.54 | 39.52 | 1.44 | 64.1 | 22.3 |
+
+Against db01c96, D moved by at most 1.5 ps and t_r grew by 1.7 to 4.6 ps, so the duty fell by 0.06 to 0.31 point. `duty_error` is 2.57 points at tt and 4.39 at ss, listed, and 1.52 at ff, met; the least duty step is 1.15, 0.78 and 1.08 points. In the same run the `phases` bench read the lower phase at 2.94 to 3.61 % of vdd over every cycle after the release (row `phases_overlap`), the gaps at 166.6 ps and more, the fall time at 34.4 ps at worst (ss, code 3), and 895 to 943 uA at 1.2 V, about 37 uA more than at 3d7a7f2.
 
 ## Step
 

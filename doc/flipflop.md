@@ -13,7 +13,7 @@ The divider is the negative-edge DCVS flip-flop of the Karlsson paper (section 3
 
 The master's loads are cross-coupled inverters, the paper's semi-static form, so `m` and `mb` stay driven while `ck` is low. Our first layouts had `phi2` running beside `m` with about 9 fF of coupling. The dynamic master then flipped when a phase rose, and the phases stopped alternating.
 
-The slave of `dcvs_ff_out` is a NAND of `ckb` and an enable `e1 = NOR3(phi2, rs, mb)` for `phi1`, and `e2 = NOR3(phi1, rs, m)` for `phi2`. A phase is enabled only while the other is low, so a `pd` pulse that comes late or not at all stalls the divider instead of overlapping the phases (review finding F2). The NOR3 has the other phase on the PMOS next to its output, where a late input acts fastest. Each NAND drives one 16 um output PMOS, and each phase has a 16 um NMOS pull-down on `pd` and a 1 um NMOS on `rs` that holds it low in reset. Only the NANDs' inputs are clocked, so the clock load is small. The phase's rising edge takes one gate and one device, and its falling edge still comes from `pd` through the pull-down alone.
+The slave of `dcvs_ff_out` is a NAND of `ckb` and an enable `e1 = NOR3(phi2, rs, mb)` for `phi1`, and `e2 = NOR3(phi1, rs, m)` for `phi2`. A phase is enabled only while the other is low (review finding F2). The NOR3 has the other phase on the PMOS next to its output, where a late input acts fastest. Its 1 um NMOS on the other phase, against 8 um PMOS, reads a phase at about 0.5 V as low, so the enable alone cannot keep the phases apart when `pd` leaves a phase between the rails. Each phase therefore has a clamp, two 4 um NMOS in series to vss, gated by `ckb` and by the master's node that enables the other phase (`mb` for `phi1`, `m` for `phi2`). Once the master has turned, the clamp holds the ending phase at vss through the half cycle in which the other phase's slave is open. A `pd` that comes late, as a runt or not at all, then ends the phase at the clock's fall, and the next phase rises once its NOR3 reads the ended phase low. In normal cycles the phase is already low when the clamp opens, and the clamp never fights the output PMOS, whose enable needs the same master node low. `ckb` gates the device at the phase, so the clamp's inner node shares no charge with a phase that floats high. Each NAND drives one 16 um output PMOS, and each phase has a 16 um NMOS pull-down on `pd` and a 1 um NMOS on `rs` that holds it low in reset. Only the NANDs' inputs and the clamps are clocked, so the clock load is small. The phase's rising edge takes one gate and one device. Its falling edge comes from `pd` through the pull-down, or, where `pd` has not ended it by the clock's fall, from the clamp, which falls more slowly than the `fall_time` row allows (`doc/crossings.md`).
 
 `dcvs_ff` is the paper's slave as drawn in Figure 6: a 32 um clocked PMOS in series with a 32 um PMOS on the master's node for each phase. It needs a clock that stops in reset, so it is built with `clkin`, whose second stage is a NAND of `ckb` and `run`, the inverse of `rs` made inside `clkin`. Both variants are in the library and are compared below.
 
@@ -50,16 +50,17 @@ We ran the two variants on the same `phases` bench at schematic level, with the 
 
 ## Enables that wait for the other phase
 
-With `e1 = NOR(mb, rs)`, as first built, nothing stops the slave from raising `phi1` while `phi2` is still high. `studies/missing_pd.py` holds `pd` at vss for one pulse (30.5 to 31.5 ns) inside the schematic block at code 3 and prints the peak of the lower phase, the figure of the `overlap` row. Run as `JOBS=3 python3 studies/missing_pd.py`, on this commit's tree and on a copy that differs only in the enables:
+With `e1 = NOR(mb, rs)`, as first built, nothing stops the slave from raising `phi1` while `phi2` is still high. `studies/missing_pd.py` holds `pd` at vss for one pulse (30.5 to 31.5 ns) inside the schematic block at code 3 and prints the peak of the lower phase, the figure of the `overlap` row. Run as `JOBS=3 python3 studies/missing_pd.py`, on the tree of a55a43e and on a copy of it that differs only in the enables, and with `JOBS=1` on the tree of b68bd4a, which adds the clamps:
 
-| enables | tt | ss | ff |
+| slave | tt | ss | ff |
 |---|---|---|---|
-| `NOR(mb, rs)` | 105.7 | 105.7 | 105.6 |
-| `NOR3(phi2, rs, mb)`, the block's | 0.5 | 0.5 | 0.6 |
+| `NOR(mb, rs)` enables (a55a43e) | 105.7 | 105.7 | 105.6 |
+| `NOR3(phi2, rs, mb)` enables (a55a43e) | 0.5 | 0.5 | 0.6 |
+| `NOR3` enables and clamps, the block's (b68bd4a) | 3.5 | 3.4 | 5.2 |
 
-(percent of vdd, over the run from the held pulse; the limit of `overlap` is 10 %.)
+(percent of vdd, over the run from the held pulse; the limit of `overlap` is 10 %.) Without the clamps, a phase that the held pulse leaves high can be ended only by the next `pd`, and the other phase's enable waits for it (reasoning on the circuit). With the clamps the phase ends at the clock's fall and the divider goes on, and the lower phase peaks higher, under the limit.
 
-The interlock has a cost. Where `phi2` falls late, at ss and the higher codes, `e1` rises after `ckb` and delays `phi1`. We ran `signoff run signoff/clkgen.toml --only spec` on copies of this commit's tree that differ only in the enables. The table gives t_r at ss after extraction, and how far the block's duty sits from the duty that the `path` bench predicts (the larger of the two phases):
+The interlock has a cost. Where `phi2` falls late, at ss and the higher codes, `e1` rises after `ckb` and delays `phi1`. We ran `signoff run signoff/clkgen.toml --only spec` on copies of the tree of a55a43e that differ only in the enables. The table gives t_r at ss after extraction, and how far the block's duty sits from the duty that the `path` bench predicts (the larger of the two phases):
 
 | enables at ss | t_r code 0 (ps) | t_r code 3 (ps) | off the path's prediction, code 0 / 3 (points) |
 |---|---|---|---|
@@ -67,7 +68,24 @@ The interlock has a cost. Where `phi2` falls late, at ss and the higher codes, `
 | `NOR3`, 6 um PMOS | 286.9 | 333.8 | 1.38 / 4.16 |
 | `NOR3`, 8 um PMOS, the block's | 276.4 | 312.8 | 1.31 / 3.02 |
 
-The interlock stops a full overlap after one missing `pd` pulse. `overlap` is a binding row, and the `glitch` bench that measures it is not built yet, so we kept the interlock with the larger PMOS. Its cost at ss, code 3 is listed with `duty_error` for the work on the path.
+The interlock stops a full overlap after one missing `pd` pulse. `overlap` is a binding row, and the `glitch` bench that measures it was not built then, so we kept the interlock with the larger PMOS. Its cost at ss, code 3 is listed with `duty_error` for the work on the path.
+
+## Clamps for a late pd
+
+`studies/late_pd.py` runs the schematic block on the `phases` stimulus for 30 ns at ss, -40 °C, wcs passives, code 3, with extra capacitance on the ramp node `s` (0 fF, 10 fF, where `pd` is a runt, and 40 fF, where it never rises) and the clamps at 0 (left out, the flip-flop before them), 1, 2 and 4 um a device. Run as `JOBS=1 python3 studies/late_pd.py --vdd 1.26 1.14 --codes 3 --clamps 0 1 2 4 --extra 0 10 40` on the tree of the commit that adds this section:
+
+| vdd | clamp (um) | lower phase at 0 / 10 / 40 fF (% of vdd) | least gap at 0 / 10 / 40 fF (ps) | rises of phi1 / phi2 at 40 fF |
+|---|---|---|---|---|
+| 1.26 V | 0 | 3.7 / 52.4 / 11.8 | 136.5 / 102.4 / – | 1 / 0 |
+| 1.26 V | 1 | 3.6 / 21.4 / 20.7 | 137.4 / 194.1 / 776.1 | 7 / 7 |
+| 1.26 V | 2 | 3.5 / 9.0 / 8.6 | 138.3 / 167.3 / 172.3 | 14 / 13 |
+| 1.26 V | 4, the block's | 3.4 / 3.8 / 3.7 | 139.6 / 150.0 / 150.8 | 14 / 13 |
+| 1.14 V | 0 | 3.8 / 45.2 / 11.5 | 165.1 / 110.8 / – | 1 / 0 |
+| 1.14 V | 1 | 3.8 / 34.7 / 34.9 | 166.0 / 715.3 / 713.0 | 7 / 7 |
+| 1.14 V | 2 | 3.9 / 7.6 / 7.4 | 166.9 / 228.3 / 228.6 | 14 / 13 |
+| 1.14 V | 4, the block's | 3.9 / 3.5 / 3.2 | 168.2 / 196.3 / 197.7 | 14 / 13 |
+
+(lower phase and gaps after 3 ns; 14 and 13 rises are every phase of the 30 ns run.) Without the clamps a runt `pd` overlaps the phases by half the supply, and with no `pd` `phi1` stays high for good. A 1 um clamp is too weak to take the phase down before the other phase's slave opens, and the divider skips every other cycle. 2 um keeps the phases apart with little margin, and 4 um keeps the lower phase at the level of a normal cycle. After extraction the 4 um clamps cost 2 to 5 ps of t_r through their load on `ckb`, 0.06 to 0.31 point of duty and about 37 uA of supply current at 1.2 V (the sign-off run of b68bd4a against the figures of db01c96 and 3d7a7f2 in `doc/clkgen.md`).
 
 ## Rise and fall against equation (1)
 
