@@ -333,7 +333,7 @@ One fresh reviewer got the requirements, the plan, ``doc/flipflop.md``, ``doc/la
      - moderate
      - None in the circuit. ``rst`` must be held until the bias has started; the minimum reset time at power-up is to be stated in the datasheet from the ``bias_start`` bench.
      - The ``bias_start`` bench.
-     - Open.
+     - Stated in ``doc/flipflop.md`` (Reset): hold ``rst`` at least 124 ns from the start of the supply ramp, from the ``bias_start`` figure at ss (123.7 ns, b68bd4a). No bench releases ``rst`` at power-up, so it stays open.
    * - F4
      - ``clk2_b`` was not the complement of ``clk2``.
      - ``clk2 = NOR(mb, rs)`` and ``clk2_b = NAND(m, run)`` switch from different master nodes and different reset nets, so the two skew at each edge and can be high together around a release (reasoning on the netlist).

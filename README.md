@@ -1,6 +1,6 @@
 # prairie-phase
 
-prairie-phase is a Python library of typed layout primitives for the IHP SG13G2 process. One description of a cell gives its SPICE subcircuit, its GDS and its LEF. The first block in work is a non-overlapping two-phase clock generator with adjustable duty cycle for switched-capacitor front ends, rebuilt from the Karlsson, Vesterbacka and Kulesza paper (A Non-Overlapping Two-Phase Clock Generator with Adjustable Duty Cycle) with `sg13_lv_nmos` and `sg13_lv_pmos` only.
+prairie-phase is a Python library of typed layout primitives for the IHP SG13G2 process. One description of a cell gives its SPICE subcircuit, its GDS and its LEF. The first block in work is a non-overlapping two-phase clock generator with adjustable duty cycle for switched-capacitor front ends, rebuilt from the Karlsson, Vesterbacka and Kulesza paper (A Non-Overlapping Two-Phase Clock Generator with Adjustable Duty Cycle) with `sg13_lv_nmos` and `sg13_lv_pmos` only. At power-up, `rst` must be held high for at least 124 ns from the start of the supply ramp, until the delay path's bias has started (`doc/flipflop.md`, Reset).
 
 ## Use
 

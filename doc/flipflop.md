@@ -25,7 +25,8 @@ The slave of `dcvs_ff_out` is a NAND of `ckb` and an enable `e1 = NOR3(phi2, rs,
 
 - While `rst` is high, `rs` holds the master with `m` high, both enables low and `clk2` low, and pulls both phases low through a 1 um NMOS each, without waiting for a `pd` pulse.
 - `rsync` sets `x` while the clock is low and passes it to `rn` while the clock is high, and `rs` is the inverse of `rn`. `rs` can therefore fall only just after a rising edge of the clock, when `ckb` is low and the slave's NANDs are held off.
-- With `m` already high, the first falling edge after the release raises `phi1`, and `phi2` follows one input period later. A release close to the retiming edge only delays the start by one input period.
+- With `m` already high, the first falling edge after the release raises `phi1`, and `phi2` follows one input period later. At tt and ff, a release close to the retiming edge only delays the start by one input period. At ss, code 3, a release within 1 ps before the retiming's decision point fails: the first `phi1` is about half the code's width, and one pulse is lost (the runs of issue 27, made before the clamps of b68bd4a and not rerun since). The `reset` bench's releases do not land there (F5).
+- At power-up, hold `rst` high for at least 124 ns from the start of the supply ramp, that is until the delay path's bias has started. The `bias_start` bench reaches 90 % of the final `ibias` 91.9 to 123.7 ns after the start of its 100 ns ramp, 123.7 ns at ss (sign-off run of b68bd4a), so 24 ns after the supply is up. An earlier release fails: it starts the divider before `pd` pulses. With the clamps the phases stay apart, but each phase is ended by the clamps at the clock's fall and not by `pd`, so the first `phi1` lasts about one input period and the phases do not carry the code's duty until `pd` starts. In a power-up run of the extracted block of b68bd4a (2 ns ramp, release 18 ns after it, code 3; the deck is not committed), `phi1` rose first and `pd` first rose at 40 ns at tt and 47 ns at ss. Before the clamps the same release failed with the first pulses late, `phi2` first and the phases overlapping (issue 27). Releases 50 ns and 100 ns after the supply was up worked in both, with `phi1` first and the phases apart; at ss the first pulse after the 50 ns release was still 9 % longer than the settled ones, as D settles after the bias starts (P9).
 
 The `reset` bench releases `rst` twelve times at code 3. The releases fall in the middle of each half cycle, at -20, 0 and +20 ps about each edge of `clk`, and at +60, +100, +140 and +180 ps after the rising edge, where the buffered retiming clock falls at the three corners. A thirteenth release, in the middle of the low half of `clk`, leads into two short pulses of `rst`, of 100 ps and 130 ps, each starting 300 ps after `clk` falls and ending before `clk` rises: a phase still high at the retiming edge would start the divider on the wrong phase. At tt and ff a phase has risen by then. At ss, code 3, the phase is still rising, since t_r is 313 ps there, so the pulse also tests an assertion as the slave opens; the extracted block passes both. That makes 15 releases in all. About 100 ps is the shortest pulse that the bench shows to reset the block. A shorter one is not judged, and the plan names no minimum pulse (F6). After each release, `python3 -m prairie.measure reset` counts a window as misaligned if `phi2` rises first, if no phase rises, or if a pulse is shorter than 0.9 of the median pulse of the run. A pulse of `rst` shorter than the grace below gives no hold window, and its release is judged like any other. It also counts a hold window in which `phi1`, `phi2` or `clk2` is above vdd/2 later than 1.5 ns after `rst` rises. That is one input period plus the latest `pd`, which is when a phase high at the assertion is pulled low.
 
