@@ -18,7 +18,6 @@ import itertools
 import os
 import re
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -27,11 +26,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from prairie.cells import clkgen  # noqa: E402
-from prairie.measure import MeasureError, crossings, overlap_pct, read, trace  # noqa: E402
+from prairie.measure import MeasureError, crossings, overlap_pct, trace  # noqa: E402
 from prairie.netlist import spice  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "studies"))
-from ngspice import RunError, kit, run  # noqa: E402
+from flipflop import bench_body, run_bench  # noqa: E402
+from ngspice import RunError, kit  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "phases.sp")
 START = 3e-9            # after the release of rst at 2.42 ns
@@ -66,13 +66,12 @@ def block(clamp_um, extra_ff):
 
 def deck(vdd, code, clamp_um, extra_ff):
     with open(BENCH) as handle:
-        body = handle.read().split("\n", 1)[1].rsplit(".end", 1)[0]
-    body, codes = re.subn(r"^\.param code=\S+$", ".param code=%d" % code, body, flags=re.M)
+        body = bench_body(handle.read(), code)
     body, trans = re.subn(r"^\.tran .*$", ".tran 5p %dn 0 5p" % STOP_NS, body, flags=re.M)
     body, writes = re.subn(r"^wrdata phases\.txt .*$", "wrdata phases.txt v(xdut.ckb) v(xdut.pd) v(phi1) v(phi2)",
                            body, flags=re.M)
-    if (codes, trans, writes) != (1, 1, 1):
-        raise RunError("%s: expected one .param code, one .tran and one wrdata line" % BENCH)
+    if (trans, writes) != (1, 1):
+        raise RunError("%s: expected one .tran and one wrdata line" % BENCH)
     return ("* clkgen phases with late pd, ss -40 C %g V, code %d, clamps %g um, %g fF on s\n"
             % (vdd, code, clamp_um, extra_ff) + header(vdd) + body + "\n" + block(clamp_um, extra_ff) + "\n.end\n")
 
@@ -123,15 +122,7 @@ def figures(data, vdd, start=START):
 
 def simulate(job):
     vdd, code, clamp_um, extra_ff = job
-    with tempfile.TemporaryDirectory(prefix="late_pd_") as folder:
-        with open(os.path.join(folder, "deck.sp"), "w") as handle:
-            handle.write(deck(vdd, code, clamp_um, extra_ff))
-        if "phases_runs = 1" not in run(folder):
-            raise RunError("ngspice did not reach the end of the control block")
-        data = read(os.path.join(folder, "phases.txt"))
-    if data["time"][-1] < STOP_NS * 1e-9 * (1 - 1e-6):
-        raise RunError("the waveform stops at %.6g s, before the end of the run" % data["time"][-1])
-    return figures(data, vdd)
+    return figures(run_bench(deck(vdd, code, clamp_um, extra_ff)), vdd)
 
 
 def attempt(job):
